@@ -5,12 +5,15 @@
 BUILD      ?= build/tree
 JOBS       ?= $(shell nproc)
 RUN        ?= runs/sample.toml
-SIGNOFFS   ?= signoff/sample_hd.toml
+RUNNAME    := $(basename $(notdir $(RUN)))
+SIGNOFFS   ?= signoff/sample_hd.toml signoff/sample_hdll.toml signoff/sample_hd_extracted.toml
+EXTRACT    ?= signoff/sample_hd_extracted.toml
+EXTRACTED  ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1
 
 export CCACHE_DIR     ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all build sample unit signoff test clean
+.PHONY: all build extracted sample unit checks signoff test clean
 
 all: build
 
@@ -19,13 +22,27 @@ build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 
+# Magic-extracted hd netlists, written by sign-off into build/extracted
+extracted:
+	signoff extract $(EXTRACT) $(EXTRACTED)
+
 # Characterise the CI sample
-sample: build
+sample: build extracted
 	$(BUILD)/tavlo run $(RUN)
 
 # Unit tests under ctest
 unit: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+
+# The project's own checks on the sample, with their error histograms
+checks: sample
+	@status=0; \
+	$(BUILD)/tavlo check mapping $(RUN) || status=1; \
+	$(BUILD)/tavlo check paths $(RUN) || status=1; \
+	mkdir -p build/$(RUNNAME)/plots; \
+	scripts/error_histogram.py build/$(RUNNAME)/checks/paths.csv --bound 10 \
+	  --out build/$(RUNNAME)/plots/paths.png || status=1; \
+	exit $$status
 
 # Sign-off of every sample configuration. Only a last line that begins SIGNOFF PASS is signed off.
 signoff: sample
@@ -38,7 +55,13 @@ signoff: sample
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-test: unit signoff
+# Every target runs even when an earlier one fails, and any failure fails the whole
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory checks || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

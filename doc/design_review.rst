@@ -7,8 +7,9 @@ Design review
 
 The findings below came from working concrete cases through the plan before any design work. A second reading of
 the plan against the specification added three cases (R15 to R17), which short probes confirmed where a probe could
-show them. Each finding is listed in the following table with its failing case, severity, fix and the test or run
-that covers it. A row whose part is not built yet names the build step of the statement of work that builds it,
+show them, and a reading of the work items of build order steps 3 to 6 added five more (R18 to R22). R23 came from
+the first run of the mapping check. Each finding is listed in the following table with its failing case, severity,
+fix and the test or run that covers it. A row whose part is not built yet names the build step of the statement of work that builds it,
 and stands on signoff/pending until then.
 
 .. list-table::
@@ -133,3 +134,42 @@ and stands on signoff/pending until then.
      - The window ends after the input ramp and once the supply current has returned to its static value. The
        energy check's direct runs take their own, much longer window.
      - Not built yet (internal power, step 5; energy check).
+   * - R18
+     - hdll dlxtn_1 hold at 1.80 V is about -0.109 ns, so moving it 5% up puts D on the unsafe side, and near zero
+       5% is below the bisection's resolution.
+     - high
+     - The check moves D to the safe side by the larger of 5% of the magnitude and twice the final bracket,
+       earlier for setup and later for hold, whatever the sign.
+     - Not built yet (step 5, constraints): the constraint check with negative and near-zero values.
+   * - R19
+     - inv_1 at 0.40 V fails in none of 50 samples, so recounting only failing samples cannot see a judge with
+       VOH and VOL exchanged.
+     - high
+     - The looped run writes each sample's level and judged margin per phase, and the replay recomputes every
+       margin from raw levels within 1 mV.
+     - Not built yet (step 3): the failure recount of the replay check.
+   * - R20
+     - A chain's total energy is the same with rise and fall power exchanged.
+     - high
+     - Odd and even stages take their own supplies, each compared with its own stages' sum.
+     - Not built yet (step 4): the internal-power second calculation.
+   * - R21
+     - At 0.625 V the leakage over an operation is 0.03% of its energy, so a hand calculation there cannot see
+       a factor of 2 in leakage, and CI writes no 0.625 V corner.
+     - medium
+     - The hand calculation runs at 0.40 V over two cycle times, and the leakage part is checked on its own.
+     - Not built yet (step 4): the energy-per-operation second calculation.
+   * - R22
+     - CI loops 50 samples per library and replays 10, so a check that fails on a missing sample always fails.
+     - medium
+     - CI compares the replayed samples verdict by verdict and states the coverage. The named run replays all.
+     - Not built yet (step 3): the replay check.
+   * - R23
+     - The mapping check on the sample's inv_1 and nand2_1: Yosys's abc refused the library ("Library with only
+       2 cell classes cannot be used"). A probe on inv_1, inv_8, nand2_1, a21oi_1 and mux2i_1 of the kit's 1.80 V
+       Liberty, the whole combinational set of the specification, ended abc's &nf mapper on signal 11 after
+       "genlib library reader cannot detect the buffer gate", and abc's map command ran with that warning.
+     - high
+     - buf_1 of each library is characterised with the other cells, in the sample and in every written library,
+       so that abc has a buffer and three cell classes. It is signed off like every other cell.
+     - The mapping check in CI on every written Liberty file of the sample.

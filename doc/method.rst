@@ -6,13 +6,45 @@ Method
 =======
 
 A run configuration in runs/ names the libraries, cells and corners. For each library Tavlo reads the kit's
-tt_025C_1v80 Liberty header and the listed cells, cuts each cell's subcircuit out of the kit's SPICE netlist into
-build/RUN/netlists/, runs a slew pilot, characterises every arc in rounds of ngspice sessions, and writes one Liberty
-file per corner into build/RUN/lib/LIBRARY/CORNER.lib with a short report in build/RUN/report.md. Corners that share
+tt_025C_1v80 Liberty header and the listed cells, prepares each cell's netlist (section 2), runs a slew pilot,
+characterises every arc in rounds of ngspice sessions, and writes one Liberty file per corner into
+build/RUN/lib/LABEL/CORNER.lib with a short report in build/RUN/report.md. LABEL is the library's name unless the
+configuration gives another, as it does for the extracted hd cells. Corners that share
 process and temperature share their decks, so one session sweeps supply, input slew and load for one cell and
 related pin.
 
-2. Decks
+2. Netlists
+===========
+
+Three kinds of netlist are characterised. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Source
+     - Preparation
+   * - sky130_fd_sc_hd
+     - The kit's SPICE netlist
+     - The cell's subcircuit tree is cut into build/RUN/netlists/CELL.spice, cards as written
+   * - sky130_fd_sc_hdll
+     - The kit's CDL netlist, the only transistor view that the hdll library ships
+     - Cut the same way, each device card converted into the form of the kit's ngspice models
+   * - sky130_fd_sc_hd, extracted
+     - build/extracted/CELL.spice, written by ``signoff extract`` from the kit's layout with Magic (parasitics "c")
+     - None. The decks include the file exactly as it was written
+
+A CDL device card is converted as sign-off converts it, so that both simulate the same circuit. A MOSFET or diode
+whose model names a kit device without its sky130_fd_pr__ prefix gains the prefix and becomes an X instance of the
+model's subcircuit. A MOSFET drops topography, area and perim, which the model subcircuits do not declare, and keeps
+m, w, l, mult, sa, sb and sd. CDL's ``$`` comments are removed and ``$[NAME]`` is read as NAME. Sizes in the CDL are
+already in um, the unit of the models' scale. Note that the hdll inverter's pfet is 0.18 um long, where hd's is
+0.15 um.
+
+The hdll library states a slew derate of 0.75 where hd states 1. Every transition that Tavlo writes is the measured
+20% to 80% time divided by the library's own derate, and every input ramp is built from the same derate (section 4).
+
+3. Decks
 ========
 
 A deck is a template from templates/ filled with the circuit, followed by a generated control block. The templates
@@ -40,7 +72,7 @@ value behind. ``alterparam`` is never used. The runner starts ``ngspice -b`` wit
 through ``stdbuf -oL``, one process per worker, in a folder of its own whose .spiceinit holds only
 ``set num_threads=1``, ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. The last hides model-check warnings.
 
-3. Measurements
+4. Measurements
 ===============
 
 Delay runs from the input's 50% crossing to the output's 50% crossing. Transition runs between the 20% and 80%
@@ -57,7 +89,7 @@ place windows only and are never written.
 An empty value or a measure-failure line fails a point. Any other error line, an unparsed result line, a repeated
 point or a non-zero exit status fails the deck, and the run stops.
 
-4. Grids
+5. Grids
 ========
 
 Every table starts from the kit cell's own index values at 1.80 V. The load axis is kept. The slew axis is
@@ -74,7 +106,7 @@ midpoints of each marked cell's four edges are then simulated, and the axis whos
 interpolation by more gains the interval's midpoint. The worst intervals are split first, and at most six points are
 added per axis. Where that count is reached, the remaining worst centre is stated in the report.
 
-5. Arcs and side states
+6. Arcs and side states
 =======================
 
 The arcs of an output come from its Liberty function. For every input, each assignment of the other inputs for which
@@ -82,14 +114,14 @@ the output follows that input is a sensitising side state, and every state is si
 input gives one timing group without ``when``, holding at each point the delay of the slowest state and that state's
 transition. An input with both senses gives one group per state, each with its own ``when``.
 
-6. Pin capacitance
+7. Pin capacitance
 ==================
 
 Input pin capacitance is the charge delivered by the input's source over the whole transient, divided by the swing,
 at the middle slew and load of the pin's starting grid, with the first sensitising side state of the pin's first arc.
 The rising and falling input give rise_capacitance and fall_capacitance.
 
-7. Cache
+8. Cache
 ========
 
 Results are cached in build/cache/KEY.txt. The key is a SHA-256 over the deck text, the workers' .spiceinit text, the

@@ -89,6 +89,7 @@ KitLocation KitLocation::find(const std::string& libraryName) {
     location.libertyFolder_ = reference / "nldm";
     location.libertySuffix_ = ".lib.gz";
     location.netlistFile_ = requireFile(reference / "cdl/sky130_fd_sc_hdll.cdl", "kit netlist");
+    location.netlistForm_ = netlist::NetlistForm::Cdl;
     location.lefFile_ = findHdllLef(reference / "lef");
   }
   if (!std::filesystem::is_directory(location.libertyFolder_))

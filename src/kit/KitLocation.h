@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "netlist/SpiceLibrary.h"
+
 namespace tavlo::kit {
 
 // The only code that names kit paths
@@ -24,6 +26,7 @@ public:
   // Liberty file of a corner named as the kit names its files (tt_025C_1v80); throws when missing
   std::filesystem::path libertyFile(const std::string& cornerName) const;
   const std::filesystem::path& netlistFile() const { return netlistFile_; }
+  netlist::NetlistForm netlistForm() const { return netlistForm_; }  // hdll ships CDL only
   const std::filesystem::path& lefFile() const { return lefFile_; }
   const std::filesystem::path& modelLibrary() const { return modelLibrary_; }
 
@@ -37,6 +40,7 @@ private:
   std::filesystem::path libertyFolder_;
   std::string libertySuffix_;
   std::filesystem::path netlistFile_;
+  netlist::NetlistForm netlistForm_ = netlist::NetlistForm::Spice;
   std::filesystem::path lefFile_;
   std::filesystem::path modelLibrary_;
 };

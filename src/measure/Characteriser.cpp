@@ -71,9 +71,9 @@ bool Characteriser::ChargeKey::operator<(const ChargeKey& other) const {
 
 Characteriser::Characteriser(run::SpiceRunner& runner, const std::filesystem::path& templates,
                              deck::CircuitSetting circuit, deck::Thresholds thresholds, ErrorBound bound,
-                             int maxAddedPerAxis)
+                             int maxAddedPerAxis, std::string deckPrefix)
     : runner_(runner), circuit_(std::move(circuit)), thresholds_(thresholds), bound_(bound),
-      maxAddedPerAxis_(maxAddedPerAxis), nldmTemplate_(deck::DeckTemplate::load(templates / "nldm_arc.sp")) {}
+      maxAddedPerAxis_(maxAddedPerAxis), deckPrefix_(std::move(deckPrefix)), nldmTemplate_(deck::DeckTemplate::load(templates / "nldm_arc.sp")) {}
 
 size_t Characteriser::findArcForPin(size_t cell, const std::string& pin) const {
   const auto& arcs = (*cells_)[cell].arcs;
@@ -173,7 +173,7 @@ void Characteriser::runRequests(const std::vector<Request>& requests, const std:
   std::vector<std::vector<const Request*>> members;
   for (const auto& [key, group] : groups) {
     const auto& setup = (*cells_)[key.first];
-    std::string name = shortName(setup.name) + "_" + key.second + "_" + conditionName((*corners_)[0].corner) + "_" + stem;
+    std::string name = deckPrefix_ + "_" + shortName(setup.name) + "_" + key.second + "_" + conditionName((*corners_)[0].corner) + "_" + stem;
     std::vector<deck::StimulusPoint> points;
     for (const Request* request : group) {
       points.push_back(stimulus(*request, windowFactor));

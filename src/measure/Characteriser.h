@@ -88,8 +88,9 @@ struct RunCounts {
 
 class Characteriser {
 public:
+  // Deck names start with deckPrefix, which tells apart libraries that share a worker folder
   Characteriser(run::SpiceRunner& runner, const std::filesystem::path& templates, deck::CircuitSetting circuit,
-                deck::Thresholds thresholds, ErrorBound bound, int maxAddedPerAxis);
+                deck::Thresholds thresholds, ErrorBound bound, int maxAddedPerAxis, std::string deckPrefix);
 
   // Results indexed by cell, then corner. Every corner shares the circuit's process and temperature.
   std::vector<std::vector<CellResult>> characterise(const std::vector<CellSetup>& cells,
@@ -133,6 +134,7 @@ private:
   deck::Thresholds thresholds_;
   ErrorBound bound_;
   int maxAddedPerAxis_;
+  std::string deckPrefix_;
   deck::DeckTemplate nldmTemplate_;
   const std::vector<CellSetup>* cells_ = nullptr;
   const std::vector<CornerSetting>* corners_ = nullptr;

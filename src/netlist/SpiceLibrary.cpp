@@ -10,6 +10,7 @@
 
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "netlist/CdlCard.h"
 
 namespace tavlo::netlist {
 
@@ -60,14 +61,14 @@ std::string Subcircuit::text() const {
   return result;
 }
 
-SpiceLibrary::SpiceLibrary(const std::filesystem::path& file) : sourceName_(file.string()) {
-  parse(readTextFile(file));
+SpiceLibrary::SpiceLibrary(const std::filesystem::path& file, NetlistForm form) : sourceName_(file.string()) {
+  parse(readTextFile(file), form);
 }
 
-SpiceLibrary SpiceLibrary::fromText(const std::string& text, const std::string& sourceName) {
+SpiceLibrary SpiceLibrary::fromText(const std::string& text, const std::string& sourceName, NetlistForm form) {
   SpiceLibrary library;
   library.sourceName_ = sourceName;
-  library.parse(text);
+  library.parse(text, form);
   return library;
 }
 
@@ -85,7 +86,7 @@ const Subcircuit& SpiceLibrary::subcircuit(const std::string& name) const {
   return *found;
 }
 
-void SpiceLibrary::parse(const std::string& text) {
+void SpiceLibrary::parse(const std::string& text, NetlistForm form) {
   auto fail = [this](std::size_t number, const std::string& message) {
     throw Error(sourceName_ + ":" + std::to_string(number) + ": " + message);
   };
@@ -97,7 +98,7 @@ void SpiceLibrary::parse(const std::string& text) {
   std::size_t number = 0;
   while (std::getline(stream, raw)) {
     ++number;
-    std::string line = trim(raw);
+    std::string line = trim(form == NetlistForm::Cdl ? stripCdlComment(raw) : raw);
     if (line.empty() || line[0] == '*')
       continue;
     if (line[0] == '+') {
@@ -147,7 +148,11 @@ void SpiceLibrary::parse(const std::string& text) {
     } else if (!std::isalpha(static_cast<unsigned char>(line.text[0]))) {
       fail(line.number, "unsupported card inside subcircuit " + current.name + ": " + line.text);
     } else {
-      current.cards.push_back(line.text);
+      try {
+        current.cards.push_back(form == NetlistForm::Cdl ? convertCdlCard(line.text) : line.text);
+      } catch (const Error& error) {
+        fail(line.number, error.what());
+      }
     }
   }
   if (open)

@@ -22,13 +22,17 @@ struct Subcircuit {
   std::string text() const;
 };
 
+// SPICE as the kit's ngspice models take it, or CDL, whose device cards are converted to that form
+enum class NetlistForm { Spice, Cdl };
+
 class SpiceLibrary {
 public:
   // Reads a netlist file holding only subcircuits, comments and blank lines
-  explicit SpiceLibrary(const std::filesystem::path& file);
+  explicit SpiceLibrary(const std::filesystem::path& file, NetlistForm form = NetlistForm::Spice);
 
   // Same parse of text already in memory; sourceName stands for the file in messages
-  static SpiceLibrary fromText(const std::string& text, const std::string& sourceName);
+  static SpiceLibrary fromText(const std::string& text, const std::string& sourceName,
+                               NetlistForm form = NetlistForm::Spice);
 
   const std::string& sourceName() const { return sourceName_; }
   const std::vector<Subcircuit>& subcircuits() const { return subcircuits_; }
@@ -41,7 +45,7 @@ public:
 
 private:
   SpiceLibrary() = default;
-  void parse(const std::string& text);
+  void parse(const std::string& text, NetlistForm form);
 
   std::string sourceName_;
   std::vector<Subcircuit> subcircuits_;

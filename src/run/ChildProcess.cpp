@@ -15,6 +15,8 @@
 
 #include "common/Error.h"
 
+extern char** environ;
+
 namespace tavlo::run {
 
 namespace {
@@ -60,11 +62,32 @@ void writeAll(int descriptor, const std::string& text, const std::filesystem::pa
   }
 }
 
+// This process's environment with the settings applied, as NAME=VALUE entries
+std::vector<std::string> childEnvironment(const EnvironmentSettings& environment) {
+  std::vector<std::string> entries;
+  for (char** entry = environ; *entry; ++entry) {
+    const std::string text = *entry;
+    const std::string name = text.substr(0, text.find('='));
+    bool replaced = false;
+    for (const auto& [setName, value] : environment)
+      replaced = replaced || setName == name;
+    if (!replaced)
+      entries.push_back(text);
+  }
+  for (const auto& [name, value] : environment) {
+    if (name.empty() || name.find('=') != std::string::npos)
+      throw Error("runProcess: '" + name + "' is not an environment variable name");
+    entries.push_back(name + "=" + value);
+  }
+  return entries;
+}
+
 }  // namespace
 
 ProcessResult runProcess(const std::vector<std::string>& arguments,
                          const std::filesystem::path& workingFolder,
-                         const std::filesystem::path& outputFile) {
+                         const std::filesystem::path& outputFile,
+                         const EnvironmentSettings& environment) {
   if (arguments.empty())
     throw Error("runProcess needs a program");
   ProcessResult result;
@@ -75,6 +98,12 @@ ProcessResult runProcess(const std::vector<std::string>& arguments,
     argv.push_back(const_cast<char*>(argument.c_str()));
   argv.push_back(nullptr);
   const std::string folder = workingFolder.string();
+  const std::vector<std::string> environmentEntries =
+      environment.empty() ? std::vector<std::string>() : childEnvironment(environment);
+  std::vector<char*> envp;
+  for (const auto& entry : environmentEntries)
+    envp.push_back(const_cast<char*>(entry.c_str()));
+  envp.push_back(nullptr);
 
   // Every descriptor is close-on-exec, so that no other worker's child holds it open
   FileDescriptor file;
@@ -101,7 +130,10 @@ ProcessResult runProcess(const std::vector<std::string>& arguments,
         dup2(outputWrite.get(), 2) < 0) {
       failure = errno;
     } else {
-      execvp(argv[0], argv.data());
+      if (environment.empty())
+        execvp(argv[0], argv.data());
+      else
+        execvpe(argv[0], argv.data(), envp.data());
       failure = errno;
     }
     ssize_t written = write(execWrite.get(), &failure, sizeof failure);

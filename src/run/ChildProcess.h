@@ -6,6 +6,7 @@
 
 #include <filesystem>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace tavlo::run {
@@ -18,11 +19,16 @@ struct ProcessResult {
   int signal = 0;            // signal that ended the program, 0 if it exited
 };
 
+// Variables set in the child's environment, each over any inherited variable of the same name
+using EnvironmentSettings = std::vector<std::pair<std::string, std::string>>;
+
 // Runs arguments[0] (looked up in PATH) in workingFolder with standard input from /dev/null and waits for it.
 // Standard output and standard error share one pipe, as `>FILE 2>&1` would, which keeps the order of the
-// program's writes. When outputFile is not empty the output is also written there as it arrives.
+// program's writes. When outputFile is not empty the output is also written there as it arrives. The child
+// inherits this process's environment with the settings applied.
 ProcessResult runProcess(const std::vector<std::string>& arguments,
                          const std::filesystem::path& workingFolder,
-                         const std::filesystem::path& outputFile);
+                         const std::filesystem::path& outputFile,
+                         const EnvironmentSettings& environment = {});
 
 }  // namespace tavlo::run

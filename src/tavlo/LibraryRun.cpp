@@ -6,7 +6,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <set>
+#include <tuple>
 
 #include "common/Error.h"
 #include "common/TextFile.h"
@@ -98,7 +100,7 @@ LibraryRun::LibraryRun(std::filesystem::path root, std::string runName, LibraryR
 
 LibraryOutcome LibraryRun::execute() {
   LibraryOutcome outcome;
-  outcome.library = request_.name;
+  outcome.library = request_.label;
   auto location = kit::KitLocation::find(request_.name);
   auto limits = ArcLimits::read(root_ / request_.limits);
   measure::ErrorBound bound{limits.percent, limits.picoseconds * 1e-12};
@@ -114,9 +116,19 @@ LibraryOutcome LibraryRun::execute() {
                               kitThresholds.slewUpperRise / 100, kitThresholds.slewUpperFall / 100,
                               header.slewDerate()};
 
-  // Netlists cut from the kit
-  netlist::SpiceLibrary spice(location.netlistFile());
+  // Netlists cut from the kit, or given files included as they are
+  netlist::SpiceLibrary spice(location.netlistFile(), location.netlistForm());
   netlist::NetlistPreparer preparer(spice, runFolder / "netlists");
+  std::map<std::string, netlist::SpiceLibrary> given;
+  auto cellNetlist = [&](const std::string& name) -> std::pair<std::vector<std::string>, std::filesystem::path> {
+    if (request_.netlists.empty())
+      return {spice.subcircuit(name).ports, workRelative(preparer.prepare(name), runFolder)};
+    std::filesystem::path file = root_ / request_.netlists / (name + ".spice");
+    auto found = given.find(name);
+    if (found == given.end())
+      found = given.emplace(name, netlist::SpiceLibrary(file)).first;
+    return {found->second.subcircuit(name).ports, workRelative(file, runFolder)};
+  };
 
   std::vector<kit::KitCell> kitCells;
   std::vector<measure::CellSetup> setups;
@@ -127,8 +139,7 @@ LibraryOutcome LibraryRun::execute() {
 
     measure::CellSetup setup;
     setup.name = name;
-    setup.ports = spice.subcircuit(name).ports;
-    setup.netlist = workRelative(preparer.prepare(name), runFolder);
+    std::tie(setup.ports, setup.netlist) = cellNetlist(name);
     std::vector<const kit::KitPin*> outputs;
     for (const auto& pin : kitCell.pins()) {
       if (pin.direction == "input")
@@ -159,8 +170,7 @@ LibraryOutcome LibraryRun::execute() {
   std::vector<std::vector<measure::CellResult>> results(setups.size(),
                                                         std::vector<measure::CellResult>(corners.size()));
   std::string inverter = location.cellName("inv_1");
-  std::filesystem::path inverterNetlist = workRelative(preparer.prepare(inverter), runFolder);
-  const auto& inverterPorts = spice.subcircuit(inverter).ports;
+  auto [inverterPorts, inverterNetlist] = cellNetlist(inverter);
   auto inverterCell = kit::KitCell::readCell(*kitLibrary, inverter, header);
   double pilotInputSlew = kitArc(inverterCell.requirePin("Y"),
                                  measure::findArcs(measure::LogicFunction(inverterCell.requirePin("Y").function),
@@ -180,7 +190,7 @@ LibraryOutcome LibraryRun::execute() {
     deck::CircuitSetting pilotCircuit = circuit;
     pilotCircuit.netlist = inverterNetlist;
     measure::SlewPilot pilot(runner_, root_ / "templates", pilotCircuit, thresholds);
-    auto slews = pilot.measure("pilot_" + conditionName, inverter, inverterPorts, voltages, pilotInputSlew);
+    auto slews = pilot.measure("pilot_" + request_.label + "_" + conditionName, inverter, inverterPorts, voltages, pilotInputSlew);
     auto scales = measure::SlewPilot::scales(slews, reference);
     for (const auto& [voltage, measured] : slews)
       outcome.pilotSlews[conditionName + " " + formatNumber(voltage) + " V"] = measured;
@@ -192,7 +202,8 @@ LibraryOutcome LibraryRun::execute() {
     }
 
     // Tables of every cell at these corners
-    measure::Characteriser characteriser(runner_, root_ / "templates", circuit, thresholds, bound, kMostAddedPerAxis);
+    measure::Characteriser characteriser(runner_, root_ / "templates", circuit, thresholds, bound, kMostAddedPerAxis,
+                                         request_.label);
     auto found = characteriser.characterise(setups, settings);
     for (size_t cell = 0; cell < setups.size(); ++cell)
       for (size_t member = 0; member < members.size(); ++member)
@@ -229,6 +240,8 @@ LibraryOutcome LibraryRun::execute() {
                                std::string(kReferenceCorner) + " header; no table value is taken from it.");
     library.comments.push_back("Device models: combined model library, section " + corner.process + ", " +
                                formatNumber(corner.temperature) + " C, " + formatNumber(corner.voltage) + " V.");
+    if (!request_.netlists.empty())
+      library.comments.push_back("Netlists: " + request_.netlists.string() + "/CELL.spice, included as they are.");
     if (corner.extrapolated())
       library.comments.push_back("The device models are extrapolated at this temperature, outside -40 to 125 C.");
 
@@ -297,7 +310,7 @@ LibraryOutcome LibraryRun::execute() {
       written.cellsWritten.push_back(setup.name);
     }
 
-    written.libertyFile = runFolder / "lib" / request_.name / (corner.name + ".lib");
+    written.libertyFile = request_.libertyFile(runFolder, corner.name);
     if (library.cells.empty()) {
       std::filesystem::remove(written.libertyFile);
       written.libertyFile.clear();

@@ -65,7 +65,7 @@ RunConfig RunConfig::read(const std::filesystem::path& path) {
     const toml::table* table = element.as_table();
     if (!table)
       throw Error(where + ": [[library]] must be a table");
-    refuseUnknownKeys(*table, {"name", "cells", "corners", "limits"}, where + " [[library]]");
+    refuseUnknownKeys(*table, {"name", "label", "cells", "corners", "limits", "netlists"}, where + " [[library]]");
     LibraryRequest request;
     auto libraryName = (*table)["name"].value<std::string>();
     auto limits = (*table)["limits"].value<std::string>();
@@ -73,11 +73,34 @@ RunConfig RunConfig::read(const std::filesystem::path& path) {
       throw Error(where + ": each [[library]] needs name and limits");
     request.name = *libraryName;
     request.limits = *limits;
+    request.label = request.name;
+    if ((*table)["label"]) {
+      auto label = (*table)["label"].value<std::string>();
+      if (!label)
+        throw Error(where + ": label must be a name");
+      request.label = *label;
+    }
+    if (!std::regex_match(request.label, std::regex(R"([A-Za-z0-9_-]+)")))
+      throw Error(where + ": label must be letters, digits, _ or -");
+    if ((*table)["netlists"]) {
+      auto netlists = (*table)["netlists"].value<std::string>();
+      if (!netlists || netlists->empty())
+        throw Error(where + ": netlists must name a folder");
+      request.netlists = *netlists;
+    }
     request.cells = stringList(*table, "cells", where + " [[library]] " + request.name);
     request.corners = stringList(*table, "corners", where + " [[library]] " + request.name);
+    for (const auto& other : config.libraries)
+      if (other.label == request.label)
+        throw Error(where + ": two libraries write lib/" + request.label + "; give one a label");
     config.libraries.push_back(request);
   }
   return config;
+}
+
+std::filesystem::path LibraryRequest::libertyFile(const std::filesystem::path& runFolder,
+                                                  const std::string& corner) const {
+  return runFolder / "lib" / label / (corner + ".lib");
 }
 
 ArcLimits ArcLimits::read(const std::filesystem::path& path) {

@@ -12,9 +12,14 @@ namespace tavlo {
 
 struct LibraryRequest {
   std::string name;                  // sky130_fd_sc_hd
+  std::string label;                 // folder under lib/, the name unless given
   std::vector<std::string> cells;    // inv_1
   std::vector<std::string> corners;  // tt_025C_0v40
   std::filesystem::path limits;      // the locked limits file whose bound the grids meet
+  std::filesystem::path netlists;    // folder of CELL.spice included as they are; empty for the kit's
+
+  // lib/LABEL/CORNER.lib under the run's folder
+  std::filesystem::path libertyFile(const std::filesystem::path& runFolder, const std::string& corner) const;
 };
 
 struct RunConfig {

@@ -11,6 +11,8 @@
 #include "common/TextFile.h"
 #include "run/SpiceRunner.h"
 #include "tavlo/LibraryRun.h"
+#include "tavlo/MappingCheckRun.h"
+#include "tavlo/PathCheckRun.h"
 #include "tavlo/RunConfig.h"
 #include "tavlo/RunReport.h"
 
@@ -50,10 +52,21 @@ int main(int argc, char** argv) {
   run->add_option("config", configPath, "Run configuration, runs/NAME.toml")->required();
   run->add_option("--workers", workers, "ngspice workers (default: the number of cores)");
 
+  std::string checkName;
+  std::string checkConfigPath;
+  auto* check = app.add_subcommand("check", "One of the project's own checks on a run's written libraries");
+  check->add_option("name", checkName, "mapping or paths")->required()->check(CLI::IsMember({"mapping", "paths"}));
+  check->add_option("config", checkConfigPath, "Run configuration, runs/NAME.toml")->required();
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (run->parsed())
       return runCommand(configPath, workers);
+    if (check->parsed()) {
+      auto config = tavlo::RunConfig::read(checkConfigPath);
+      auto root = std::filesystem::current_path();
+      return checkName == "mapping" ? tavlo::runMappingCheck(root, config) : tavlo::runPathCheck(root, config);
+    }
   } catch (const tavlo::Error& error) {
     std::cerr << "tavlo: " << error.what() << "\n";
     return 1;

@@ -1,0 +1,264 @@
+// ----------------------------------------------------------------------------
+// PathToolTest.cpp
+// Paths check against real OpenSTA and ngspice runs
+// ----------------------------------------------------------------------------
+#include <cmath>
+#include <filesystem>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+#include <gtest/gtest.h>
+
+#include "check/PathDeck.h"
+#include "check/PathLiberty.h"
+#include "check/StaPathReport.h"
+#include "check/StructuralDesign.h"
+#include "check/TimedPath.h"
+#include "common/Error.h"
+#include "common/TextFile.h"
+#include "kit/KitLocation.h"
+#include "netlist/NetlistPreparer.h"
+#include "netlist/SpiceLibrary.h"
+#include "run/SpiceRunner.h"
+#include "tavlo/PathCheckRun.h"
+#include "tavlo/RunConfig.h"
+
+using namespace tavlo;
+using namespace tavlo::check;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const fs::path sourceFolder = TAVLO_SOURCE_DIR;
+const fs::path casesFolder = fs::path(TAVLO_TEST_CASES) / "paths";
+const std::string kInverter = "sky130_fd_sc_hd__inv_1";
+
+// Fresh folder under the system's temporary folder, removed at the end of the test
+class ScratchFolder {
+public:
+  explicit ScratchFolder(const std::string& name)
+      : path_(fs::temp_directory_path() / ("tavlo-paths-test-" + std::to_string(getpid()) + "-" + name)) {
+    fs::remove_all(path_);
+    fs::create_directories(path_);
+  }
+  ~ScratchFolder() { fs::remove_all(path_); }
+  const fs::path& path() const { return path_; }
+
+private:
+  fs::path path_;
+};
+
+StaPathRequest oneInverterRequest(const fs::path& liberty, const fs::path& log) {
+  StaPathRequest request;
+  request.script = sourceFolder / "sta" / "path_delay.tcl";
+  request.liberty = liberty;
+  request.verilog = casesFolder / "one_inverter.v";
+  request.top = "one_inverter";
+  request.input = "in";
+  request.output = "out";
+  request.inputSlew = 0.1;    // ns, index_1[1] of the case file
+  request.outputLoad = 0.005; // pF, index_2[1]
+  request.log = log;
+  return request;
+}
+
+std::string lastLine(const std::string& text) {
+  std::istringstream stream(text);
+  std::string line, last;
+  while (std::getline(stream, line))
+    last = line;
+  return last;
+}
+
+// A project root holding the check's design, script and template, the kit's netlists cut as a run cuts
+// them, and a Liberty file of the test's choice for sky130_fd_sc_hd at tt_025C_1v80
+class PathCheckRoot {
+public:
+  PathCheckRoot(const std::string& name, const fs::path& design, const fs::path& liberty) : folder_(name) {
+    const fs::path& root = folder_.path();
+    fs::create_directories(root / "designs");
+    fs::create_directories(root / "sta");
+    fs::create_directories(root / "templates");
+    fs::copy_file(design, root / "designs" / "timed_path.v");
+    fs::copy_file(sourceFolder / "sta" / "path_delay.tcl", root / "sta" / "path_delay.tcl");
+    fs::copy_file(sourceFolder / "templates" / "timed_path.sp", root / "templates" / "timed_path.sp");
+
+    auto location = kit::KitLocation::find("sky130_fd_sc_hd");
+    netlist::SpiceLibrary spice(location.netlistFile());
+    netlist::NetlistPreparer preparer(spice, root / "build" / "paths_test" / "netlists");
+    preparer.prepare(location.cellName("inv_1"));
+    preparer.prepare(location.cellName("nand2_1"));
+    preparer.prepare(location.cellName("buf_1"));
+    if (!liberty.empty()) {
+      fs::path written = root / "build" / "paths_test" / "lib" / "sky130_fd_sc_hd" / "tt_025C_1v80.lib";
+      fs::create_directories(written.parent_path());
+      fs::copy_file(liberty, written);
+    }
+
+    config_.name = "paths_test";
+    LibraryRequest request;
+    request.name = "sky130_fd_sc_hd";
+    request.label = "sky130_fd_sc_hd";
+    request.cells = {"inv_1", "nand2_1", "buf_1"};
+    request.corners = {"tt_025C_1v80"};
+    config_.libraries.push_back(request);
+  }
+
+  // Exit status and standard output of the check
+  std::pair<int, std::string> check() const {
+    testing::internal::CaptureStdout();
+    int status = runPathCheck(folder_.path(), config_);
+    return {status, testing::internal::GetCapturedStdout()};
+  }
+
+  fs::path csv() const { return folder_.path() / "build" / "paths_test" / "checks" / "paths.csv"; }
+
+private:
+  ScratchFolder folder_;
+  RunConfig config_;
+};
+
+}  // namespace
+
+// OpenSTA on a hand-written table: a rising input makes the inverter's output fall, so its delay is
+// cell_fall[1][1] = 0.043 ns, and a falling input gives cell_rise[1][1] = 0.058 ns. Exchanged edges or a
+// factor of 2 miss the 0.1 % tolerance by far.
+TEST(StaPathRun, OneInverterAtAGridPointIsTheTableValue) {
+  ScratchFolder folder("grid");
+  auto liberty = PathLiberty::read(casesFolder / "small_inverter.lib", {kInverter}, kInverter);
+  auto request = oneInverterRequest(casesFolder / "small_inverter.lib", folder.path() / "sta.txt");
+  request.inputSlew = liberty.inputSlew() / liberty.timeScale();
+  request.outputLoad = liberty.outputLoad() / liberty.capacitanceScale();
+  EXPECT_DOUBLE_EQ(request.inputSlew, 0.1);
+  EXPECT_DOUBLE_EQ(request.outputLoad, 0.005);
+
+  auto report = StaPathReport::run(request);
+  EXPECT_EQ(report.rise.stages, 1);
+  EXPECT_FALSE(report.rise.outputRises);
+  EXPECT_TRUE(report.fall.outputRises);
+  EXPECT_NEAR(report.rise.delay, 0.043e-9, 0.001 * 0.043e-9);
+  EXPECT_NEAR(report.fall.delay, 0.058e-9, 0.001 * 0.058e-9);
+  EXPECT_TRUE(fs::exists(folder.path() / "sta.txt"));
+}
+
+// OpenSTA takes 1'b1 on a side input as logic one, so the path runs through the other input's arc, and 1'b0
+// as logic zero, which blocks the path. The A and B arcs of the case file have different tables.
+TEST(StaPathRun, SideInputTiesAreConstants) {
+  ScratchFolder folder("ties");
+  auto request = oneInverterRequest(casesFolder / "small_nand.lib", folder.path() / "sta.txt");
+  request.top = "one_nand";
+  auto timeWith = [&](const std::string& name, const std::string& connections) {
+    request.verilog = folder.path() / (name + ".v");
+    writeTextFile(request.verilog, StructuralDesign::parse("module one_nand (in, out);\n  input in;\n  output out;\n"
+                                                           "  sky130_fd_sc_hd__nand2_1 stage1 (" + connections +
+                                                           ");\nendmodule\n", name).text());
+    return StaPathReport::run(request);
+  };
+
+  auto onA = timeWith("on_a", ".A(in), .B(1'b1), .Y(out)");
+  EXPECT_NEAR(onA.rise.delay, 0.044e-9, 0.001 * 0.044e-9);
+  EXPECT_NEAR(onA.fall.delay, 0.034e-9, 0.001 * 0.034e-9);
+  auto onB = timeWith("on_b", ".A(1'b1), .B(in), .Y(out)");
+  EXPECT_NEAR(onB.rise.delay, 0.064e-9, 0.001 * 0.064e-9);
+  EXPECT_NEAR(onB.fall.delay, 0.054e-9, 0.001 * 0.054e-9);
+  try {
+    timeWith("blocked", ".A(in), .B(1'b0), .Y(out)");
+    FAIL() << "OpenSTA found a path through a NAND with a side input tied low";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("0 paths from in to out"), std::string::npos) << error.what();
+  }
+}
+
+TEST(StaPathRun, WarningLineFailsTheRun) {
+  ScratchFolder folder("warning");
+  try {
+    StaPathReport::run(oneInverterRequest(casesFolder / "warning_inverter.lib", folder.path() / "sta.txt"));
+    FAIL() << "no error for an OpenSTA warning";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("OpenSTA line not understood: Warning 1245"), std::string::npos)
+        << error.what();
+  }
+}
+
+TEST(StaPathRun, TruncatedLibertyFailsTheRun) {
+  ScratchFolder folder("truncated");
+  EXPECT_THROW(StaPathReport::run(oneInverterRequest(casesFolder / "truncated_inverter.lib", folder.path() / "sta.txt")),
+               Error);
+}
+
+// The path deck of a one-stage hd inv_1 at 1.80 V against inverter_by_hand.sp, which drives two copies of the
+// cell from its own sources in one transient and measures with when. Rising and falling inputs differ by far
+// more than the 1 % tolerance, so exchanged edges fail.
+TEST(PathDeckSimulation, OneInverterAt1v80AgainstAHandWrittenDeck) {
+  ScratchFolder folder("deck");
+  auto location = kit::KitLocation::find("sky130_fd_sc_hd");
+  netlist::SpiceLibrary spice(location.netlistFile());
+  auto netlist = netlist::NetlistPreparer(spice, folder.path() / "netlists").prepare(kInverter);
+
+  auto design = StructuralDesign::read(casesFolder / "one_inverter.v");
+  TimedPath path(design, {{kInverter, {{"A"}, "Y", {{"A", true}}}}});
+  PathDeck deck("paths_one_inverter", design, path, {{kInverter, {netlist, spice.subcircuit(kInverter).ports}}});
+  deck::Thresholds thresholds{0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0};
+  PathStimulus stimulus{1e-10, 5e-15, 2e-10, 1.5e-9, 1e-12};
+  std::string text = deck.text(deck::DeckTemplate::load(sourceFolder / "templates" / "timed_path.sp"),
+                               {location.modelLibrary(), "tt", 25, 1.8}, thresholds, stimulus);
+  std::string byHand = deck::DeckTemplate::load(casesFolder / "inverter_by_hand.sp")
+                           .fill({{"models", location.modelLibrary().string()}, {"netlist", netlist.string()}});
+
+  run::SpiceRunner runner(folder.path() / "work", folder.path() / "cache", 2);
+  auto outcomes = runner.run({{"paths_one_inverter", text, PathDeck::kPoints}, {"inverter_by_hand", byHand, 1}}, "test");
+  ASSERT_FALSE(outcomes[0].result.failed) << outcomes[0].output;
+  ASSERT_FALSE(outcomes[1].result.failed) << outcomes[1].output;
+  double rise = outcomes[0].result.points.at(0).value("delay");
+  double fall = outcomes[0].result.points.at(1).value("delay");
+  double handRise = outcomes[1].result.points.at(0).value("rise");
+  double handFall = outcomes[1].result.points.at(0).value("fall");
+
+  EXPECT_GT(std::fabs(handRise - handFall) / handRise, 0.1);
+  EXPECT_NEAR(rise, handRise, 0.01 * handRise);
+  EXPECT_NEAR(fall, handFall, 0.01 * handFall);
+}
+
+// The whole check on a made-up project root
+
+TEST(PathCheckRun, MissingLibertyFails) {
+  PathCheckRoot root("missing", sourceFolder / "designs" / "timed_path.v", {});
+  auto [status, output] = root.check();
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(output.find("could not run: sky130_fd_sc_hd tt_025C_1v80: "), std::string::npos) << output;
+  EXPECT_NE(output.find("tt_025C_1v80.lib"), std::string::npos) << output;
+  EXPECT_EQ(lastLine(output).rfind("PATHS FAIL: no path was timed", 0), 0u) << output;
+}
+
+TEST(PathCheckRun, TruncatedLibertyFails) {
+  PathCheckRoot root("truncated", sourceFolder / "designs" / "timed_path.v", casesFolder / "truncated_inverter.lib");
+  auto [status, output] = root.check();
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(output.find("could not run: sky130_fd_sc_hd tt_025C_1v80: "), std::string::npos) << output;
+  EXPECT_EQ(lastLine(output).rfind("PATHS FAIL", 0), 0u) << output;
+}
+
+TEST(PathCheckRun, OpenStaWarningFails) {
+  PathCheckRoot root("warning", casesFolder / "one_inverter.v", casesFolder / "warning_inverter.lib");
+  auto [status, output] = root.check();
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(output.find("OpenSTA line not understood: Warning 1245"), std::string::npos) << output;
+  EXPECT_EQ(lastLine(output).rfind("PATHS FAIL", 0), 0u) << output;
+}
+
+// The hand-written tables are far faster than the kit's inverter, so both edges reach ngspice and miss
+TEST(PathCheckRun, LibertyFarFromTheCellFails) {
+  PathCheckRoot root("far", casesFolder / "one_inverter.v", casesFolder / "small_inverter.lib");
+  auto [status, output] = root.check();
+  EXPECT_EQ(status, 1);
+  EXPECT_EQ(output.find("could not run"), std::string::npos) << output;
+  EXPECT_EQ(lastLine(output).rfind("PATHS FAIL: worst error", 0), 0u) << output;
+  std::string csv = readTextFile(root.csv());
+  EXPECT_EQ(csv.rfind("library,corner,edge,stages,input_slew,output_load,sta_delay,spice_delay,error_pct\n", 0), 0u);
+  EXPECT_NE(csv.find("sky130_fd_sc_hd,tt_025C_1v80,rise,1,1e-10,5e-15,"), std::string::npos) << csv;
+  EXPECT_NE(csv.find("sky130_fd_sc_hd,tt_025C_1v80,fall,1,1e-10,5e-15,"), std::string::npos) << csv;
+}

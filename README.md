@@ -5,10 +5,12 @@ of 0.400 to 0.625 V that the kit's Liberty files do not cover. Every table comes
 kit's transistor netlists on the kit's device models. The 1.80 V corner is characterised too, so that the tables can be
 compared with the kit's own.
 
-This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at tt_025C_1v80, tt_025C_0v60 and
-tt_025C_0v40: NLDM delay and transition tables of every arc, with every sensitising side state simulated and the
-slowest one written, and input pin capacitance. The parts of the specification that are not built yet are listed,
-one row each, in signoff/pending.
+This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1, and their sky130_fd_sc_hdll twins, at
+tt_025C_1v80, tt_025C_0v60 and tt_025C_0v40, and the hd pair once more from Magic-extracted netlists at tt_025C_1v80.
+It writes NLDM delay and transition tables of every arc, with every sensitising side state simulated and the slowest
+one written, and input pin capacitance. Two checks of its own judge the written models as designs use them: Yosys
+maps a small design onto every written Liberty file, and OpenSTA times a path of sixteen stages against ngspice. The
+parts of the specification that are not built yet are listed, one row each, in signoff/pending.
 
 ## 1. Fresh machine
 
@@ -19,7 +21,10 @@ runs sign-off on it.
     make sample
     make test
 
-.ci/run installs the Debian packages that the build uses, calls `make test` and prints signoff/pending at its end.
+`make sample` first runs `signoff extract` on signoff/sample_hd_extracted.toml, which writes the Magic-extracted hd
+netlists into build/extracted/. `make test` runs the unit tests, the project's mapping and paths checks on the sample,
+and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
+Debian packages that the build uses, calls `make test` and prints signoff/pending at its end.
 
 ## 2. Tools
 
@@ -30,13 +35,14 @@ python3-matplotlib).
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation |
-| OpenSTA (`sta`) | the Liberty writer's tests |
-| Yosys | the Liberty writer's tests |
-| `signoff` | sign-off of the written Liberty files |
+| OpenSTA (`sta`) | the paths check and the Liberty writer's tests |
+| Yosys | the mapping check and the Liberty writer's tests |
+| `signoff` | sign-off of the written Liberty files, and the Magic-extracted hd netlists (`signoff extract`) |
 | sky130A and sky130_fd_sc_hdll under $PDK_ROOT | netlists, device models, the kit's header and grids |
 
 `signoff` is the project's sign-off. It is configured in signoff/NAME.toml, and CI runs `signoff run` whole on each
-sample configuration. Only a last line of SIGNOFF PASS is signed off.
+sample configuration. Only a last line of SIGNOFF PASS is signed off. The error histograms are drawn by Debian's
+python3, where python3-matplotlib installs.
 
 ## 3. Cells
 
@@ -49,9 +55,11 @@ The repository is laid out by stage, as the following table shows.
 
 | Path | Holds |
 |---|---|
-| src/kit, src/netlist, src/deck, src/run, src/measure, src/liberty | the C++17 library, one folder per stage |
+| src/kit, src/netlist, src/deck, src/run, src/measure, src/liberty, src/check | the C++17 library, one folder per stage |
 | src/tavlo | the `tavlo` front end and the run pipeline |
 | templates/ | SPICE deck templates |
+| designs/, sta/, synth/ | small Verilog designs, OpenSTA Tcl and Yosys scripts of the checks |
+| scripts/ | thin matplotlib plots and report summaries of CSV and JSON files |
 | runs/ | run configurations |
 | signoff/ | sign-off configurations, the locked limits copies, and pending |
 | tests/unit, tests/cases, tests/fixtures, tests/faults | unit tests, own inputs, outside files, planted faults |
@@ -61,6 +69,11 @@ The repository is laid out by stage, as the following table shows.
 ## 5. Commands
 
 `tavlo run runs/NAME.toml [--workers N]` characterises every library of a run configuration into build/NAME/:
-lib/LIBRARY/CORNER.lib, the cut netlists, one work folder per ngspice worker, and report.md. Results are cached in
-build/cache by a SHA-256 over each deck's text, the workers' .spiceinit, the ngspice version and every file the deck
-includes, so an unchanged rerun simulates nothing.
+lib/LABEL/CORNER.lib, the cut netlists, one work folder per ngspice worker, and report.md. A library's label is its
+name unless the configuration gives one, as the extracted hd library does. Results are cached in build/cache by a
+SHA-256 over each deck's text, the workers' .spiceinit, the ngspice version and every file the deck includes, so an
+unchanged rerun simulates nothing.
+
+`tavlo check mapping runs/NAME.toml` and `tavlo check paths runs/NAME.toml` run the project's own checks on what the
+run wrote. Each writes its compared points to build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot
+run. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
