@@ -9,6 +9,7 @@ RUNNAME    := $(basename $(notdir $(RUN)))
 SIGNOFFS   ?= signoff/sample_hd.toml signoff/sample_hdll.toml signoff/sample_hd_extracted.toml
 EXTRACT    ?= signoff/sample_hd_extracted.toml
 EXTRACTED  ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1
+SAMPLE     ?= sample
 
 export CCACHE_DIR     ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
@@ -35,7 +36,7 @@ unit: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
 # The project's own checks on the sample, with their error histograms
-checks: sample
+checks: $(SAMPLE)
 	@status=0; \
 	$(BUILD)/tavlo check mapping $(RUN) || status=1; \
 	$(BUILD)/tavlo check paths $(RUN) || status=1; \
@@ -45,7 +46,7 @@ checks: sample
 	exit $$status
 
 # Sign-off of every sample configuration. Only a last line that begins SIGNOFF PASS is signed off.
-signoff: sample
+signoff: $(SAMPLE)
 	@status=0; for config in $(SIGNOFFS); do \
 	  log=build/$$(basename $$config .toml).signoff.txt; \
 	  echo "== signoff run $$config"; \
@@ -55,12 +56,14 @@ signoff: sample
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-# Every target runs even when an earlier one fails, and any failure fails the whole
+# Every step runs even when an earlier one fails, and any failure fails the whole. The sample is
+# characterised once, so its report is that of the run that simulated.
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory checks || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory sample || status=1; \
+	$(MAKE) --no-print-directory checks SAMPLE= || status=1; \
+	$(MAKE) --no-print-directory signoff SAMPLE= || status=1; \
 	exit $$status
 
 clean:

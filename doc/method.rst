@@ -128,3 +128,33 @@ Results are cached in build/cache/KEY.txt. The key is a SHA-256 over the deck te
 ngspice version text and the contents of every file the deck includes, followed through nested includes and model
 library sections. Decks name their netlists relative to the worker folders, so a copy of the project in another
 folder reuses the cache. Only runs that exit with status 0 are stored.
+
+9. The project's own checks
+===========================
+
+Two checks judge the written models as designs use them. Each runs on what a run wrote, with
+``tavlo check NAME runs/RUN.toml``, writes its compared points to build/RUN/checks/NAME.csv, and exits non-zero when it
+fails or cannot run. A missing or unreadable Liberty file, a tool that cannot start or exits non-zero, and an output
+line that the check does not understand are failures, never passes.
+
+The mapping check runs Yosys on designs/mapping_sample.v (a four-bit adder with an equality compare) once for every
+written Liberty file. synth/mapping.ys reads the Liberty file's cells as black boxes, synthesises without abc, maps
+with ``abc -liberty`` and reports with ``stat -liberty``. It fails on any log line that holds the word warning, on any
+cell of the stat section that the Liberty file does not define, and on a chip area that differs from the cell counts
+times the Liberty's areas. The abc script is Yosys's default for a Liberty file with its scorr step left out, because
+scorr prints "The network is combinational" for every combinational design. abc needs a buffer and at least three
+cell classes, so buf_1 is characterised in every library (design review, R23).
+
+The paths check reads designs/timed_path.v, a structural netlist of sixteen stages of inv_1, nand2_1 and buf_1 whose
+NAND side inputs are tied to 1'b1, with six extra loads off the path. The same parsed netlist gives the Verilog that
+OpenSTA reads, with the library prefix replaced for hdll, and the ngspice deck, so the two cannot disagree. OpenSTA
+(sta/path_delay.tcl) takes the constant as logic 1 on the pin, and ngspice ties the pin to the supply. Per corner, the
+input slew and output load are the middle index values of the written inv_1 A to Y cell_rise table. The ngspice input
+is a straight ramp built from the library's own thresholds and derate, as in section 4. The error of a row is
+|STA / ngspice - 1| for one library, corner and input edge, and the check passes when the worst row is within the
+specification's 10%.
+
+Two second calculations stand behind the checks. OpenSTA's delay of a one-stage inverter path equals the table
+value of a hand-written Liberty file at a grid point within 0.1%, and the path deck's delay of one hd inv_1 at
+1.80 V equals that of an independently written ngspice deck within 1%, its rise and fall being 72% apart
+(PathToolTest).
