@@ -4,7 +4,7 @@ Written by tavlo at the end of `tavlo run runs/sample.toml`. Every figure below 
 
 ## 1. sky130_fd_sc_hd
 
-The run used 16 decks (0 from the cache) in 6 rounds, with 6744 transients. 0 points were retried with a window four times longer, and 0 failed after that.
+The run used 21 decks (0 from the cache) in 6 rounds, with 7704 transients. 0 points were retried with a window four times longer, and 0 failed after that.
 
 The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
 
@@ -27,23 +27,29 @@ The grids of each arc are given in the following table. The worst centre is the 
 | sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_1v80 | 13 x 13 | 6 | 6 | 1.70 | cell_fall at slew 1.288e-09 s, load 1.893e-15 F | capped at six points per axis |
 | sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_1v80 | 12 x 13 | 5 | 6 | 1.46 | cell_fall at slew 1.288e-09 s, load 1.854e-15 F | capped at six points per axis |
 | sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_1v80 | 12 x 13 | 5 | 6 | 0.91 | cell_fall at slew 1.288e-09 s, load 4.882e-15 F | met |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_1v80 | 9 x 7 | 2 | 0 | 0.92 | cell_rise at slew 2.024e-10 s, load 8.816e-16 F | met |
 | sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_0v60 | 13 x 13 | 6 | 6 | 1.47 | fall_transition at slew 7.084e-07 s, load 3.604e-14 F | capped at six points per axis |
 | sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v60 | 13 x 13 | 6 | 6 | 1.00 | rise_transition at slew 1.633e-06 s, load 1.285e-14 F | met |
 | sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v60 | 13 x 12 | 6 | 5 | 1.32 | rise_transition at slew 7.084e-07 s, load 2.392e-15 F | capped at six points per axis |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v60 | 10 x 8 | 3 | 1 | 0.92 | fall_transition at slew 6.212e-07 s, load 2.227e-15 F | met |
 | sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_0v40 | 16 x 13 | 6 | 6 | 1.71 | fall_transition at slew 6.207e-05 s, load 3.604e-14 F | capped at six points per axis |
 | sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v40 | 16 x 12 | 6 | 5 | 1.09 | fall_transition at slew 1.168e-05 s, load 1.854e-15 F | capped at six points per axis |
 | sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v40 | 16 x 12 | 6 | 5 | 0.98 | fall_transition at slew 6.695e-06 s, load 9.083e-16 F | met |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v40 | 11 x 8 | 1 | 1 | 0.99 | fall_transition at slew 0.0001083 s, load 5.627e-15 F | met |
 
 Input pin capacitance, as charge over swing at the grid's middle slew and load, is given in the following table.
 
 | Corner | Pin | Rise | Fall |
 |---|---|---|---|
+| tt_025C_0v40 | sky130_fd_sc_hd__buf_1.A | 1.105 fF | 1.105 fF |
 | tt_025C_0v40 | sky130_fd_sc_hd__inv_1.A | 1.391 fF | 1.391 fF |
 | tt_025C_0v40 | sky130_fd_sc_hd__nand2_1.A | 1.391 fF | 1.391 fF |
 | tt_025C_0v40 | sky130_fd_sc_hd__nand2_1.B | 1.343 fF | 1.327 fF |
+| tt_025C_0v60 | sky130_fd_sc_hd__buf_1.A | 1.142 fF | 1.143 fF |
 | tt_025C_0v60 | sky130_fd_sc_hd__inv_1.A | 1.433 fF | 1.434 fF |
 | tt_025C_0v60 | sky130_fd_sc_hd__nand2_1.A | 1.434 fF | 1.434 fF |
 | tt_025C_0v60 | sky130_fd_sc_hd__nand2_1.B | 1.392 fF | 1.349 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_1.A | 1.641 fF | 1.64 fF |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1.A | 2.056 fF | 2.056 fF |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.A | 2.057 fF | 2.057 fF |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.B | 2.03 fF | 1.995 fF |
@@ -52,6 +58,104 @@ The written files are listed in the following table.
 
 | Corner | File | Cells | Left out |
 |---|---|---|---|
-| tt_025C_1v80 | tt_025C_1v80.lib | 2 | none |
-| tt_025C_0v60 | tt_025C_0v60.lib | 2 | none |
-| tt_025C_0v40 | tt_025C_0v40.lib | 2 | none |
+| tt_025C_1v80 | tt_025C_1v80.lib | 3 | none |
+| tt_025C_0v60 | tt_025C_0v60.lib | 3 | none |
+| tt_025C_0v40 | tt_025C_0v40.lib | 3 | none |
+
+## 2. sky130_fd_sc_hdll
+
+The run used 22 decks (0 from the cache) in 6 rounds, with 6281 transients. 161 points were retried with a window four times longer, and 0 failed after that.
+
+The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
+
+| Supply | Rise slew | Fall slew |
+|---|---|---|
+| tt_025C 0.4 V | 4.363e-06 s | 7.978e-06 s |
+| tt_025C 0.6 V | 1.116e-07 s | 5.108e-08 s |
+| tt_025C 1.8 V | 1.381e-10 s | 5.553e-11 s |
+
+| Corner | Slew scale |
+|---|---|
+| tt_025C_0v40 | 63725.011 |
+| tt_025C_0v60 | 840.243 |
+| tt_025C_1v80 | 1.000 |
+
+The grids of each arc are given in the following table. The worst centre is the largest miss of bilinear interpolation at a cell centre, as a share of half the specification's bound, at the last judgement.
+
+| Cell | Arc | Corner | Grid | Added slews | Added loads | Worst centre | Where | Result |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_1v80 | 12 x 13 | 5 | 6 | 0.90 | rise_transition at slew 3.809e-11 s, load 1.067e-15 F | met |
+| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_1v80 | 11 x 12 | 4 | 5 | 0.98 | cell_fall at slew 8.631e-10 s, load 8.686e-16 F | met |
+| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_1v80 | 11 x 11 | 4 | 4 | 0.87 | cell_fall at slew 8.631e-10 s, load 8.686e-16 F | met |
+| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_1v80 | 9 x 7 | 2 | 0 | 0.77 | cell_rise at slew 2.024e-10 s, load 8.425e-16 F | met |
+| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_0v60 | 13 x 11 | 6 | 4 | 1.33 | fall_transition at slew 7.252e-07 s, load 1.092e-14 F | capped at six points per axis |
+| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v60 | 11 x 9 | 4 | 2 | 0.98 | fall_transition at slew 7.252e-07 s, load 4.189e-15 F | met |
+| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v60 | 11 x 9 | 4 | 2 | 1.00 | fall_transition at slew 7.252e-07 s, load 4.189e-15 F | met |
+| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v60 | 7 x 7 | 0 | 0 | 0.92 | rise_transition at slew 9.036e-07 s, load 8.425e-16 F | met |
+| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_0v40 | 16 x 12 | 6 | 5 | 0.95 | fall_transition at slew 6.498e-05 s, load 1.092e-14 F | met |
+| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v40 | 15 x 11 | 5 | 4 | 0.89 | rise_transition at slew 4.647e-06 s, load 8.686e-16 F | met |
+| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v40 | 15 x 10 | 5 | 3 | 0.94 | rise_transition at slew 1.223e-05 s, load 2.149e-15 F | met |
+| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v40 | 11 x 7 | 1 | 0 | 0.64 | rise_transition at slew 3.724e-05 s, load 8.425e-16 F | met |
+
+Input pin capacitance, as charge over swing at the grid's middle slew and load, is given in the following table.
+
+| Corner | Pin | Rise | Fall |
+|---|---|---|---|
+| tt_025C_0v40 | sky130_fd_sc_hdll__buf_1.A | 1.183 fF | 1.183 fF |
+| tt_025C_0v40 | sky130_fd_sc_hdll__inv_1.A | 1.496 fF | 1.494 fF |
+| tt_025C_0v40 | sky130_fd_sc_hdll__nand2_1.A | 1.487 fF | 1.494 fF |
+| tt_025C_0v40 | sky130_fd_sc_hdll__nand2_1.B | 1.435 fF | 1.413 fF |
+| tt_025C_0v60 | sky130_fd_sc_hdll__buf_1.A | 1.226 fF | 1.23 fF |
+| tt_025C_0v60 | sky130_fd_sc_hdll__inv_1.A | 1.554 fF | 1.555 fF |
+| tt_025C_0v60 | sky130_fd_sc_hdll__nand2_1.A | 1.553 fF | 1.555 fF |
+| tt_025C_0v60 | sky130_fd_sc_hdll__nand2_1.B | 1.508 fF | 1.455 fF |
+| tt_025C_1v80 | sky130_fd_sc_hdll__buf_1.A | 1.79 fF | 1.788 fF |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_1.A | 2.256 fF | 2.256 fF |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1.A | 2.257 fF | 2.257 fF |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1.B | 2.229 fF | 2.194 fF |
+
+The written files are listed in the following table.
+
+| Corner | File | Cells | Left out |
+|---|---|---|---|
+| tt_025C_1v80 | tt_025C_1v80.lib | 3 | none |
+| tt_025C_0v60 | tt_025C_0v60.lib | 3 | none |
+| tt_025C_0v40 | tt_025C_0v40.lib | 3 | none |
+
+## 3. sky130_fd_sc_hd_extracted
+
+The run used 18 decks (0 from the cache) in 6 rounds, with 2138 transients. 0 points were retried with a window four times longer, and 0 failed after that.
+
+The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
+
+| Supply | Rise slew | Fall slew |
+|---|---|---|
+| tt_025C 1.8 V | 1.283e-10 s | 4.265e-11 s |
+
+| Corner | Slew scale |
+|---|---|
+| tt_025C_1v80 | 1.000 |
+
+The grids of each arc are given in the following table. The worst centre is the largest miss of bilinear interpolation at a cell centre, as a share of half the specification's bound, at the last judgement.
+
+| Cell | Arc | Corner | Grid | Added slews | Added loads | Worst centre | Where | Result |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_1v80 | 12 x 13 | 5 | 6 | 1.23 | cell_fall at slew 1.288e-09 s, load 9.176e-16 F | capped at six points per axis |
+| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_1v80 | 12 x 13 | 5 | 6 | 0.81 | rise_transition at slew 3.809e-11 s, load 7.041e-16 F | met |
+| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_1v80 | 12 x 11 | 5 | 4 | 0.82 | cell_fall at slew 1.288e-09 s, load 9.083e-16 F | met |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_1v80 | 9 x 7 | 2 | 0 | 0.75 | cell_rise at slew 2.024e-10 s, load 8.816e-16 F | met |
+
+Input pin capacitance, as charge over swing at the grid's middle slew and load, is given in the following table.
+
+| Corner | Pin | Rise | Fall |
+|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_1.A | 2.235 fF | 2.234 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1.A | 2.423 fF | 2.423 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.A | 2.484 fF | 2.484 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.B | 2.435 fF | 2.399 fF |
+
+The written files are listed in the following table.
+
+| Corner | File | Cells | Left out |
+|---|---|---|---|
+| tt_025C_1v80 | tt_025C_1v80.lib | 3 | none |
