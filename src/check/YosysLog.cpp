@@ -14,25 +14,12 @@
 #include <sstream>
 
 #include "common/Error.h"
+#include "common/TextTools.h"
 #include "common/TextFile.h"
 
 namespace tavlo::check {
 
 namespace {
-
-std::string trim(const std::string& text) {
-  const size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos)
-    return "";
-  const size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
-
-std::string lowerCase(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char character) { return static_cast<char>(std::tolower(character)); });
-  return text;
-}
 
 [[noreturn]] void failSection(const std::string& message) {
   throw Error("stat section: " + message);
@@ -77,7 +64,7 @@ std::vector<std::string> YosysLog::findWarnings() const {
   std::vector<std::string> warnings;
   for (const auto& line : lines_)
     if (lowerCase(line).find("warning") != std::string::npos)
-      warnings.push_back(trim(line));
+      warnings.push_back(trim(line, " \t\r"));
   return warnings;
 }
 
@@ -85,9 +72,9 @@ std::vector<std::string> YosysLog::findErrors() const {
   std::vector<std::string> errors;
   for (size_t index = 0; index < lines_.size(); ++index) {
     if (lines_[index].rfind("ERROR", 0) == 0)
-      errors.push_back(trim(lines_[index]));
+      errors.push_back(trim(lines_[index], " \t\r"));
     if (lines_[index].rfind("** cmd error", 0) == 0 && index > 0)
-      errors.push_back(trim(lines_[index - 1]));
+      errors.push_back(trim(lines_[index - 1], " \t\r"));
   }
   return errors;
 }
@@ -132,7 +119,7 @@ StatSection YosysLog::findStatSection(const std::string& module) const {
   std::optional<double> cellsArea;
   std::set<std::string> unknownTypes;
   for (size_t index = starts.front() + 1; index < end; ++index) {
-    const std::string text = trim(lines_[index]);
+    const std::string text = trim(lines_[index], " \t\r");
     std::smatch match;
     if (text.empty()) {
       if (part == Part::CellTypes)

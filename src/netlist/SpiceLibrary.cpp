@@ -10,6 +10,7 @@
 
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "common/TextTools.h"
 #include "netlist/CdlCard.h"
 
 namespace tavlo::netlist {
@@ -34,12 +35,7 @@ std::string trim(const std::string& text) {
 
 }  // namespace
 
-std::string lowerCase(const std::string& text) {
-  std::string lower = text;
-  for (char& character : lower)
-    character = static_cast<char>(std::tolower(static_cast<unsigned char>(character)));
-  return lower;
-}
+std::string lowerCase(const std::string& text) { return tavlo::lowerCase(text); }
 
 std::vector<std::string> splitFields(const std::string& card) {
   std::vector<std::string> fields;

@@ -12,6 +12,7 @@
 #include <sstream>
 
 #include "common/Error.h"
+#include "common/TextTools.h"
 #include "common/TextFile.h"
 #include "run/FileStamp.h"
 
@@ -26,12 +27,6 @@ struct IncludeCard {
   std::string path;
   std::string section;
 };
-
-std::string lowerCase(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
 
 // Words of a card after its keyword; quotes group, ';' or '$' starts a trailing comment
 std::vector<std::string> cardArguments(const std::string& rest, const std::string& line) {
