@@ -35,11 +35,13 @@ sample: build extracted
 unit: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
-# The project's own checks on the sample, with their error histograms
+# The project's own checks on the sample, with the paths check's error histogram
 checks: $(SAMPLE)
 	@status=0; \
 	$(BUILD)/tavlo check mapping $(RUN) || status=1; \
 	$(BUILD)/tavlo check paths $(RUN) || status=1; \
+	$(BUILD)/tavlo check margins $(RUN) || status=1; \
+	$(BUILD)/tavlo check levels $(RUN) || status=1; \
 	mkdir -p build/$(RUNNAME)/plots; \
 	scripts/error_histogram.py build/$(RUNNAME)/checks/paths.csv --bound 10 \
 	  --out build/$(RUNNAME)/plots/paths.png || status=1; \

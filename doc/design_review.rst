@@ -8,7 +8,7 @@ Design review
 The findings below came from working concrete cases through the plan before any design work. A second reading of
 the plan against the specification added three cases (R15 to R17), which short probes confirmed where a probe could
 show them, and a reading of the work items of build order steps 3 to 6 added five more (R18 to R22). R23 came from
-the first run of the mapping check. Each finding is listed in the following table with its failing case, severity,
+the first run of the mapping check, and R24 and R25 from the first runs of the margins and failure stages. Each finding is listed in the following table with its failing case, severity,
 fix and the test or run that covers it. A row whose part is not built yet names the build step of the statement of work that builds it,
 and stands on signoff/pending until then.
 
@@ -79,7 +79,9 @@ and stands on signoff/pending until then.
      - medium
      - Every bisection evaluates both ends and fails the point unless they straddle the criterion. Constraint
        brackets allow negative offsets. The width solver scans before it bisects.
-     - Not built yet (step 2, margins; step 5, constraints): a root outside its bracket fails.
+     - Margins: Bisection.RootOutsideTheBracketFails and WidthScan.NoBracketFailsWithTheRangeSeen (MarginSolverTest);
+       the sample run solves 125 C at 0.425 um, the narrowest of the scan's brackets. Constraints: not built yet
+       (step 5).
    * - R10
      - pfet_01v8_hvt at 0.40 V gives 171 pA at 0.64 um and 126 pA at 0.96 um, so a widened latch pfet is weaker.
      - medium
@@ -97,7 +99,8 @@ and stands on signoff/pending until then.
      - dlxtp_1 at 0.40 V: with GATE and D switching together, 2 of 30 mismatch samples lost Q in the hold phase.
      - high
      - A hold phase closes the enable at its start and changes D half a phase later.
-     - Not built yet (step 2, failure checker): the D edge lies half a phase after the enable edge.
+     - FailureBench.HoldPhaseMovesDataHalfAPhaseAfterTheEnable and PhaseSequence.LatchWritesZeroFirstAndHoldsChangeDataLater
+       (FailureBenchTest), and the latch benches of the sample run.
    * - R13
      - ECSM playback of inv_1 at 0.40 V judged at the receivers' output missed the output slew by 19%.
      - high
@@ -117,7 +120,8 @@ and stands on signoff/pending until then.
      - high
      - Unscored phases write 0, disable and set D=1 before the scored latch phases, and the energy integral starts
        after them. A combinational sequence returns to its first vector and scores it there.
-     - Not built yet (step 2, failure checker; step 4, energy).
+     - Failure checker: PhaseSequence.InverterReturnsToItsFirstVectorAndScoresIt and
+       PhaseSequence.LatchWritesZeroFirstAndHoldsChangeDataLater (FailureBenchTest). Energy: not built yet (step 4).
    * - R16
      - dlxtp_1 setup: an offset near the critical value leaves the loop near balance, Q settles ever later, and a
        bisection that only asks for Q at 90% within the window converges there. Sign-off compares constraints
@@ -173,3 +177,19 @@ and stands on signoff/pending until then.
      - buf_1 of each library is characterised with the other cells, in the sample and in every written library,
        so that abc has a buffer and three cell classes. It is signed off like every other cell.
      - The mapping check in CI on every written Liberty file of the sample.
+   * - R24
+     - The width scan of the ideal inverter at -40 C: VM rises with the pfet_01v8_hvt width up to about 1000 um and
+       then stops moving, 8.5 mV short of VDD / 2 at 0.40 V and 4.1 mV short at 0.625 V, so no width balances it.
+     - medium
+     - The solver fails those corners with the range of VM that it saw, as R9 asks. -40 C has no margins, and
+       margins/tt_n40C stands on signoff/pending with the figures.
+     - The nominal run (reports/nominal.md), which asks for -40 C and lists every supply there as unsolved.
+   * - R25
+     - The first hdll dlxtn_1 bench stopped in ngspice with "could not find a valid modelname": the hdll CDL draws
+       the latch's two 0.36 um nfets as nfet_01v8, whose bins start at 0.42 um, where the hd SPICE names the same
+       devices sky130_fd_pr__special_nfet_01v8.
+     - high
+     - The CDL conversion writes an nfet_01v8 narrower than 0.42 um as sky130_fd_pr__special_nfet_01v8. Sign-off's
+       own conversion keeps nfet_01v8, which matters once hdll dlxtn_1 is signed off (step 5).
+     - CdlCard.NfetNarrowerThanItsBinsTakesTheSpecialModel (CdlCardTest), and the hdll dlxtn_1 bench of the sample
+       run.

@@ -132,7 +132,8 @@ folder reuses the cache. Only runs that exit with status 0 are stored.
 9. The project's own checks
 ===========================
 
-Two checks judge the written models as designs use them. Each runs on what a run wrote, with
+Four checks judge what a run wrote. Two judge the written models as designs use them, and two judge the margins and
+the failure benches of sections 10 and 11. Each runs on what a run wrote, with
 ``tavlo check NAME runs/RUN.toml``, writes its compared points to build/RUN/checks/NAME.csv, and exits non-zero when it
 fails or cannot run. A missing or unreadable Liberty file, a tool that cannot start or exits non-zero, and an output
 line that the check does not understand are failures, never passes.
@@ -158,3 +159,99 @@ Two second calculations stand behind the checks. OpenSTA's delay of a one-stage 
 value of a hand-written Liberty file at a grid point within 0.1%, and the path deck's delay of one hd inv_1 at
 1.80 V equals that of an independently written ngspice deck within 1%, its rise and fall being 72% apart
 (PathToolTest).
+
+The margins check compares the ideal inverter's levels at 0.40 V and 0.625 V, 25 C, with the closed-form transfer
+curve of a symmetric subthreshold inverter, whose input as a function of its output is VDD / 2 + (n kT / 2q)
+ln[(1 - exp(-(VDD - Vout) q / kT)) / (1 - exp(-Vout q / kT))]. The slope factor n is measured on the kit's nfet_01v8
+(W 0.65 um, L 0.15 um, VDS = VDD) from its drain currents at VGS = VDD / 2 - 25 mV and VDD / 2 + 25 mV, in a deck of
+the check's own (templates/nfet_slope.sp). Each level is compared by its distance to its own rail, VOL and VIL from
+ground and VOH and VIH from the supply, and the ratio of the solver's distance to the closed form's must lie between
+0.8 and 1.25. The closed form leaves out DIBL and gives both devices one slope factor, and in the sample run the
+ratios lay between 0.929 (VIH at 0.40 V) and 1.055 (VOL at 0.40 V), with n 1.450 at 0.40 V and 1.461 at 0.625 V. A
+factor of 2 in any level and an exchange of VOH and VOL fall far outside the bound.
+
+The levels check reads the input levels that the failure benches sampled at the cell's pins at the end of every phase
+(build/RUN/failures/levels_LIBRARY.csv) and requires each to lie within 1 mV of VOH for a logic 1 and of VOL for a
+logic 0, taken from tables/margins.csv at the bench's supply and temperature.
+
+Two more second calculations stand behind the failure stage (FailureStageTest). The chain deck's delays at 1.80 V
+equal those of an independently written 50-stage deck within 1%, and its last-stage transitions within 2%, the two
+transitions being more than 10% apart. The inverter bench's output at the end of its scored phases at 0.60 V equals
+the operating point of a hand-written deck with the input held at VOH or VOL within 0.1 mV.
+
+10. Margins
+===========
+
+The failure criteria of the minimum-energy study (sections 3.1 and 3.2) rest on the static margins of an ideal
+inverter at the same supply. Tavlo's ideal inverter is one nfet_01v8 (W 0.65 um, L 0.15 um) and one pfet_01v8_hvt
+(L 0.15 um) whose width is solved, per supply and temperature, so that its switching voltage VM equals VDD / 2 at tt
+without mismatch. Both libraries are judged against the same inverter. ``tavlo margins runs/NAME.toml`` solves every
+supply of the grid (0.400 to 0.625 V in 25 mV steps) at each temperature that the configuration's [margins] names,
+and writes build/NAME/tables/margins.csv.
+
+VM is the voltage of the inverter with its input tied to its output. It is not monotonic in the pfet width, since the
+model is binned (at 125 C and 0.40 V it rises from 0.1987 V at 0.42 um to 0.2196 V at 0.75 um and falls again to
+0.2172 V at 1.33 um), so the solver first scans 83 widths from 0.42 um to 1000 um, 24 per decade, and takes the
+narrowest adjacent pair whose VM straddles VDD / 2. A supply with no such pair fails with the range of VM that the
+scan saw. Inside the bracket ten halvings of the width ratio follow, each evaluating the geometric midpoint, so
+the final bracket is a ratio of 1.0001 wide. Each step is one deck per temperature, and a width change is
+``alterparam`` and ``reset``, which re-read the binned model. The transfer curve is then swept from 0 V to the supply
+in 1 mV steps at the end of the bracket whose VM lies nearer VDD / 2. The gain is the slope between neighbouring
+samples, placed at their midpoint. VIL is the input where the gain first reaches -1 and VIH where it last leaves -1,
+each interpolated linearly, and VOH and VOL are the outputs there.
+
+At -40 C the pfet_01v8_hvt is too weak. VM rises with width up to about 1000 um and then stops moving (the same VM
+at 1000, 2000, 5000, 10000 and 20000 um in a probe at 0.40 V), and the largest VM it reaches lies 8.5 mV below
+VDD / 2 at 0.40 V and 4.1 mV below at 0.625 V. So -40 C has no margins, and it stands on signoff/pending.
+
+11. Failure benches
+===================
+
+``tavlo failures runs/NAME.toml`` runs, at tt without variation, a bench for each cell that a library lists in
+failure_cells, at each corner of [failures]. It reads tables/margins.csv first and stops on a missing or garbled
+table, or one without a row for a corner's supply and temperature.
+
+Each cell has a supply source of its own, its inputs are PWL sources, and its output drives four inv_1 of its library
+on a separate supply. A logic 1 is driven at VOH and a logic 0 at VOL of the ideal inverter at that supply, so the
+inputs carry the DC offset of the minimum-energy study's section 3.1. Every phase lasts one phase time, and the
+output and every input pin are sampled at each phase's end. A high output passes at or above VOH and a low output
+passes below VOL. A check fails when any of its phases fails, and the earliest failing phase is recorded. The phase
+sequences are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell kind
+     - Phases
+     - Checks
+   * - combinational
+     - Every input vector in Gray order, the first input as the most significant bit, then the first vector again.
+       The first phase only sets the starting state (design review, R15).
+     - output high, output low
+   * - latch
+     - Unscored write 0 and disable with D=1 half a phase later, then write high, hold high, write low and hold
+       low. A hold phase closes the enable at its start and changes D half a phase later (R12).
+     - write high, hold high, write low, hold low
+
+A latch is recognised by the latch group of the kit's Liberty, whose enable names its polarity (GATE for dlxtp_1,
+!GATE_N for dlxtn_1), and its output is the pin whose function is the latch's state. The expected output of a
+combinational phase is the Liberty function of the kit's cell.
+
+The Monte Carlo cycle time is the work of build order step 3, so the phase time here is the nominal delay of the
+library's 50-stage fanout-of-four chain at that supply, and the tables and the report say so. The chain is 50 stages
+of the library's inv_1, each driving the next and three more inv_1, the last driving four, with the input rising from
+VOL to VOH and falling back. Its delay is the larger of the two 50% to 50% delays from the input to the 50th stage.
+Its window comes from the fanout-of-four slew pilot of section 4: each edge gets 150 pilot transitions, and a point
+that misses a crossing gets a window four times longer, at most twice. Its largest step is one fifth of the pilot's
+faster transition, and the benches' largest step is one fifth of the chain's faster last-stage transition. Each
+bench input ramp lasts the chain's mean 20% to 80% transition over 0.6.
+
+The hdll CDL draws the 0.36 um nfets of its dlxtn_1 as nfet_01v8, which no bin of the combined library's nfet_01v8
+covers (ngspice stops with "could not find a valid modelname"). The hd SPICE names the same latch devices
+sky130_fd_pr__special_nfet_01v8, so the CDL conversion of section 2 writes an nfet_01v8 narrower than 0.42 um as
+sky130_fd_pr__special_nfet_01v8. Sign-off's own conversion keeps nfet_01v8.
+
+The stage writes tables/chain_LIBRARY.csv (rise and fall delays and last-stage transitions per supply),
+tables/failures_LIBRARY.csv (one row per cell, check and supply, with its verdict, first failing phase, least
+margin, phase time and where the phase time comes from) and failures/levels_LIBRARY.csv (every input pin at every
+phase's end, which the levels check reads).

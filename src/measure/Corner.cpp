@@ -47,4 +47,11 @@ std::string Corner::nameFor(const std::string& process, double temperature, doub
   return result;
 }
 
+std::vector<double> Corner::gridSupplies() {
+  std::vector<double> supplies;
+  for (int step = 0; step <= 9; ++step)
+    supplies.push_back((400 + 25 * step) / 1000.0);
+  return supplies;
+}
+
 }  // namespace tavlo::measure

@@ -5,6 +5,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 namespace tavlo::measure {
 
@@ -19,6 +20,9 @@ struct Corner {
   static std::string nameFor(const std::string& process, double temperature, double voltage);
   bool extrapolated() const { return temperature < -40 || temperature > 125; }
   std::string modelSection() const { return process; }
+
+  // The specification's supplies, 0.400 to 0.625 V in 25 mV steps
+  static std::vector<double> gridSupplies();
 };
 
 }  // namespace tavlo::measure

@@ -30,6 +30,12 @@ std::string keyOf(const std::string& field) {
   return equals == std::string::npos ? "" : lowerCase(field.substr(0, equals));
 }
 
+// The least width that the combined library's nfet_01v8 bins cover. The hdll CDL draws its latches'
+// 0.36 um nfets as nfet_01v8, where the hd SPICE of the same latches names sky130_fd_pr__special_nfet_01v8,
+// the device whose legacy model covers that width.
+constexpr double kLeastNfetWidth = 0.42;  // um
+const std::string kNarrowNfetModel = kitDevicePrefix + "special_nfet_01v8";
+
 // Six significant digits are enough for a drawn size in um
 std::string micrometres(double metres) {
   char buffer[32];
@@ -68,6 +74,16 @@ std::string convertCdlCard(const std::string& card) {
     model = kitDevicePrefix + model;
   if (!isKitDevice(model))
     return card;
+
+  // Narrow nfets take the special device's model
+  if (lowerCase(model) == kitDevicePrefix + "nfet_01v8")
+    for (const auto& field : fields)
+      if (keyOf(field) == "w") {
+        double size = parseSpiceNumber(field.substr(2));
+        double width = size < 1e-3 ? size * 1e6 : size;
+        if (width < kLeastNfetWidth)
+          model = kNarrowNfetModel;
+      }
 
   // Instance of the model's subcircuit
   std::string converted = "X" + fields[0];

@@ -50,7 +50,7 @@ std::vector<std::string> stringList(const toml::table& table, const std::string&
 RunConfig RunConfig::read(const std::filesystem::path& path) {
   toml::table root = parseFile(path);
   std::string where = path.string();
-  refuseUnknownKeys(root, {"name", "library"}, where);
+  refuseUnknownKeys(root, {"name", "library", "margins", "failures"}, where);
 
   RunConfig config;
   auto name = root["name"].value<std::string>();
@@ -65,7 +65,8 @@ RunConfig RunConfig::read(const std::filesystem::path& path) {
     const toml::table* table = element.as_table();
     if (!table)
       throw Error(where + ": [[library]] must be a table");
-    refuseUnknownKeys(*table, {"name", "label", "cells", "corners", "limits", "netlists"}, where + " [[library]]");
+    refuseUnknownKeys(*table, {"name", "label", "cells", "corners", "limits", "netlists", "failure_cells"},
+                      where + " [[library]]");
     LibraryRequest request;
     auto libraryName = (*table)["name"].value<std::string>();
     auto limits = (*table)["limits"].value<std::string>();
@@ -88,12 +89,48 @@ RunConfig RunConfig::read(const std::filesystem::path& path) {
         throw Error(where + ": netlists must name a folder");
       request.netlists = *netlists;
     }
-    request.cells = stringList(*table, "cells", where + " [[library]] " + request.name);
-    request.corners = stringList(*table, "corners", where + " [[library]] " + request.name);
+    // Liberty cells and corners come together; a library with neither only has failure benches
+    std::string libraryWhere = where + " [[library]] " + request.name;
+    if ((*table)["cells"] || (*table)["corners"]) {
+      request.cells = stringList(*table, "cells", libraryWhere);
+      request.corners = stringList(*table, "corners", libraryWhere);
+    }
+    if ((*table)["failure_cells"])
+      request.failureCells = stringList(*table, "failure_cells", libraryWhere);
+    if (request.cells.empty() && request.failureCells.empty())
+      throw Error(libraryWhere + ": give cells and corners, failure_cells, or both");
     for (const auto& other : config.libraries)
       if (other.label == request.label)
         throw Error(where + ": two libraries write lib/" + request.label + "; give one a label");
     config.libraries.push_back(request);
+  }
+
+  // Margins and failures
+  if (root["margins"]) {
+    const toml::table* table = root["margins"].as_table();
+    if (!table)
+      throw Error(where + ": [margins] must be a table");
+    refuseUnknownKeys(*table, {"temperatures"}, where + " [margins]");
+    const toml::array* array = (*table)["temperatures"].as_array();
+    if (!array || array->empty())
+      throw Error(where + ": [margins] temperatures must be a list of one or more numbers");
+    MarginRequest request;
+    for (const auto& element : *array) {
+      auto value = element.value<double>();
+      if (!value)
+        throw Error(where + ": [margins] temperatures holds an entry that is not a number");
+      request.temperatures.push_back(*value);
+    }
+    config.margins = request;
+  }
+  if (root["failures"]) {
+    const toml::table* table = root["failures"].as_table();
+    if (!table)
+      throw Error(where + ": [failures] must be a table");
+    refuseUnknownKeys(*table, {"corners"}, where + " [failures]");
+    config.failures = FailureRequest{stringList(*table, "corners", where + " [failures]")};
+    if (!config.margins)
+      throw Error(where + ": [failures] needs [margins], whose levels drive its inputs");
   }
   return config;
 }

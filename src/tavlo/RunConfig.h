@@ -5,6 +5,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -17,14 +18,27 @@ struct LibraryRequest {
   std::vector<std::string> corners;  // tt_025C_0v40
   std::filesystem::path limits;      // the locked limits file whose bound the grids meet
   std::filesystem::path netlists;    // folder of CELL.spice included as they are; empty for the kit's
+  std::vector<std::string> failureCells;  // cells with failure benches, none if not given
 
   // lib/LABEL/CORNER.lib under the run's folder
   std::filesystem::path libertyFile(const std::filesystem::path& runFolder, const std::string& corner) const;
 };
 
+// The margins stage: every supply of the grid at each temperature
+struct MarginRequest {
+  std::vector<double> temperatures;  // C
+};
+
+// The failure stage at tt without variation
+struct FailureRequest {
+  std::vector<std::string> corners;  // tt_025C_0v40
+};
+
 struct RunConfig {
   std::string name;
   std::vector<LibraryRequest> libraries;
+  std::optional<MarginRequest> margins;
+  std::optional<FailureRequest> failures;
 
   static RunConfig read(const std::filesystem::path& path);
 };

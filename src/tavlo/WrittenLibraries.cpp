@@ -12,6 +12,8 @@ std::vector<check::WrittenLibrary> writtenLibraries(const std::filesystem::path&
   std::filesystem::path runFolder = root / "build" / config.name;
   std::vector<check::WrittenLibrary> libraries;
   for (const auto& request : config.libraries) {
+    if (request.cells.empty())
+      continue;
     auto location = kit::KitLocation::find(request.name);
     check::WrittenLibrary library;
     library.label = request.label;

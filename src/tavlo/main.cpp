@@ -12,11 +12,44 @@
 #include "run/SpiceRunner.h"
 #include "tavlo/LibraryRun.h"
 #include "tavlo/MappingCheckRun.h"
+#include "tavlo/FailureStage.h"
+#include "tavlo/LevelsCheckRun.h"
+#include "tavlo/MarginCheckRun.h"
+#include "tavlo/MarginStage.h"
 #include "tavlo/PathCheckRun.h"
 #include "tavlo/RunConfig.h"
 #include "tavlo/RunReport.h"
 
 namespace {
+
+// Margins of a run, written and reported; false when a corner was not solved
+bool marginStep(const std::filesystem::path& root, const tavlo::RunConfig& config, tavlo::run::SpiceRunner& runner,
+                std::string& report, int section) {
+  auto outcome = tavlo::runMarginStage(root, config, runner);
+  report += tavlo::marginReportSection(outcome, section);
+  for (const auto& corner : outcome.unsolved)
+    std::cerr << "margins not solved at " << corner.voltage << " V, " << corner.temperature << " C: " << corner.reason
+              << "\n";
+  return outcome.unsolved.empty();
+}
+
+int marginsCommand(const std::filesystem::path& configPath, int workers) {
+  std::filesystem::path root = std::filesystem::current_path();
+  auto config = tavlo::RunConfig::read(configPath);
+  tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
+  std::string report;
+  bool solved = marginStep(root, config, runner, report, 1);
+  std::cout << report;
+  return solved ? 0 : 1;
+}
+
+int failuresCommand(const std::filesystem::path& configPath, int workers) {
+  std::filesystem::path root = std::filesystem::current_path();
+  auto config = tavlo::RunConfig::read(configPath);
+  tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
+  std::cout << tavlo::failureReportSection(tavlo::runFailureStage(root, config, runner), 1);
+  return 0;
+}
 
 int runCommand(const std::filesystem::path& configPath, int workers) {
   std::filesystem::path root = std::filesystem::current_path();
@@ -26,9 +59,21 @@ int runCommand(const std::filesystem::path& configPath, int workers) {
 
   std::vector<tavlo::LibraryOutcome> outcomes;
   for (const auto& library : config.libraries)
-    outcomes.push_back(tavlo::LibraryRun(root, config.name, library, runner).execute());
+    if (!library.cells.empty())
+      outcomes.push_back(tavlo::LibraryRun(root, config.name, library, runner).execute());
 
   std::string report = tavlo::writeRunReport(config.name, outcomes);
+
+  // Margins, then the failure benches that read them. A corner without margins fails the run, and the
+  // benches still run wherever their own corners were solved.
+  int section = int(outcomes.size());
+  if (report.size() < 2 || report.compare(report.size() - 2, 2, "\n\n") != 0)
+    report += "\n";
+  bool solved = true;
+  if (config.margins)
+    solved = marginStep(root, config, runner, report, ++section);
+  if (config.failures)
+    report += tavlo::failureReportSection(tavlo::runFailureStage(root, config, runner), ++section);
   tavlo::writeTextFile(runFolder / "report.md", report);
   std::cout << report;
 
@@ -37,7 +82,7 @@ int runCommand(const std::filesystem::path& configPath, int workers) {
     for (const auto& corner : outcome.corners)
       for (const auto& [cell, reason] : corner.cellsLeftOut)
         std::cerr << "left out of " << corner.corner << ": " << cell << ": " << reason << "\n";
-  return 0;
+  return solved ? 0 : 1;
 }
 
 }  // namespace
@@ -55,17 +100,39 @@ int main(int argc, char** argv) {
   std::string checkName;
   std::string checkConfigPath;
   auto* check = app.add_subcommand("check", "One of the project's own checks on a run's written libraries");
-  check->add_option("name", checkName, "mapping or paths")->required()->check(CLI::IsMember({"mapping", "paths"}));
+  check->add_option("name", checkName, "mapping, paths, margins or levels")
+      ->required()
+      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels"}));
   check->add_option("config", checkConfigPath, "Run configuration, runs/NAME.toml")->required();
+
+  std::string marginsConfigPath;
+  auto* marginsStage = app.add_subcommand("margins", "Ideal-inverter levels of a run, tables/margins.csv");
+  marginsStage->add_option("config", marginsConfigPath, "Run configuration, runs/NAME.toml")->required();
+  marginsStage->add_option("--workers", workers, "ngspice workers (default: the number of cores)");
+
+  std::string failuresConfigPath;
+  auto* failuresStage = app.add_subcommand("failures", "Nominal chain and failure benches of a run");
+  failuresStage->add_option("config", failuresConfigPath, "Run configuration, runs/NAME.toml")->required();
+  failuresStage->add_option("--workers", workers, "ngspice workers (default: the number of cores)");
 
   CLI11_PARSE(app, argc, argv);
   try {
     if (run->parsed())
       return runCommand(configPath, workers);
+    if (marginsStage->parsed())
+      return marginsCommand(marginsConfigPath, workers);
+    if (failuresStage->parsed())
+      return failuresCommand(failuresConfigPath, workers);
     if (check->parsed()) {
       auto config = tavlo::RunConfig::read(checkConfigPath);
       auto root = std::filesystem::current_path();
-      return checkName == "mapping" ? tavlo::runMappingCheck(root, config) : tavlo::runPathCheck(root, config);
+      if (checkName == "mapping")
+        return tavlo::runMappingCheck(root, config);
+      if (checkName == "paths")
+        return tavlo::runPathCheck(root, config);
+      if (checkName == "margins")
+        return tavlo::runMarginCheck(root, config);
+      return tavlo::runLevelsCheck(root, config);
     }
   } catch (const tavlo::Error& error) {
     std::cerr << "tavlo: " << error.what() << "\n";

@@ -44,6 +44,17 @@ TEST(CdlCard, SizesInMetresAreWrittenInMicrometres) {
             "XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15");
 }
 
+TEST(CdlCard, NfetNarrowerThanItsBinsTakesTheSpecialModel) {
+  EXPECT_EQ(convertCdlCard("MI652 M0 clkneg net96 VNB nfet_01v8 m=1 w=0.36 l=0.15 mult=1"),
+            "XMI652 M0 clkneg net96 VNB sky130_fd_pr__special_nfet_01v8 m=1 w=0.36 l=0.15 mult=1");
+  EXPECT_EQ(convertCdlCard("MI652 M0 clkneg net96 VNB nfet_01v8 w=0.36e-6 l=0.15e-6"),
+            "XMI652 M0 clkneg net96 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15");
+  EXPECT_EQ(convertCdlCard("MI654 net96 m1 VGND VNB nfet_01v8 m=1 w=0.42 l=0.15"),
+            "XMI654 net96 m1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15");
+  EXPECT_EQ(convertCdlCard("MI17 M0 clkneg net53 VPB pfet_01v8_hvt m=1 w=0.36 l=0.18"),
+            "XMI17 M0 clkneg net53 VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.36 l=0.18");
+}
+
 TEST(CdlCard, DiodeKeepsAreaAndPerimeter) {
   EXPECT_EQ(convertCdlCard("DD1 VSS A diode_pw2nd_05v5 area=0.4347 perim=2.64"),
             "XDD1 VSS A sky130_fd_pr__diode_pw2nd_05v5 area=0.4347 perim=2.64");

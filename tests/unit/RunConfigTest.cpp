@@ -87,6 +87,42 @@ TEST(RunConfig, UnknownKitLibraryThrowsWhenListed) {
   EXPECT_THROW(tavlo::writtenLibraries(sourceFolder, config), Error);
 }
 
+TEST(RunConfig, SampleRunsMarginsAndFailures) {
+  auto config = RunConfig::read(sourceFolder / "runs" / "sample.toml");
+  ASSERT_TRUE(config.margins.has_value());
+  EXPECT_EQ(config.margins->temperatures, (std::vector<double>{25, 125}));
+  ASSERT_TRUE(config.failures.has_value());
+  EXPECT_EQ(config.failures->corners, (std::vector<std::string>{"tt_025C_0v40", "tt_025C_0v60"}));
+  EXPECT_EQ(config.libraries[0].failureCells, (std::vector<std::string>{"inv_1", "nand2_1", "dlxtp_1", "dlxtn_1"}));
+  EXPECT_EQ(config.libraries[1].failureCells, (std::vector<std::string>{"inv_1", "nand2_1", "dlxtn_1"}));
+  EXPECT_TRUE(config.libraries[2].failureCells.empty());
+}
+
+TEST(RunConfig, LibraryWithOnlyFailureCells) {
+  ConfigFile file("failures_only", "name = \"t\"\n[[library]]\nname = \"sky130_fd_sc_hd\"\nlimits = \"x.toml\"\n"
+                                   "failure_cells = [\"inv_1\"]\n[margins]\ntemperatures = [25]\n"
+                                   "[failures]\ncorners = [\"tt_025C_0v40\"]\n");
+  auto config = RunConfig::read(file.path());
+  EXPECT_TRUE(config.libraries[0].cells.empty());
+  EXPECT_TRUE(config.libraries[0].corners.empty());
+  EXPECT_TRUE(tavlo::writtenLibraries(sourceFolder, config).empty());
+}
+
+TEST(RunConfig, GarbledMarginsAndFailuresThrow) {
+  for (const std::string& extra :
+       {"[margins]\ntemperatures = []\n", "[margins]\ntemperatures = [\"hot\"]\n",
+        "[margins]\ntemperatures = [25]\nsupplies = [0.4]\n", "[failures]\ncorners = [\"tt_025C_0v40\"]\n",
+        "[margins]\ntemperatures = [25]\n[failures]\ncorners = []\n", "margins = 3\n"}) {
+    ConfigFile file("garbled_stage", "name = \"t\"\n" + extra + library(""));
+    EXPECT_THROW(RunConfig::read(file.path()), Error) << extra;
+  }
+  ConfigFile cellsOnly("cells_only", "name = \"t\"\n[[library]]\nname = \"sky130_fd_sc_hd\"\nlimits = \"x\"\n"
+                                     "cells = [\"inv_1\"]\n");
+  EXPECT_THROW(RunConfig::read(cellsOnly.path()), Error);
+  ConfigFile neither("neither", "name = \"t\"\n[[library]]\nname = \"sky130_fd_sc_hd\"\nlimits = \"x\"\n");
+  EXPECT_THROW(RunConfig::read(neither.path()), Error);
+}
+
 // Written libraries
 
 TEST(WrittenLibraries, KitAndGivenNetlists) {

@@ -1,0 +1,71 @@
+// ----------------------------------------------------------------------------
+// LevelsCheck.cpp
+// Input levels at the bench's pins against VOH and VOL
+// ----------------------------------------------------------------------------
+#include "check/LevelsCheck.h"
+
+#include <cmath>
+
+#include "common/CsvTable.h"
+#include "common/Error.h"
+
+namespace tavlo::check {
+
+std::vector<PinLevel> LevelsCheck::readLevels(const std::filesystem::path& path) {
+  auto table = CsvTable::read(path);
+  table.requireColumns({"library", "cell", "corner", "supply_v", "temperature_c", "phase", "phase_name", "pin",
+                        "logic", "level_v"});
+  if (table.rows().empty())
+    throw Error(path.string() + ": no levels");
+  std::vector<PinLevel> levels;
+  for (size_t row = 0; row < table.rows().size(); ++row) {
+    PinLevel level;
+    level.library = table.text(row, "library");
+    level.cell = table.text(row, "cell");
+    level.corner = table.text(row, "corner");
+    level.voltage = table.number(row, "supply_v");
+    level.temperature = table.number(row, "temperature_c");
+    double phase = table.number(row, "phase");
+    if (phase < 0 || phase != std::floor(phase))
+      throw Error(path.string() + ": line " + std::to_string(row + 2) + " phase is not a whole count");
+    level.phase = int(phase);
+    level.phaseName = table.text(row, "phase_name");
+    level.pin = table.text(row, "pin");
+    const auto& logic = table.text(row, "logic");
+    if (logic != "0" && logic != "1")
+      throw Error(path.string() + ": line " + std::to_string(row + 2) + " logic is not 0 or 1");
+    level.logic = logic == "1";
+    level.level = table.number(row, "level_v");
+    if (level.cell.empty() || level.pin.empty())
+      throw Error(path.string() + ": line " + std::to_string(row + 2) + " names no cell or pin");
+    levels.push_back(level);
+  }
+  return levels;
+}
+
+std::vector<LevelComparison> LevelsCheck::compare(const std::vector<PinLevel>& levels,
+                                                  const margins::MarginTable& margins) {
+  std::vector<LevelComparison> comparisons;
+  for (const auto& level : levels) {
+    const auto& row = margins.find(level.voltage, level.temperature);
+    LevelComparison comparison;
+    comparison.pin = level;
+    comparison.expected = level.logic ? row.voh : row.vol;
+    comparison.error = level.level - comparison.expected;
+    comparison.passed = std::fabs(comparison.error) <= kBound;
+    comparisons.push_back(comparison);
+  }
+  return comparisons;
+}
+
+size_t LevelsCheck::findWorst(const std::vector<LevelComparison>& comparisons) {
+  if (comparisons.empty())
+    throw Error("levels check: nothing to compare");
+  size_t worst = 0;
+  for (size_t index = 1; index < comparisons.size(); ++index)
+    if (std::fabs(comparisons[index].error) > std::fabs(comparisons[worst].error))
+      worst = index;
+  return worst;
+}
+
+}  // namespace tavlo::check

@@ -1,0 +1,73 @@
+// ----------------------------------------------------------------------------
+// FailureStage.h
+// tavlo failures: nominal chain and failure benches
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "tavlo/RunConfig.h"
+
+namespace tavlo::run {
+class SpiceRunner;
+}
+
+namespace tavlo {
+
+// The nominal chain at one supply
+struct ChainResult {
+  std::string corner;
+  double voltage = 0;
+  double riseDelay = 0;       // s
+  double fallDelay = 0;
+  double riseTransition = 0;  // s, 20% to 80% at the last stage
+  double fallTransition = 0;
+  int extensions = 0;         // window extensions the point needed
+  double delay() const;       // the larger of the two delays
+  double fastestTransition() const;
+};
+
+// One cell, check and supply
+struct FailureRow {
+  std::string cell;
+  std::string check;
+  std::string corner;
+  double voltage = 0;
+  double temperature = 0;
+  bool passed = false;
+  std::string firstFailingPhase;  // empty when it passed
+  double worstMargin = 0;         // V
+  std::string worstPhase;
+  double phaseTime = 0;           // s
+};
+
+struct LibraryFailures {
+  std::string library;
+  std::vector<ChainResult> chains;
+  std::vector<FailureRow> rows;
+  std::filesystem::path table;
+  std::filesystem::path levels;
+};
+
+struct FailureOutcome {
+  std::vector<LibraryFailures> libraries;
+  int decks = 0;
+};
+
+// Runs the nominal chain and the failure benches of every library's failure_cells at the corners of
+// [failures], reading tables/margins.csv, which must exist and parse. Writes tables/chain_LIBRARY.csv,
+// tables/failures_LIBRARY.csv and failures/levels_LIBRARY.csv.
+FailureOutcome runFailureStage(const std::filesystem::path& root, const RunConfig& config, run::SpiceRunner& runner);
+
+// Report section NUMBER: phase times and every check's verdict
+std::string failureReportSection(const FailureOutcome& outcome, int number);
+
+// Column names of the levels file that the levels check reads
+const std::vector<std::string>& levelColumns();
+
+// Text that the report and the tables give for where the phase time comes from
+extern const char* const kPhaseTimeSource;
+
+}  // namespace tavlo

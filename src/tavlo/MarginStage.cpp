@@ -1,0 +1,65 @@
+// ----------------------------------------------------------------------------
+// MarginStage.cpp
+// tavlo margins: the ideal inverter of a run
+// ----------------------------------------------------------------------------
+#include "tavlo/MarginStage.h"
+
+#include <cstdio>
+
+#include "common/Error.h"
+#include "kit/KitLocation.h"
+#include "measure/Corner.h"
+#include "run/SpiceRunner.h"
+
+namespace tavlo {
+
+namespace {
+
+// Both libraries share the ideal inverter, so the models come from either kit library
+constexpr const char* kModelLibrary = "sky130_fd_sc_hd";
+constexpr const char* kSection = "tt";
+
+std::string fixed(double value, const char* format) {
+  char text[40];
+  std::snprintf(text, sizeof text, format, value);
+  return text;
+}
+
+}  // namespace
+
+std::filesystem::path marginTablePath(const std::filesystem::path& root, const RunConfig& config) {
+  return root / "build" / config.name / "tables" / "margins.csv";
+}
+
+margins::MarginOutcome runMarginStage(const std::filesystem::path& root, const RunConfig& config,
+                                      run::SpiceRunner& runner) {
+  if (!config.margins)
+    throw Error(config.name + ": the run configuration has no [margins]");
+  auto location = kit::KitLocation::find(kModelLibrary);
+  margins::MarginSolver solver(runner, root / "templates", location.modelLibrary(), kSection);
+  auto outcome = solver.solve("margins", config.margins->temperatures, measure::Corner::gridSupplies());
+  outcome.table.write(marginTablePath(root, config));
+  return outcome;
+}
+
+std::string marginReportSection(const margins::MarginOutcome& outcome, int number) {
+  std::string text = "## " + std::to_string(number) + ". Margins\n\n";
+  text += "The ideal inverter (nfet_01v8 W 0.65 um L 0.15 um, pfet_01v8_hvt L 0.15 um) was solved with " +
+          std::to_string(outcome.decks) + " decks. Its levels per supply and temperature are given below.\n\n";
+  text += "| Temperature (C) | Supply (V) | pfet width (um) | VM (V) | VIL (V) | VIH (V) | VOL (mV) | VOH (V) |\n";
+  text += "|---|---|---|---|---|---|---|---|\n";
+  for (const auto& row : outcome.table.rows())
+    text += "| " + fixed(row.temperature, "%.0f") + " | " + fixed(row.voltage, "%.3f") + " | " +
+            fixed(row.pfetWidth, "%.3f") + " | " + fixed(row.switching, "%.4f") + " | " + fixed(row.vil, "%.4f") +
+            " | " + fixed(row.vih, "%.4f") + " | " + fixed(1000 * row.vol, "%.2f") + " | " +
+            fixed(row.voh, "%.4f") + " |\n";
+  if (!outcome.unsolved.empty()) {
+    text += "\nThe corners below were not solved, so they have no row.\n\n";
+    for (const auto& corner : outcome.unsolved)
+      text += "- " + fixed(corner.voltage, "%.3f") + " V, " + fixed(corner.temperature, "%.0f") + " C: " +
+              corner.reason + "\n";
+  }
+  return text + "\n";
+}
+
+}  // namespace tavlo

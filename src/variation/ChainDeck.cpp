@@ -1,0 +1,97 @@
+// ----------------------------------------------------------------------------
+// ChainDeck.cpp
+// Fifty-stage fanout-of-four inverter chain deck
+// ----------------------------------------------------------------------------
+#include "variation/ChainDeck.h"
+
+#include <algorithm>
+#include <sstream>
+
+#include "common/Error.h"
+#include "deck/DeckText.h"
+
+namespace tavlo::variation {
+
+ChainDeck::ChainDeck(std::string name, std::string cell, std::vector<std::string> ports)
+    : name_(std::move(name)), cell_(std::move(cell)), ports_(std::move(ports)) {
+  for (const char* pin : {"A", "Y"})
+    if (std::find(ports_.begin(), ports_.end(), pin) == ports_.end())
+      throw Error(cell_ + " has no port " + pin + ", so it cannot form the chain");
+}
+
+std::string ChainDeck::stageNode(int stage) { return "n" + std::to_string(stage); }
+
+std::string ChainDeck::instance(const std::string& name, const std::string& input, const std::string& output) const {
+  std::string line = name;
+  for (const auto& port : ports_)
+    line += " " + (port == "A" ? input : port == "Y" ? output : deck::nodeForPort(port));
+  return line + " " + cell_;
+}
+
+std::string ChainDeck::text(const deck::DeckTemplate& deckTemplate, const deck::CircuitSetting& circuit,
+                            const std::vector<ChainPoint>& points) const {
+  // Stages, each driving the next and three loads; the last drives four loads
+  std::ostringstream stages;
+  for (int stage = 1; stage <= kStages; ++stage) {
+    std::string output = stageNode(stage);
+    stages << instance("xs" + std::to_string(stage), stageNode(stage - 1), output) << "\n";
+    int loads = stage == kStages ? kExtraLoads + 1 : kExtraLoads;
+    for (int load = 1; load <= loads; ++load)
+      stages << instance("xl" + std::to_string(stage) + "_" + std::to_string(load), output,
+                         "m" + std::to_string(stage) + "_" + std::to_string(load))
+             << "\n";
+  }
+  std::string stageText = stages.str();
+  stageText.pop_back();
+
+  std::ostringstream control;
+  std::string last = stageNode(kStages);
+  for (const auto& point : points) {
+    if (!(point.riseStart > 0) || !(point.fallStart > point.riseStart + point.ramp) ||
+        !(point.stop > point.fallStart + point.ramp) || !(point.maxStep > 0) || !(point.voh > point.vol))
+      throw Error(name_ + ": point " + std::to_string(point.id) + " has edges out of order");
+    double half = point.voltage / 2;
+    double low = 0.2 * point.voltage;
+    double high = 0.8 * point.voltage;
+
+    // Supply and input edges
+    control << "* point " << point.id << "\n";
+    control << "alter vvpwr dc = " << deck::deckNumber(point.voltage) << "\n";
+    control << "alter @vin[pwl] = [ 0 " << deck::deckNumber(point.vol) << " " << deck::deckNumber(point.riseStart)
+            << " " << deck::deckNumber(point.vol) << " " << deck::deckNumber(point.riseStart + point.ramp) << " "
+            << deck::deckNumber(point.voh) << " " << deck::deckNumber(point.fallStart) << " "
+            << deck::deckNumber(point.voh) << " " << deck::deckNumber(point.fallStart + point.ramp) << " "
+            << deck::deckNumber(point.vol) << " ]\n";
+    control << "tran " << deck::deckNumber(point.maxStep) << " " << deck::deckNumber(point.stop) << " 0 "
+            << deck::deckNumber(point.maxStep) << "\n";
+
+    // Delays through the chain and the last stage's transitions
+    control << "meas tran rise_delay trig v(n0) val=" << deck::deckNumber(half) << " rise=1 targ v(" << last
+            << ") val=" << deck::deckNumber(half) << " rise=1\n";
+    control << "meas tran fall_delay trig v(n0) val=" << deck::deckNumber(half) << " fall=1 targ v(" << last
+            << ") val=" << deck::deckNumber(half) << " fall=1\n";
+    control << "meas tran rise_transition trig v(" << last << ") val=" << deck::deckNumber(low) << " rise=1 targ v("
+            << last << ") val=" << deck::deckNumber(high) << " rise=1\n";
+    control << "meas tran fall_transition trig v(" << last << ") val=" << deck::deckNumber(high)
+            << " fall=1 targ v(" << last << ") val=" << deck::deckNumber(low) << " fall=1\n";
+    control << "echo \"@ deck=" << name_ << " point=" << point.id
+            << " rise_delay=$&rise_delay fall_delay=$&fall_delay rise_transition=$&rise_transition"
+            << " fall_transition=$&fall_transition\"\n";
+    control << "destroy all\n";
+  }
+  std::string controlText = control.str();
+  if (!controlText.empty())
+    controlText.pop_back();
+
+  return deckTemplate.fill({{"deck", name_},
+                            {"cell", cell_},
+                            {"models", circuit.models.string()},
+                            {"section", circuit.section},
+                            {"netlist", circuit.netlist.string()},
+                            {"temperature", deck::deckNumber(circuit.temperature)},
+                            {"vdd", deck::deckNumber(points.empty() ? 1 : points.front().voltage)},
+                            {"stages", stageText},
+                            {"control", controlText}});
+}
+
+}  // namespace tavlo::variation

@@ -9,8 +9,14 @@ This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1, 
 tt_025C_1v80, tt_025C_0v60 and tt_025C_0v40, and the hd pair once more from Magic-extracted netlists at tt_025C_1v80.
 It writes NLDM delay and transition tables of every arc, with every sensitising side state simulated and the slowest
 one written, and input pin capacitance. Two checks of its own judge the written models as designs use them: Yosys
-maps a small design onto every written Liberty file, and OpenSTA times a path of sixteen stages against ngspice. The
-parts of the specification that are not built yet are listed, one row each, in signoff/pending.
+maps a small design onto every written Liberty file, and OpenSTA times a path of sixteen stages against ngspice.
+
+It also solves the ideal inverter of the failure criteria at every supply of the grid at 25 C and 125 C, and runs the
+failure benches without variation: inv_1, nand2_1 and dlxtn_1 of both libraries and the hd dlxtp_1, with inputs at
+the ideal inverter's VOL and VOH, each phase lasting the nominal delay of the library's 50-stage fanout-of-four chain
+until the Monte Carlo cycle time of build order step 3 exists. Two checks of its own judge these: the margins check
+against a closed-form subthreshold inverter, and the levels check of the benches' input levels. The parts of the
+specification that are not built yet, or not met, are listed one row each in signoff/pending.
 
 ## 1. Fresh machine
 
@@ -22,8 +28,8 @@ runs sign-off on it.
     make test
 
 `make sample` first runs `signoff extract` on signoff/sample_hd_extracted.toml, which writes the Magic-extracted hd
-netlists into build/extracted/. `make test` runs the unit tests, the project's mapping and paths checks on the sample,
-and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
+netlists into build/extracted/. `make test` runs the unit tests, the project's mapping, paths, margins and levels
+checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
 Debian packages that the build uses, calls `make test` and prints signoff/pending at its end.
 
 ## 2. Tools
@@ -55,7 +61,7 @@ The repository is laid out by stage, as the following table shows.
 
 | Path | Holds |
 |---|---|
-| src/kit, src/netlist, src/deck, src/run, src/measure, src/liberty, src/check | the C++17 library, one folder per stage |
+| src/kit, src/netlist, src/deck, src/run, src/measure, src/margins, src/variation, src/liberty, src/check | the C++17 library, one folder per stage |
 | src/tavlo | the `tavlo` front end and the run pipeline |
 | templates/ | SPICE deck templates |
 | designs/, sta/, synth/ | small Verilog designs, OpenSTA Tcl and Yosys scripts of the checks |
@@ -74,6 +80,11 @@ name unless the configuration gives one, as the extracted hd library does. Resul
 SHA-256 over each deck's text, the workers' .spiceinit, the ngspice version and every file the deck includes, so an
 unchanged rerun simulates nothing.
 
-`tavlo check mapping runs/NAME.toml` and `tavlo check paths runs/NAME.toml` run the project's own checks on what the
-run wrote. Each writes its compared points to build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot
+When the configuration has [margins], `tavlo run` also solves the ideal inverter into build/NAME/tables/margins.csv,
+and with [failures] it runs the nominal chain and the failure benches into tables/chain_LIBRARY.csv,
+tables/failures_LIBRARY.csv and failures/levels_LIBRARY.csv. `tavlo margins runs/NAME.toml` and
+`tavlo failures runs/NAME.toml` run one of these stages alone, the second reading the first's table.
+
+`tavlo check mapping`, `paths`, `margins` and `levels`, each followed by runs/NAME.toml, run the project's own checks
+on what the run wrote. Each writes its compared points to build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot
 run. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
