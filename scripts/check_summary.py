@@ -1,9 +1,10 @@
 #!/usr/bin/python3
 # ----------------------------------------------------------------------------
 # check_summary.py
-# Markdown tables of the mapping and paths checks
+# Markdown tables of the project's checks of one run
 # ----------------------------------------------------------------------------
-# Reads build/RUN/checks/paths.csv and mapping.csv as the checks wrote them. It judges nothing.
+# Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv and levels.csv as the checks wrote them. It
+# judges nothing.
 import argparse
 import csv
 import sys
@@ -55,6 +56,25 @@ def main():
                   and other["cell"] != "total" and other["count"] != "0"]
         print(f"| {row['library']} | {row['corner']} | {row['count']} ({', '.join(counts)}) | {row['area']} | "
               f"{row['verdict']} |")
+
+    # Margins
+    rows = read_rows(f"{folder}/margins.csv", ["supply_v", "level", "solver_v", "closed_form_v", "ratio", "verdict"])
+    print("\nThe margins check compared the ideal inverter's levels with the closed-form subthreshold inverter, as")
+    print("given in the following table. The ratio is that of the two distances to the level's own rail, within")
+    print("1/1.25 to 1.25.\n")
+    print("| Supply (V) | Level | Solver (V) | Closed form (V) | Ratio | Verdict |")
+    print("|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {float(row['supply_v']):.3f} | {row['level']} | {float(row['solver_v']):.5f} | "
+              f"{float(row['closed_form_v']):.5f} | {float(row['ratio']):.3f} | {row['verdict']} |")
+
+    # Levels
+    rows = read_rows(f"{folder}/levels.csv", ["library", "cell", "corner", "pin", "error_v", "verdict"])
+    worst = max(rows, key=lambda row: abs(float(row["error_v"])))
+    failed = sum(1 for row in rows if row["verdict"] != "pass")
+    print(f"\nThe levels check compared {len(rows)} input pin levels of the failure benches with VOH and VOL; "
+          f"{failed} lay more than 1 mV away. The largest difference was {1000 * float(worst['error_v']):.3f} mV, "
+          f"at {worst['library']} {worst['cell']} pin {worst['pin']}, {worst['corner']}.")
 
 
 if __name__ == "__main__":

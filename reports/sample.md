@@ -159,3 +159,69 @@ The written files are listed in the following table.
 | Corner | File | Cells | Left out |
 |---|---|---|---|
 | tt_025C_1v80 | tt_025C_1v80.lib | 3 | none |
+
+## 4. Margins
+
+The ideal inverter (nfet_01v8 W 0.65 um L 0.15 um, pfet_01v8_hvt L 0.15 um) was solved with 24 decks. Its levels per supply and temperature are given below.
+
+| Temperature (C) | Supply (V) | pfet width (um) | VM (V) | VIL (V) | VIH (V) | VOL (mV) | VOH (V) |
+|---|---|---|---|---|---|---|---|
+| 25 | 0.400 | 39.782 | 0.2000 | 0.1724 | 0.2292 | 14.78 | 0.3854 |
+| 25 | 0.425 | 38.640 | 0.2125 | 0.1842 | 0.2424 | 14.77 | 0.4104 |
+| 25 | 0.450 | 37.516 | 0.2250 | 0.1960 | 0.2557 | 14.75 | 0.4354 |
+| 25 | 0.475 | 36.408 | 0.2375 | 0.2078 | 0.2689 | 14.73 | 0.4604 |
+| 25 | 0.500 | 35.323 | 0.2500 | 0.2197 | 0.2821 | 14.72 | 0.4854 |
+| 25 | 0.525 | 34.257 | 0.2625 | 0.2316 | 0.2953 | 14.73 | 0.5104 |
+| 25 | 0.550 | 33.214 | 0.2750 | 0.2435 | 0.3085 | 14.73 | 0.5354 |
+| 25 | 0.575 | 32.194 | 0.2875 | 0.2554 | 0.3217 | 14.73 | 0.5603 |
+| 25 | 0.600 | 31.205 | 0.3000 | 0.2673 | 0.3348 | 14.72 | 0.5854 |
+| 25 | 0.625 | 30.243 | 0.3125 | 0.2792 | 0.3480 | 14.72 | 0.6104 |
+| 125 | 0.400 | 0.425 | 0.2000 | 0.1708 | 0.2309 | 19.87 | 0.3797 |
+| 125 | 0.425 | 0.426 | 0.2125 | 0.1826 | 0.2443 | 19.94 | 0.4046 |
+| 125 | 0.450 | 0.427 | 0.2250 | 0.1945 | 0.2576 | 20.01 | 0.4295 |
+| 125 | 0.475 | 0.428 | 0.2375 | 0.2064 | 0.2709 | 20.08 | 0.4544 |
+| 125 | 0.500 | 0.430 | 0.2500 | 0.2182 | 0.2843 | 20.18 | 0.4793 |
+| 125 | 0.525 | 0.431 | 0.2625 | 0.2301 | 0.2976 | 20.29 | 0.5041 |
+| 125 | 0.550 | 0.433 | 0.2750 | 0.2419 | 0.3110 | 20.39 | 0.5289 |
+| 125 | 0.575 | 0.436 | 0.2875 | 0.2537 | 0.3243 | 20.52 | 0.5538 |
+| 125 | 0.600 | 0.439 | 0.3000 | 0.2656 | 0.3377 | 20.67 | 0.5785 |
+| 125 | 0.625 | 0.442 | 0.3125 | 0.2774 | 0.3511 | 20.82 | 0.6033 |
+
+## 5. Failures at tt without variation
+
+Every phase lasts the nominal delay of the library's 50-stage FO4 chain (no Monte Carlo yet). Inputs are driven at the ideal inverter's VOL and VOH, a high output passes at or above VOH and a low one below VOL. The stage used 13 decks.
+
+The nominal chain delay per library and supply is given below.
+
+| Library | Corner | Rise delay (us) | Fall delay (us) | Phase time (us) | Fastest transition (ns) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_0v40 | 796.1720 | 820.3740 | 820.3740 | 6505.93 |
+| sky130_fd_sc_hd | tt_025C_0v60 | 9.6129 | 9.8931 | 9.8931 | 65.91 |
+| sky130_fd_sc_hdll | tt_025C_0v40 | 443.9910 | 438.2280 | 443.9910 | 4386.36 |
+| sky130_fd_sc_hdll | tt_025C_0v60 | 6.2657 | 6.3266 | 6.3266 | 51.27 |
+
+The verdicts are given below, one row per cell and check over the supplies run, with the least margin over every phase and supply. tables/failures_LIBRARY.csv holds each supply's row.
+
+| Library | Cell | Check | Supplies passed | Failing supplies | Least margin (mV) | At |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | inv_1 | output low | 2 of 2 | none | 14.72 | tt_025C_0v60, A=1 |
+| sky130_fd_sc_hd | inv_1 | output high | 2 of 2 | none | 14.61 | tt_025C_0v40, A=0 |
+| sky130_fd_sc_hd | nand2_1 | output high | 2 of 2 | none | 14.60 | tt_025C_0v40, A=1 B=0 |
+| sky130_fd_sc_hd | nand2_1 | output low | 2 of 2 | none | 14.72 | tt_025C_0v60, A=1 B=1 |
+| sky130_fd_sc_hd | dlxtp_1 | write high | 2 of 2 | none | 14.61 | tt_025C_0v60, write high |
+| sky130_fd_sc_hd | dlxtp_1 | hold high | 2 of 2 | none | 14.61 | tt_025C_0v60, hold high |
+| sky130_fd_sc_hd | dlxtp_1 | write low | 2 of 2 | none | 14.72 | tt_025C_0v60, write low |
+| sky130_fd_sc_hd | dlxtp_1 | hold low | 2 of 2 | none | 14.72 | tt_025C_0v60, hold low |
+| sky130_fd_sc_hd | dlxtn_1 | write high | 2 of 2 | none | 14.61 | tt_025C_0v60, write high |
+| sky130_fd_sc_hd | dlxtn_1 | hold high | 2 of 2 | none | 14.61 | tt_025C_0v60, hold high |
+| sky130_fd_sc_hd | dlxtn_1 | write low | 2 of 2 | none | 14.72 | tt_025C_0v60, write low |
+| sky130_fd_sc_hd | dlxtn_1 | hold low | 2 of 2 | none | 14.72 | tt_025C_0v60, hold low |
+| sky130_fd_sc_hdll | inv_1 | output low | 2 of 2 | none | 14.72 | tt_025C_0v60, A=1 |
+| sky130_fd_sc_hdll | inv_1 | output high | 2 of 2 | none | 14.61 | tt_025C_0v60, A=0 |
+| sky130_fd_sc_hdll | nand2_1 | output high | 2 of 2 | none | 14.61 | tt_025C_0v60, A=1 B=0 |
+| sky130_fd_sc_hdll | nand2_1 | output low | 2 of 2 | none | 14.72 | tt_025C_0v60, A=1 B=1 |
+| sky130_fd_sc_hdll | dlxtn_1 | write high | 2 of 2 | none | 14.61 | tt_025C_0v60, write high |
+| sky130_fd_sc_hdll | dlxtn_1 | hold high | 2 of 2 | none | 14.61 | tt_025C_0v60, hold high |
+| sky130_fd_sc_hdll | dlxtn_1 | write low | 2 of 2 | none | 14.72 | tt_025C_0v60, write low |
+| sky130_fd_sc_hdll | dlxtn_1 | hold low | 2 of 2 | none | 14.72 | tt_025C_0v60, hold low |
+
