@@ -25,10 +25,7 @@ std::vector<PinLevel> LevelsCheck::readLevels(const std::filesystem::path& path)
     level.corner = table.text(row, "corner");
     level.voltage = table.number(row, "supply_v");
     level.temperature = table.number(row, "temperature_c");
-    double phase = table.number(row, "phase");
-    if (phase < 0 || phase != std::floor(phase))
-      throw Error(path.string() + ": line " + std::to_string(row + 2) + " phase is not a whole count");
-    level.phase = int(phase);
+    level.phase = table.count(row, "phase");
     level.phaseName = table.text(row, "phase_name");
     level.pin = table.text(row, "pin");
     const auto& logic = table.text(row, "logic");

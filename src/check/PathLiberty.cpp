@@ -51,10 +51,7 @@ PathLiberty PathLiberty::read(const std::filesystem::path& file, const std::vect
 
   // Header
   const auto& units = header.units();
-  const auto& percent = header.thresholds();
-  result.thresholds_ = {percent.inputRise / 100,     percent.inputFall / 100,     percent.outputRise / 100,
-                        percent.outputFall / 100,    percent.slewLowerRise / 100, percent.slewLowerFall / 100,
-                        percent.slewUpperRise / 100, percent.slewUpperFall / 100, header.slewDerate()};
+  result.thresholds_ = deck::kitThresholds(header);
   result.voltage_ = header.nominalVoltage() * units.voltageScale;
   result.temperature_ = header.nominalTemperature();
   result.timeScale_ = units.timeScale;

@@ -124,4 +124,12 @@ double CsvTable::number(size_t row, const std::string& column) const {
   return value;
 }
 
+int CsvTable::count(size_t row, const std::string& column) const {
+  double value = number(row, column);
+  if (value < 0 || value != std::floor(value) || value > 1e9)
+    throw Error(where_ + ": line " + std::to_string(row + 2) + " " + column + " is not a whole count: '" +
+                text(row, column) + "'");
+  return int(value);
+}
+
 }  // namespace tavlo

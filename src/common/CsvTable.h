@@ -28,6 +28,9 @@ public:
 
   // One field as a whole finite number, or throws naming the row and column
   double number(size_t row, const std::string& column) const;
+
+  // One field as a whole number of zero or more, or throws naming the row and column
+  int count(size_t row, const std::string& column) const;
   const std::string& text(size_t row, const std::string& column) const;
 
 private:

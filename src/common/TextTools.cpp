@@ -1,11 +1,12 @@
 // ----------------------------------------------------------------------------
 // TextTools.cpp
-// Case folding and trimming of plain text
+// Case folding, trimming and number text
 // ----------------------------------------------------------------------------
 #include "common/TextTools.h"
 
 #include <algorithm>
 #include <cctype>
+#include <cstdio>
 
 namespace tavlo {
 
@@ -21,6 +22,12 @@ std::string trim(const std::string& text, const std::string& characters) {
     return "";
   const size_t last = text.find_last_not_of(characters);
   return text.substr(first, last - first + 1);
+}
+
+std::string formatted(double value, const char* format) {
+  char text[64];
+  std::snprintf(text, sizeof text, format, value);
+  return text;
 }
 
 }  // namespace tavlo

@@ -12,6 +12,7 @@
 
 #include "common/Error.h"
 #include "deck/DeckText.h"
+#include "kit/LibertyHeader.h"
 
 namespace tavlo::deck {
 
@@ -20,6 +21,13 @@ namespace {
 std::string sourceName(const std::string& pin) { return "vin_" + lowerName(pin); }
 
 }  // namespace
+
+Thresholds kitThresholds(const kit::LibertyHeader& header) {
+  const auto& percent = header.thresholds();
+  return {percent.inputRise / 100,     percent.inputFall / 100,     percent.outputRise / 100,
+          percent.outputFall / 100,    percent.slewLowerRise / 100, percent.slewLowerFall / 100,
+          percent.slewUpperRise / 100, percent.slewUpperFall / 100, header.slewDerate()};
+}
 
 double rampDuration(double slew, const Thresholds& thresholds, bool rising) {
   double lower = rising ? thresholds.slewLowerRise : thresholds.slewLowerFall;

@@ -7,6 +7,10 @@
 #include <map>
 #include <string>
 
+namespace tavlo::kit {
+class LibertyHeader;
+}
+
 namespace tavlo::deck {
 
 // Thresholds as fractions of the swing, read from the kit's header
@@ -35,6 +39,9 @@ struct StimulusPoint {
   double maxStep = 0;        // s
   bool measureCharge = false;
 };
+
+// The header's thresholds, given in percent, as fractions, with its slew derate
+Thresholds kitThresholds(const kit::LibertyHeader& header);
 
 // Full duration of a straight ramp whose slew is measured between the slew thresholds
 double rampDuration(double slew, const Thresholds& thresholds, bool rising);

@@ -15,6 +15,10 @@ namespace tavlo::kit {
 // The only code that names kit paths
 class KitLocation {
 public:
+  // The kit's typical Liberty corner, whose header and grids every run starts from and whose supply is the
+  // slew reference
+  static constexpr const char* kReferenceCorner = "tt_025C_1v80";
+
   // Reads $PDK_ROOT. Throws when it is unset, when the library is unknown, or when the netlist,
   // LEF or model library is missing.
   static KitLocation find(const std::string& libraryName);

@@ -42,13 +42,6 @@ std::string temperatureTag(double temperature) {
   return text;
 }
 
-std::string deckFailure(const run::DeckOutcome& outcome) {
-  std::string reason = "deck " + outcome.name + " failed";
-  for (const auto& line : outcome.result.errors)
-    reason += "; " + line;
-  return reason;
-}
-
 }  // namespace
 
 MarginSolver::MarginSolver(run::SpiceRunner& runner, std::filesystem::path templates, std::filesystem::path models,
@@ -90,7 +83,7 @@ MarginOutcome MarginSolver::solve(const std::string& deckPrefix, const std::vect
       std::string where = "margins at " + cornerText(corner.voltage, corner.temperature);
       try {
         if (scan.result.failed)
-          throw Error(deckFailure(scan));
+          throw Error(run::describeFailure(scan));
         std::vector<double> switching;
         for (size_t wIndex = 0; wIndex < widths.size(); ++wIndex)
           switching.push_back(scan.result.points.at(int(wIndex * voltages.size() + vIndex)).value("vm"));
@@ -136,7 +129,7 @@ MarginOutcome MarginSolver::solve(const std::string& deckPrefix, const std::vect
         auto* corner = active[job][member];
         try {
           if (results[job].result.failed)
-            throw Error(deckFailure(results[job]));
+            throw Error(run::describeFailure(results[job]));
           corner->bisection->narrow(results[job].result.points.at(int(member)).value("vm"));
         } catch (const Error& error) {
           corner->failure = error.what();
@@ -182,7 +175,7 @@ MarginOutcome MarginSolver::solve(const std::string& deckPrefix, const std::vect
       const auto& sweep = sweeps[job][member];
       try {
         if (curves[job].result.failed)
-          throw Error(deckFailure(curves[job]));
+          throw Error(run::describeFailure(curves[job]));
         std::vector<double> inputs;
         std::vector<double> outputs;
         for (int sample = 0; sample < sweep.samples; ++sample) {

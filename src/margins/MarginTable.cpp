@@ -28,12 +28,6 @@ bool sameCorner(const MarginRow& row, double voltage, double temperature) {
   return std::fabs(row.voltage - voltage) < kVoltageMatch && std::fabs(row.temperature - temperature) < kTemperatureMatch;
 }
 
-int wholeCount(double value, const std::string& what) {
-  if (value < 0 || value != std::floor(value))
-    throw Error(what + " is not a whole count");
-  return int(value);
-}
-
 }  // namespace
 
 MarginTable::MarginTable(std::vector<MarginRow> rows) : rows_(std::move(rows)) {
@@ -81,11 +75,10 @@ MarginTable MarginTable::read(const std::filesystem::path& path) {
     row.vih = table.number(index, "vih_v");
     row.vol = table.number(index, "vol_v");
     row.voh = table.number(index, "voh_v");
-    std::string where = path.string() + " line " + std::to_string(index + 2);
-    row.brackets = wholeCount(table.number(index, "brackets"), where + " brackets");
-    row.halvings = wholeCount(table.number(index, "halvings"), where + " halvings");
+    row.brackets = table.count(index, "brackets");
+    row.halvings = table.count(index, "halvings");
     if (!(row.voltage > 0) || !(row.pfetWidth > 0))
-      throw Error(where + ": supply and width must be positive");
+      throw Error(path.string() + " line " + std::to_string(index + 2) + ": supply and width must be positive");
     rows.push_back(row);
   }
   try {

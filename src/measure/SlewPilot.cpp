@@ -77,12 +77,8 @@ std::map<double, PilotSlews> SlewPilot::measure(const std::string& deckName, con
   std::vector<run::DeckJob> jobs{{deckName, deck.fanoutText(deckTemplate, circuit_, thresholds_, points),
                                   int(points.size())}};
   auto outcome = runner_.run(jobs, "pilot").at(0);
-  if (outcome.result.failed) {
-    std::string reason;
-    for (const auto& line : outcome.result.errors)
-      reason += (reason.empty() ? "" : "; ") + line;
-    throw Error("pilot deck " + deckName + " failed: " + reason);
-  }
+  if (outcome.result.failed)
+    throw Error("pilot: " + run::describeFailure(outcome));
 
   // Shortest resolving window per supply and edge
   std::map<double, PilotSlews> result;

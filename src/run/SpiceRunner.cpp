@@ -143,6 +143,18 @@ int SpiceRunner::usableCores() {
   return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
 }
 
+std::string describeFailure(const DeckOutcome& outcome) {
+  std::string text = "deck " + outcome.name + " failed";
+  for (const auto& line : outcome.result.errors)
+    text += "; " + line;
+  return text;
+}
+
+std::filesystem::path SpiceRunner::includePath(const std::filesystem::path& file,
+                                               const std::filesystem::path& workFolder) {
+  return std::filesystem::relative(file, workFolder / "w0");
+}
+
 const std::string& SpiceRunner::spiceinitText() {
   static const std::string text = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
   return text;

@@ -26,6 +26,9 @@ struct DeckOutcome {
   DeckResult result;
 };
 
+// "deck NAME failed" with every error line of its output
+std::string describeFailure(const DeckOutcome& outcome);
+
 class SpiceRunner {
 public:
   // workers <= 0 means every core that the process may run on
@@ -38,6 +41,10 @@ public:
   std::vector<DeckOutcome> run(const std::vector<DeckJob>& jobs, const std::string& stage);
 
   int workers() const { return workers_; }
+
+  // A file as a deck in workFolder/wK/ includes it: relative to the worker folders, so that decks read the
+  // same in any copy of the project, and so do their cache keys
+  static std::filesystem::path includePath(const std::filesystem::path& file, const std::filesystem::path& workFolder);
 
   // Cores in the process's affinity mask
   static int usableCores();

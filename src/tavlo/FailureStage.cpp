@@ -13,6 +13,7 @@
 
 #include "check/CheckCsv.h"
 #include "common/Error.h"
+#include "common/TextTools.h"
 #include "common/TextFile.h"
 #include "deck/DeckTemplate.h"
 #include "deck/DeckText.h"
@@ -41,7 +42,6 @@ namespace {
 
 namespace fs = std::filesystem;
 
-constexpr const char* kReferenceCorner = "tt_025C_1v80";
 constexpr const char* kInverter = "inv_1";
 
 // Chain window: each edge gets this many times 50 pilot transitions, and a window that misses a
@@ -55,19 +55,6 @@ constexpr double kStepsPerTransition = 5;
 
 // An input edge's full swing lasts the chain's mean 20-80% transition over 0.6, as a straight ramp
 constexpr double kRampShare = 0.6;
-
-std::string fixed(double value, const char* format) {
-  char text[48];
-  std::snprintf(text, sizeof text, format, value);
-  return text;
-}
-
-std::string deckFailure(const run::DeckOutcome& outcome) {
-  std::string reason = "deck " + outcome.name + " failed";
-  for (const auto& line : outcome.result.errors)
-    reason += "; " + line;
-  return reason;
-}
 
 // The least input transition of the kit's inverter tables
 double kitLeastSlew(const kit::KitCell& inverter) {
@@ -114,10 +101,6 @@ std::pair<variation::PhaseSequence, std::string> benchSequence(const kit::KitCel
   if (!output || output->function.empty())
     throw Error(cell.name() + " has no output with a function");
   return {variation::PhaseSequence::combinational(inputs, measure::LogicFunction(output->function)), output->name};
-}
-
-fs::path workRelative(const fs::path& file, const fs::path& runFolder) {
-  return fs::relative(file, runFolder / "work" / "w0");
 }
 
 }  // namespace
@@ -186,20 +169,15 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
       throw Error(request.label + ": failure benches use the kit's netlists, not given ones");
     auto context = std::make_unique<LibraryContext>(LibraryContext{&request, kit::KitLocation::find(request.name),
                                                                    nullptr, {}, {}, nullptr, nullptr});
-    context->kitLibrary = kit::LibertyReader::readFile(context->location.libertyFile(kReferenceCorner));
+    context->kitLibrary = kit::LibertyReader::readFile(context->location.libertyFile(kit::KitLocation::kReferenceCorner));
     context->header = kit::LibertyHeader::read(*context->kitLibrary);
-    const auto& kitThresholds = context->header.thresholds();
-    context->thresholds = {kitThresholds.inputRise / 100,     kitThresholds.inputFall / 100,
-                           kitThresholds.outputRise / 100,    kitThresholds.outputFall / 100,
-                           kitThresholds.slewLowerRise / 100, kitThresholds.slewLowerFall / 100,
-                           kitThresholds.slewUpperRise / 100, kitThresholds.slewUpperFall / 100,
-                           context->header.slewDerate()};
+    context->thresholds = deck::kitThresholds(context->header);
     context->spice = std::make_unique<netlist::SpiceLibrary>(context->location.netlistFile(),
                                                               context->location.netlistForm());
     context->preparer = std::make_unique<netlist::NetlistPreparer>(*context->spice, runFolder / "netlists");
     std::string inverter = context->location.cellName(kInverter);
     auto inverterPorts = context->spice->subcircuit(inverter).ports;
-    auto inverterNetlist = workRelative(context->preparer->prepare(inverter), runFolder);
+    auto inverterNetlist = run::SpiceRunner::includePath(context->preparer->prepare(inverter), runFolder / "work");
     auto inverterCell = kit::KitCell::readCell(*context->kitLibrary, inverter, context->header);
 
     for (const auto& [condition, members] : conditions) {
@@ -268,7 +246,7 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
     std::vector<ChainJob> missed;
     for (size_t index = 0; index < jobs.size(); ++index) {
       if (results[index].result.failed)
-        throw Error(deckFailure(results[index]));
+        throw Error(run::describeFailure(results[index]));
       const auto& point = results[index].result.points.at(0);
       const auto& job = pending[index];
       if (point.failed) {
@@ -318,7 +296,7 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
                                     conditionRun.inverter, conditionRun.inverterPorts, sequence);
       variation::BenchCircuit benchCircuit{conditionRun.circuit.models, conditionRun.circuit.section,
                                            conditionRun.circuit.temperature,
-                                           workRelative(context->preparer->prepare(cellName), runFolder),
+                                           run::SpiceRunner::includePath(context->preparer->prepare(cellName), runFolder / "work"),
                                            conditionRun.circuit.netlist};
       BenchJob benchJob{&conditionRun, shortName, sequence, {}};
       for (size_t index = 0; index < conditionRun.members.size(); ++index) {
@@ -375,7 +353,7 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
         continue;
       const auto& result = benchResults[job];
       if (result.result.failed)
-        throw Error(deckFailure(result));
+        throw Error(run::describeFailure(result));
       const auto& sequence = benchJob.sequence;
       int phaseCount = int(sequence.phases().size());
 
@@ -431,7 +409,7 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
 }
 
 std::string failureReportSection(const FailureOutcome& outcome, int number) {
-  std::string text = "## " + std::to_string(number) + ". Failures at tt without variation\n\n";
+  std::string text = "\n## " + std::to_string(number) + ". Failures at tt without variation\n\n";
   text += "Every phase lasts the " + std::string(kPhaseTimeSource) + ". Inputs are driven at the ideal inverter's "
           "VOL and VOH, a high output passes at or above VOH and a low one below VOL. The stage used " +
           std::to_string(outcome.decks) + " decks.\n\n";
@@ -440,9 +418,9 @@ std::string failureReportSection(const FailureOutcome& outcome, int number) {
   text += "|---|---|---|---|---|---|\n";
   for (const auto& library : outcome.libraries)
     for (const auto& chain : library.chains)
-      text += "| " + library.library + " | " + chain.corner + " | " + fixed(1e6 * chain.riseDelay, "%.4f") + " | " +
-              fixed(1e6 * chain.fallDelay, "%.4f") + " | " + fixed(1e6 * chain.delay(), "%.4f") + " | " +
-              fixed(1e9 * chain.fastestTransition(), "%.2f") + " |\n";
+      text += "| " + library.library + " | " + chain.corner + " | " + formatted(1e6 * chain.riseDelay, "%.4f") + " | " +
+              formatted(1e6 * chain.fallDelay, "%.4f") + " | " + formatted(1e6 * chain.delay(), "%.4f") + " | " +
+              formatted(1e9 * chain.fastestTransition(), "%.2f") + " |\n";
   // One row per library, cell and check over its supplies; tables/failures_LIBRARY.csv holds every supply
   text += "\nThe verdicts are given below, one row per cell and check over the supplies run, with the least margin "
           "over every phase and supply. tables/failures_LIBRARY.csv holds each supply's row.\n\n";
@@ -471,10 +449,10 @@ std::string failureReportSection(const FailureOutcome& outcome, int number) {
       }
       text += "| " + library.library + " | " + cell + " | " + check + " | " + std::to_string(passed) + " of " +
               std::to_string(total) + " | " + (failing.empty() ? "none" : failing) + " | " +
-              fixed(1000 * least->worstMargin, "%.2f") + " | " + least->corner + ", " + least->worstPhase + " |\n";
+              formatted(1000 * least->worstMargin, "%.2f") + " | " + least->corner + ", " + least->worstPhase + " |\n";
     }
   }
-  return text + "\n";
+  return text;
 }
 
 }  // namespace tavlo

@@ -29,8 +29,6 @@ namespace tavlo {
 
 namespace {
 
-// The kit's typical file, whose grids start every table and whose supply is the slew reference
-constexpr const char* kReferenceCorner = "tt_025C_1v80";
 constexpr int kMostAddedPerAxis = 6;
 
 const char* kDelayVariable = "input_net_transition";
@@ -82,12 +80,6 @@ bool isPowerType(const std::string& pgType) {
   return pgType == "primary_power" || pgType == "backup_power" || pgType == "nwell";
 }
 
-// Path of a netlist as the decks include it, from a worker's folder. Decks then read the same in any
-// copy of the project, and so do their cache keys.
-std::filesystem::path workRelative(const std::filesystem::path& file, const std::filesystem::path& runFolder) {
-  return std::filesystem::relative(file, runFolder / "work" / "w0");
-}
-
 liberty::Table writtenTable(const measure::ArcResult& arc, size_t table) {
   return {arc.slews, arc.loads, arc.tables[table]};
 }
@@ -107,14 +99,10 @@ LibraryOutcome LibraryRun::execute() {
   std::filesystem::path runFolder = root_ / "build" / runName_;
 
   // Kit header and cells
-  auto kitLibrary = kit::LibertyReader::readFile(location.libertyFile(kReferenceCorner));
+  auto kitLibrary = kit::LibertyReader::readFile(location.libertyFile(kit::KitLocation::kReferenceCorner));
   auto header = kit::LibertyHeader::read(*kitLibrary);
   const auto& kitThresholds = header.thresholds();
-  deck::Thresholds thresholds{kitThresholds.inputRise / 100,     kitThresholds.inputFall / 100,
-                              kitThresholds.outputRise / 100,    kitThresholds.outputFall / 100,
-                              kitThresholds.slewLowerRise / 100, kitThresholds.slewLowerFall / 100,
-                              kitThresholds.slewUpperRise / 100, kitThresholds.slewUpperFall / 100,
-                              header.slewDerate()};
+  auto thresholds = deck::kitThresholds(header);
 
   // Netlists cut from the kit, or given files included as they are
   netlist::SpiceLibrary spice(location.netlistFile(), location.netlistForm());
@@ -122,12 +110,12 @@ LibraryOutcome LibraryRun::execute() {
   std::map<std::string, netlist::SpiceLibrary> given;
   auto cellNetlist = [&](const std::string& name) -> std::pair<std::vector<std::string>, std::filesystem::path> {
     if (request_.netlists.empty())
-      return {spice.subcircuit(name).ports, workRelative(preparer.prepare(name), runFolder)};
+      return {spice.subcircuit(name).ports, run::SpiceRunner::includePath(preparer.prepare(name), runFolder / "work")};
     std::filesystem::path file = root_ / request_.netlists / (name + ".spice");
     auto found = given.find(name);
     if (found == given.end())
       found = given.emplace(name, netlist::SpiceLibrary(file)).first;
-    return {found->second.subcircuit(name).ports, workRelative(file, runFolder)};
+    return {found->second.subcircuit(name).ports, run::SpiceRunner::includePath(file, runFolder / "work")};
   };
 
   std::vector<kit::KitCell> kitCells;
@@ -237,7 +225,7 @@ LibraryOutcome LibraryRun::execute() {
     library.slewDerate = header.slewDerate();
     library.comments.push_back("Written by tavlo from its own ngspice runs of the kit's transistor netlists.");
     library.comments.push_back("Units, thresholds, slew derate and starting grids follow the kit's " +
-                               std::string(kReferenceCorner) + " header; no table value is taken from it.");
+                               std::string(kit::KitLocation::kReferenceCorner) + " header; no table value is taken from it.");
     library.comments.push_back("Device models: combined model library, section " + corner.process + ", " +
                                formatNumber(corner.temperature) + " C, " + formatNumber(corner.voltage) + " V.");
     if (!request_.netlists.empty())

@@ -7,6 +7,7 @@
 #include <cstdio>
 
 #include "common/Error.h"
+#include "common/TextTools.h"
 #include "kit/KitLocation.h"
 #include "measure/Corner.h"
 #include "run/SpiceRunner.h"
@@ -18,12 +19,6 @@ namespace {
 // Both libraries share the ideal inverter, so the models come from either kit library
 constexpr const char* kModelLibrary = "sky130_fd_sc_hd";
 constexpr const char* kSection = "tt";
-
-std::string fixed(double value, const char* format) {
-  char text[40];
-  std::snprintf(text, sizeof text, format, value);
-  return text;
-}
 
 }  // namespace
 
@@ -43,23 +38,22 @@ margins::MarginOutcome runMarginStage(const std::filesystem::path& root, const R
 }
 
 std::string marginReportSection(const margins::MarginOutcome& outcome, int number) {
-  std::string text = "## " + std::to_string(number) + ". Margins\n\n";
+  std::string text = "\n## " + std::to_string(number) + ". Margins\n\n";
   text += "The ideal inverter (nfet_01v8 W 0.65 um L 0.15 um, pfet_01v8_hvt L 0.15 um) was solved with " +
           std::to_string(outcome.decks) + " decks. Its levels per supply and temperature are given below.\n\n";
   text += "| Temperature (C) | Supply (V) | pfet width (um) | VM (V) | VIL (V) | VIH (V) | VOL (mV) | VOH (V) |\n";
   text += "|---|---|---|---|---|---|---|---|\n";
   for (const auto& row : outcome.table.rows())
-    text += "| " + fixed(row.temperature, "%.0f") + " | " + fixed(row.voltage, "%.3f") + " | " +
-            fixed(row.pfetWidth, "%.3f") + " | " + fixed(row.switching, "%.4f") + " | " + fixed(row.vil, "%.4f") +
-            " | " + fixed(row.vih, "%.4f") + " | " + fixed(1000 * row.vol, "%.2f") + " | " +
-            fixed(row.voh, "%.4f") + " |\n";
+    text += "| " + formatted(row.temperature, "%.0f") + " | " + formatted(row.voltage, "%.3f") + " | " +
+            formatted(row.pfetWidth, "%.3f") + " | " + formatted(row.switching, "%.4f") + " | " + formatted(row.vil, "%.4f") +
+            " | " + formatted(row.vih, "%.4f") + " | " + formatted(1000 * row.vol, "%.2f") + " | " +
+            formatted(row.voh, "%.4f") + " |\n";
   if (!outcome.unsolved.empty()) {
     text += "\nThe corners below were not solved, so they have no row.\n\n";
     for (const auto& corner : outcome.unsolved)
-      text += "- " + fixed(corner.voltage, "%.3f") + " V, " + fixed(corner.temperature, "%.0f") + " C: " +
-              corner.reason + "\n";
+      text += "- " + corner.reason + "\n";
   }
-  return text + "\n";
+  return text;
 }
 
 }  // namespace tavlo

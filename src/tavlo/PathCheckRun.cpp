@@ -92,7 +92,7 @@ LibraryDesign prepareLibrary(const check::StructuralDesign& design, const check:
         file == library.netlists.end())
       throw Error("the run did not characterise " + cell);
     netlist::SpiceLibrary spice(file->second);
-    prepared.netlists[cell] = {fs::relative(file->second, runFolder / "work" / "w0"), spice.subcircuit(cell).ports};
+    prepared.netlists[cell] = {run::SpiceRunner::includePath(file->second, runFolder / "work"), spice.subcircuit(cell).ports};
   }
   return prepared;
 }

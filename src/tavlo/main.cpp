@@ -28,8 +28,7 @@ bool marginStep(const std::filesystem::path& root, const tavlo::RunConfig& confi
   auto outcome = tavlo::runMarginStage(root, config, runner);
   report += tavlo::marginReportSection(outcome, section);
   for (const auto& corner : outcome.unsolved)
-    std::cerr << "margins not solved at " << corner.voltage << " V, " << corner.temperature << " C: " << corner.reason
-              << "\n";
+    std::cerr << "not solved: " << corner.reason << "\n";
   return outcome.unsolved.empty();
 }
 
@@ -67,8 +66,6 @@ int runCommand(const std::filesystem::path& configPath, int workers) {
   // Margins, then the failure benches that read them. A corner without margins fails the run, and the
   // benches still run wherever their own corners were solved.
   int section = int(outcomes.size());
-  if (report.size() < 2 || report.compare(report.size() - 2, 2, "\n\n") != 0)
-    report += "\n";
   bool solved = true;
   if (config.margins)
     solved = marginStep(root, config, runner, report, ++section);

@@ -214,4 +214,9 @@ TEST(CsvTable, QuotedFieldsAndStrictRows) {
   EXPECT_DOUBLE_EQ(numbers.number(0, "v"), 1e-3);
   EXPECT_THROW(numbers.number(1, "v"), Error);
   EXPECT_THROW(numbers.number(0, "w"), Error);
+
+  auto counts = CsvTable::parse("n\n3\n1.5\n-1\n", "counts");
+  EXPECT_EQ(counts.count(0, "n"), 3);
+  EXPECT_THROW(counts.count(1, "n"), Error);
+  EXPECT_THROW(counts.count(2, "n"), Error);
 }

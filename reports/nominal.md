@@ -31,16 +31,16 @@ The ideal inverter (nfet_01v8 W 0.65 um L 0.15 um, pfet_01v8_hvt L 0.15 um) was 
 
 The corners below were not solved, so they have no row.
 
-- 0.400 V, -40 C: margins at 0.4 V, -40 C: no width from 0.42 to 1000 um brackets 0.2 V; the switching voltage spans 0.123997 to 0.191544 V
-- 0.425 V, -40 C: margins at 0.425 V, -40 C: no width from 0.42 to 1000 um brackets 0.2125 V; the switching voltage spans 0.135606 to 0.204316 V
-- 0.450 V, -40 C: margins at 0.45 V, -40 C: no width from 0.42 to 1000 um brackets 0.225 V; the switching voltage spans 0.147799 to 0.217302 V
-- 0.475 V, -40 C: margins at 0.475 V, -40 C: no width from 0.42 to 1000 um brackets 0.2375 V; the switching voltage spans 0.160292 to 0.230293 V
-- 0.500 V, -40 C: margins at 0.5 V, -40 C: no width from 0.42 to 1000 um brackets 0.25 V; the switching voltage spans 0.172949 to 0.243267 V
-- 0.525 V, -40 C: margins at 0.525 V, -40 C: no width from 0.42 to 1000 um brackets 0.2625 V; the switching voltage spans 0.185697 to 0.256262 V
-- 0.550 V, -40 C: margins at 0.55 V, -40 C: no width from 0.42 to 1000 um brackets 0.275 V; the switching voltage spans 0.1985 to 0.269272 V
-- 0.575 V, -40 C: margins at 0.575 V, -40 C: no width from 0.42 to 1000 um brackets 0.2875 V; the switching voltage spans 0.211338 to 0.282291 V
-- 0.600 V, -40 C: margins at 0.6 V, -40 C: no width from 0.42 to 1000 um brackets 0.3 V; the switching voltage spans 0.224198 to 0.295315 V
-- 0.625 V, -40 C: margins at 0.625 V, -40 C: no width from 0.42 to 1000 um brackets 0.3125 V; the switching voltage spans 0.237072 to 0.308351 V
+- margins at 0.4 V, -40 C: no width from 0.42 to 1000 um brackets 0.2 V; the switching voltage spans 0.123997 to 0.191544 V
+- margins at 0.425 V, -40 C: no width from 0.42 to 1000 um brackets 0.2125 V; the switching voltage spans 0.135606 to 0.204316 V
+- margins at 0.45 V, -40 C: no width from 0.42 to 1000 um brackets 0.225 V; the switching voltage spans 0.147799 to 0.217302 V
+- margins at 0.475 V, -40 C: no width from 0.42 to 1000 um brackets 0.2375 V; the switching voltage spans 0.160292 to 0.230293 V
+- margins at 0.5 V, -40 C: no width from 0.42 to 1000 um brackets 0.25 V; the switching voltage spans 0.172949 to 0.243267 V
+- margins at 0.525 V, -40 C: no width from 0.42 to 1000 um brackets 0.2625 V; the switching voltage spans 0.185697 to 0.256262 V
+- margins at 0.55 V, -40 C: no width from 0.42 to 1000 um brackets 0.275 V; the switching voltage spans 0.1985 to 0.269272 V
+- margins at 0.575 V, -40 C: no width from 0.42 to 1000 um brackets 0.2875 V; the switching voltage spans 0.211338 to 0.282291 V
+- margins at 0.6 V, -40 C: no width from 0.42 to 1000 um brackets 0.3 V; the switching voltage spans 0.224198 to 0.295315 V
+- margins at 0.625 V, -40 C: no width from 0.42 to 1000 um brackets 0.3125 V; the switching voltage spans 0.237072 to 0.308351 V
 
 ## 2. Failures at tt without variation
 
@@ -95,4 +95,3 @@ The verdicts are given below, one row per cell and check over the supplies run, 
 | sky130_fd_sc_hdll | dlxtn_1 | hold high | 10 of 10 | none | 14.59 | tt_025C_0v45, hold high |
 | sky130_fd_sc_hdll | dlxtn_1 | write low | 10 of 10 | none | 14.72 | tt_025C_0v50, write low |
 | sky130_fd_sc_hdll | dlxtn_1 | hold low | 10 of 10 | none | 14.72 | tt_025C_0v50, hold low |
-
