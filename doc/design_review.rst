@@ -26,18 +26,21 @@ and stands on signoff/pending until then.
        against 5.5 s at 1 us, for delays 0.03% apart.
      - high
      - Chain and failure benches step at one fifth of the fastest transition. CI runs Monte Carlo at 0.40 V only.
-     - Not built yet (step 4, cycle time): a chain sample at both steps within 0.1%.
+       The chain integrates with the trapezoidal rule, since gear at that step missed 0.1% (method, section 12).
+     - The step check: sample 0 of each library at 0.40 V at both steps within 0.1%, in every CI run.
    * - R2
      - Model load and re-parse were timed on a small deck. The chain deck takes 6.5 to 11 s to load and 1.6 to 2.3 s
        per mc_source.
      - high
      - Budgets use the chain deck's figures. CI replays 10 samples per library.
-     - The CI time under taskset -c 0,1 in each issue's closing note. Monte Carlo not built yet (step 3).
+     - The CI time under taskset -c 0,1 in each issue's closing note, and the chain pass's wall time per sample
+       in each run's report.
    * - R3
      - A deck looping 25 chain samples keeps every circuit, about 113 MB each.
      - high
      - Every sample ends with remcirc. A deck holds at most 25 samples.
-     - Not built yet (step 3): 5 samples with and without remcirc give the same results.
+     - The remcirc check: 5 samples with and without remcirc echo the same delays, with both decks' memory. The
+       largest memory of a 25-sample chain deck is in each run's report.
    * - R4
      - The nand2_1 fault patch is copied with a build tree whose CMake cache names the original folder, so make
        compiles nothing and the fault goes uncaught.
@@ -72,7 +75,8 @@ and stands on signoff/pending until then.
      - Each failure phase lasts one cycle time, a statistic of all samples, which no single sample has.
      - medium
      - Two passes: the chain over all samples, then failures and energy with the same seeds.
-     - Not built yet (step 3): the replay check, and the draw match between passes stated in doc/method.rst.
+     - The chain pass and its cycle check are built (tables/cycle_LIBRARY.csv). The failure pass, the replay check
+       and the draw match between passes are not built yet (step 3, second half).
    * - R9
      - dlxtn_1 hold at 1.80 V is negative, so a bracket from zero returns zero. The ideal inverter's VM is not
        monotonic in pfet width at 0.40 V and 125 C.

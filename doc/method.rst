@@ -132,8 +132,8 @@ folder reuses the cache. Only runs that exit with status 0 are stored.
 9. The project's own checks
 ===========================
 
-Four checks judge what a run wrote. Two judge the written models as designs use them, and two judge the margins and
-the failure benches of sections 10 and 11. Each runs on what a run wrote, with
+Four checks judge what a run wrote here. Two judge the written models as designs use them, and two judge the margins
+and the failure benches of sections 10 and 11. Four more stand behind the Monte Carlo chain pass (section 12). Each runs on what a run wrote, with
 ``tavlo check NAME runs/RUN.toml``, writes its compared points to build/RUN/checks/NAME.csv, and exits non-zero when it
 fails or cannot run. A missing or unreadable Liberty file, a tool that cannot start or exits non-zero, and an output
 line that the check does not understand are failures, never passes.
@@ -255,3 +255,113 @@ The stage writes tables/chain_LIBRARY.csv (rise and fall delays and last-stage t
 tables/failures_LIBRARY.csv (one row per cell, check and supply, with its verdict, first failing phase, least
 margin, phase time and where the phase time comes from) and failures/levels_LIBRARY.csv (every input pin at every
 phase's end, which the levels check reads).
+
+12. Monte Carlo and the cycle time
+==================================
+
+``tavlo cycle runs/NAME.toml`` runs the chain pass of the configuration's [montecarlo]: base seed S, sample count N,
+temperature, supplies of the grid and libraries. ``tavlo run`` runs it after the margins and before the failure
+benches. It needs tables/margins.csv, whose VOL and VOH drive the chain's input.
+
+Models. The combined library's tt_mm section sets MC_MM_SWITCH (mismatch) and its mc section sets MC_PR_SWITCH
+(global process variation), never both. Tavlo writes build/NAME/models.lib with three sections of its own, tt_mc
+(both switches 1), tt_mc_global (MC_PR_SWITCH alone) and tt_mc_mismatch (MC_MM_SWITCH alone). Each takes the mc
+section's parameters and every file the mc section includes, which covers the continuous model files that tt_mm
+includes as well. Of tt_mm's legacy corner files, only the two files of sky130_fd_pr__special_nfet_01v8 are taken
+(its tt.pm3 and mismatch.corner files, which corners/tt.spice includes), since the hd latches and the converted
+hdll latch use that device and the mc section does not define it. The rest of tt_mm's legacy files define again what
+the mc section's montecarlo.spice defines. With corners/tt.spice included whole, ngspice printed 96 warnings of the
+form "Warning: redefinition of .subckt NAME, ignored" in a probe. The result parser fails a deck on any warning of a
+redefinition or of a command ignored, so no such warning is accepted. ``setseed 0`` is one such ignored command in
+ngspice 45, so seeds start at 1.
+
+Device spread. The pass measures the on-current |ID| at |VGS| = |VDS| = the lowest supply of the pass of three
+devices, nfet_01v8 (W 0.65 um, L 0.15 um) and pfet_01v8_hvt (W 1.0 um, L 0.15 um) as in inv_1, and
+special_nfet_01v8 (W 0.36 um, L 0.15 um) as in the hd latches, over 20 samples in each section, and at tt without
+variation (templates/device_current.sp, tables/device_spread.csv). The kit multiplies each random draw by its
+switch, so sample k draws the same numbers in every section and the rows of one device are paired. In the sample
+run (runs/sample.toml, seeds 20261 to 20280) at 0.40 V and 25 C, the spread is given in the following table as sigma
+over mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Global alone
+     - Mismatch alone
+     - Both
+   * - nfet_01v8
+     - 0.056
+     - 0.797
+     - 0.838
+   * - pfet_01v8_hvt
+     - 0.199
+     - 0.382
+     - 0.426
+   * - special_nfet_01v8
+     - 0, every sample at the nominal current
+     - 1.081
+     - 1.081
+
+So nfet_01v8 and pfet_01v8_hvt receive both variations, and special_nfet_01v8 receives mismatch alone: its model
+files hold MC_MM_SWITCH terms and no MC_PR_SWITCH term, so the latches' special nfets carry no global process
+variation. The global variation of the continuous models is that of their line widths (polycd and activecd), the
+junction capacitances and the nldd, with no global threshold term for nfet_01v8 or pfet_01v8_hvt.
+
+Samples and seeds. Sample k of a run uses seed S + k. In a deck, each sample is ``setseed S+k`` and ``mc_source``,
+which re-parses the deck and draws new values, then every supply of the pass, each as alter, tran, meas and echo,
+and then ``remcirc``. Every result line echoes its sample and seed, and the stage requires both to be the ones that
+the deck ran at that place. A deck holds at most 25 samples, and a library's samples are cut into consecutive
+batches, at least as many as the workers share among the libraries, whose sizes differ by one at most. A sample's
+result does not depend on its deck or place: sample 3 of the hdll chain at 0.60 V echoes the same delays alone in a
+deck and fourth in a deck of four (SampleIndependenceTest), and the remcirc check below runs five samples with and
+without remcirc.
+
+Chain. Per library, the nominal slew pilot and the nominal chain at each supply run first, at tt without variation,
+as in section 11. Each sampled point then takes its input ramp from the nominal chain's mean 20% to 80% transition
+over 0.6, each edge a window of 150 of those transitions, and its largest step from one fifth of the nominal chain's
+faster transition (design review, R1). A point that misses a crossing is run again with windows four times longer,
+at most twice, in a deck of that sample alone. A sample's chain delay is the larger of its rise and fall delays,
+input 50% to 50th stage 50%. The cycle time of a supply is the mean plus three sample standard deviations (divisor
+N - 1) of the N chain delays. tables/cycle_LIBRARY.csv holds one sample row per sample and supply (seed, rise and
+fall delays, chain delay, window extensions) and, after each supply's samples, one cycle row (N, mean, sigma and
+cycle time).
+
+The chain template integrates with the trapezoidal rule. With gear at a fifth of the fastest transition, sample 0
+moved by 0.12 to 0.18% from the same sample at a fiftieth, at 0.40 V in both libraries, and the step check failed.
+With the trapezoidal rule it moved by 0.028 to 0.041% (step check of the sample run).
+
+Checks. Four checks stand behind the pass, each with ``tavlo check NAME runs/NAME.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Compares
+     - Bound
+   * - cycle
+     - The written cycle time against the mean plus three sigma recomputed, by the check's own code, from the
+       sample rows of tables/cycle_LIBRARY.csv. It also requires samples 0 to N - 1 once each, seed S + k, each chain
+       delay the larger of its two, and one cycle row per supply.
+     - 0.1%
+   * - step
+     - Sample 0 of each library at the pass's first supply, at the pass's step and at a fiftieth of the nominal
+       chain's faster transition, rise, fall and chain delay.
+     - 0.1%
+   * - remcirc
+     - Samples 0 to 4 of the first library at the first supply, in one deck with remcirc and in the same deck
+       without, every delay as echoed text. Both decks' largest resident memory is printed.
+     - identical
+   * - chain
+     - OpenSTA's delay of the nominal 50-stage chain on the written inv_1 tables, per input edge, and its end slew,
+       against the nominal ngspice chain of the failure stage, at every corner of [failures] that the run also wrote.
+     - 10%
+
+The chain check misses. Its figures stand on signoff/pending as check/chain, and while that row stands the check's
+judged miss does not fail CI, though a chain check that cannot run does. OpenSTA is faster than ngspice in every row
+because the chain's stages are fed by the waveforms of real inverters, not by ramps. In a probe deck at 0.40 V, one hd
+inv_1 stage with four inv_1 loads, fed by the chain's rising waveform of 19.2 us 20% to 80%, had a delay of 16.8 us
+and an output transition of 6.5 us, and the same stage fed by a ramp of the same 19.2 us had 13.7 us and 4.4 us. The
+tables are characterised with ramps, as the kit's normalized driver waveform states, so NLDM cannot hold this
+difference. A lumped load of four times the written pin capacitance gave 14.3 us in the same probe, so the pin
+capacitance is not the cause.

@@ -3,14 +3,17 @@
 # check_summary.py
 # Markdown tables of the project's checks of one run
 # ----------------------------------------------------------------------------
-# Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv and levels.csv as the checks wrote them. It
-# judges nothing.
+# Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv, levels.csv, chain.csv, step.csv, remcirc.csv and
+# cycle.csv as the checks wrote them. It judges nothing.
 import argparse
 import csv
+import os
 import sys
 
 
 def read_rows(path, columns):
+    if not os.path.isfile(path):
+        sys.exit(f"{path}: no such file")
     with open(path, newline="") as stream:
         rows = list(csv.DictReader(stream))
     if not rows:
@@ -18,11 +21,15 @@ def read_rows(path, columns):
     missing = [column for column in columns if column not in rows[0]]
     if missing:
         sys.exit(f"{path}: no column {', '.join(missing)}")
+    for index, row in enumerate(rows, start=1):
+        if any(row[column] is None for column in columns):
+            sys.exit(f"{path}: data row {index} has fewer fields than the header")
     return rows
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Summarise the mapping and paths checks of one run.")
+    parser = argparse.ArgumentParser(description="Summarise the paths, mapping, margins, levels, chain, step, "
+                                                 "remcirc and cycle checks of one run.")
     parser.add_argument("run", help="the run's name, such as sample")
     arguments = parser.parse_args()
     folder = f"build/{arguments.run}/checks"
@@ -75,6 +82,77 @@ def main():
     print(f"\nThe levels check compared {len(rows)} input pin levels of the failure benches with VOH and VOL; "
           f"{failed} lay more than 1 mV away. The largest difference was {1000 * float(worst['error_v']):.3f} mV, "
           f"at {worst['library']} {worst['cell']} pin {worst['pin']}, {worst['corner']}.")
+
+    # Chain
+    rows = read_rows(f"{folder}/chain.csv", ["library", "corner", "edge", "input_slew_s", "sta_delay_s",
+                                              "spice_delay_s", "delay_error_pct", "sta_slew_s", "spice_slew_s",
+                                              "slew_error_pct", "bound_pct", "verdict"])
+    print("\nThe chain check timed the nominal 50-stage FO4 chain with OpenSTA on the written inv_1 tables and")
+    print("compared it with the nominal ngspice chain at each library, corner and input edge, as given in the")
+    print("following table. The errors are |STA / ngspice - 1|.\n")
+    print("| Library | Corner | Edge | Delay STA (s) | Delay ngspice (s) | Delay error | End slew STA (s) | "
+          "End slew ngspice (s) | End slew error | Verdict |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['library']} | {row['corner']} | {row['edge']} | {float(row['sta_delay_s']):.4g} | "
+              f"{float(row['spice_delay_s']):.4g} | {float(row['delay_error_pct']):.2f}% | "
+              f"{float(row['sta_slew_s']):.4g} | {float(row['spice_slew_s']):.4g} | "
+              f"{float(row['slew_error_pct']):.2f}% | {row['verdict']} |")
+    delay = max(rows, key=lambda row: float(row["delay_error_pct"]))
+    slew = max(rows, key=lambda row: float(row["slew_error_pct"]))
+    failed = sum(1 for row in rows if row["verdict"] != "pass")
+    print(f"\nThe worst delay error is {float(delay['delay_error_pct']):.2f}%, at {delay['library']} "
+          f"{delay['corner']} with a {delay['edge']} input, and the worst end slew error is "
+          f"{float(slew['slew_error_pct']):.2f}%, at {slew['library']} {slew['corner']} with a {slew['edge']} "
+          f"input, against the check's {float(delay['bound_pct']):g}%.", end="")
+    if failed:
+        print(f" {failed} of {len(rows)} rows fail; the check's miss stands in signoff/pending as check/chain.")
+    else:
+        print(f" All {len(rows)} rows pass.")
+
+    # Step
+    rows = read_rows(f"{folder}/step.csv", ["library", "corner", "quantity", "coarse_step_s", "fine_step_s",
+                                             "coarse_s", "fine_s", "error_pct", "bound_pct", "verdict"])
+    print("\nThe step check simulated one chain sample at the pass's step and at a fiftieth of the fastest")
+    print("transition, as given in the following table. The error is |coarse / fine - 1|.\n")
+    print("| Library | Corner | Quantity | Coarse step (ns) | Fine step (ns) | Coarse (us) | Fine (us) | Error | "
+          "Verdict |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['library']} | {row['corner']} | {row['quantity']} | {1e9 * float(row['coarse_step_s']):.4g} | "
+              f"{1e9 * float(row['fine_step_s']):.4g} | {1e6 * float(row['coarse_s']):.6g} | "
+              f"{1e6 * float(row['fine_s']):.6g} | {float(row['error_pct']):.4f}% | {row['verdict']} |")
+    worst = max(rows, key=lambda row: float(row["error_pct"]))
+    print(f"\nThe worst error is {float(worst['error_pct']):.4f}%, at {worst['library']} {worst['corner']} "
+          f"{worst['quantity']}, against the check's {float(worst['bound_pct']):g}%.")
+
+    # Remcirc
+    rows = read_rows(f"{folder}/remcirc.csv", ["library", "corner", "sample", "quantity", "with_remcirc_s",
+                                                "without_remcirc_s", "verdict"])
+    print("\nThe remcirc check simulated the same chain samples with and without remcirc, as given in the")
+    print("following table. The delays are ngspice's echoed text.\n")
+    print("| Library | Corner | Sample | Quantity | With remcirc (s) | Without remcirc (s) | Verdict |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['library']} | {row['corner']} | {row['sample']} | {row['quantity']} | "
+              f"{row['with_remcirc_s']} | {row['without_remcirc_s']} | {row['verdict']} |")
+    identical = sum(1 for row in rows if row["with_remcirc_s"] == row["without_remcirc_s"])
+    print(f"\n{identical} of {len(rows)} delays are identical as text with and without remcirc.")
+
+    # Cycle
+    rows = read_rows(f"{folder}/cycle.csv", ["library", "corner", "samples", "written_cycle_s",
+                                              "recomputed_cycle_s", "error_pct", "verdict"])
+    print("\nThe cycle check recomputed mean plus three sigma from the per-sample delays of each cycle table and")
+    print("compared it with the written cycle time, as given in the following table. The error is")
+    print("written / recomputed - 1.\n")
+    print("| Library | Corner | Samples | Written (us) | Recomputed (us) | Error | Verdict |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['library']} | {row['corner']} | {row['samples']} | {1e6 * float(row['written_cycle_s']):.6g} | "
+              f"{1e6 * float(row['recomputed_cycle_s']):.6g} | {float(row['error_pct']):+.4f}% | {row['verdict']} |")
+    worst = max(rows, key=lambda row: abs(float(row["error_pct"])))
+    print(f"\nThe largest error is {float(worst['error_pct']):+.4f}%, at {worst['library']} {worst['corner']}, "
+          f"against the check's 0.1%.")
 
 
 if __name__ == "__main__":

@@ -7,9 +7,10 @@
 #   TAVLO_INPUT, TAVLO_OUTPUT                    the path's input and output ports
 #   TAVLO_INPUT_SLEW, TAVLO_OUTPUT_LOAD          in the library's time and capacitance units
 # The whole output is one line per input edge and a last line:
-#   @ path edge=rise end=fall stages=14 delay=1.234567890e-10
+#   @ path edge=rise end=fall stages=14 delay=1.234567890e-10 slew=2.345678901e-11
 #   @ end
-# with the delay in seconds. Any other line is a warning or an error, and the check fails on it.
+# with the delay and the end edge's slew at the output port in seconds, the slew as the Liberty's transition
+# tables give it (no slew derate applied). Any other line is a warning or an error, and the check fails on it.
 #
 # A side input tied to 1'b1 in the netlist becomes a constant-one net with no driver: OpenSTA reports the
 # pin as logic 1 (report_constant) and blocks the arcs that a 1'b0 would disable. ngspice ties the same pin
@@ -47,7 +48,10 @@ foreach edge {rise fall} {
     "v" { set end_edge fall }
     default { error "unknown end transition [$path_end end_transition]" }
   }
-  puts [format "@ path edge=%s end=%s stages=%d delay=%.9e" $edge $end_edge [expr {($pin_count - 2) / 2}] \
-          [$path_end data_arrival_time]]
+  # One input and unate arcs only (TimedPath), so one input edge reaches each edge of the port and the
+  # port's slew of the end edge is this path's
+  set end_slew [[$path_end vertex] slew $end_edge max]
+  puts [format "@ path edge=%s end=%s stages=%d delay=%.9e slew=%.9e" $edge $end_edge \
+          [expr {($pin_count - 2) / 2}] [$path_end data_arrival_time] $end_slew]
 }
 puts "@ end"

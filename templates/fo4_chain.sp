@@ -5,7 +5,9 @@
 * ----------------------------------------------------------------------------
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
-.option gmin=1e-15 method=gear chgtol=1e-18
+* Trapezoidal integration: at a step of a fifth of the fastest transition, gear moved the 0.40 V chain delay by
+* 0.12 to 0.18% from the same sample at a fiftieth, and trap by under 0.05% (check step)
+.option gmin=1e-15 method=trap chgtol=1e-18
 .temp {{temperature}}
 
 * Supplies

@@ -18,11 +18,11 @@ namespace tavlo::check {
 
 namespace {
 
-double parseDelay(const std::string& text, const std::string& line) {
+double parsePositive(const std::string& text, const std::string& name, const std::string& line) {
   char* end = nullptr;
   double value = std::strtod(text.c_str(), &end);
   if (end != text.c_str() + text.size() || !std::isfinite(value) || !(value > 0))
-    throw Error("OpenSTA delay is not a positive number: " + line);
+    throw Error("OpenSTA " + name + " is not a positive number: " + line);
   return value;
 }
 
@@ -30,7 +30,7 @@ double parseDelay(const std::string& text, const std::string& line) {
 
 StaPathReport StaPathReport::parse(const std::string& output) {
   static const std::regex resultLine(
-      R"(@ path edge=(rise|fall) end=(rise|fall) stages=([1-9][0-9]{0,5}) delay=([-+0-9.eE]+))");
+      R"(@ path edge=(rise|fall) end=(rise|fall) stages=([1-9][0-9]{0,5}) delay=([-+0-9.eE]+) slew=([-+0-9.eE]+))");
   std::optional<StaPathDelay> rise;
   std::optional<StaPathDelay> fall;
   bool ended = false;
@@ -50,7 +50,8 @@ StaPathReport StaPathReport::parse(const std::string& output) {
     auto& slot = match[1] == "rise" ? rise : fall;
     if (slot)
       throw Error("OpenSTA printed the " + match[1].str() + " path twice");
-    slot = StaPathDelay{match[2] == "rise", std::stoi(match[3].str()), parseDelay(match[4].str(), line)};
+    slot = StaPathDelay{match[2] == "rise", std::stoi(match[3].str()), parsePositive(match[4].str(), "delay", line),
+                        parsePositive(match[5].str(), "slew", line)};
   }
   if (!ended)
     throw Error("OpenSTA output has no end line");

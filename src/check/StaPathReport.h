@@ -25,9 +25,10 @@ struct StaPathDelay {
   bool outputRises = false;
   int stages = 0;
   double delay = 0;  // s
+  double slew = 0;   // s, of the end edge at the output, as the Liberty's transition tables give it
 };
 
-// The delays of sta/path_delay.tcl. Its output must be exactly one result line per input edge and the end
+// The delays and end slews of sta/path_delay.tcl. Its output must be exactly one result line per input edge and the end
 // line; any other line, a repeated or garbled result line, a missing end line or a non-zero exit throws.
 struct StaPathReport {
   StaPathDelay rise;  // rising input

@@ -1,12 +1,13 @@
 // ----------------------------------------------------------------------------
 // TextTools.cpp
-// Case folding, trimming and number text
+// Case folding, trimming, splitting and number text
 // ----------------------------------------------------------------------------
 #include "common/TextTools.h"
 
 #include <algorithm>
 #include <cctype>
 #include <cstdio>
+#include <sstream>
 
 namespace tavlo {
 
@@ -22,6 +23,31 @@ std::string trim(const std::string& text, const std::string& characters) {
     return "";
   const size_t last = text.find_last_not_of(characters);
   return text.substr(first, last - first + 1);
+}
+
+std::vector<std::string> splitWords(const std::string& text) {
+  std::istringstream stream(text);
+  std::vector<std::string> words;
+  std::string word;
+  while (stream >> word)
+    words.push_back(word);
+  return words;
+}
+
+std::vector<std::string> splitLines(const std::string& text) {
+  std::vector<std::string> lines;
+  std::string line;
+  for (char character : text) {
+    if (character == '\n' || character == '\r') {
+      lines.push_back(line);
+      line.clear();
+    } else {
+      line += character;
+    }
+  }
+  if (!line.empty())
+    lines.push_back(line);
+  return lines;
 }
 
 std::string formatted(double value, const char* format) {

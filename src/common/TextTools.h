@@ -1,10 +1,11 @@
 // ----------------------------------------------------------------------------
 // TextTools.h
-// Case folding, trimming and number text
+// Case folding, trimming, splitting and number text
 // ----------------------------------------------------------------------------
 #pragma once
 
 #include <string>
+#include <vector>
 
 namespace tavlo {
 
@@ -16,5 +17,11 @@ std::string formatted(double value, const char* format);
 
 // Text without the given characters at either end
 std::string trim(const std::string& text, const std::string& characters = " \t");
+
+// Words between runs of white space
+std::vector<std::string> splitWords(const std::string& text);
+
+// Lines split at either end of line, since ngspice ends progress lines with a bare carriage return
+std::vector<std::string> splitLines(const std::string& text);
 
 }  // namespace tavlo

@@ -7,10 +7,12 @@
 #include <fcntl.h>
 #include <signal.h>
 #include <sys/types.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
 #include <cerrno>
+#include <chrono>
 #include <cstring>
 
 #include "common/Error.h"
@@ -119,6 +121,7 @@ ProcessResult runProcess(const std::vector<std::string>& arguments,
   makePipe(outputRead, outputWrite);
   makePipe(execRead, execWrite);
 
+  const auto start = std::chrono::steady_clock::now();
   const pid_t child = fork();
   if (child < 0)
     throw Error(std::string("fork failed: ") + std::strerror(errno));
@@ -178,10 +181,13 @@ ProcessResult runProcess(const std::vector<std::string>& arguments,
 
   // Exit status
   int status = 0;
-  while (waitpid(child, &status, 0) < 0) {
+  struct rusage usage {};
+  while (wait4(child, &status, 0, &usage) < 0) {
     if (errno != EINTR)
-      throw Error(std::string("waitpid failed: ") + std::strerror(errno));
+      throw Error(std::string("wait4 failed: ") + std::strerror(errno));
   }
+  result.peakMemoryKilobytes = usage.ru_maxrss;
+  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   if (WIFEXITED(status)) {
     result.exitStatus = WEXITSTATUS(status);
   } else if (WIFSIGNALED(status)) {

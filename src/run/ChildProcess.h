@@ -17,6 +17,8 @@ struct ProcessResult {
   std::string output;        // standard output and standard error merged
   int exitStatus = -1;       // exit code, or 128 + signal number
   int signal = 0;            // signal that ended the program, 0 if it exited
+  long peakMemoryKilobytes = 0;  // largest resident set of the program, as wait4 reports it
+  double seconds = 0;        // wall time from start to exit, reported and never a limit
 };
 
 // Variables set in the child's environment, each over any inherited variable of the same name

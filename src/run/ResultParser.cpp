@@ -27,37 +27,11 @@ bool endsWith(const std::string& text, const std::string& suffix) {
          text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
 }
 
-std::vector<std::string> splitWords(const std::string& text) {
-  std::istringstream stream(text);
-  std::vector<std::string> words;
-  std::string word;
-  while (stream >> word)
-    words.push_back(word);
-  return words;
-}
-
 std::string joinNames(const std::set<std::string>& names) {
   std::string joined;
   for (const auto& name : names)
     joined += (joined.empty() ? "" : ", ") + name;
   return joined;
-}
-
-// ngspice ends progress lines with a bare carriage return, so both ends of line split
-std::vector<std::string> splitLines(const std::string& output) {
-  std::vector<std::string> lines;
-  std::string line;
-  for (char c : output) {
-    if (c == '\n' || c == '\r') {
-      lines.push_back(line);
-      line.clear();
-    } else {
-      line += c;
-    }
-  }
-  if (!line.empty())
-    lines.push_back(line);
-  return lines;
 }
 
 bool isResultLine(const std::string& line) {
@@ -186,8 +160,14 @@ DeckResult parseDeckOutput(const std::string& output, int expectedPoints) {
       pending.undefinedVectors.emplace_back(name, line);
       continue;
     }
+    // A redefined subcircuit keeps its first definition, which may not be the one meant, and an ignored
+    // command such as setseed 0 leaves the deck running on what came before
     if (isWarning(line)) {
-      result.warnings.push_back(line);
+      const auto lower = lowerCase(line);
+      if (lower.find("redefinition") != std::string::npos || lower.find("ignored") != std::string::npos)
+        failDeck(line);
+      else
+        result.warnings.push_back(line);
       continue;
     }
     if (!isResultLine(line)) {

@@ -29,7 +29,8 @@ struct DeckResult {
 };
 
 // Output is ngspice's stdout and stderr merged. Points 0..expectedPoints-1 that never echo are failed
-// points with the reason "missing". When the deck fails, every point is failed too.
+// points with the reason "missing". When the deck fails, every point is failed too. A warning of a
+// redefinition or of something ignored fails the deck; any other warning is kept and fails nothing.
 DeckResult parseDeckOutput(const std::string& output, int expectedPoints);
 
 }  // namespace tavlo::run

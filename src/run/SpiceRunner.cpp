@@ -116,6 +116,8 @@ DeckOutcome runDeck(const DeckJob& job, const fs::path& folder, const ResultCach
     return notRun(job, "ngspice cannot be executed: " + process.startError);
   outcome.output = process.output;
   outcome.exitStatus = process.exitStatus;
+  outcome.peakMemoryKilobytes = process.peakMemoryKilobytes;
+  outcome.seconds = process.seconds;
   outcome.result = parseDeckOutput(outcome.output, job.expectedPoints);
   if (process.signal != 0)
     failDeck(outcome.result, "ngspice ended by signal " + std::to_string(process.signal));

@@ -23,6 +23,8 @@ struct DeckOutcome {
   std::string output;      // merged standard output and standard error of ngspice, or the cached copy
   int exitStatus = -1;     // exit code, 128 + signal number, or -1 if ngspice did not run
   bool fromCache = false;
+  long peakMemoryKilobytes = 0;  // of the ngspice process; 0 from the cache
+  double seconds = 0;            // wall time of the ngspice process; 0 from the cache
   DeckResult result;
 };
 

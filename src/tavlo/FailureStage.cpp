@@ -28,6 +28,7 @@
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
+#include "tavlo/LibraryKit.h"
 #include "tavlo/MarginStage.h"
 #include "variation/ChainDeck.h"
 #include "variation/FailureBench.h"
@@ -43,34 +44,6 @@ namespace {
 namespace fs = std::filesystem;
 
 constexpr const char* kInverter = "inv_1";
-
-// Chain window: each edge gets this many times 50 pilot transitions, and a window that misses a
-// crossing is extended four times over, at most twice
-constexpr double kEdgeWindowTransitions = 3;
-constexpr double kWindowExtension = 4;
-constexpr int kMostExtensions = 2;
-
-// Largest step: a fifth of the fastest transition at the supply (method section 5.1)
-constexpr double kStepsPerTransition = 5;
-
-// An input edge's full swing lasts the chain's mean 20-80% transition over 0.6, as a straight ramp
-constexpr double kRampShare = 0.6;
-
-// The least input transition of the kit's inverter tables
-double kitLeastSlew(const kit::KitCell& inverter) {
-  double least = std::numeric_limits<double>::infinity();
-  for (const auto& timing : inverter.requirePin("Y").timings)
-    for (const auto& table : timing.tables)
-      for (size_t axis = 0; axis < table.variables.size(); ++axis)
-        if (table.variables[axis] == "input_net_transition") {
-          const auto& index = axis == 0 ? table.index1 : table.index2;
-          if (!index.empty())
-            least = std::min(least, *std::min_element(index.begin(), index.end()));
-        }
-  if (!std::isfinite(least))
-    throw Error(inverter.name() + ": the kit gives no input transition index");
-  return least;
-}
 
 // The cell's bench sequence and output pin, from its kit Liberty
 std::pair<variation::PhaseSequence, std::string> benchSequence(const kit::KitCell& cell) {
@@ -105,8 +78,6 @@ std::pair<variation::PhaseSequence, std::string> benchSequence(const kit::KitCel
 
 }  // namespace
 
-double ChainResult::delay() const { return std::max(riseDelay, fallDelay); }
-double ChainResult::fastestTransition() const { return std::min(riseTransition, fallTransition); }
 
 const std::vector<std::string>& levelColumns() {
   static const std::vector<std::string> names{"library", "cell",  "corner", "supply_v", "temperature_c",
@@ -126,17 +97,6 @@ struct ConditionRun {
   std::vector<std::string> inverterPorts;
   std::vector<variation::ChainPoint> chainPoints;
   std::map<int, ChainResult> chains;
-};
-
-// One library's kit data and prepared netlists
-struct LibraryContext {
-  const LibraryRequest* request = nullptr;
-  kit::KitLocation location;
-  std::shared_ptr<const kit::LibertyGroup> kitLibrary;
-  kit::LibertyHeader header;
-  deck::Thresholds thresholds;
-  std::unique_ptr<netlist::SpiceLibrary> spice;
-  std::unique_ptr<netlist::NetlistPreparer> preparer;
 };
 
 }  // namespace
@@ -160,25 +120,16 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
     conditions[{corner.process, corner.temperature}].push_back(corner);
 
   // Kit data, netlists and the pilot of each library and condition
-  std::vector<std::unique_ptr<LibraryContext>> libraries;
+  std::vector<std::unique_ptr<LibraryKit>> libraries;
   std::vector<ConditionRun> runs;
   for (const auto& request : config.libraries) {
     if (request.failureCells.empty())
       continue;
-    if (!request.netlists.empty())
-      throw Error(request.label + ": failure benches use the kit's netlists, not given ones");
-    auto context = std::make_unique<LibraryContext>(LibraryContext{&request, kit::KitLocation::find(request.name),
-                                                                   nullptr, {}, {}, nullptr, nullptr});
-    context->kitLibrary = kit::LibertyReader::readFile(context->location.libertyFile(kit::KitLocation::kReferenceCorner));
-    context->header = kit::LibertyHeader::read(*context->kitLibrary);
-    context->thresholds = deck::kitThresholds(context->header);
-    context->spice = std::make_unique<netlist::SpiceLibrary>(context->location.netlistFile(),
-                                                              context->location.netlistForm());
-    context->preparer = std::make_unique<netlist::NetlistPreparer>(*context->spice, runFolder / "netlists");
+    auto context = LibraryKit::open(request, runFolder);
     std::string inverter = context->location.cellName(kInverter);
-    auto inverterPorts = context->spice->subcircuit(inverter).ports;
-    auto inverterNetlist = run::SpiceRunner::includePath(context->preparer->prepare(inverter), runFolder / "work");
-    auto inverterCell = kit::KitCell::readCell(*context->kitLibrary, inverter, context->header);
+    auto inverterPorts = context->ports(kInverter);
+    auto inverterNetlist = context->netlistInclude(kInverter, runFolder);
+    auto inverterCell = context->readCell(kInverter);
 
     for (const auto& [condition, members] : conditions) {
       ConditionRun conditionRun;
@@ -200,20 +151,9 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
       for (size_t index = 0; index < members.size(); ++index) {
         const auto& row = margins.find(members[index].voltage, members[index].temperature);
         const auto& slew = slews.at(members[index].voltage);
-        double transition = slew.mean() * context->thresholds.slewDerate;
-        double fastest = std::min(slew.rise, slew.fall) * context->thresholds.slewDerate;
-        double edgeWindow = kEdgeWindowTransitions * variation::ChainDeck::kStages * transition;
-        variation::ChainPoint point;
-        point.id = int(index);
-        point.voltage = members[index].voltage;
-        point.vol = row.vol;
-        point.voh = row.voh;
-        point.ramp = transition / kRampShare;
-        point.riseStart = point.ramp;
-        point.fallStart = point.riseStart + edgeWindow;
-        point.stop = point.fallStart + edgeWindow;
-        point.maxStep = fastest / kStepsPerTransition;
-        conditionRun.chainPoints.push_back(point);
+        conditionRun.chainPoints.push_back(variation::ChainDeck::planPoint(
+            int(index), members[index].voltage, row.vol, row.voh, slew.mean() * context->thresholds.slewDerate,
+            std::min(slew.rise, slew.fall) * context->thresholds.slewDerate));
       }
       runs.push_back(conditionRun);
     }
@@ -222,57 +162,18 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
   if (libraries.empty())
     throw Error(config.name + ": no library lists failure_cells");
 
-  // Chains, one deck per library and supply, with longer windows for points that miss a crossing
-  struct ChainJob {
-    ConditionRun* run;
-    variation::ChainPoint point;
-  };
-  std::vector<ChainJob> pending;
+  // Chains, one deck per library and supply
+  std::vector<NominalChainJob> chainJobs;
+  std::vector<std::pair<ConditionRun*, int>> chainPlaces;
   for (auto& conditionRun : runs)
-    for (const auto& point : conditionRun.chainPoints)
-      pending.push_back({&conditionRun, point});
-  for (int extension = 0; extension <= kMostExtensions && !pending.empty(); ++extension) {
-    std::vector<run::DeckJob> jobs;
-    for (const auto& job : pending) {
-      std::string name = "chain_" + job.run->request->label + "_" +
-                         job.run->members[job.point.id].name + (extension ? "_extended" + std::to_string(extension) : "");
-      variation::ChainDeck chain(name, job.run->inverter, job.run->inverterPorts);
-      auto numbered = job.point;
-      numbered.id = 0;
-      jobs.push_back({name, chain.text(chainTemplate, job.run->circuit, {numbered}), 1});
+    for (const auto& point : conditionRun.chainPoints) {
+      chainJobs.push_back({conditionRun.request->label, conditionRun.members[point.id].name, conditionRun.inverter,
+                           conditionRun.inverterPorts, conditionRun.circuit, point});
+      chainPlaces.push_back({&conditionRun, point.id});
     }
-    auto results = runner.run(jobs, "chain");
-    outcome.decks += int(jobs.size());
-    std::vector<ChainJob> missed;
-    for (size_t index = 0; index < jobs.size(); ++index) {
-      if (results[index].result.failed)
-        throw Error(run::describeFailure(results[index]));
-      const auto& point = results[index].result.points.at(0);
-      const auto& job = pending[index];
-      if (point.failed) {
-        auto longer = job;
-        double edgeWindow = (longer.point.stop - longer.point.fallStart) * kWindowExtension;
-        longer.point.fallStart = longer.point.riseStart + edgeWindow;
-        longer.point.stop = longer.point.fallStart + edgeWindow;
-        missed.push_back(longer);
-        continue;
-      }
-      ChainResult chainResult;
-      chainResult.corner = job.run->members[job.point.id].name;
-      chainResult.voltage = job.point.voltage;
-      chainResult.riseDelay = point.value("rise_delay");
-      chainResult.fallDelay = point.value("fall_delay");
-      chainResult.riseTransition = point.value("rise_transition");
-      chainResult.fallTransition = point.value("fall_transition");
-      chainResult.extensions = extension;
-      job.run->chains[job.point.id] = chainResult;
-    }
-    pending = missed;
-  }
-  if (!pending.empty())
-    throw Error("chain of " + pending[0].run->request->label + ": no crossing at " +
-                formatNumber(pending[0].point.voltage) + " V after " + std::to_string(kMostExtensions) +
-                " window extensions");
+  auto chainResults = runNominalChains(runner, chainTemplate, chainJobs, outcome.decks);
+  for (size_t index = 0; index < chainResults.size(); ++index)
+    chainPlaces[index].first->chains[chainPlaces[index].second] = chainResults[index];
 
   // Benches, one deck per library, cell and condition over its supplies
   struct BenchJob {
@@ -289,14 +190,14 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
     });
     for (const auto& shortName : conditionRun.request->failureCells) {
       std::string cellName = context->location.cellName(shortName);
-      auto kitCell = kit::KitCell::readCell(*context->kitLibrary, cellName, context->header);
+      auto kitCell = context->readCell(shortName);
       auto [sequence, outputPin] = benchSequence(kitCell);
       std::string name = "bench_" + conditionRun.request->label + "_" + shortName + "_" + conditionRun.conditionName;
       variation::FailureBench bench(name, cellName, context->spice->subcircuit(cellName).ports, outputPin,
                                     conditionRun.inverter, conditionRun.inverterPorts, sequence);
       variation::BenchCircuit benchCircuit{conditionRun.circuit.models, conditionRun.circuit.section,
                                            conditionRun.circuit.temperature,
-                                           run::SpiceRunner::includePath(context->preparer->prepare(cellName), runFolder / "work"),
+                                           context->netlistInclude(shortName, runFolder),
                                            conditionRun.circuit.netlist};
       BenchJob benchJob{&conditionRun, shortName, sequence, {}};
       for (size_t index = 0; index < conditionRun.members.size(); ++index) {
@@ -308,8 +209,8 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
         point.vol = row.vol;
         point.voh = row.voh;
         point.phaseTime = chainResult.delay();
-        point.ramp = 0.5 * (chainResult.riseTransition + chainResult.fallTransition) / kRampShare;
-        point.maxStep = chainResult.fastestTransition() / kStepsPerTransition;
+        point.ramp = chainResult.meanTransition() / variation::ChainDeck::kRampShare;
+        point.maxStep = chainResult.fastestTransition() / variation::ChainDeck::kStepsPerTransition;
         benchJob.points.push_back(point);
       }
       int phaseCount = int(sequence.phases().size());

@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "tavlo/NominalChain.h"
 #include "tavlo/RunConfig.h"
 
 namespace tavlo::run {
@@ -15,19 +16,6 @@ class SpiceRunner;
 }
 
 namespace tavlo {
-
-// The nominal chain at one supply
-struct ChainResult {
-  std::string corner;
-  double voltage = 0;
-  double riseDelay = 0;       // s
-  double fallDelay = 0;
-  double riseTransition = 0;  // s, 20% to 80% at the last stage
-  double fallTransition = 0;
-  int extensions = 0;         // window extensions the point needed
-  double delay() const;       // the larger of the two delays
-  double fastestTransition() const;
-};
 
 // One cell, check and supply
 struct FailureRow {

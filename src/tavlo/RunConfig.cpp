@@ -4,12 +4,17 @@
 // ----------------------------------------------------------------------------
 #include "tavlo/RunConfig.h"
 
+#include <algorithm>
+#include <climits>
+#include <cmath>
 #include <regex>
 #include <set>
 
 #include <toml++/toml.hpp>
 
 #include "common/Error.h"
+#include "common/TextFile.h"
+#include "measure/Corner.h"
 
 namespace tavlo {
 
@@ -45,12 +50,78 @@ std::vector<std::string> stringList(const toml::table& table, const std::string&
   return result;
 }
 
+// Whole number within limits, or throws
+int wholeNumber(const toml::table& table, const std::string& key, long long least, const std::string& where) {
+  auto value = table[key].value_exact<int64_t>();
+  if (!value)
+    throw Error(where + ": " + key + " must be a whole number");
+  if (*value < least || *value > INT_MAX)
+    throw Error(where + ": " + key + " is " + std::to_string(*value) + ", outside " + std::to_string(least) +
+                " to " + std::to_string(INT_MAX));
+  return int(*value);
+}
+
+MonteCarloRequest readMonteCarlo(const toml::table* table, const RunConfig& config, const std::string& where) {
+  if (!table)
+    throw Error(where + " must be a table");
+  refuseUnknownKeys(*table, {"seed", "samples", "temperature", "supplies", "libraries"}, where);
+  if (!config.margins)
+    throw Error(where + " needs [margins], whose levels drive the chain's input");
+  MonteCarloRequest request;
+  // ngspice ignores setseed 0 with a warning
+  request.seed = wholeNumber(*table, "seed", 1, where);
+  // A standard deviation needs two samples or more
+  request.samples = wholeNumber(*table, "samples", 2, where);
+  if (request.samples - 1 > INT_MAX - request.seed)
+    throw Error(where + ": seed plus samples passes " + std::to_string(INT_MAX) + ", the largest seed ngspice takes");
+
+  // Temperature of a margins row
+  auto temperature = (*table)["temperature"].value<double>();
+  if (!temperature)
+    throw Error(where + ": temperature must be a number");
+  request.temperature = *temperature;
+  const auto& temperatures = config.margins->temperatures;
+  if (std::find(temperatures.begin(), temperatures.end(), request.temperature) == temperatures.end())
+    throw Error(where + ": temperature " + formatNumber(request.temperature) + " C is not one of [margins]");
+
+  // Supplies of the grid
+  const toml::array* supplies = (*table)["supplies"].as_array();
+  if (!supplies || supplies->empty())
+    throw Error(where + ": supplies must be a list of one or more numbers");
+  auto grid = measure::Corner::gridSupplies();
+  for (const auto& element : *supplies) {
+    auto supply = element.value<double>();
+    if (!supply)
+      throw Error(where + ": supplies holds an entry that is not a number");
+    auto onGrid = std::find_if(grid.begin(), grid.end(), [&](double point) { return std::fabs(point - *supply) < 1e-9; });
+    if (onGrid == grid.end())
+      throw Error(where + ": supply " + formatNumber(*supply) + " V is not on the grid of 0.400 to 0.625 V");
+    if (std::find(request.supplies.begin(), request.supplies.end(), *onGrid) != request.supplies.end())
+      throw Error(where + ": supply " + formatNumber(*supply) + " V is listed twice");
+    request.supplies.push_back(*onGrid);
+  }
+
+  // Libraries by label
+  request.libraries = stringList(*table, "libraries", where);
+  for (const auto& label : request.libraries) {
+    bool known = std::any_of(config.libraries.begin(), config.libraries.end(),
+                             [&](const LibraryRequest& library) { return library.label == label; });
+    if (!known)
+      throw Error(where + ": unknown library " + label + "; name the label of a [[library]]");
+    if (std::count(request.libraries.begin(), request.libraries.end(), label) > 1)
+      throw Error(where + ": library " + label + " is listed twice");
+    if (!config.findLibrary(label).netlists.empty())
+      throw Error(where + ": library " + label + " has given netlists; the chain uses the kit's");
+  }
+  return request;
+}
+
 }  // namespace
 
 RunConfig RunConfig::read(const std::filesystem::path& path) {
   toml::table root = parseFile(path);
   std::string where = path.string();
-  refuseUnknownKeys(root, {"name", "library", "margins", "failures"}, where);
+  refuseUnknownKeys(root, {"name", "library", "margins", "failures", "montecarlo"}, where);
 
   RunConfig config;
   auto name = root["name"].value<std::string>();
@@ -132,7 +203,23 @@ RunConfig RunConfig::read(const std::filesystem::path& path) {
     if (!config.margins)
       throw Error(where + ": [failures] needs [margins], whose levels drive its inputs");
   }
+  if (root["montecarlo"])
+    config.monteCarlo = readMonteCarlo(root["montecarlo"].as_table(), config, where + " [montecarlo]");
   return config;
+}
+
+const LibraryRequest& RunConfig::findLibrary(const std::string& label) const {
+  for (const auto& library : libraries)
+    if (library.label == label)
+      return library;
+  throw Error(name + ": no [[library]] is labelled " + label);
+}
+
+std::vector<std::string> MonteCarloRequest::cornerNames() const {
+  std::vector<std::string> names;
+  for (double supply : supplies)
+    names.push_back(measure::Corner::nameFor("tt", temperature, supply));
+  return names;
 }
 
 std::filesystem::path LibraryRequest::libertyFile(const std::filesystem::path& runFolder,

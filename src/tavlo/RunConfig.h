@@ -34,11 +34,27 @@ struct FailureRequest {
   std::vector<std::string> corners;  // tt_025C_0v40
 };
 
+// The Monte Carlo passes: samples 0..samples-1 of each library use seeds seed..seed+samples-1
+struct MonteCarloRequest {
+  int seed = 0;
+  int samples = 0;
+  double temperature = 0;            // C
+  std::vector<double> supplies;      // V, each on the grid
+  std::vector<std::string> libraries;  // labels of [[library]] entries
+
+  // tt_025C_0v40 for each supply
+  std::vector<std::string> cornerNames() const;
+};
+
 struct RunConfig {
   std::string name;
   std::vector<LibraryRequest> libraries;
   std::optional<MarginRequest> margins;
   std::optional<FailureRequest> failures;
+  std::optional<MonteCarloRequest> monteCarlo;
+
+  // The [[library]] entry of a label, which must exist
+  const LibraryRequest& findLibrary(const std::string& label) const;
 
   static RunConfig read(const std::filesystem::path& path);
 };

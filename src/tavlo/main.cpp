@@ -10,14 +10,19 @@
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "run/SpiceRunner.h"
+#include "tavlo/ChainCheckRun.h"
 #include "tavlo/LibraryRun.h"
+#include "tavlo/CycleCheckRun.h"
 #include "tavlo/MappingCheckRun.h"
+#include "tavlo/CycleStage.h"
 #include "tavlo/FailureStage.h"
 #include "tavlo/LevelsCheckRun.h"
 #include "tavlo/MarginCheckRun.h"
 #include "tavlo/MarginStage.h"
 #include "tavlo/PathCheckRun.h"
+#include "tavlo/RemcircCheckRun.h"
 #include "tavlo/RunConfig.h"
+#include "tavlo/StepCheckRun.h"
 #include "tavlo/RunReport.h"
 
 namespace {
@@ -50,6 +55,14 @@ int failuresCommand(const std::filesystem::path& configPath, int workers) {
   return 0;
 }
 
+int cycleCommand(const std::filesystem::path& configPath, int workers) {
+  std::filesystem::path root = std::filesystem::current_path();
+  auto config = tavlo::RunConfig::read(configPath);
+  tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
+  std::cout << tavlo::cycleReportSection(tavlo::runCycleStage(root, config, runner), config, 1);
+  return 0;
+}
+
 int runCommand(const std::filesystem::path& configPath, int workers) {
   std::filesystem::path root = std::filesystem::current_path();
   auto config = tavlo::RunConfig::read(configPath);
@@ -69,6 +82,8 @@ int runCommand(const std::filesystem::path& configPath, int workers) {
   bool solved = true;
   if (config.margins)
     solved = marginStep(root, config, runner, report, ++section);
+  if (config.monteCarlo)
+    report += tavlo::cycleReportSection(tavlo::runCycleStage(root, config, runner), config, ++section);
   if (config.failures)
     report += tavlo::failureReportSection(tavlo::runFailureStage(root, config, runner), ++section);
   tavlo::writeTextFile(runFolder / "report.md", report);
@@ -97,9 +112,9 @@ int main(int argc, char** argv) {
   std::string checkName;
   std::string checkConfigPath;
   auto* check = app.add_subcommand("check", "One of the project's own checks on a run's written libraries");
-  check->add_option("name", checkName, "mapping, paths, margins or levels")
+  check->add_option("name", checkName, "mapping, paths, margins, levels, cycle, chain, step or remcirc")
       ->required()
-      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels"}));
+      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels", "cycle", "chain", "step", "remcirc"}));
   check->add_option("config", checkConfigPath, "Run configuration, runs/NAME.toml")->required();
 
   std::string marginsConfigPath;
@@ -112,6 +127,11 @@ int main(int argc, char** argv) {
   failuresStage->add_option("config", failuresConfigPath, "Run configuration, runs/NAME.toml")->required();
   failuresStage->add_option("--workers", workers, "ngspice workers (default: the number of cores)");
 
+  std::string cycleConfigPath;
+  auto* cycleStage = app.add_subcommand("cycle", "Monte Carlo chain pass of a run, tables/cycle_LIBRARY.csv");
+  cycleStage->add_option("config", cycleConfigPath, "Run configuration, runs/NAME.toml")->required();
+  cycleStage->add_option("--workers", workers, "ngspice workers (default: the number of cores)");
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (run->parsed())
@@ -120,6 +140,8 @@ int main(int argc, char** argv) {
       return marginsCommand(marginsConfigPath, workers);
     if (failuresStage->parsed())
       return failuresCommand(failuresConfigPath, workers);
+    if (cycleStage->parsed())
+      return cycleCommand(cycleConfigPath, workers);
     if (check->parsed()) {
       auto config = tavlo::RunConfig::read(checkConfigPath);
       auto root = std::filesystem::current_path();
@@ -129,6 +151,14 @@ int main(int argc, char** argv) {
         return tavlo::runPathCheck(root, config);
       if (checkName == "margins")
         return tavlo::runMarginCheck(root, config);
+      if (checkName == "cycle")
+        return tavlo::runCycleCheck(root, config);
+      if (checkName == "step")
+        return tavlo::runStepCheck(root, config);
+      if (checkName == "remcirc")
+        return tavlo::runRemcircCheck(root, config);
+      if (checkName == "chain")
+        return tavlo::runChainCheck(root, config);
       return tavlo::runLevelsCheck(root, config);
     }
   } catch (const tavlo::Error& error) {

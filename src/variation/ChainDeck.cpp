@@ -19,6 +19,31 @@ ChainDeck::ChainDeck(std::string name, std::string cell, std::vector<std::string
       throw Error(cell_ + " has no port " + pin + ", so it cannot form the chain");
 }
 
+ChainPoint ChainDeck::planPoint(int id, double voltage, double vol, double voh, double transition, double fastest) {
+  if (!(transition > 0) || !(fastest > 0) || fastest > transition)
+    throw Error("chain point at " + deck::deckNumber(voltage) + " V needs 0 < fastest <= mean transition");
+  double edgeWindow = kEdgeWindowTransitions * transition;
+  ChainPoint point;
+  point.id = id;
+  point.voltage = voltage;
+  point.vol = vol;
+  point.voh = voh;
+  point.ramp = transition / kRampShare;
+  point.riseStart = point.ramp;
+  point.fallStart = point.riseStart + edgeWindow;
+  point.stop = point.fallStart + edgeWindow;
+  point.maxStep = fastest / kStepsPerTransition;
+  return point;
+}
+
+ChainPoint ChainDeck::extended(const ChainPoint& point) {
+  ChainPoint longer = point;
+  double edgeWindow = (point.stop - point.fallStart) * kWindowExtension;
+  longer.fallStart = longer.riseStart + edgeWindow;
+  longer.stop = longer.fallStart + edgeWindow;
+  return longer;
+}
+
 std::string ChainDeck::stageNode(int stage) { return "n" + std::to_string(stage); }
 
 std::string ChainDeck::instance(const std::string& name, const std::string& input, const std::string& output) const {
@@ -28,8 +53,74 @@ std::string ChainDeck::instance(const std::string& name, const std::string& inpu
   return line + " " + cell_;
 }
 
+std::string ChainDeck::pointControl(const ChainPoint& point, int number, const std::string& fields) const {
+  if (!(point.riseStart > 0) || !(point.fallStart > point.riseStart + point.ramp) ||
+      !(point.stop > point.fallStart + point.ramp) || !(point.maxStep > 0) || !(point.voh > point.vol))
+    throw Error(name_ + ": point " + std::to_string(point.id) + " has edges out of order");
+  double half = point.voltage / 2;
+  double low = 0.2 * point.voltage;
+  double high = 0.8 * point.voltage;
+  std::string last = stageNode(kStages);
+  std::ostringstream control;
+
+  // Supply and input edges
+  control << "* point " << number << "\n";
+  control << "alter vvpwr dc = " << deck::deckNumber(point.voltage) << "\n";
+  control << "alter @vin[pwl] = [ 0 " << deck::deckNumber(point.vol) << " " << deck::deckNumber(point.riseStart)
+          << " " << deck::deckNumber(point.vol) << " " << deck::deckNumber(point.riseStart + point.ramp) << " "
+          << deck::deckNumber(point.voh) << " " << deck::deckNumber(point.fallStart) << " "
+          << deck::deckNumber(point.voh) << " " << deck::deckNumber(point.fallStart + point.ramp) << " "
+          << deck::deckNumber(point.vol) << " ]\n";
+  control << "tran " << deck::deckNumber(point.maxStep) << " " << deck::deckNumber(point.stop) << " 0 "
+          << deck::deckNumber(point.maxStep) << "\n";
+
+  // Delays through the chain and the last stage's transitions
+  control << "meas tran rise_delay trig v(n0) val=" << deck::deckNumber(half) << " rise=1 targ v(" << last
+          << ") val=" << deck::deckNumber(half) << " rise=1\n";
+  control << "meas tran fall_delay trig v(n0) val=" << deck::deckNumber(half) << " fall=1 targ v(" << last
+          << ") val=" << deck::deckNumber(half) << " fall=1\n";
+  control << "meas tran rise_transition trig v(" << last << ") val=" << deck::deckNumber(low) << " rise=1 targ v("
+          << last << ") val=" << deck::deckNumber(high) << " rise=1\n";
+  control << "meas tran fall_transition trig v(" << last << ") val=" << deck::deckNumber(high)
+          << " fall=1 targ v(" << last << ") val=" << deck::deckNumber(low) << " fall=1\n";
+  control << "echo \"@ deck=" << name_ << " point=" << number << fields
+          << " rise_delay=$&rise_delay fall_delay=$&fall_delay rise_transition=$&rise_transition"
+          << " fall_transition=$&fall_transition\"\n";
+  control << "destroy all\n";
+  return control.str();
+}
+
 std::string ChainDeck::text(const deck::DeckTemplate& deckTemplate, const deck::CircuitSetting& circuit,
                             const std::vector<ChainPoint>& points) const {
+  std::string control;
+  for (const auto& point : points)
+    control += pointControl(point, point.id, "");
+  return fill(deckTemplate, circuit, points, control);
+}
+
+std::string ChainDeck::monteCarloText(const deck::DeckTemplate& deckTemplate, const deck::CircuitSetting& circuit,
+                                      const std::vector<ChainPoint>& points,
+                                      const std::vector<ChainSample>& samples) const {
+  if (samples.empty() || points.empty())
+    throw Error(name_ + ": a Monte Carlo chain deck needs samples and points");
+
+  // One parse per sample, every point inside it
+  std::string control;
+  int number = 0;
+  for (const auto& sample : samples) {
+    control += "* sample " + std::to_string(sample.sample) + "\n";
+    control += "setseed " + std::to_string(sample.seed) + "\n";
+    control += "mc_source\n";
+    for (const auto& point : points)
+      control += pointControl(point, number++,
+                              " sample=" + std::to_string(sample.sample) + " seed=" + std::to_string(sample.seed));
+    control += "remcirc\n";
+  }
+  return fill(deckTemplate, circuit, points, control);
+}
+
+std::string ChainDeck::fill(const deck::DeckTemplate& deckTemplate, const deck::CircuitSetting& circuit,
+                            const std::vector<ChainPoint>& points, std::string control) const {
   // Stages, each driving the next and three loads; the last drives four loads
   std::ostringstream stages;
   for (int stage = 1; stage <= kStages; ++stage) {
@@ -43,45 +134,8 @@ std::string ChainDeck::text(const deck::DeckTemplate& deckTemplate, const deck::
   }
   std::string stageText = stages.str();
   stageText.pop_back();
-
-  std::ostringstream control;
-  std::string last = stageNode(kStages);
-  for (const auto& point : points) {
-    if (!(point.riseStart > 0) || !(point.fallStart > point.riseStart + point.ramp) ||
-        !(point.stop > point.fallStart + point.ramp) || !(point.maxStep > 0) || !(point.voh > point.vol))
-      throw Error(name_ + ": point " + std::to_string(point.id) + " has edges out of order");
-    double half = point.voltage / 2;
-    double low = 0.2 * point.voltage;
-    double high = 0.8 * point.voltage;
-
-    // Supply and input edges
-    control << "* point " << point.id << "\n";
-    control << "alter vvpwr dc = " << deck::deckNumber(point.voltage) << "\n";
-    control << "alter @vin[pwl] = [ 0 " << deck::deckNumber(point.vol) << " " << deck::deckNumber(point.riseStart)
-            << " " << deck::deckNumber(point.vol) << " " << deck::deckNumber(point.riseStart + point.ramp) << " "
-            << deck::deckNumber(point.voh) << " " << deck::deckNumber(point.fallStart) << " "
-            << deck::deckNumber(point.voh) << " " << deck::deckNumber(point.fallStart + point.ramp) << " "
-            << deck::deckNumber(point.vol) << " ]\n";
-    control << "tran " << deck::deckNumber(point.maxStep) << " " << deck::deckNumber(point.stop) << " 0 "
-            << deck::deckNumber(point.maxStep) << "\n";
-
-    // Delays through the chain and the last stage's transitions
-    control << "meas tran rise_delay trig v(n0) val=" << deck::deckNumber(half) << " rise=1 targ v(" << last
-            << ") val=" << deck::deckNumber(half) << " rise=1\n";
-    control << "meas tran fall_delay trig v(n0) val=" << deck::deckNumber(half) << " fall=1 targ v(" << last
-            << ") val=" << deck::deckNumber(half) << " fall=1\n";
-    control << "meas tran rise_transition trig v(" << last << ") val=" << deck::deckNumber(low) << " rise=1 targ v("
-            << last << ") val=" << deck::deckNumber(high) << " rise=1\n";
-    control << "meas tran fall_transition trig v(" << last << ") val=" << deck::deckNumber(high)
-            << " fall=1 targ v(" << last << ") val=" << deck::deckNumber(low) << " fall=1\n";
-    control << "echo \"@ deck=" << name_ << " point=" << point.id
-            << " rise_delay=$&rise_delay fall_delay=$&fall_delay rise_transition=$&rise_transition"
-            << " fall_transition=$&fall_transition\"\n";
-    control << "destroy all\n";
-  }
-  std::string controlText = control.str();
-  if (!controlText.empty())
-    controlText.pop_back();
+  if (!control.empty())
+    control.pop_back();
 
   return deckTemplate.fill({{"deck", name_},
                             {"cell", cell_},
@@ -91,7 +145,7 @@ std::string ChainDeck::text(const deck::DeckTemplate& deckTemplate, const deck::
                             {"temperature", deck::deckNumber(circuit.temperature)},
                             {"vdd", deck::deckNumber(points.empty() ? 1 : points.front().voltage)},
                             {"stages", stageText},
-                            {"control", controlText}});
+                            {"control", control}});
 }
 
 }  // namespace tavlo::variation

@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // ChildProcessTest.cpp
-// Environment settings of a child process
+// Environment, memory and time of a child process
 // ----------------------------------------------------------------------------
 #include <cstdlib>
 #include <filesystem>
@@ -43,6 +43,21 @@ TEST(ChildProcessTest, SettingReplacesInheritedVariable) {
 TEST(ChildProcessTest, SettingWithoutNameThrows) {
   EXPECT_THROW(childEnvironment({{"", "value"}}), Error);
   EXPECT_THROW(childEnvironment({{"A=B", "value"}}), Error);
+}
+
+// A child that holds 200 MB reports at least that much and more than one that holds nothing
+TEST(ChildProcessTest, PeakMemoryFollowsWhatTheChildHolds) {
+  const auto folder = std::filesystem::current_path();
+  const auto large = runProcess({"python3", "-c", "block = bytearray(200 * 1000 * 1000); block[::4096] = b'x' * len(block[::4096])"},
+                                folder, {});
+  const auto small = runProcess({"python3", "-c", "pass"}, folder, {});
+  ASSERT_TRUE(large.started && small.started) << large.startError << small.startError;
+  ASSERT_EQ(large.exitStatus, 0) << large.output;
+  EXPECT_GE(large.peakMemoryKilobytes, 200 * 1000 * 1000 / 1024);
+  EXPECT_LT(large.peakMemoryKilobytes, 400 * 1000 * 1000 / 1024);
+  EXPECT_LT(small.peakMemoryKilobytes, 100 * 1000 * 1000 / 1024);
+  EXPECT_GT(small.peakMemoryKilobytes, 0);
+  EXPECT_GT(large.seconds, 0);
 }
 
 }  // namespace

@@ -51,8 +51,8 @@ PathDelayRow row(const std::string& corner, double sta, double spice) {
 }
 
 // What sta/path_delay.tcl printed for the one-inverter case
-const std::string kStaOutput = "@ path edge=rise end=fall stages=1 delay=4.299999939e-11\n"
-                               "@ path edge=fall end=rise stages=1 delay=5.799999717e-11\n"
+const std::string kStaOutput = "@ path edge=rise end=fall stages=1 delay=4.299999939e-11 slew=4.099999854e-11\n"
+                               "@ path edge=fall end=rise stages=1 delay=5.799999717e-11 slew=6.100000069e-11\n"
                                "@ end\n";
 
 }  // namespace
@@ -245,25 +245,34 @@ TEST(StaPathReport, ResultLinesAreRead) {
   EXPECT_EQ(report.rise.stages, 1);
   EXPECT_DOUBLE_EQ(report.rise.delay, 4.299999939e-11);
   EXPECT_DOUBLE_EQ(report.fall.delay, 5.799999717e-11);
+  EXPECT_DOUBLE_EQ(report.rise.slew, 4.099999854e-11);
+  EXPECT_DOUBLE_EQ(report.fall.slew, 6.100000069e-11);
 }
 
 TEST(StaPathReport, AnyOtherLineThrows) {
+  const std::string rise = "@ path edge=rise end=fall stages=1 delay=4.3e-11 slew=4.1e-11\n";
+  const std::string fall = "@ path edge=fall end=rise stages=1 delay=5.8e-11 slew=6.1e-11\n";
   const std::vector<std::string> outputs = {
       "Warning 1245: small.lib line 108, unknown timing_sense positive_unate_and_more.\n" + kStaOutput,
       kStaOutput + "Error: something after the end\n",
-      "@ path edge=rise end=fall stages=1 delay=4.3e-11\n@ path edge=fall end=rise stages=1 delay=5.8e-11\n",
-      "@ path edge=rise end=fall stages=1 delay=4.3e-11\n@ end\n",
-      "@ path edge=rise end=fall stages=1 delay=4.3e-11\n@ path edge=rise end=fall stages=1 delay=4.3e-11\n"
-      "@ path edge=fall end=rise stages=1 delay=5.8e-11\n@ end\n",
-      "@ path edge=rise end=fall stages=1 delay=4.3e-11x\n@ path edge=fall end=rise stages=1 delay=5.8e-11\n@ end\n",
-      "@ path edge=rise end=fall stages=1 delay=-4.3e-11\n@ path edge=fall end=rise stages=1 delay=5.8e-11\n@ end\n",
-      "@ path edge=rise end=fall stages=0 delay=4.3e-11\n@ path edge=fall end=rise stages=1 delay=5.8e-11\n@ end\n",
-      "@ path edge=rise end=fall stages=1 delay=4.3e-11\n\n@ path edge=fall end=rise stages=1 delay=5.8e-11\n@ end\n",
-      "@ path edge=rise end=fall stages=1\n@ path edge=fall end=rise stages=1 delay=5.8e-11\n@ end\n",
+      rise + fall,
+      rise + "@ end\n",
+      rise + rise + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=1 delay=4.3e-11x slew=4.1e-11\n" + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=1 delay=-4.3e-11 slew=4.1e-11\n" + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=0 delay=4.3e-11 slew=4.1e-11\n" + fall + "@ end\n",
+      rise + "\n" + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=1 slew=4.1e-11\n" + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=1 delay=4.3e-11\n" + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=1 delay=4.3e-11 slew=4.1e-11s\n" + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=1 delay=4.3e-11 slew=0\n" + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=1 delay=4.3e-11 slew=-4.1e-11\n" + fall + "@ end\n",
+      "@ path edge=rise end=fall stages=1 slew=4.1e-11 delay=4.3e-11\n" + fall + "@ end\n",
       "",
   };
   for (const auto& output : outputs)
     EXPECT_THROW(StaPathReport::parse(output), Error) << output;
+  EXPECT_NO_THROW(StaPathReport::parse(rise + fall + "@ end\n"));
 }
 
 // Deck text

@@ -125,8 +125,9 @@ private:
 }  // namespace
 
 // OpenSTA on a hand-written table: a rising input makes the inverter's output fall, so its delay is
-// cell_fall[1][1] = 0.043 ns, and a falling input gives cell_rise[1][1] = 0.058 ns. Exchanged edges or a
-// factor of 2 miss the 0.1 % tolerance by far.
+// cell_fall[1][1] = 0.043 ns and its end slew fall_transition[1][1] = 0.041 ns, and a falling input gives
+// cell_rise[1][1] = 0.058 ns and rise_transition[1][1] = 0.061 ns. Exchanged edges or a factor of 2 miss the
+// 0.1 % tolerance by far.
 TEST(StaPathRun, OneInverterAtAGridPointIsTheTableValue) {
   ScratchFolder folder("grid");
   auto liberty = PathLiberty::read(casesFolder / "small_inverter.lib", {kInverter}, kInverter);
@@ -142,6 +143,8 @@ TEST(StaPathRun, OneInverterAtAGridPointIsTheTableValue) {
   EXPECT_TRUE(report.fall.outputRises);
   EXPECT_NEAR(report.rise.delay, 0.043e-9, 0.001 * 0.043e-9);
   EXPECT_NEAR(report.fall.delay, 0.058e-9, 0.001 * 0.058e-9);
+  EXPECT_NEAR(report.rise.slew, 0.041e-9, 0.001 * 0.041e-9);
+  EXPECT_NEAR(report.fall.slew, 0.061e-9, 0.001 * 0.061e-9);
   EXPECT_TRUE(fs::exists(folder.path() / "sta.txt"));
 }
 

@@ -170,6 +170,23 @@ TEST(ResultParserTest, WarningIsKeptAndFailsNothing) {
   EXPECT_FALSE(result.points.at(0).failed);
 }
 
+TEST(ResultParserTest, RedefinitionWarningFailsTheDeck) {
+  const std::string line = "Warning: redefinition of .subckt sky130_fd_pr__special_nfet_01v8, ignored";
+  const auto result = parseDeckOutput(line + "\n" + goodPoint0, 1);
+  EXPECT_TRUE(result.failed);
+  ASSERT_EQ(result.errors.size(), 1u);
+  EXPECT_EQ(result.errors[0], line);
+  EXPECT_TRUE(result.points.at(0).failed);
+}
+
+TEST(ResultParserTest, IgnoredCommandWarningFailsTheDeck) {
+  const std::string line = "Warning: Cannot use 0 as seed! Command 'setseed 0' ignored.";
+  const auto result = parseDeckOutput(line + "\n" + goodPoint0, 1);
+  EXPECT_TRUE(result.failed);
+  ASSERT_EQ(result.errors.size(), 1u);
+  EXPECT_EQ(result.errors[0], line);
+}
+
 TEST(ResultParserTest, PointThatNeverEchoesIsMissing) {
   const auto result = parseDeckOutput(captured("good"), 3);
   EXPECT_FALSE(result.failed);

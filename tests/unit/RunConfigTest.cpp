@@ -4,6 +4,7 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <climits>
 #include <filesystem>
 #include <string>
 
@@ -121,6 +122,140 @@ TEST(RunConfig, GarbledMarginsAndFailuresThrow) {
   EXPECT_THROW(RunConfig::read(cellsOnly.path()), Error);
   ConfigFile neither("neither", "name = \"t\"\n[[library]]\nname = \"sky130_fd_sc_hd\"\nlimits = \"x\"\n");
   EXPECT_THROW(RunConfig::read(neither.path()), Error);
+}
+
+// Monte Carlo
+
+TEST(RunConfig, SampleRunsFiftyMonteCarloSamplesAt0v40) {
+  auto config = RunConfig::read(sourceFolder / "runs" / "sample.toml");
+  ASSERT_TRUE(config.monteCarlo.has_value());
+  const auto& request = *config.monteCarlo;
+  EXPECT_EQ(request.seed, 20261);
+  EXPECT_EQ(request.samples, 50);
+  EXPECT_EQ(request.temperature, 25);
+  EXPECT_EQ(request.supplies, (std::vector<double>{0.4}));
+  EXPECT_EQ(request.libraries, (std::vector<std::string>{"sky130_fd_sc_hd", "sky130_fd_sc_hdll"}));
+  EXPECT_EQ(request.cornerNames(), (std::vector<std::string>{"tt_025C_0v40"}));
+}
+
+TEST(RunConfig, MonteCarloRunCoversTheWholeGrid) {
+  auto config = RunConfig::read(sourceFolder / "runs" / "montecarlo.toml");
+  ASSERT_TRUE(config.monteCarlo.has_value());
+  const auto& request = *config.monteCarlo;
+  EXPECT_EQ(request.seed, 20261);
+  EXPECT_EQ(request.samples, 200);
+  EXPECT_EQ(request.temperature, 25);
+  ASSERT_EQ(request.supplies.size(), 10u);
+  EXPECT_EQ(request.supplies.front(), 0.4);
+  EXPECT_EQ(request.supplies.back(), 0.625);
+  EXPECT_EQ(request.libraries, (std::vector<std::string>{"sky130_fd_sc_hd", "sky130_fd_sc_hdll"}));
+  auto corners = request.cornerNames();
+  EXPECT_EQ(corners.front(), "tt_025C_0v40");
+  EXPECT_EQ(corners.back(), "tt_025C_0v625");
+}
+
+namespace {
+
+// Both kit libraries with failure cells, margins at 25 C, and a [montecarlo] of the given keys
+std::string monteCarloConfig(const std::string& keys,
+                             const std::string& margins = "[margins]\ntemperatures = [25]\n") {
+  return "name = \"t\"\n"
+         "[[library]]\nname = \"sky130_fd_sc_hd\"\nlimits = \"x.toml\"\nfailure_cells = [\"inv_1\"]\n"
+         "[[library]]\nname = \"sky130_fd_sc_hdll\"\nlimits = \"x.toml\"\nfailure_cells = [\"inv_1\"]\n"
+         "[[library]]\nname = \"sky130_fd_sc_hd\"\nlabel = \"given\"\nnetlists = \"build/extracted\"\n"
+         "limits = \"x.toml\"\ncells = [\"inv_1\"]\ncorners = [\"tt_025C_1v80\"]\n" +
+         margins + "[montecarlo]\n" + keys;
+}
+
+std::string monteCarloKeys(const std::string& seed, const std::string& samples, const std::string& temperature,
+                           const std::string& supplies, const std::string& libraries) {
+  return "seed = " + seed + "\nsamples = " + samples + "\ntemperature = " + temperature + "\nsupplies = " + supplies +
+         "\nlibraries = " + libraries + "\n";
+}
+
+const std::string bothLibraries = "[\"sky130_fd_sc_hd\", \"sky130_fd_sc_hdll\"]";
+
+// The message of the error that reading throws, or "no error"
+std::string readError(const std::string& name, const std::string& text) {
+  ConfigFile file(name, text);
+  try {
+    RunConfig::read(file.path());
+  } catch (const Error& error) {
+    return error.what();
+  }
+  return "no error";
+}
+
+}  // namespace
+
+TEST(RunConfig, MonteCarloAtEachLimit) {
+  ConfigFile file("montecarlo_limits",
+                  monteCarloConfig(monteCarloKeys("1", "2", "25", "[0.625, 0.4]", "[\"sky130_fd_sc_hdll\"]")));
+  auto request = *RunConfig::read(file.path()).monteCarlo;
+  EXPECT_EQ(request.seed, 1);
+  EXPECT_EQ(request.samples, 2);
+  EXPECT_EQ(request.supplies, (std::vector<double>{0.625, 0.4}));
+  EXPECT_EQ(request.libraries, (std::vector<std::string>{"sky130_fd_sc_hdll"}));
+
+  // The last seed INT_MAX
+  ConfigFile highest("montecarlo_highest",
+                     monteCarloConfig(monteCarloKeys(std::to_string(INT_MAX - 1), "2", "25", "[0.4]", bothLibraries)));
+  EXPECT_EQ(RunConfig::read(highest.path()).monteCarlo->seed, INT_MAX - 1);
+}
+
+// Each case names the text that its message must hold
+TEST(RunConfig, GarbledMonteCarloThrowsNamingTheCause) {
+  const std::string good = "[0.4]";
+  struct Case {
+    std::string name;
+    std::string text;
+    std::string cause;
+  };
+  std::vector<Case> cases{
+      {"zero_samples", monteCarloConfig(monteCarloKeys("20261", "0", "25", good, bothLibraries)), "samples is 0"},
+      {"one_sample", monteCarloConfig(monteCarloKeys("20261", "1", "25", good, bothLibraries)), "samples is 1"},
+      {"negative_seed", monteCarloConfig(monteCarloKeys("-1", "50", "25", good, bothLibraries)), "seed is -1"},
+      {"seed_past_int_max",
+       monteCarloConfig(monteCarloKeys(std::to_string(INT_MAX - 1), "3", "25", good, bothLibraries)),
+       "seed plus samples passes 2147483647"},
+      {"seed_past_int_max_alone",
+       monteCarloConfig(monteCarloKeys(std::to_string(1LL + INT_MAX), "2", "25", good, bothLibraries)),
+       "seed is 2147483648"},
+      {"fractional_seed", monteCarloConfig(monteCarloKeys("20261.5", "50", "25", good, bothLibraries)),
+       "seed must be a whole number"},
+      {"quoted_seed", monteCarloConfig(monteCarloKeys("\"20261\"", "50", "25", good, bothLibraries)),
+       "seed must be a whole number"},
+      {"unknown_library",
+       monteCarloConfig(monteCarloKeys("20261", "50", "25", good, "[\"sky130_fd_sc_hd\", \"nokit\"]")),
+       "unknown library nokit"},
+      {"library_twice",
+       monteCarloConfig(monteCarloKeys("20261", "50", "25", good, "[\"sky130_fd_sc_hdll\", \"sky130_fd_sc_hdll\"]")),
+       "library sky130_fd_sc_hdll is listed twice"},
+      {"given_netlists", monteCarloConfig(monteCarloKeys("20261", "50", "25", good, "[\"given\"]")),
+       "library given has given netlists"},
+      {"supply_off_grid", monteCarloConfig(monteCarloKeys("20261", "50", "25", "[0.41]", bothLibraries)),
+       "supply 0.41 V is not on the grid"},
+      {"supply_twice", monteCarloConfig(monteCarloKeys("20261", "50", "25", "[0.4, 0.45, 0.4]", bothLibraries)),
+       "supply 0.4 V is listed twice"},
+      {"temperature_not_in_margins", monteCarloConfig(monteCarloKeys("20261", "50", "125", good, bothLibraries)),
+       "temperature 125 C is not one of [margins]"},
+      {"no_margins", monteCarloConfig(monteCarloKeys("20261", "50", "25", good, bothLibraries), ""),
+       "needs [margins]"},
+      {"unknown_key", monteCarloConfig(monteCarloKeys("20261", "50", "25", good, bothLibraries) + "sample = 3\n"),
+       "unknown key sample"}};
+  for (const auto& entry : cases) {
+    auto message = readError("montecarlo_" + entry.name, entry.text);
+    EXPECT_NE(message.find("[montecarlo]"), std::string::npos) << entry.name << ": " << message;
+    EXPECT_NE(message.find(entry.cause), std::string::npos) << entry.name << ": " << message;
+  }
+}
+
+// ngspice ignores `setseed 0` with a warning, which fails no deck, so sample 0 would run on whatever seed
+// the simulator held
+TEST(RunConfig, MonteCarloSeedZeroThrows) {
+  auto message =
+      readError("montecarlo_seed_zero", monteCarloConfig(monteCarloKeys("0", "50", "25", "[0.4]", bothLibraries)));
+  EXPECT_NE(message.find("seed is 0"), std::string::npos) << message;
 }
 
 // Written libraries

@@ -1,0 +1,115 @@
+// ----------------------------------------------------------------------------
+// SampleIndependenceTest.cpp
+// One Monte Carlo sample alone and after others
+// ----------------------------------------------------------------------------
+#include <unistd.h>
+
+#include <cstdio>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "common/TextFile.h"
+#include "deck/DeckTemplate.h"
+#include "run/SpiceRunner.h"
+#include "tavlo/LibraryKit.h"
+#include "tavlo/RunConfig.h"
+#include "variation/ChainDeck.h"
+#include "variation/VariationModels.h"
+
+using namespace tavlo;
+using variation::ChainDeck;
+using variation::ChainSample;
+using variation::Variation;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const fs::path sourceFolder = TAVLO_SOURCE_DIR;
+
+// A run folder under the system's temporary folder, removed with everything in it at the end of the test
+class TemporaryFolder {
+public:
+  TemporaryFolder() : path_(fs::temp_directory_path() / ("tavlo_sample_independence_" + std::to_string(::getpid()))) {
+    fs::remove_all(path_);
+    fs::create_directories(path_);
+    path_ = fs::canonical(path_);
+  }
+  ~TemporaryFolder() {
+    std::error_code error;
+    fs::remove_all(path_, error);
+  }
+  const fs::path& path() const { return path_; }
+
+private:
+  fs::path path_;
+};
+
+}  // namespace
+
+// Sample k draws from seed S + k whichever samples ran before it in the deck: sample 3 alone and after
+// samples 0 to 2 must echo the same text. The hdll inv_1 chain at 0.60 V and 25 C, with the ideal inverter's
+// levels and a window from a 69 ns mean and 51 ns fastest transition.
+TEST(SampleIndependence, SampleThreeAloneAndAfterThreeOthers) {
+  TemporaryFolder folder;
+  const auto& runFolder = folder.path();
+  auto work = runFolder / "work";
+
+  // Netlist and variation models as the cycle stage prepares them
+  LibraryRequest request;
+  request.name = "sky130_fd_sc_hdll";
+  request.label = request.name;
+  auto kit = LibraryKit::open(request, runFolder);
+  variation::VariationModels models(kit->location.modelLibrary(), "tt",
+                                    variation::VariationModels::cellLegacyDevices());
+  writeTextFile(runFolder / "models.lib", models.text());
+  deck::CircuitSetting circuit{run::SpiceRunner::includePath(runFolder / "models.lib", work),
+                               models.sectionName(Variation::Both), kit->netlistInclude("inv_1", runFolder), 25};
+  ASSERT_EQ(circuit.section, "tt_mc");
+
+  // Deck A runs sample 3 alone, deck B samples 0 to 3
+  const int seed = 20261;
+  auto point = ChainDeck::planPoint(0, 0.6, 0.0147, 0.5854, 69e-9, 51e-9);
+  auto deckTemplate = deck::DeckTemplate::load(sourceFolder / "templates" / "fo4_chain.sp");
+  ChainDeck alone("sample_alone", kit->location.cellName("inv_1"), kit->ports("inv_1"));
+  ChainDeck after("sample_after", kit->location.cellName("inv_1"), kit->ports("inv_1"));
+  std::vector<ChainSample> four{{0, seed}, {1, seed + 1}, {2, seed + 2}, {3, seed + 3}};
+  run::SpiceRunner runner(work, runFolder / "cache", 2);
+  auto outcomes = runner.run({{"sample_alone", alone.monteCarloText(deckTemplate, circuit, {point}, {four[3]}), 1},
+                              {"sample_after", after.monteCarloText(deckTemplate, circuit, {point}, four), 4}},
+                             "test");
+  std::printf("deck A, 1 sample: %.1f s; deck B, 4 samples: %.1f s\n", outcomes[0].seconds, outcomes[1].seconds);
+  ASSERT_FALSE(outcomes[0].fromCache);
+  ASSERT_FALSE(outcomes[1].fromCache);
+  ASSERT_FALSE(outcomes[0].result.failed) << outcomes[0].output;
+  ASSERT_FALSE(outcomes[1].result.failed) << outcomes[1].output;
+
+  // Every point crossed, and each echoes its sample and seed
+  const auto& aloneThree = outcomes[0].result.points.at(0);
+  const auto& afterZero = outcomes[1].result.points.at(0);
+  const auto& afterThree = outcomes[1].result.points.at(3);
+  for (const auto* result : {&aloneThree, &afterZero, &afterThree}) {
+    ASSERT_FALSE(result->failed) << result->reason;
+    for (const std::string key : {"rise_delay", "fall_delay", "rise_transition", "fall_transition"})
+      EXPECT_GT(result->value(key), 0) << key;
+  }
+  EXPECT_EQ(aloneThree.fields.at("sample"), "3");
+  EXPECT_EQ(aloneThree.fields.at("seed"), std::to_string(seed + 3));
+  EXPECT_EQ(afterThree.fields.at("sample"), "3");
+  EXPECT_EQ(afterThree.fields.at("seed"), std::to_string(seed + 3));
+  EXPECT_EQ(afterZero.fields.at("seed"), std::to_string(seed));
+
+  std::printf("sample 3 alone: rise %s fall %s; after 0 to 2: rise %s fall %s; sample 0: rise %s fall %s\n",
+              aloneThree.fields.at("rise_delay").c_str(), aloneThree.fields.at("fall_delay").c_str(),
+              afterThree.fields.at("rise_delay").c_str(), afterThree.fields.at("fall_delay").c_str(),
+              afterZero.fields.at("rise_delay").c_str(), afterZero.fields.at("fall_delay").c_str());
+
+  // The same text alone and after others; another seed draws another chain
+  for (const std::string key : {"rise_delay", "fall_delay"}) {
+    EXPECT_EQ(aloneThree.fields.at(key), afterThree.fields.at(key)) << key;
+    EXPECT_NE(afterZero.fields.at(key), afterThree.fields.at(key)) << key;
+  }
+}

@@ -15,8 +15,15 @@ It also solves the ideal inverter of the failure criteria at every supply of the
 failure benches without variation: inv_1, nand2_1 and dlxtn_1 of both libraries and the hd dlxtp_1, with inputs at
 the ideal inverter's VOL and VOH, each phase lasting the nominal delay of the library's 50-stage fanout-of-four chain
 until the Monte Carlo cycle time of build order step 3 exists. Two checks of its own judge these: the margins check
-against a closed-form subthreshold inverter, and the levels check of the benches' input levels. The parts of the
-specification that are not built yet, or not met, are listed one row each in signoff/pending.
+against a closed-form subthreshold inverter, and the levels check of the benches' input levels.
+
+Build order step 3 has begun with the Monte Carlo chain pass. It writes its own model sections with the kit's
+mismatch and global variation both on, runs the 50-stage fanout-of-four chain of each library on every sample with
+fixed seeds, and writes the cycle time, the mean plus three sigma of the chain delay, per supply. CI runs 50 samples
+per library at 0.40 V, and runs/montecarlo.toml runs 200 at every supply of the grid. Four checks of its own stand
+behind it: the cycle time recomputed from the samples, the integration step, remcirc, and OpenSTA's delay of the
+nominal chain. The parts of the specification that are not built yet, or not met, are listed one row each in
+signoff/pending.
 
 ## 1. Fresh machine
 
@@ -28,8 +35,8 @@ runs sign-off on it.
     make test
 
 `make sample` first runs `signoff extract` on signoff/sample_hd_extracted.toml, which writes the Magic-extracted hd
-netlists into build/extracted/. `make test` runs the unit tests, the project's mapping, paths, margins and levels
-checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
+netlists into build/extracted/. `make test` runs the unit tests, the project's mapping, paths, margins, levels,
+chain, step, remcirc and cycle checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
 Debian packages that the build uses, calls `make test` and prints signoff/pending at its end.
 
 ## 2. Tools
@@ -41,7 +48,7 @@ python3-matplotlib).
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation |
-| OpenSTA (`sta`) | the paths check and the Liberty writer's tests |
+| OpenSTA (`sta`) | the paths and chain checks and the Liberty writer's tests |
 | Yosys | the mapping check and the Liberty writer's tests |
 | `signoff` | sign-off of the written Liberty files, and the Magic-extracted hd netlists (`signoff extract`) |
 | sky130A and sky130_fd_sc_hdll under $PDK_ROOT | netlists, device models, the kit's header and grids |
@@ -85,6 +92,12 @@ and with [failures] it runs the nominal chain and the failure benches into table
 tables/failures_LIBRARY.csv and failures/levels_LIBRARY.csv. `tavlo margins runs/NAME.toml` and
 `tavlo failures runs/NAME.toml` run one of these stages alone, the second reading the first's table.
 
-`tavlo check mapping`, `paths`, `margins` and `levels`, each followed by runs/NAME.toml, run the project's own checks
-on what the run wrote. Each writes its compared points to build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot
-run. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
+With [montecarlo] (base seed, samples, temperature, supplies and libraries), `tavlo run` also writes
+build/NAME/models.lib and runs the chain pass into tables/cycle_LIBRARY.csv and tables/device_spread.csv, after the
+margins and before the failure benches. `tavlo cycle runs/NAME.toml` runs that pass alone.
+
+`tavlo check mapping`, `paths`, `margins`, `levels`, `chain`, `step`, `remcirc` and `cycle`, each followed by
+runs/NAME.toml, run the project's own checks on what the run wrote. Each writes its compared points to
+build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot run. The chain check exits 1 on a judged miss
+and 2 when it cannot run, since its miss stands in signoff/pending (check/chain) and `make checks` lets only that
+judged miss through while the row stands. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
