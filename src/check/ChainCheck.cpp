@@ -71,11 +71,10 @@ StructuralDesign ChainCheck::design(const std::string& inverter) {
 }
 
 std::vector<ChainRow> ChainCheck::readTable(const std::filesystem::path& path) {
-  auto table = CsvTable::read(path);
-  table.requireColumns({"corner", "supply_v", "temperature_c", "rise_delay_s", "fall_delay_s", "delay_s",
-                        "rise_transition_s", "fall_transition_s", "window_extensions"});
-  if (table.rows().empty())
-    throw Error(path.string() + ": no chain rows");
+  auto table = CsvTable::readWithRows(path,
+                                      {"corner", "supply_v", "temperature_c", "rise_delay_s", "fall_delay_s",
+                                       "delay_s", "rise_transition_s", "fall_transition_s", "window_extensions"},
+                                      "chain rows");
   std::vector<ChainRow> rows;
   for (size_t index = 0; index < table.rows().size(); ++index) {
     ChainRow row;

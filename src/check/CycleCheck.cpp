@@ -8,6 +8,7 @@
 #include <cmath>
 #include <map>
 
+#include "check/LargestError.h"
 #include "common/CsvTable.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
@@ -197,13 +198,7 @@ std::vector<CycleComparison> CycleCheck::compare(const std::string& library, con
 }
 
 size_t CycleCheck::findWorst(const std::vector<CycleComparison>& comparisons) {
-  if (comparisons.empty())
-    throw Error("cycle check: nothing to compare");
-  size_t worst = 0;
-  for (size_t index = 1; index < comparisons.size(); ++index)
-    if (std::fabs(comparisons[index].error) > std::fabs(comparisons[worst].error))
-      worst = index;
-  return worst;
+  return findLargestError(comparisons, "cycle");
 }
 
 }  // namespace tavlo::check

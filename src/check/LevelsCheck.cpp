@@ -6,6 +6,7 @@
 
 #include <cmath>
 
+#include "check/LargestError.h"
 #include "common/CsvTable.h"
 #include "common/Error.h"
 
@@ -56,13 +57,7 @@ std::vector<LevelComparison> LevelsCheck::compare(const std::vector<PinLevel>& l
 }
 
 size_t LevelsCheck::findWorst(const std::vector<LevelComparison>& comparisons) {
-  if (comparisons.empty())
-    throw Error("levels check: nothing to compare");
-  size_t worst = 0;
-  for (size_t index = 1; index < comparisons.size(); ++index)
-    if (std::fabs(comparisons[index].error) > std::fabs(comparisons[worst].error))
-      worst = index;
-  return worst;
+  return findLargestError(comparisons, "levels");
 }
 
 }  // namespace tavlo::check

@@ -6,6 +6,7 @@
 
 #include <cmath>
 
+#include "check/LargestError.h"
 #include "common/Error.h"
 
 namespace tavlo::check {
@@ -20,13 +21,7 @@ StepComparison StepCheck::compare(const std::string& library, const std::string&
 }
 
 size_t StepCheck::findWorst(const std::vector<StepComparison>& comparisons) {
-  if (comparisons.empty())
-    throw Error("no step comparisons");
-  size_t worst = 0;
-  for (size_t index = 1; index < comparisons.size(); ++index)
-    if (comparisons[index].error > comparisons[worst].error)
-      worst = index;
-  return worst;
+  return findLargestError(comparisons, "step");
 }
 
 }  // namespace tavlo::check

@@ -61,6 +61,15 @@ CsvTable CsvTable::read(const std::filesystem::path& path) {
   return parse(readTextFile(path), path.string());
 }
 
+CsvTable CsvTable::readWithRows(const std::filesystem::path& path, const std::vector<std::string>& columns,
+                                const std::string& rowsName) {
+  auto table = read(path);
+  table.requireColumns(columns);
+  if (table.rows().empty())
+    throw Error(path.string() + ": no " + rowsName);
+  return table;
+}
+
 CsvTable CsvTable::parse(const std::string& text, const std::string& where) {
   CsvTable table;
   table.where_ = where;

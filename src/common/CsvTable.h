@@ -17,6 +17,10 @@ public:
   static CsvTable read(const std::filesystem::path& path);
   static CsvTable parse(const std::string& text, const std::string& where);
 
+  // A table with exactly these columns and one row or more; one without rows throws "PATH: no " + rowsName
+  static CsvTable readWithRows(const std::filesystem::path& path, const std::vector<std::string>& columns,
+                               const std::string& rowsName);
+
   const std::vector<std::string>& columns() const { return columns_; }
   const std::vector<std::vector<std::string>>& rows() const { return rows_; }
 

@@ -60,10 +60,7 @@ std::string MarginTable::text() const {
 void MarginTable::write(const std::filesystem::path& path) const { writeTextFile(path, text()); }
 
 MarginTable MarginTable::read(const std::filesystem::path& path) {
-  auto table = CsvTable::read(path);
-  table.requireColumns(columns());
-  if (table.rows().empty())
-    throw Error(path.string() + ": no rows");
+  auto table = CsvTable::readWithRows(path, columns(), "rows");
   std::vector<MarginRow> rows;
   for (size_t index = 0; index < table.rows().size(); ++index) {
     MarginRow row;

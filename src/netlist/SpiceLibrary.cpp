@@ -37,14 +37,7 @@ std::string trim(const std::string& text) {
 
 std::string lowerCase(const std::string& text) { return tavlo::lowerCase(text); }
 
-std::vector<std::string> splitFields(const std::string& card) {
-  std::vector<std::string> fields;
-  std::istringstream stream(card);
-  std::string field;
-  while (stream >> field)
-    fields.push_back(field);
-  return fields;
-}
+std::vector<std::string> splitFields(const std::string& card) { return splitWords(card); }
 
 std::string Subcircuit::text() const {
   std::string result = ".subckt " + name;
@@ -113,7 +106,7 @@ void SpiceLibrary::parse(const std::string& text, NetlistForm form) {
   std::size_t openLine = 0;
   Subcircuit current;
   for (const auto& line : lines) {
-    auto fields = splitFields(line.text);
+    auto fields = splitWords(line.text);
     std::string keyword = lowerCase(fields.front());
     if (keyword == ".subckt") {
       if (open)

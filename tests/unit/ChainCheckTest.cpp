@@ -6,12 +6,9 @@
 #include <cmath>
 #include <filesystem>
 #include <map>
-#include <sstream>
 #include <string>
 #include <tuple>
 #include <vector>
-
-#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -23,14 +20,17 @@
 #include "tavlo/ChainCheckRun.h"
 #include "tavlo/RunConfig.h"
 
+#include "StaCheckRoot.h"
+
 using namespace tavlo;
 using namespace tavlo::check;
+using tavlo::test::lastLine;
+using tavlo::test::StaCheckRoot;
 
 namespace {
 
 namespace fs = std::filesystem;
 
-const fs::path sourceFolder = TAVLO_SOURCE_DIR;
 const fs::path casesFolder = fs::path(TAVLO_TEST_CASES) / "chain";
 const std::string kInverter = "sky130_fd_sc_hd__inv_1";
 
@@ -58,38 +58,13 @@ StaPathReport staReport(bool riseEnds, bool fallEnds, int stages) {
   return {{riseEnds, stages, 7.9e-4, 1.0e-5}, {fallEnds, stages, 8.3e-4, 3.0e-6}};
 }
 
-// Fresh folder under the system's temporary folder, removed at the end of the test
-class ScratchFolder {
-public:
-  explicit ScratchFolder(const std::string& name)
-      : path_(fs::temp_directory_path() / ("tavlo-chain-test-" + std::to_string(getpid()) + "-" + name)) {
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~ScratchFolder() { fs::remove_all(path_); }
-  const fs::path& path() const { return path_; }
-
-private:
-  fs::path path_;
-};
-
-std::string lastLine(const std::string& text) {
-  std::istringstream stream(text);
-  std::string line, last;
-  while (std::getline(stream, line))
-    last = line;
-  return last;
-}
-
 // A project root holding sta/path_delay.tcl, and for sky130_fd_sc_hd at tt_025C_0v40 a Liberty file and a
 // chain table of the test's choice; an empty path leaves the file out
-class ChainCheckRoot {
+class ChainCheckRoot : public StaCheckRoot {
 public:
-  ChainCheckRoot(const std::string& name, const fs::path& liberty, const fs::path& table) : folder_(name) {
-    const fs::path& root = folder_.path();
-    fs::create_directories(root / "sta");
-    fs::copy_file(sourceFolder / "sta" / "path_delay.tcl", root / "sta" / "path_delay.tcl");
-    fs::path runFolder = root / "build" / "chain_test";
+  ChainCheckRoot(const std::string& name, const fs::path& liberty, const fs::path& table)
+      : StaCheckRoot("chain_" + name) {
+    fs::path runFolder = path() / "build" / "chain_test";
     if (!liberty.empty()) {
       fs::create_directories(runFolder / "lib" / "sky130_fd_sc_hd");
       fs::copy_file(liberty, runFolder / "lib" / "sky130_fd_sc_hd" / "tt_025C_0v40.lib");
@@ -99,31 +74,21 @@ public:
       fs::copy_file(table, runFolder / "tables" / "chain_sky130_fd_sc_hd.csv");
     }
 
-    config_.name = "chain_test";
+    config().name = "chain_test";
     LibraryRequest request;
     request.name = "sky130_fd_sc_hd";
     request.label = "sky130_fd_sc_hd";
     request.cells = {"inv_1"};
     request.corners = {"tt_025C_0v40"};
     request.failureCells = {"inv_1"};
-    config_.libraries.push_back(request);
-    config_.failures = FailureRequest{{"tt_025C_0v40"}};
+    config().libraries.push_back(request);
+    config().failures = FailureRequest{{"tt_025C_0v40"}};
   }
-
-  RunConfig& config() { return config_; }
 
   // Exit status and standard output of the check
-  std::pair<int, std::string> check() const {
-    testing::internal::CaptureStdout();
-    int status = runChainCheck(folder_.path(), config_);
-    return {status, testing::internal::GetCapturedStdout()};
-  }
+  std::pair<int, std::string> check() const { return runCheck(runChainCheck); }
 
-  fs::path csv() const { return folder_.path() / "build" / "chain_test" / "checks" / "chain.csv"; }
-
-private:
-  ScratchFolder folder_;
-  RunConfig config_;
+  fs::path csv() const { return path() / "build" / "chain_test" / "checks" / "chain.csv"; }
 };
 
 }  // namespace

@@ -2,8 +2,6 @@
 // DeviceSpreadTest.cpp
 // Device on-current spread: statistics, decks, outcomes, ngspice
 // ----------------------------------------------------------------------------
-#include <unistd.h>
-
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
@@ -23,7 +21,10 @@
 #include "variation/DeviceSpread.h"
 #include "variation/VariationModels.h"
 
+#include "TemporaryFolder.h"
+
 using namespace tavlo;
+using test::TemporaryFolder;
 using variation::DeviceSpread;
 using variation::SpreadRow;
 using variation::SpreadSetting;
@@ -89,23 +90,6 @@ std::vector<run::DeckOutcome> caseOutcomes() {
                         resultLine(stem + "_both", 1, true, {"1E-09", "1.1E-10", "9E-10"}),
                     2)};
 }
-
-// A folder under the system's temporary folder, removed with everything in it at the end of the test
-class TemporaryFolder {
-public:
-  TemporaryFolder() : path_(fs::temp_directory_path() / ("tavlo_device_spread_" + std::to_string(::getpid()))) {
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~TemporaryFolder() {
-    std::error_code error;
-    fs::remove_all(path_, error);
-  }
-  const fs::path& path() const { return path_; }
-
-private:
-  fs::path path_;
-};
 
 size_t countOf(const std::string& text, const std::string& part) {
   size_t count = 0;
@@ -358,7 +342,7 @@ TEST(DeviceSpreadRows, FailedGarbledOrMisplacedOutcomesThrow) {
 // a hand-written deck against the nominal deck of the kit's tt section. The hand deck biases the pfet
 // sign-flipped (source and bulk at 0, gate and drain at -VDD) and reads each current at its drain supply.
 TEST(DeviceSpreadSimulation, FiveSamplesAndSwitchesOffAgainstTheKitSection) {
-  TemporaryFolder temporary;
+  TemporaryFolder temporary("device_spread");
   const auto& folder = temporary.path();
   auto kit = kit::KitLocation::find("sky130_fd_sc_hd");
   variation::VariationModels models(kit.modelLibrary(), "tt", variation::VariationModels::cellLegacyDevices());

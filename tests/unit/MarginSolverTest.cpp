@@ -220,3 +220,23 @@ TEST(CsvTable, QuotedFieldsAndStrictRows) {
   EXPECT_THROW(counts.count(1, "n"), Error);
   EXPECT_THROW(counts.count(2, "n"), Error);
 }
+
+TEST(CsvTable, ReadWithRowsNeedsTheColumnsAndARow) {
+  auto path = scratch("with_rows.csv");
+  writeTextFile(path, "a,b\n1,2\n");
+  auto table = CsvTable::readWithRows(path, {"a", "b"}, "things");
+  ASSERT_EQ(table.rows().size(), 1u);
+  EXPECT_DOUBLE_EQ(table.number(0, "b"), 2);
+
+  // Columns exchanged, a header alone, and no file
+  EXPECT_THROW(CsvTable::readWithRows(path, {"b", "a"}, "things"), Error);
+  writeTextFile(path, "a,b\n");
+  try {
+    CsvTable::readWithRows(path, {"a", "b"}, "things");
+    FAIL() << "no error for a table without rows";
+  } catch (const Error& error) {
+    EXPECT_EQ(std::string(error.what()), path.string() + ": no things");
+  }
+  std::filesystem::remove(path);
+  EXPECT_THROW(CsvTable::readWithRows(path, {"a", "b"}, "things"), Error);
+}

@@ -9,18 +9,19 @@
 #include <string>
 #include <vector>
 
-#include <unistd.h>
-
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
+
+#include "TemporaryFolder.h"
 
 namespace {
 
 using tavlo::Error;
 using tavlo::netlist::NetlistPreparer;
 using tavlo::netlist::SpiceLibrary;
+using tavlo::test::TemporaryFolder;
 
 const std::filesystem::path casesFolder = std::filesystem::path(TAVLO_TEST_CASES) / "netlist";
 
@@ -35,21 +36,6 @@ const SpiceLibrary& kitLibrary() {
   static const SpiceLibrary library(kitNetlistPath());
   return library;
 }
-
-// Fresh folder under the system's temporary folder, removed at the end of the test
-class ScratchFolder {
-public:
-  explicit ScratchFolder(const std::string& name)
-      : path_(std::filesystem::temp_directory_path() /
-              ("tavlo-netlist-test-" + std::to_string(getpid()) + "-" + name)) {
-    std::filesystem::remove_all(path_);
-  }
-  ~ScratchFolder() { std::filesystem::remove_all(path_); }
-  const std::filesystem::path& path() const { return path_; }
-
-private:
-  std::filesystem::path path_;
-};
 
 int countCardsNaming(const std::vector<std::string>& cards, const std::string& device) {
   int count = 0;
@@ -202,7 +188,7 @@ TEST(DeviceSize, SmallestPositiveLengthIsAccepted) {
 // Cutting
 
 TEST(NetlistPreparer, KitInverterAndNandCutCleanly) {
-  ScratchFolder folder("kit");
+  TemporaryFolder folder("netlist_kit");
   NetlistPreparer preparer(kitLibrary(), folder.path());
   for (const std::string cell : {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"}) {
     auto path = preparer.prepare(cell);
@@ -251,7 +237,7 @@ TEST(NetlistPreparer, KitHierarchicalCellChildrenFirst) {
 
 TEST(NetlistPreparer, CaseFileDepthFirstEachOnce) {
   SpiceLibrary library(casesFolder / "hierarchy.spice");
-  ScratchFolder folder("case");
+  TemporaryFolder folder("netlist_case");
   NetlistPreparer preparer(library, folder.path());
   auto path = preparer.prepare("TOP_CELL");
   EXPECT_EQ(path.filename(), "top_cell.spice");
@@ -269,7 +255,7 @@ TEST(NetlistPreparer, LeafCellCutsAlone) {
 
 TEST(NetlistPreparer, UnknownInstanceThrows) {
   SpiceLibrary library(casesFolder / "unknown_instance.spice");
-  ScratchFolder folder("unknown");
+  TemporaryFolder folder("netlist_unknown");
   NetlistPreparer preparer(library, folder.path());
   try {
     preparer.prepare("uses_missing");

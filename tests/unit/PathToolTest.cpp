@@ -4,11 +4,8 @@
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <filesystem>
-#include <sstream>
 #include <string>
 #include <vector>
-
-#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -26,8 +23,13 @@
 #include "tavlo/PathCheckRun.h"
 #include "tavlo/RunConfig.h"
 
+#include "StaCheckRoot.h"
+
 using namespace tavlo;
 using namespace tavlo::check;
+using tavlo::test::lastLine;
+using tavlo::test::StaCheckRoot;
+using tavlo::test::TemporaryFolder;
 
 namespace {
 
@@ -36,21 +38,6 @@ namespace fs = std::filesystem;
 const fs::path sourceFolder = TAVLO_SOURCE_DIR;
 const fs::path casesFolder = fs::path(TAVLO_TEST_CASES) / "paths";
 const std::string kInverter = "sky130_fd_sc_hd__inv_1";
-
-// Fresh folder under the system's temporary folder, removed at the end of the test
-class ScratchFolder {
-public:
-  explicit ScratchFolder(const std::string& name)
-      : path_(fs::temp_directory_path() / ("tavlo-paths-test-" + std::to_string(getpid()) + "-" + name)) {
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~ScratchFolder() { fs::remove_all(path_); }
-  const fs::path& path() const { return path_; }
-
-private:
-  fs::path path_;
-};
 
 StaPathRequest oneInverterRequest(const fs::path& liberty, const fs::path& log) {
   StaPathRequest request;
@@ -66,25 +53,16 @@ StaPathRequest oneInverterRequest(const fs::path& liberty, const fs::path& log) 
   return request;
 }
 
-std::string lastLine(const std::string& text) {
-  std::istringstream stream(text);
-  std::string line, last;
-  while (std::getline(stream, line))
-    last = line;
-  return last;
-}
-
 // A project root holding the check's design, script and template, the kit's netlists cut as a run cuts
 // them, and a Liberty file of the test's choice for sky130_fd_sc_hd at tt_025C_1v80
-class PathCheckRoot {
+class PathCheckRoot : public StaCheckRoot {
 public:
-  PathCheckRoot(const std::string& name, const fs::path& design, const fs::path& liberty) : folder_(name) {
-    const fs::path& root = folder_.path();
+  PathCheckRoot(const std::string& name, const fs::path& design, const fs::path& liberty)
+      : StaCheckRoot("paths_" + name) {
+    const fs::path& root = path();
     fs::create_directories(root / "designs");
-    fs::create_directories(root / "sta");
     fs::create_directories(root / "templates");
     fs::copy_file(design, root / "designs" / "timed_path.v");
-    fs::copy_file(sourceFolder / "sta" / "path_delay.tcl", root / "sta" / "path_delay.tcl");
     fs::copy_file(sourceFolder / "templates" / "timed_path.sp", root / "templates" / "timed_path.sp");
 
     auto location = kit::KitLocation::find("sky130_fd_sc_hd");
@@ -99,27 +77,19 @@ public:
       fs::copy_file(liberty, written);
     }
 
-    config_.name = "paths_test";
+    config().name = "paths_test";
     LibraryRequest request;
     request.name = "sky130_fd_sc_hd";
     request.label = "sky130_fd_sc_hd";
     request.cells = {"inv_1", "nand2_1", "buf_1"};
     request.corners = {"tt_025C_1v80"};
-    config_.libraries.push_back(request);
+    config().libraries.push_back(request);
   }
 
   // Exit status and standard output of the check
-  std::pair<int, std::string> check() const {
-    testing::internal::CaptureStdout();
-    int status = runPathCheck(folder_.path(), config_);
-    return {status, testing::internal::GetCapturedStdout()};
-  }
+  std::pair<int, std::string> check() const { return runCheck(runPathCheck); }
 
-  fs::path csv() const { return folder_.path() / "build" / "paths_test" / "checks" / "paths.csv"; }
-
-private:
-  ScratchFolder folder_;
-  RunConfig config_;
+  fs::path csv() const { return path() / "build" / "paths_test" / "checks" / "paths.csv"; }
 };
 
 }  // namespace
@@ -129,7 +99,7 @@ private:
 // cell_rise[1][1] = 0.058 ns and rise_transition[1][1] = 0.061 ns. Exchanged edges or a factor of 2 miss the
 // 0.1 % tolerance by far.
 TEST(StaPathRun, OneInverterAtAGridPointIsTheTableValue) {
-  ScratchFolder folder("grid");
+  TemporaryFolder folder("paths_grid");
   auto liberty = PathLiberty::read(casesFolder / "small_inverter.lib", {kInverter}, kInverter);
   auto request = oneInverterRequest(casesFolder / "small_inverter.lib", folder.path() / "sta.txt");
   request.inputSlew = liberty.inputSlew() / liberty.timeScale();
@@ -151,7 +121,7 @@ TEST(StaPathRun, OneInverterAtAGridPointIsTheTableValue) {
 // OpenSTA takes 1'b1 on a side input as logic one, so the path runs through the other input's arc, and 1'b0
 // as logic zero, which blocks the path. The A and B arcs of the case file have different tables.
 TEST(StaPathRun, SideInputTiesAreConstants) {
-  ScratchFolder folder("ties");
+  TemporaryFolder folder("paths_ties");
   auto request = oneInverterRequest(casesFolder / "small_nand.lib", folder.path() / "sta.txt");
   request.top = "one_nand";
   auto timeWith = [&](const std::string& name, const std::string& connections) {
@@ -177,7 +147,7 @@ TEST(StaPathRun, SideInputTiesAreConstants) {
 }
 
 TEST(StaPathRun, WarningLineFailsTheRun) {
-  ScratchFolder folder("warning");
+  TemporaryFolder folder("paths_warning");
   try {
     StaPathReport::run(oneInverterRequest(casesFolder / "warning_inverter.lib", folder.path() / "sta.txt"));
     FAIL() << "no error for an OpenSTA warning";
@@ -188,7 +158,7 @@ TEST(StaPathRun, WarningLineFailsTheRun) {
 }
 
 TEST(StaPathRun, TruncatedLibertyFailsTheRun) {
-  ScratchFolder folder("truncated");
+  TemporaryFolder folder("paths_truncated");
   EXPECT_THROW(StaPathReport::run(oneInverterRequest(casesFolder / "truncated_inverter.lib", folder.path() / "sta.txt")),
                Error);
 }
@@ -197,7 +167,7 @@ TEST(StaPathRun, TruncatedLibertyFailsTheRun) {
 // cell from its own sources in one transient and measures with when. Rising and falling inputs differ by far
 // more than the 1 % tolerance, so exchanged edges fail.
 TEST(PathDeckSimulation, OneInverterAt1v80AgainstAHandWrittenDeck) {
-  ScratchFolder folder("deck");
+  TemporaryFolder folder("paths_deck");
   auto location = kit::KitLocation::find("sky130_fd_sc_hd");
   netlist::SpiceLibrary spice(location.netlistFile());
   auto netlist = netlist::NetlistPreparer(spice, folder.path() / "netlists").prepare(kInverter);

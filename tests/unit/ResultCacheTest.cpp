@@ -4,8 +4,6 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include <unistd.h>
-
 #include <algorithm>
 #include <filesystem>
 #include <string>
@@ -16,33 +14,15 @@
 #include "run/IncludeScanner.h"
 #include "run/ResultCache.h"
 
+#include "TemporaryFolder.h"
+
 namespace fs = std::filesystem;
 using tavlo::run::FileDigest;
 using tavlo::run::IncludeScanner;
 using tavlo::run::ResultCache;
+using tavlo::test::TemporaryFolder;
 
 namespace {
-
-// A fresh folder under the system's temporary folder, removed at the end of the test
-class TemporaryFolder {
-public:
-  TemporaryFolder() {
-    static int counter = 0;
-    path_ = fs::temp_directory_path() /
-            ("tavlo-run-test-" + std::to_string(getpid()) + "-" + std::to_string(counter++));
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-    path_ = fs::canonical(path_);
-  }
-  ~TemporaryFolder() {
-    std::error_code error;
-    fs::remove_all(path_, error);
-  }
-  const fs::path& path() const { return path_; }
-
-private:
-  fs::path path_;
-};
 
 const std::string spiceinit = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 
@@ -54,14 +34,14 @@ std::string keyOf(const std::string& deck, const fs::path& folder, const std::st
 
 TEST(FileDigestTest, KnownTextAndFile) {
   EXPECT_EQ(tavlo::run::sha256Hex("abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
-  TemporaryFolder folder;
+  TemporaryFolder folder("result_cache");
   tavlo::writeTextFile(folder.path() / "a.txt", "abc");
   EXPECT_EQ(FileDigest::of(folder.path() / "a.txt"), tavlo::run::sha256Hex("abc"));
   EXPECT_THROW(FileDigest::of(folder.path() / "absent.txt"), tavlo::Error);
 }
 
 TEST(FileDigestTest, SameSizeRewriteInsideOneClockTickChangesTheDigest) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("result_cache");
   const auto file = folder.path() / "a.txt";
   tavlo::writeTextFile(file, "abc");
   const auto first = FileDigest::of(file);
@@ -72,7 +52,7 @@ TEST(FileDigestTest, SameSizeRewriteInsideOneClockTickChangesTheDigest) {
 }
 
 TEST(IncludeScannerTest, FollowsIncludesRecursivelyEachFileOnce) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("result_cache");
   const auto& root = folder.path();
   tavlo::writeTextFile(root / "top.spice", ".include sub/leaf.spice\n.INC \"other.spice\"\n");
   tavlo::writeTextFile(root / "sub" / "leaf.spice", "* leaf\n.include '../other.spice' ; comment\n");
@@ -88,7 +68,7 @@ TEST(IncludeScannerTest, FollowsIncludesRecursivelyEachFileOnce) {
 }
 
 TEST(IncludeScannerTest, LibFollowsOnlyItsSection) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("result_cache");
   const auto& root = folder.path();
   tavlo::writeTextFile(root / "models.lib", "* kit\n.lib tt\n.include tt.spice\n.endl tt\n"
                                             ".lib ss\n.include ss_absent.spice\n.endl ss\n");
@@ -103,7 +83,7 @@ TEST(IncludeScannerTest, LibFollowsOnlyItsSection) {
 }
 
 TEST(IncludeScannerTest, MissingIncludeThrows) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("result_cache");
   EXPECT_THROW(IncludeScanner::scanDeck("* title\n.include absent.spice\n", folder.path()), tavlo::Error);
   tavlo::writeTextFile(folder.path() / "top.spice", ".include absent.spice\n");
   EXPECT_THROW(IncludeScanner::scanDeck("* title\n.include top.spice\n", folder.path()), tavlo::Error);
@@ -111,7 +91,7 @@ TEST(IncludeScannerTest, MissingIncludeThrows) {
 }
 
 TEST(IncludeScannerTest, GarbledCardThrows) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("result_cache");
   tavlo::writeTextFile(folder.path() / "a.spice", "");
   for (const char* deck : {"* t\n.include\n", "* t\n.include \"a.spice\n", "* t\n.include a.spice b.spice\n",
                            "* t\n.lib a.spice tt extra\n", "* t\n.endl\n", "* t\n.lib tt\n"})
@@ -119,7 +99,7 @@ TEST(IncludeScannerTest, GarbledCardThrows) {
 }
 
 TEST(ResultCacheTest, KeyFollowsIncludedFiles) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("result_cache");
   const auto& root = folder.path();
   tavlo::writeTextFile(root / "cell.spice", ".include models/leaf.spice\n");
   tavlo::writeTextFile(root / "models" / "leaf.spice", "r1 a b 1k\n");
@@ -151,7 +131,7 @@ TEST(ResultCacheTest, KeyFollowsIncludedFiles) {
 }
 
 TEST(ResultCacheTest, StoresAndLoads) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("result_cache");
   const ResultCache cache(folder.path() / "cache");
   const auto key = tavlo::run::sha256Hex("deck");
   EXPECT_FALSE(cache.load(key).has_value());

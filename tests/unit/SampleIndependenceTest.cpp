@@ -2,8 +2,6 @@
 // SampleIndependenceTest.cpp
 // One Monte Carlo sample alone and after others
 // ----------------------------------------------------------------------------
-#include <unistd.h>
-
 #include <cstdio>
 #include <filesystem>
 #include <string>
@@ -19,7 +17,10 @@
 #include "variation/ChainDeck.h"
 #include "variation/VariationModels.h"
 
+#include "TemporaryFolder.h"
+
 using namespace tavlo;
+using test::TemporaryFolder;
 using variation::ChainDeck;
 using variation::ChainSample;
 using variation::Variation;
@@ -30,31 +31,13 @@ namespace fs = std::filesystem;
 
 const fs::path sourceFolder = TAVLO_SOURCE_DIR;
 
-// A run folder under the system's temporary folder, removed with everything in it at the end of the test
-class TemporaryFolder {
-public:
-  TemporaryFolder() : path_(fs::temp_directory_path() / ("tavlo_sample_independence_" + std::to_string(::getpid()))) {
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-    path_ = fs::canonical(path_);
-  }
-  ~TemporaryFolder() {
-    std::error_code error;
-    fs::remove_all(path_, error);
-  }
-  const fs::path& path() const { return path_; }
-
-private:
-  fs::path path_;
-};
-
 }  // namespace
 
 // Sample k draws from seed S + k whichever samples ran before it in the deck: sample 3 alone and after
 // samples 0 to 2 must echo the same text. The hdll inv_1 chain at 0.60 V and 25 C, with the ideal inverter's
 // levels and a window from a 69 ns mean and 51 ns fastest transition.
 TEST(SampleIndependence, SampleThreeAloneAndAfterThreeOthers) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("sample_independence");
   const auto& runFolder = folder.path();
   auto work = runFolder / "work";
 

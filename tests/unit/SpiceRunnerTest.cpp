@@ -6,8 +6,6 @@
 
 #include <gtest/gtest.h>
 
-#include <unistd.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -20,31 +18,14 @@
 #include "run/NgspiceVersion.h"
 #include "run/SpiceRunner.h"
 
+#include "TemporaryFolder.h"
+
 namespace fs = std::filesystem;
 using tavlo::run::DeckJob;
 using tavlo::run::SpiceRunner;
+using tavlo::test::TemporaryFolder;
 
 namespace {
-
-class TemporaryFolder {
-public:
-  TemporaryFolder() {
-    static int counter = 0;
-    path_ = fs::temp_directory_path() /
-            ("tavlo-runner-test-" + std::to_string(getpid()) + "-" + std::to_string(counter++));
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-    path_ = fs::canonical(path_);
-  }
-  ~TemporaryFolder() {
-    std::error_code error;
-    fs::remove_all(path_, error);
-  }
-  const fs::path& path() const { return path_; }
-
-private:
-  fs::path path_;
-};
 
 // Two points of an RC step response; the circuit sits in an included file
 std::string rcDeck(const fs::path& circuit) {
@@ -73,7 +54,7 @@ double expectedCrossing(double capacitance) {
 }  // namespace
 
 TEST(SpiceRunnerTest, RunsParsesAndCaches) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("spice_runner");
   const auto circuit = folder.path() / "rc.spice";
   tavlo::writeTextFile(circuit, "r1 a b 1k\nc1 b 0 1n\n");
   SpiceRunner runner(folder.path() / "work", folder.path() / "cache", 1);
@@ -120,7 +101,7 @@ TEST(SpiceRunnerTest, RunsParsesAndCaches) {
 }
 
 TEST(SpiceRunnerTest, FailedDecksKeepTheirOrderAndAreNotCached) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("spice_runner");
   const auto circuit = folder.path() / "rc.spice";
   tavlo::writeTextFile(circuit, "r1 a b 1k\nc1 b 0 1n\n");
   SpiceRunner runner(folder.path() / "work", folder.path() / "cache", 2);
@@ -151,7 +132,7 @@ TEST(SpiceRunnerTest, FailedDecksKeepTheirOrderAndAreNotCached) {
 }
 
 TEST(SpiceRunnerTest, MissingNgspiceFailsTheDeck) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("spice_runner");
   const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
   setenv("PATH", folder.path().c_str(), 1);
   SpiceRunner runner(folder.path() / "work", folder.path() / "cache", 1);
@@ -165,7 +146,7 @@ TEST(SpiceRunnerTest, MissingNgspiceFailsTheDeck) {
 }
 
 TEST(SpiceRunnerTest, BadJobsThrow) {
-  TemporaryFolder folder;
+  TemporaryFolder folder("spice_runner");
   SpiceRunner runner(folder.path() / "work", folder.path() / "cache", 0);
   EXPECT_EQ(runner.workers(), SpiceRunner::usableCores());
   EXPECT_THROW(runner.run({{"a", "* a\n.end\n", 1}, {"a", "* b\n.end\n", 1}}, "test"), tavlo::Error);

@@ -2,8 +2,6 @@
 // VariationModelsTest.cpp
 // Variation model sections from the kit and made-up libraries
 // ----------------------------------------------------------------------------
-#include <unistd.h>
-
 #include <algorithm>
 #include <filesystem>
 #include <string>
@@ -18,7 +16,10 @@
 #include "run/SpiceRunner.h"
 #include "variation/VariationModels.h"
 
+#include "TemporaryFolder.h"
+
 using namespace tavlo;
+using test::TemporaryFolder;
 using variation::Variation;
 using variation::VariationModels;
 
@@ -27,25 +28,6 @@ namespace {
 namespace fs = std::filesystem;
 
 const std::string specialNfet = "sky130_fd_pr__special_nfet_01v8";
-
-// A folder under the system's temporary folder, removed with everything in it at the end of the test
-class TemporaryFolder {
-public:
-  explicit TemporaryFolder(const std::string& name)
-      : path_(fs::temp_directory_path() / ("tavlo_variation_models_" + std::to_string(::getpid()) + "_" + name)) {
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-    path_ = fs::canonical(path_);
-  }
-  ~TemporaryFolder() {
-    std::error_code error;
-    fs::remove_all(path_, error);
-  }
-  const fs::path& path() const { return path_; }
-
-private:
-  fs::path path_;
-};
 
 // The text between .lib NAME and .endl NAME, or "" when the section is absent
 std::string sectionText(const std::string& text, const std::string& name) {
@@ -188,7 +170,7 @@ TEST(VariationModels, OtherProcessOrUnknownDeviceThrows) {
 // Made-up libraries
 
 TEST(VariationModels, MadeUpLibraryReadsItsOwnFiles) {
-  TemporaryFolder folder("good");
+  TemporaryFolder folder("variation_models_good");
   auto library = MadeUpLibrary().write(folder.path());
   VariationModels models(library, "tt", VariationModels::cellLegacyDevices());
   EXPECT_EQ(models.includes(),
@@ -200,7 +182,7 @@ TEST(VariationModels, MadeUpLibraryReadsItsOwnFiles) {
 }
 
 TEST(VariationModels, MadeUpLibraryMissingSectionThrows) {
-  TemporaryFolder folder("sections");
+  TemporaryFolder folder("variation_models_sections");
   MadeUpLibrary withoutMismatch;
   withoutMismatch.mismatchSection = "";
   auto message = modelsError(withoutMismatch.write(folder.path() / "no_tt_mm"));
@@ -218,7 +200,7 @@ TEST(VariationModels, MadeUpLibraryMissingSectionThrows) {
 }
 
 TEST(VariationModels, MadeUpLibraryMissingIncludeThrows) {
-  TemporaryFolder folder("includes");
+  TemporaryFolder folder("variation_models_includes");
   MadeUpLibrary inSection;
   inSection.globalSection = ".lib mc\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n.include missing.spice\n.endl mc\n";
   auto message = modelsError(inSection.write(folder.path() / "section"));
@@ -231,7 +213,7 @@ TEST(VariationModels, MadeUpLibraryMissingIncludeThrows) {
 }
 
 TEST(VariationModels, MadeUpLibraryForeignCardThrows) {
-  TemporaryFolder folder("cards");
+  TemporaryFolder folder("variation_models_cards");
   MadeUpLibrary withOption;
   withOption.globalSection =
       ".lib mc\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n.option scale=1e-6\n.include shared.spice\n.endl mc\n";
@@ -246,7 +228,7 @@ TEST(VariationModels, MadeUpLibraryForeignCardThrows) {
 
 // A section that the file ends inside is garbled, as a section cut short would be
 TEST(VariationModels, MadeUpLibraryUnclosedSectionThrows) {
-  TemporaryFolder folder("unclosed");
+  TemporaryFolder folder("variation_models_unclosed");
   MadeUpLibrary unclosed;
   unclosed.globalSection = ".lib mc\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n.include shared.spice\n";
   EXPECT_NE(modelsError(unclosed.write(folder.path())), "no error");
@@ -258,7 +240,7 @@ TEST(VariationModels, MadeUpLibraryUnclosedSectionThrows) {
 // deck that passes defines each subcircuit once. The nfet_01v8 is 0.65 um wide, since the kit bins it from
 // 0.42 um and ngspice finds no model for 0.36 um.
 TEST(VariationModelsSimulation, BothNfetsRunUnderTtMc) {
-  TemporaryFolder folder("ngspice");
+  TemporaryFolder folder("variation_models_ngspice");
   auto kit = kit::KitLocation::find("sky130_fd_sc_hd");
   VariationModels models(kit.modelLibrary(), "tt", VariationModels::cellLegacyDevices());
   writeTextFile(folder.path() / "models.lib", models.text());
