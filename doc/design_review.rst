@@ -8,7 +8,8 @@ Design review
 The findings below came from working concrete cases through the plan before any design work. A second reading of
 the plan against the specification added three cases (R15 to R17), which short probes confirmed where a probe could
 show them, and a reading of the work items of build order steps 3 to 6 added five more (R18 to R22). R23 came from
-the first run of the mapping check, and R24 and R25 from the first runs of the margins and failure stages. Each finding is listed in the following table with its failing case, severity,
+the first run of the mapping check, R24 and R25 from the first runs of the margins and failure stages, and R26 to
+R28 from the first runs of the Monte Carlo chain pass and its checks. Each finding is listed in the following table with its failing case, severity,
 fix and the test or run that covers it. A row whose part is not built yet names the build step of the statement of work that builds it,
 and stands on signoff/pending until then.
 
@@ -197,3 +198,24 @@ and stands on signoff/pending until then.
        own conversion keeps nfet_01v8, which matters once hdll dlxtn_1 is signed off (step 5).
      - CdlCard.NfetNarrowerThanItsBinsTakesTheSpecialModel (CdlCardTest), and the hdll dlxtn_1 bench of the sample
        run.
+   * - R26
+     - With gear integration at the R1 step, sample 0 of the 0.40 V chain moved by 0.12 to 0.18% from the same
+       sample at a fiftieth of the transition, in both libraries, and the step check failed.
+     - high
+     - The chain template integrates with the trapezoidal rule, which moved it by 0.028 to 0.041% at the same step.
+     - The step check of every CI run.
+   * - R27
+     - ngspice 45 ignores ``setseed 0`` with a warning that failed no deck, so a sample with seed 0 ran on whatever
+       seed the simulator held.
+     - medium
+     - Seeds start at 1 in the run configuration and the sample plan, and the result parser fails a deck on any
+       warning of an ignored command or a redefinition.
+     - RunConfig.MonteCarloSeedZeroThrows, SamplePlan.SeedZeroThrows and the ResultParserTest warning cases.
+   * - R28
+     - OpenSTA on the written inv_1 tables timed the nominal 50-stage chain 9.7 to 15.6% faster than ngspice at
+       0.40 and 0.60 V. In a probe deck, one hd stage fed by the chain's own rising waveform was 23% slower than
+       with a ramp of the same 20% to 80% slew, which tables characterised with ramps cannot hold.
+     - high
+     - None in NLDM. The check keeps its 10% bound and its miss stands on signoff/pending as check/chain.
+     - The chain check of every CI run. make checks fails when it cannot run, or when it passes while the row
+       stands.

@@ -237,7 +237,8 @@ A latch is recognised by the latch group of the kit's Liberty, whose enable name
 !GATE_N for dlxtn_1), and its output is the pin whose function is the latch's state. The expected output of a
 combinational phase is the Liberty function of the kit's cell.
 
-The Monte Carlo cycle time is the work of build order step 3, so the phase time here is the nominal delay of the
+The failure pass at the Monte Carlo cycle time of section 12 is the second half of build order step 3 and is not
+built yet, so the phase time here is the nominal delay of the
 library's 50-stage fanout-of-four chain at that supply, and the tables and the report say so. The chain is 50 stages
 of the library's inv_1, each driving the next and three more inv_1, the last driving four, with the input rising from
 VOL to VOH and falling back. Its delay is the larger of the two 50% to 50% delays from the input to the 50th stage.
@@ -329,7 +330,7 @@ cycle time).
 
 The chain template integrates with the trapezoidal rule. With gear at a fifth of the fastest transition, sample 0
 moved by 0.12 to 0.18% from the same sample at a fiftieth, at 0.40 V in both libraries, and the step check failed.
-With the trapezoidal rule it moved by 0.028 to 0.041% (step check of the sample run).
+With the trapezoidal rule it moved by 0.028 to 0.041% (step check of the CI run of 7e044ad).
 
 Checks. Four checks stand behind the pass, each with ``tavlo check NAME runs/NAME.toml``.
 
@@ -350,14 +351,16 @@ Checks. Four checks stand behind the pass, each with ``tavlo check NAME runs/NAM
      - 0.1%
    * - remcirc
      - Samples 0 to 4 of the first library at the first supply, in one deck with remcirc and in the same deck
-       without, every delay as echoed text. Both decks' largest resident memory is printed.
+       without, every delay as echoed text. Both decks' largest resident memory is printed: 323 MiB with remcirc
+       and 366 MiB without, hd at 0.40 V, in the CI run of 7e044ad, so each kept circuit held about 11 MiB there.
      - identical
    * - chain
      - OpenSTA's delay of the nominal 50-stage chain on the written inv_1 tables, per input edge, and its end slew,
        against the nominal ngspice chain of the failure stage, at every corner of [failures] that the run also wrote.
      - 10%
 
-The chain check misses. Its figures stand on signoff/pending as check/chain, and while that row stands the check's
+The chain check misses. In the CI run of 7e044ad OpenSTA was faster by 9.7 to 15.6% in delay and off by 3.9 to
+42.0% in end slew, hd and hdll at 0.40 and 0.60 V. These figures stand on signoff/pending as check/chain, and while that row stands the check's
 judged miss does not fail CI, though a chain check that cannot run does. OpenSTA is faster than ngspice in every row
 because the chain's stages are fed by the waveforms of real inverters, not by ramps. In a probe deck at 0.40 V, one hd
 inv_1 stage with four inv_1 loads, fed by the chain's rising waveform of 19.2 us 20% to 80%, had a delay of 16.8 us

@@ -310,9 +310,9 @@ std::string cycleReportSection(const CycleOutcome& outcome, const RunConfig& con
               formatted(1e6 * supply.cycle.cycle, "%.4g") + " | " + std::to_string(retried) + " |\n";
     }
   text += "\nThe pass used " + std::to_string(outcome.chainDecks) + " chain decks of at most " +
-          std::to_string(outcome.samplesPerDeck) + " samples (" + std::to_string(outcome.cachedDecks) +
-          " from the cache) and " + std::to_string(outcome.retryDecks) +
-          " decks of points retried with windows four times longer. ";
+          std::to_string(outcome.samplesPerDeck) + " samples, " + std::to_string(outcome.cachedDecks) +
+          " of them from the cache. Retry decks, one per sample whose points missed a crossing, with windows four "
+          "times longer: " + std::to_string(outcome.retryDecks) + ". ";
   if (outcome.simulatedSamples > 0)
     text += "The simulated decks took " + formatted(outcome.simulatedSeconds / outcome.simulatedSamples, "%.1f") +
             " s of wall time per sample over all its supplies, and the largest resident memory of one chain deck "

@@ -37,7 +37,8 @@
 
 namespace tavlo {
 
-const char* const kPhaseTimeSource = "nominal delay of the library's 50-stage FO4 chain (no Monte Carlo yet)";
+const char* const kPhaseTimeSource =
+    "nominal delay of the library's 50-stage FO4 chain (the failure pass at the Monte Carlo cycle time is not built yet)";
 
 namespace {
 

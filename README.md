@@ -14,7 +14,7 @@ maps a small design onto every written Liberty file, and OpenSTA times a path of
 It also solves the ideal inverter of the failure criteria at every supply of the grid at 25 C and 125 C, and runs the
 failure benches without variation: inv_1, nand2_1 and dlxtn_1 of both libraries and the hd dlxtp_1, with inputs at
 the ideal inverter's VOL and VOH, each phase lasting the nominal delay of the library's 50-stage fanout-of-four chain
-until the Monte Carlo cycle time of build order step 3 exists. Two checks of its own judge these: the margins check
+until the failure pass of build order step 3 runs at the Monte Carlo cycle time. Two checks of its own judge these: the margins check
 against a closed-form subthreshold inverter, and the levels check of the benches' input levels.
 
 Build order step 3 has begun with the Monte Carlo chain pass. It writes its own model sections with the kit's
