@@ -13,11 +13,10 @@
 namespace tavlo::check {
 
 std::vector<PinLevel> LevelsCheck::readLevels(const std::filesystem::path& path) {
-  auto table = CsvTable::read(path);
-  table.requireColumns({"library", "cell", "corner", "supply_v", "temperature_c", "phase", "phase_name", "pin",
-                        "logic", "level_v"});
-  if (table.rows().empty())
-    throw Error(path.string() + ": no levels");
+  auto table = CsvTable::readWithRows(path,
+                                      {"library", "cell", "corner", "supply_v", "temperature_c", "phase",
+                                       "phase_name", "pin", "logic", "level_v"},
+                                      "levels");
   std::vector<PinLevel> levels;
   for (size_t row = 0; row < table.rows().size(); ++row) {
     PinLevel level;
