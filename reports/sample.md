@@ -187,18 +187,48 @@ The ideal inverter (nfet_01v8 W 0.65 um L 0.15 um, pfet_01v8_hvt L 0.15 um) was 
 | 125 | 0.600 | 0.439 | 0.3000 | 0.2656 | 0.3377 | 20.67 | 0.5785 |
 | 125 | 0.625 | 0.442 | 0.3125 | 0.2774 | 0.3511 | 20.82 | 0.6033 |
 
-## 5. Failures at tt without variation
+## 5. Cycle time under variation
 
-Every phase lasts the nominal delay of the library's 50-stage FO4 chain (no Monte Carlo yet). Inputs are driven at the ideal inverter's VOL and VOH, a high output passes at or above VOH and a low one below VOL. The stage used 13 decks.
+The chain pass ran 50 Monte Carlo samples per library, seeds 20261 to 20310, with mismatch and global variation (build/sample/models.lib, section tt_mc). Each sample's chain is 50 stages of the library's inv_1, each driving three more inv_1, with the input at the ideal inverter's VOL and VOH. The chain delay is the larger of the rise and fall delays, and the cycle time is the mean plus three sample standard deviations.
+
+The cycle time per library and supply is given below.
+
+| Library | Corner | Nominal (us) | Samples | Mean (us) | Sigma (us) | Sigma over mean | Cycle time (us) | Retried |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_0v40 | 820.4 | 50 | 932 | 51.89 | 0.0557 | 1088 | 0 |
+| sky130_fd_sc_hdll | tt_025C_0v40 | 443.7 | 50 | 619.4 | 74.69 | 0.1206 | 843.5 | 1 |
+
+The pass used 4 chain decks of at most 25 samples, 0 of them from the cache. Retry decks, one per sample whose points missed a crossing, with windows four times longer: 1. The simulated decks took 9.2 s of wall time per sample over all its supplies, and the largest resident memory of one chain deck was 323 MiB.
+
+The on-current |ID| at |VGS| = |VDS| = 0.400 V of single devices, over 20 samples with seeds from 20261, is given below per variation (tables/device_spread.csv). None is the kit's tt section. A device receives a variation when its current differs between samples.
+
+| Device | Variation | Mean (nA) | Sigma over mean | Least (nA) | Greatest (nA) | Receives |
+|---|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | none | 0.9422 | 0.000 | 0.9422 | 0.9422 | nominal |
+| sky130_fd_pr__nfet_01v8 | global | 0.9619 | 0.056 | 0.8456 | 1.059 | yes |
+| sky130_fd_pr__nfet_01v8 | mismatch | 1.292 | 0.797 | 0.2848 | 4.784 | yes |
+| sky130_fd_pr__nfet_01v8 | both | 1.327 | 0.838 | 0.2919 | 5.316 | yes |
+| sky130_fd_pr__pfet_01v8_hvt | none | 0.1211 | 0.000 | 0.1211 | 0.1211 | nominal |
+| sky130_fd_pr__pfet_01v8_hvt | global | 0.1265 | 0.199 | 0.09272 | 0.1897 | yes |
+| sky130_fd_pr__pfet_01v8_hvt | mismatch | 0.1162 | 0.382 | 0.05443 | 0.2454 | yes |
+| sky130_fd_pr__pfet_01v8_hvt | both | 0.1219 | 0.426 | 0.046 | 0.2325 | yes |
+| sky130_fd_pr__special_nfet_01v8 | none | 0.6925 | 0.000 | 0.6925 | 0.6925 | nominal |
+| sky130_fd_pr__special_nfet_01v8 | global | 0.6925 | 0.000 | 0.6925 | 0.6925 | no |
+| sky130_fd_pr__special_nfet_01v8 | mismatch | 1.011 | 1.081 | 0.09656 | 4.667 | yes |
+| sky130_fd_pr__special_nfet_01v8 | both | 1.011 | 1.081 | 0.09656 | 4.667 | yes |
+
+## 6. Failures at tt without variation
+
+Every phase lasts the nominal delay of the library's 50-stage FO4 chain (the failure pass at the Monte Carlo cycle time is not built yet). Inputs are driven at the ideal inverter's VOL and VOH, a high output passes at or above VOH and a low one below VOL. The stage used 13 decks.
 
 The nominal chain delay per library and supply is given below.
 
 | Library | Corner | Rise delay (us) | Fall delay (us) | Phase time (us) | Fastest transition (ns) |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_0v40 | 796.1720 | 820.3740 | 820.3740 | 6505.93 |
-| sky130_fd_sc_hd | tt_025C_0v60 | 9.6129 | 9.8931 | 9.8931 | 65.91 |
-| sky130_fd_sc_hdll | tt_025C_0v40 | 443.9910 | 438.2280 | 443.9910 | 4386.36 |
-| sky130_fd_sc_hdll | tt_025C_0v60 | 6.2657 | 6.3266 | 6.3266 | 51.27 |
+| sky130_fd_sc_hd | tt_025C_0v40 | 796.1470 | 820.3650 | 820.3650 | 6491.33 |
+| sky130_fd_sc_hd | tt_025C_0v60 | 9.6128 | 9.8929 | 9.8929 | 65.81 |
+| sky130_fd_sc_hdll | tt_025C_0v40 | 443.7180 | 437.9490 | 443.7180 | 4316.00 |
+| sky130_fd_sc_hdll | tt_025C_0v60 | 6.2691 | 6.3297 | 6.3297 | 50.67 |
 
 The verdicts are given below, one row per cell and check over the supplies run, with the least margin over every phase and supply. tables/failures_LIBRARY.csv holds each supply's row.
 
@@ -224,4 +254,3 @@ The verdicts are given below, one row per cell and check over the supplies run, 
 | sky130_fd_sc_hdll | dlxtn_1 | hold high | 2 of 2 | none | 14.61 | tt_025C_0v60, hold high |
 | sky130_fd_sc_hdll | dlxtn_1 | write low | 2 of 2 | none | 14.72 | tt_025C_0v60, write low |
 | sky130_fd_sc_hdll | dlxtn_1 | hold low | 2 of 2 | none | 14.72 | tt_025C_0v60, hold low |
-
