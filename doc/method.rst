@@ -62,9 +62,10 @@ are listed in the following table.
    * - leakage.sp
      - The cell with DC inputs, for its supply current at an operating point
 
-Every deck's text sets ``.option gmin=1e-15 method=gear chgtol=1e-18``. The default gmin adds about 0.4 pA to an
-inv_1 that leaks tens of femtoamperes at 0.40 V, and the default chgtol is larger than the charge on a femtofarad
-node at 0.40 V. The models come from the combined model library of the kit, in the corner's process section.
+Every deck's text sets ``.option gmin=1e-15 method=gear chgtol=1e-18``, except that the chain template integrates
+with ``method=trap`` (section 12) and the small device decks keep the default method. The default gmin adds about
+0.4 pA to an inv_1 that leaks tens of femtoamperes at 0.40 V, and the default chgtol is larger than the charge on a
+femtofarad node at 0.40 V. The models come from the combined model library of the kit, in the corner's process section.
 
 Each point of a session alters the supply, the input PWL sources and the load, runs one transient, measures, echoes
 one result line and ends with ``destroy all``, so that a measurement that fails cannot leave the previous point's
@@ -238,8 +239,8 @@ A latch is recognised by the latch group of the kit's Liberty, whose enable name
 combinational phase is the Liberty function of the kit's cell.
 
 The failure pass at the Monte Carlo cycle time of section 12 is the second half of build order step 3 and is not
-built yet, so the phase time here is the nominal delay of the
-library's 50-stage fanout-of-four chain at that supply, and the tables and the report say so. The chain is 50 stages
+built yet, so the phase time here is the nominal delay of the library's 50-stage fanout-of-four chain at that
+supply, and the tables and the report say so. The chain is 50 stages
 of the library's inv_1, each driving the next and three more inv_1, the last driving four, with the input rising from
 VOL to VOH and falling back. Its delay is the larger of the two 50% to 50% delays from the input to the 50th stage.
 Its window comes from the fanout-of-four slew pilot of section 4: each edge gets 150 pilot transitions, and a point
