@@ -45,6 +45,30 @@ std::string number(double value) { return check::CheckCsv::number(value); }
 
 }  // namespace
 
+namespace {
+
+// On-current spread of single devices at the pass's lowest supply, written to tables/device_spread.csv
+std::vector<variation::SpreadRow> measureDeviceSpread(const fs::path& root, const RunConfig& config,
+                                                      const ChainPlan& plan, run::SpiceRunner& runner) {
+  const auto& request = *config.monteCarlo;
+  variation::SpreadSetting setting;
+  setting.kitModels = plan.nominalCircuit.models;
+  setting.nominalSection = plan.nominalCircuit.section;
+  setting.variationModels = plan.circuit.models;
+  setting.sections = plan.sections;
+  setting.temperature = request.temperature;
+  setting.voltage = *std::min_element(request.supplies.begin(), request.supplies.end());
+  setting.baseSeed = request.seed;
+  setting.samples = kSpreadSamples;
+  variation::DeviceSpread spread("spread", setting);
+  auto rows = spread.rows(runner.run(spread.jobs(deck::DeckTemplate::load(root / "templates" / "device_current.sp")),
+                                     "spread"));
+  variation::DeviceSpread::table(rows).write(root / "build" / config.name / "tables" / "device_spread.csv");
+  return rows;
+}
+
+}  // namespace
+
 double ChainSampleResult::delay() const { return std::max(riseDelay, fallDelay); }
 
 variation::ChainDeck ChainPlan::deck(const std::string& name) const { return {name, inverter, ports}; }
@@ -123,45 +147,45 @@ CycleOutcome runCycleStage(const fs::path& root, const RunConfig& config, run::S
   const auto& request = *config.monteCarlo;
   auto chainTemplate = deck::DeckTemplate::load(root / "templates" / "fo4_chain.sp");
   CycleOutcome outcome;
+  outcome.devices = measureDeviceSpread(root, config, plans.front(), runner);
+  outcome.deviceSupply = *std::min_element(request.supplies.begin(), request.supplies.end());
 
   // Samples shared among the workers, at most 25 to a deck
   int decksPerLibrary = (runner.workers() + int(plans.size()) - 1) / int(plans.size());
   variation::SamplePlan samplePlan(request.seed, request.samples, decksPerLibrary);
   std::map<std::pair<size_t, int>, std::map<size_t, ChainSampleResult>> results;  // (plan, sample) -> supply
-  std::vector<PendingPoint> missed;
 
   // First decks, one per library and batch, every supply inside each sample's parse
-  struct Batch {
-    size_t plan;
-    std::vector<variation::ChainSample> samples;
-  };
-  std::vector<Batch> batches;
   std::vector<run::DeckJob> jobs;
+  std::vector<std::vector<PendingPoint>> layout;
   for (size_t plan = 0; plan < plans.size(); ++plan)
     for (const auto& batch : samplePlan.batches()) {
-      Batch entry{plan, {}};
-      for (int sample = batch.first; sample < batch.first + batch.count; ++sample)
-        entry.samples.push_back({sample, samplePlan.seed(sample)});
+      std::vector<variation::ChainSample> samples;
+      layout.emplace_back();
+      for (int sample = batch.first; sample < batch.first + batch.count; ++sample) {
+        samples.push_back({sample, samplePlan.seed(sample)});
+        for (size_t supply = 0; supply < plans[plan].points.size(); ++supply)
+          layout.back().push_back({plan, sample, supply, plans[plan].points[supply]});
+      }
       std::string name = "cycle_" + plans[plan].library + "_" + std::to_string(batch.first) + "_" +
                          std::to_string(batch.first + batch.count - 1);
       jobs.push_back({name,
                       plans[plan].deck(name).monteCarloText(chainTemplate, plans[plan].circuit, plans[plan].points,
-                                                            entry.samples),
-                      batch.count * int(plans[plan].points.size())});
+                                                            samples),
+                      int(layout.back().size())});
       outcome.samplesPerDeck = std::max(outcome.samplesPerDeck, batch.count);
-      batches.push_back(std::move(entry));
     }
 
   // Each result line must name the sample and seed that the deck ran at that place
-  auto collect = [&](const std::vector<run::DeckOutcome>& decks, const std::vector<std::vector<PendingPoint>>& layout,
+  auto collect = [&](const std::vector<run::DeckOutcome>& decks, const std::vector<std::vector<PendingPoint>>& places,
                      int extension) {
     std::vector<PendingPoint> again;
     for (size_t job = 0; job < decks.size(); ++job) {
       const auto& deck = decks[job];
       if (deck.result.failed)
         throw Error(run::describeFailure(deck));
-      for (size_t index = 0; index < layout[job].size(); ++index) {
-        const auto& place = layout[job][index];
+      for (size_t index = 0; index < places[job].size(); ++index) {
+        const auto& place = places[job][index];
         const auto& point = deck.result.points.at(int(index));
         if (point.failed) {
           again.push_back({place.plan, place.sample, place.supply, variation::ChainDeck::extended(place.point)});
@@ -181,36 +205,8 @@ CycleOutcome runCycleStage(const fs::path& root, const RunConfig& config, run::S
     return again;
   };
 
-  // Layout of the first decks: sample by sample, every supply of each
-  std::vector<std::vector<PendingPoint>> layout;
-  for (const auto& batch : batches) {
-    layout.emplace_back();
-    for (const auto& sample : batch.samples)
-      for (size_t supply = 0; supply < plans[batch.plan].points.size(); ++supply)
-        layout.back().push_back({batch.plan, sample.sample, supply, plans[batch.plan].points[supply]});
-  }
-  // Device spread decks run beside the first chain decks
-  variation::SpreadSetting spreadSetting;
-  spreadSetting.kitModels = plans.front().nominalCircuit.models;
-  spreadSetting.nominalSection = plans.front().nominalCircuit.section;
-  spreadSetting.variationModels = plans.front().circuit.models;
-  spreadSetting.sections = plans.front().sections;
-  spreadSetting.temperature = request.temperature;
-  spreadSetting.voltage = *std::min_element(request.supplies.begin(), request.supplies.end());
-  spreadSetting.baseSeed = request.seed;
-  spreadSetting.samples = kSpreadSamples;
-  variation::DeviceSpread spread("spread", spreadSetting);
-  auto spreadJobs = spread.jobs(deck::DeckTemplate::load(root / "templates" / "device_current.sp"));
-  size_t chainJobCount = jobs.size();
-  jobs.insert(jobs.end(), spreadJobs.begin(), spreadJobs.end());
-
+  // Time and memory of the simulated first decks
   auto first = runner.run(jobs, "cycle");
-  std::vector<run::DeckOutcome> spreadOutcomes(first.begin() + long(chainJobCount), first.end());
-  first.resize(chainJobCount);
-  jobs.resize(chainJobCount);
-  outcome.devices = spread.rows(spreadOutcomes);
-  outcome.deviceSupply = spreadSetting.voltage;
-  variation::DeviceSpread::table(outcome.devices).write(root / "build" / config.name / "tables" / "device_spread.csv");
   outcome.chainDecks = int(jobs.size());
   for (size_t job = 0; job < first.size(); ++job) {
     if (first[job].fromCache) {
@@ -218,10 +214,10 @@ CycleOutcome runCycleStage(const fs::path& root, const RunConfig& config, run::S
       continue;
     }
     outcome.simulatedSeconds += first[job].seconds;
-    outcome.simulatedSamples += int(batches[job].samples.size());
+    outcome.simulatedSamples += int(layout[job].size() / plans[layout[job].front().plan].points.size());
     outcome.peakMemoryKilobytes = std::max(outcome.peakMemoryKilobytes, first[job].peakMemoryKilobytes);
   }
-  missed = collect(first, layout, 0);
+  auto missed = collect(first, layout, 0);
 
   // Points that missed a crossing, one deck per library and sample with longer windows
   for (int extension = 1; extension <= variation::ChainDeck::kMostExtensions && !missed.empty(); ++extension) {
