@@ -35,18 +35,15 @@ sample: build extracted
 unit: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
-# The project's own checks on the sample, with the paths check's error histogram. The chain check's miss
-# stands in signoff/pending as check/chain: while that row stands its judged miss (exit 1) is the listed
-# miss and does not fail, but a chain check that cannot run (exit 2), or that passes, fails the target.
+# The project's own checks on the sample, with the paths check's error histogram
 checks: $(SAMPLE)
 	@status=0; \
 	$(BUILD)/tavlo check mapping $(RUN) || status=1; \
 	$(BUILD)/tavlo check paths $(RUN) || status=1; \
 	$(BUILD)/tavlo check margins $(RUN) || status=1; \
 	$(BUILD)/tavlo check levels $(RUN) || status=1; \
-	$(BUILD)/tavlo check chain $(RUN); code=$$?; \
-	if grep -q '^check/chain ' signoff/pending; then [ $$code -eq 1 ] || status=1; \
-	else [ $$code -eq 0 ] || status=1; fi; \
+	$(BUILD)/tavlo check chain $(RUN) || status=1; \
+	$(BUILD)/tavlo check capacitance $(RUN) || status=1; \
 	$(BUILD)/tavlo check step $(RUN) || status=1; \
 	$(BUILD)/tavlo check remcirc $(RUN) || status=1; \
 	$(BUILD)/tavlo check cycle $(RUN) || status=1; \

@@ -9,7 +9,9 @@ The findings below came from working concrete cases through the plan before any 
 the plan against the specification added three cases (R15 to R17), which short probes confirmed where a probe could
 show them, and a reading of the work items of build order steps 3 to 6 added five more (R18 to R22). R23 came from
 the first run of the mapping check, R24 and R25 from the first runs of the margins and failure stages, and R26 to
-R28 from the first runs of the Monte Carlo chain pass and its checks. Each finding is listed in the following table with its failing case, severity,
+R28 from the first runs of the Monte Carlo chain pass and its checks. A third review read the changed plan for the
+driver waveform, receiver capacitance and the run's model library, and ran short ngspice checks (R29 to R33). Each
+finding is listed in the following table with its failing case, severity,
 fix and the test or run that covers it. A row whose part is not built yet names the build step of the statement of work that builds it,
 and stands on signoff/pending until then.
 
@@ -216,6 +218,48 @@ and stands on signoff/pending until then.
        0.40 and 0.60 V. In a probe deck, one hd stage fed by the chain's own rising waveform was 23% slower than
        with a ramp of the same 20% to 80% slew, which tables characterised with ramps cannot hold.
      - high
-     - None in NLDM. The check keeps its 10% bound and its miss stands on signoff/pending as check/chain.
-     - The chain check of every CI run. make checks fails when it cannot run, or when it passes while the row
-       stands.
+     - At the corners that the kit does not ship, every input edge of the NLDM and capacitance decks is the
+       library's FO4 driver shape, named in the Liberty as its normalized driver waveform, and pin capacitance is
+       the charge to the pin's 50% point over half the swing (method, sections 5 and 7). The chain check is a gate.
+     - The chain check of every CI run, hd and hdll at 0.40 and 0.60 V, 10% in delay and end slew.
+   * - R29
+     - The chain check's chain had side loads with open outputs, while the driver deck and the capacitance decks
+       load every side inverter with four inv_1. In a six-stage hd chain at 0.40 V the open-load version ran 4.3%
+       slower per stage pair, with rising edges 21% slower and falling edges 11% faster.
+     - high
+     - The chain check's circuit, in ngspice and in its Verilog, is a 50-stage FO4 chain of inv_1 whose side loads
+       each drive four inv_1 (deck::LoadedChain), its input the driver waveform at the slew given to OpenSTA. The
+       method's chain pass keeps its own chain and ramp.
+     - The chain check of every CI run, and ChainCheckTest's comparison of the check's Verilog with the deck's
+       instances, net by net.
+   * - R30
+     - At tt_025C_1v80 the tables keep the kit's ramp. hd inv_1 A draws 1.863 / 1.617 fF to its 50% point and
+       2.056 fF over the full swing, and with the 50% value a slew-propagated FO4 chain came out 9.4% short.
+     - medium
+     - The capacitance method follows the corner's driver waveform: the 50% value where the edge is the FO4 shape,
+       the full-swing value where it is the kit's ramp. Both are measured at every corner and written to
+       tables/capacitance_LIBRARY.csv.
+     - The paths check at 1.80 V in all three sample libraries, and the capacitance check at 1.80 V against the
+       quasi-static charge.
+   * - R31
+     - The CI budget counted a parse saving that the project's chain decks cannot give, and left out the driver
+       decks, the capacitance decks and secants, the loaded chain of the chain check, the models check and two
+       faults.
+     - high
+     - Each new CI item is measured. The run's model library, with only the bins that the run's devices use, is
+       the next repair's.
+     - The CI time under taskset -c 0,1 in each issue's closing note.
+   * - R32
+     - A corner missing the chain check was to be dropped from its sign-off configuration, but the locked limits
+       fix the corner, and the verdict would be SIGNOFF FAIL, or SIGNOFF OPEN with sign-off's own key.
+     - medium
+     - A left-out corner keeps its [[corner]] without lib and is listed as NAME:liberty:CORNER/present. Such a
+       configuration ends in SIGNOFF OPEN, which the Makefile's signoff target does not accept, so a miss in a CI
+       sample fails CI.
+     - The Makefile's signoff target, which requires a last line of SIGNOFF PASS from every sample configuration.
+   * - R33
+     - Pruning the model library by drawn size removes the bins that the margins solver's width scan of
+       pfet_01v8_hvt needs (0.42 to 1000 um, about 39.8 um at 0.40 V).
+     - medium
+     - A deck whose sizes are not fixed in advance keeps every bin of its scanned device.
+     - Built with the run's model library in the next repair, where the margins stage runs on it in CI.

@@ -61,6 +61,12 @@ are listed in the following table.
      - The library's inv_1 driving four copies of itself, for the slew pilot
    * - leakage.sp
      - The cell with DC inputs, for its supply current at an operating point
+   * - driver_waveform.sp
+     - Six of the library's inv_1 in an FO4 chain whose side loads each drive four inv_1, for the driver shapes
+       (section 13)
+   * - pin_capacitance.sp
+     - An input pin driven by the library's inv_1, the cell's output into four inv_1, or a capacitor in the pin's
+       place (section 7)
 
 Every deck's text sets ``.option gmin=1e-15 method=gear chgtol=1e-18``, except that the chain template integrates
 with ``method=trap`` (section 12) and the small device decks keep the default method. The default gmin adds about
@@ -78,8 +84,11 @@ through ``stdbuf -oL``, one process per worker, in a folder of its own whose .sp
 
 Delay runs from the input's 50% crossing to the output's 50% crossing. Transition runs between the 20% and 80%
 crossings of the output, divided by the slew derate. Both sets of thresholds and the derate are read from the kit's
-header. The input is a straight ramp whose full swing lasts the slew times the derate over the share of the swing
-between the slew thresholds, which is slew / 0.6 for the kit's 20% and 80%.
+header. The input edge is the corner's driver waveform. At a corner that the kit ships (tt_025C_1v80) it is the
+kit's straight ramp, whose full swing lasts the slew times the derate over the share of the swing between the slew
+thresholds, which is slew / 0.6 for the kit's 20% and 80%. At every other corner it is the library's FO4 driver
+shape of section 13, scaled so that its 20% to 80% time is the slew times the derate. The window of a shaped edge
+counts its whole length from rail to rail where a ramp's counts the ramp.
 
 The window of a point is placed from the kit's 1.80 V table of the same arc, read at the slew divided by the corner's
 slew scale and multiplied by that scale. The transient ends three delays and transitions after the input ramp, and
@@ -118,9 +127,28 @@ transition. An input with both senses gives one group per state, each with its o
 7. Pin capacitance
 ==================
 
-Input pin capacitance is the charge delivered by the input's source over the whole transient, divided by the swing,
-at the middle slew and load of the pin's starting grid, with the first sensitising side state of the pin's first arc.
-The rising and falling input give rise_capacitance and fall_capacitance.
+STA uses an input pin's capacitance as the load that its driver sees. Near threshold the receiving cell draws much of
+its charge late, while its own output switches, after the driver's 50% point. So at the corners with the FO4 driver
+shape rise_capacitance and fall_capacitance are the charge that the pin draws from the start of its edge until it
+crosses 50% of the swing, divided by half the swing, and capacitance is their mean. At the corners with the kit's
+ramp they are the full-swing charge over the swing, because there the ramp's fast stages and the full-swing load
+cancel (design review, R30).
+
+Both values are measured at every corner in one deck per cell and pin (templates/pin_capacitance.sp). The pin is
+driven by the library's inv_1 through a zero-volt source that measures its current, and the inverter's own input is
+the corner's driver waveform at the corner's FO4 slew of that edge, the edge of the driver deck's stage 4 at the
+shaped corners and the slew pilot's at the ramp corners. The cell's other inputs hold the first sensitising state of
+the pin's first arc, and its output drives four inv_1 of its library. The window holds the driver's input edge and
+ten of the pin's expected 20% to 80% times, and the largest step is a fiftieth of the faster of the two edges. The pin
+must end within 1% of the supply of its rail, or the point runs once more with a window four times longer and then
+fails, and the cell is left out.
+
+The run writes both values of every pin to tables/capacitance_LIBRARY.csv, with the driver's slew and 50% delay, and
+the report gives them side by side. The Liberty header of a shaped corner says that its capacitances are for timing,
+and by how much the full-swing charge, which switching energy needs, is larger there. In the CI sample run (section
+9 names it) the full-swing value was 14.8 to 24.5% larger at hd 0.40 V (inv_1 A 1.132 / 1.153 fF to its 50% point
+and 1.391 fF over the swing), and at 1.80 V hd inv_1 A drew 1.861 / 1.618 fF to its 50% point and 2.056 fF over the
+swing.
 
 8. Cache
 ========
@@ -133,8 +161,9 @@ folder reuses the cache. Only runs that exit with status 0 are stored.
 9. The project's own checks
 ===========================
 
-Four checks judge what a run wrote here. Two judge the written models as designs use them, and two judge the margins
-and the failure benches of sections 10 and 11. Four more stand behind the Monte Carlo chain pass (section 12). Each runs on what a run wrote, with
+Six checks judge what a run wrote here. Four judge the written models as designs use them (mapping, paths, chain and
+capacitance), and two judge the margins and the failure benches of sections 10 and 11. Three more stand behind the
+Monte Carlo chain pass (section 12). Each runs on what a run wrote, with
 ``tavlo check NAME runs/RUN.toml``, writes its compared points to build/RUN/checks/NAME.csv, and exits non-zero when it
 fails or cannot run. A missing or unreadable Liberty file, a tool that cannot start or exits non-zero, and an output
 line that the check does not understand are failures, never passes.
@@ -152,9 +181,30 @@ NAND side inputs are tied to 1'b1, with six extra loads off the path. The same p
 OpenSTA reads, with the library prefix replaced for hdll, and the ngspice deck, so the two cannot disagree. OpenSTA
 (sta/path_delay.tcl) takes the constant as logic 1 on the pin, and ngspice ties the pin to the supply. Per corner, the
 input slew and output load are the middle index values of the written inv_1 A to Y cell_rise table. The ngspice input
-is a straight ramp built from the library's own thresholds and derate, as in section 4. The error of a row is
+is the corner's driver waveform at that slew, built from the library's own thresholds and derate as in section 4:
+the kit's ramp at 1.80 V and the FO4 shape of tables/driver_LIBRARY.csv at the other corners. The error of a row is
 |STA / ngspice - 1| for one library, corner and input edge, and the check passes when the worst row is within the
 specification's 10%.
+
+The chain check times, at every corner of every library that the kit does not ship and whose run writes inv_1, a
+nominal 50-stage FO4 chain of inv_1 whose side loads each drive four inv_1 (the circuit of the driver deck,
+50 stages long, and one more inverter loaded like a side load after the last stage). The same chain is the Verilog
+that OpenSTA times and the ngspice deck (templates/loaded_chain.sp) of the library's netlists. The input slew of
+each edge is the corner's FO4 slew of that edge from tables/driver_LIBRARY.csv, given to OpenSTA for that edge and
+driving ngspice with the FO4 shape. Per input edge, the delay from the input's 50% point to the 50th stage's and that
+stage's 20% to 80% time over the derate (the end slew) are compared, |STA / ngspice - 1| within the specification's
+10% for timed paths. The chain deck integrates with the trapezoidal rule at a fifth of the faster FO4 20% to 80%
+time, as the chain pass of section 12 does. At hd 0.40 V that moved the delays by 0.04% and the end slews by 0.1%
+(rise) and 0.8% (fall) from gear at a twentieth, in a probe deck of this chain, at a third of the time.
+
+The capacitance check judges the pin capacitances of section 7 by a second method at every corner that the run
+writes. At the shaped corners it finds, by a secant of at most six runs from the Liberty value and 1.1 times it, the
+capacitor that gives the library's inv_1, driven as in section 7, the same 50% delay as the real pin, and requires
+|Liberty / capacitor - 1| within 1% for each pin and edge. At the ramp corners it steps the pin from 0 V to the
+supply in 360 steps, runs a 1 kHz AC analysis at each step with the other inputs sensitising and the output loaded by
+four inv_1 (templates/pin_quasistatic.sp), and integrates the small-signal capacitance over the sweep by the
+trapezoid rule. That quasi-static charge over swing must lie within 10% of both rise_capacitance and
+fall_capacitance. A secant that does not match within six runs, or a pin that does not settle, cannot run and fails.
 
 Two second calculations stand behind the checks. OpenSTA's delay of a one-stage inverter path equals the table
 value of a hand-written Liberty file at a grid point within 0.1%, and the path deck's delay of one hd inv_1 at
@@ -333,7 +383,7 @@ The chain template integrates with the trapezoidal rule. With gear at a fifth of
 moved by 0.12 to 0.18% from the same sample at a fiftieth, at 0.40 V in both libraries, and the step check failed.
 With the trapezoidal rule it moved by 0.028 to 0.041% (step check of the CI run of 7e044ad).
 
-Checks. Four checks stand behind the pass, each with ``tavlo check NAME runs/NAME.toml``.
+Checks. Three checks stand behind the pass, each with ``tavlo check NAME runs/NAME.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -355,17 +405,134 @@ Checks. Four checks stand behind the pass, each with ``tavlo check NAME runs/NAM
        without, every delay as echoed text. Both decks' largest resident memory is printed: 323 MiB with remcirc
        and 366 MiB without, hd at 0.40 V, in the CI run of 7e044ad, so each kept circuit held about 11 MiB there.
      - identical
-   * - chain
-     - OpenSTA's delay of the nominal 50-stage chain on the written inv_1 tables, per input edge, and its end slew,
-       against the nominal ngspice chain of the failure stage, at every corner of [failures] that the run also wrote.
-     - 10%
 
-The chain check misses. In the CI run of 7e044ad OpenSTA was faster by 9.7 to 15.6% in delay and off by 3.9 to
-42.0% in end slew, hd and hdll at 0.40 and 0.60 V. These figures stand on signoff/pending as check/chain, and while that row stands the check's
-judged miss does not fail CI, though a chain check that cannot run does. OpenSTA is faster than ngspice in every row
-because the chain's stages are fed by the waveforms of real inverters, not by ramps. In a probe deck at 0.40 V, one hd
-inv_1 stage with four inv_1 loads, fed by the chain's rising waveform of 19.2 us 20% to 80%, had a delay of 16.8 us
-and an output transition of 6.5 us, and the same stage fed by a ramp of the same 19.2 us had 13.7 us and 4.4 us. The
-tables are characterised with ramps, as the kit's normalized driver waveform states, so NLDM cannot hold this
-difference. A lumped load of four times the written pin capacitance gave 14.3 us in the same probe, so the pin
-capacitance is not the cause.
+13. Driver waveform
+===================
+
+Near threshold an edge inside a path starts slowly and ends in a long tail. A ramp of the same 20% to 80% time
+drives a stage faster than the edge of a real inverter does, so tables characterised with ramps time paths short:
+OpenSTA on such tables timed the nominal FO4 chain 9.7 to 15.6% short (CI run of 7e044ad). At every corner that the
+kit does not ship, every input edge of the NLDM and capacitance decks is therefore the normalized output edge of the
+library's inv_1 inside an FO4 chain, one shape per library, corner and edge direction.
+
+The driver deck (templates/driver_waveform.sp) runs per library and such corner a chain of six inv_1, each driving the
+next stage and three more inv_1, each of those driving four inv_1 whose outputs stay open. The sixth stage's next
+stage is one more inverter loaded like a side load, so every stage sees the same load. Two transients launch a rising
+and a falling edge at the chain's input. A first run, with a ramp at the slew pilot's mean slew and a window of 24 of
+the pilot's wider 20% to 80% times, finds each stage's 50% crossing and the 20% to 80% times of stages 3, 4 and 5. A
+run that misses a crossing is run once more with a window four times longer. The second run measures the shapes. Its
+input ramp lasts three of stage 4's 20% to 80% times of the same direction, its window ends four of the widest
+transitions after the last stage's 50% crossing, and its largest step is 1/400 of the fastest of the three stages'
+transitions, divided once more by 1.25 so that a transition a little faster in the second run still meets 1/400. The
+run checks that rule on what it measured and fails the corner otherwise.
+
+A shape is the time at which an edge reaches each of 33 levels of its swing (0.1, 0.2, 0.5, 1, 2, 3, 5, 7.5, 10, 15
+and every 5% to 90, then 92.5, 95, 97, 98, 99, 99.5, 99.8 and 99.9%), counted from its 50% point in units of its own
+20% to 80% time. A level is the share of the swing completed, so a falling edge's 20% level lies at 80% of the
+supply. The rising and falling edges of stage 4 give the shapes. Those of stages 3 and 5 must lie within 0.01 of a
+slew of stage 4's at every level, and every shape must rise strictly, or the corner fails with an error that names
+the stage and the level. The shapes go to tables/driver_LIBRARY.csv with the three stages and stage 4's 20% to 80%
+time, which is the corner's FO4 slew times the derate.
+
+The second run's slow input ramp keeps stage 3 clear of the chain's input. With a ramp at the pilot's slew, stage 1
+switched so fast at hd 0.60 V that its edge reached stage 3 through two gate-drain capacitances, and stage 3's output
+dipped by 0.1% of the swing 2.9 slews before stage 4's shape put its start. With a ramp of twice stage 4's time
+stage 3 lay within 0.0012 slews of stage 4, and with three times within 0.0004 (probe decks of the driver deck at hd
+0.60 V).
+
+A deck's input edge for a Liberty slew S is the shape scaled so that its 20% to 80% time is S times the library's
+slew derate, placed on straight lines from the first rail to the first level and from the last level to the other
+rail, each continuing the slope of its neighbouring segment. Delay is measured from the edge's 50% crossing. The
+shapes of the CI sample run (section 9 names it) are given in the following table, in slews from the 50% point, with
+the 20% to 80% time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Corner
+     - Edge
+     - 20% to 80%
+     - 1%
+     - 5%
+     - 95%
+     - 99%
+   * - hd
+     - 0.40 V
+     - rise
+     - 15.89 us
+     - -0.672
+     - -0.610
+     - 1.338
+     - 1.671
+   * - hd
+     - 0.40 V
+     - fall
+     - 7.316 us
+     - -1.269
+     - -1.001
+     - 0.757
+     - 1.001
+   * - hd
+     - 0.60 V
+     - rise
+     - 182.9 ns
+     - -0.662
+     - -0.605
+     - 1.434
+     - 1.741
+   * - hd
+     - 0.60 V
+     - fall
+     - 78.74 ns
+     - -1.144
+     - -0.929
+     - 0.776
+     - 0.966
+   * - hdll
+     - 0.40 V
+     - rise
+     - 4.783 us
+     - -1.024
+     - -0.847
+     - 0.845
+     - 1.566
+   * - hdll
+     - 0.40 V
+     - fall
+     - 6.205 us
+     - -0.759
+     - -0.662
+     - 1.122
+     - 2.274
+   * - hdll
+     - 0.60 V
+     - rise
+     - 91.02 ns
+     - -0.804
+     - -0.707
+     - 0.961
+     - 1.822
+   * - hdll
+     - 0.60 V
+     - fall
+     - 57.82 ns
+     - -0.899
+     - -0.756
+     - 0.954
+     - 1.405
+
+A straight ramp of the same 20% to 80% time reaches 1% of its swing 0.82 slews before its 50% point and 99% of it
+0.82 slews after. The shapes reach 99% one to 2.3 slews after their 50% point.
+
+The Liberty file of a shaped corner holds the shapes as normalized_driver_waveform groups on the
+driver_waveform_template (variable_1 input_net_transition, variable_2 normalized_voltage), named hd_fo4_rise and
+hd_fo4_fall (hdll_fo4_rise and hdll_fo4_fall in hdll). Each group has one row per slew of the corner's starting slew
+axis of inv_1, each row the shape scaled to that slew, from rail to rail, with its first time 0 and its normalized
+voltages the shape's levels with 0 and 1 added. Every cell names them in driver_waveform_rise and driver_waveform_fall.
+A corner with the kit's ramp holds the ramp group, named ramp as in the kit's hd file, with the rows 0, half and all
+of each slew's ramp, and every cell names it for both edges. The hdll kit's files hold no such group, and Tavlo writes
+the same template name in both libraries. Sign-off re-simulates each arc with the waveform that the cell names, and
+OpenSTA and Yosys read the groups without a warning. OpenSTA does not use them in NLDM delay calculation, so the
+tables carry the shape into STA.
+

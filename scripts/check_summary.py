@@ -3,8 +3,8 @@
 # check_summary.py
 # Markdown tables of the project's checks of one run
 # ----------------------------------------------------------------------------
-# Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv, levels.csv, chain.csv, step.csv, remcirc.csv and
-# cycle.csv as the checks wrote them. It judges nothing.
+# Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv, levels.csv, chain.csv, capacitance.csv, step.csv,
+# remcirc.csv and cycle.csv as the checks wrote them. It judges nothing.
 import argparse
 import csv
 import os
@@ -28,8 +28,8 @@ def read_rows(path, columns):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Summarise the paths, mapping, margins, levels, chain, step, "
-                                                 "remcirc and cycle checks of one run.")
+    parser = argparse.ArgumentParser(description="Summarise the paths, mapping, margins, levels, chain, "
+                                                 "capacitance, step, remcirc and cycle checks of one run.")
     parser.add_argument("run", help="the run's name, such as sample")
     arguments = parser.parse_args()
     folder = f"build/{arguments.run}/checks"
@@ -87,9 +87,10 @@ def main():
     rows = read_rows(f"{folder}/chain.csv", ["library", "corner", "edge", "input_slew_s", "sta_delay_s",
                                               "spice_delay_s", "delay_error_pct", "sta_slew_s", "spice_slew_s",
                                               "slew_error_pct", "bound_pct", "verdict"])
-    print("\nThe chain check timed the nominal 50-stage FO4 chain with OpenSTA on the written inv_1 tables and")
-    print("compared it with the nominal ngspice chain at each library, corner and input edge, as given in the")
-    print("following table. The errors are |STA / ngspice - 1|.\n")
+    print("\nThe chain check timed the nominal 50-stage FO4 chain of inv_1, whose side loads each drive four inv_1,")
+    print("with OpenSTA on the written tables and with ngspice, its input the library's driver waveform at the")
+    print("corner's FO4 slew, at each library, corner and input edge, as given in the following table. The errors")
+    print("are |STA / ngspice - 1|.\n")
     print("| Library | Corner | Edge | Delay STA (s) | Delay ngspice (s) | Delay error | End slew STA (s) | "
           "End slew ngspice (s) | End slew error | Verdict |")
     print("|---|---|---|---|---|---|---|---|---|---|")
@@ -106,9 +107,30 @@ def main():
           f"{float(slew['slew_error_pct']):.2f}%, at {slew['library']} {slew['corner']} with a {slew['edge']} "
           f"input, against the check's {float(delay['bound_pct']):g}%.", end="")
     if failed:
-        print(f" {failed} of {len(rows)} rows fail; the check's miss stands in signoff/pending as check/chain.")
+        print(f" {failed} of {len(rows)} rows fail.")
     else:
         print(f" All {len(rows)} rows pass.")
+
+    # Capacitance
+    rows = read_rows(f"{folder}/capacitance.csv", ["library", "corner", "cell", "pin", "edge", "method", "liberty_f",
+                                                    "reference_f", "error_pct", "bound_pct", "runs", "verdict"])
+    print("\nThe capacitance check measured every written pin capacitance by a second method, as given in the")
+    print("following table: the capacitor that gives the driving inv_1 the pin's own 50% delay (secant) at the")
+    print("near-threshold corners, and the quasi-static charge over swing from AC analyses at the ramp corners.")
+    print("The error is |Liberty / reference - 1|.\n")
+    print("| Library | Corner | Pin | Edge | Method | Liberty (fF) | Reference (fF) | Error | Bound | Verdict |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['library']} | {row['corner']} | {row['cell']}.{row['pin']} | {row['edge']} | {row['method']} | "
+              f"{1e15 * float(row['liberty_f']):.4f} | {1e15 * float(row['reference_f']):.4f} | "
+              f"{float(row['error_pct']):.2f}% | {float(row['bound_pct']):g}% | {row['verdict']} |")
+    for method in sorted({row["method"] for row in rows}):
+        chosen = [row for row in rows if row["method"] == method]
+        worst = max(chosen, key=lambda row: float(row["error_pct"]))
+        print(f"\nThe worst {method} error is {float(worst['error_pct']):.2f}%, at {worst['library']} "
+              f"{worst['corner']} {worst['cell']}.{worst['pin']} {worst['edge']}, against the check's "
+              f"{float(worst['bound_pct']):g}%.", end="")
+    print()
 
     # Step
     rows = read_rows(f"{folder}/step.csv", ["library", "corner", "quantity", "coarse_step_s", "fine_step_s",

@@ -5,7 +5,8 @@
 # Run as sta -no_init -no_splash -exit path_delay.tcl, with these environment variables:
 #   TAVLO_LIBERTY, TAVLO_VERILOG, TAVLO_TOP      the Liberty file, the netlist and its module
 #   TAVLO_INPUT, TAVLO_OUTPUT                    the path's input and output ports
-#   TAVLO_INPUT_SLEW, TAVLO_OUTPUT_LOAD          in the library's time and capacitance units
+#   TAVLO_INPUT_SLEW_RISE, TAVLO_INPUT_SLEW_FALL the input's transition for each edge, in the library's time unit
+#   TAVLO_OUTPUT_LOAD                            in the library's capacitance unit
 # The whole output is one line per input edge and a last line:
 #   @ path edge=rise end=fall stages=14 delay=1.234567890e-10 slew=2.345678901e-11
 #   @ end
@@ -16,7 +17,8 @@
 # pin as logic 1 (report_constant) and blocks the arcs that a 1'b0 would disable. ngspice ties the same pin
 # to the supply rail, so neither side loads the path with a tie cell.
 
-foreach name {TAVLO_LIBERTY TAVLO_VERILOG TAVLO_TOP TAVLO_INPUT TAVLO_OUTPUT TAVLO_INPUT_SLEW TAVLO_OUTPUT_LOAD} {
+foreach name {TAVLO_LIBERTY TAVLO_VERILOG TAVLO_TOP TAVLO_INPUT TAVLO_OUTPUT TAVLO_INPUT_SLEW_RISE TAVLO_INPUT_SLEW_FALL
+              TAVLO_OUTPUT_LOAD} {
   if {![info exists ::env($name)]} {
     error "$name is not set"
   }
@@ -28,7 +30,8 @@ read_verilog $::env(TAVLO_VERILOG)
 link_design $::env(TAVLO_TOP)
 set input_port [get_ports $::env(TAVLO_INPUT)]
 set output_port [get_ports $::env(TAVLO_OUTPUT)]
-set_input_transition $::env(TAVLO_INPUT_SLEW) $input_port
+set_input_transition -rise $::env(TAVLO_INPUT_SLEW_RISE) $input_port
+set_input_transition -fall $::env(TAVLO_INPUT_SLEW_FALL) $input_port
 set_load $::env(TAVLO_OUTPUT_LOAD) $output_port
 
 # One path per input edge

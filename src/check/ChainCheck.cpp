@@ -1,15 +1,15 @@
 // ----------------------------------------------------------------------------
 // ChainCheck.cpp
-// OpenSTA against the nominal ngspice FO4 chain
+// OpenSTA against the loaded ngspice FO4 chain
 // ----------------------------------------------------------------------------
 #include "check/ChainCheck.h"
 
 #include <cmath>
 #include <sstream>
 
-#include "common/CsvTable.h"
 #include "common/Error.h"
-#include "variation/ChainDeck.h"
+#include "common/TextFile.h"
+#include "deck/LoadedChain.h"
 
 namespace tavlo::check {
 
@@ -19,15 +19,6 @@ double relativeError(double sta, double spice, const std::string& what) {
   if (!std::isfinite(sta) || !std::isfinite(spice) || !(sta > 0) || !(spice > 0))
     throw Error(what + " is not a positive number");
   return std::fabs(sta / spice - 1);
-}
-
-std::string stageNet(int stage) { return stage == variation::ChainDeck::kStages ? "out" : "n" + std::to_string(stage); }
-
-std::string floatingNet(int stage, int load) { return "float" + std::to_string(stage) + "_" + std::to_string(load); }
-
-int loadsOf(int stage) {
-  return stage == variation::ChainDeck::kStages ? variation::ChainDeck::kExtraLoads + 1
-                                                 : variation::ChainDeck::kExtraLoads;
 }
 
 bool isFraction(double value, double expected) { return std::fabs(value - expected) <= 1e-9; }
@@ -46,66 +37,52 @@ bool ChainComparison::passed() const {
   return delayError() <= ChainCheck::kBound && slewError() <= ChainCheck::kBound;
 }
 
-StructuralDesign ChainCheck::design(const std::string& inverter) {
-  constexpr int stages = variation::ChainDeck::kStages;
-  std::ostringstream text;
+StructuralDesign ChainCheck::design(const std::string& inverter, int stages) {
+  if (stages < 1)
+    throw Error("the chain check's design needs one stage or more");
+  using deck::LoadedChain;
+  auto tag = [](int stage, int side) { return std::to_string(stage) + "_" + std::to_string(side); };
+  std::vector<std::string> wires;
+  std::ostringstream instances;
+  auto add = [&](const std::string& name, const std::string& input, const std::string& output) {
+    instances << "  " << inverter << " " << name << " (.A(" << input << "), .Y(" << output << "));\n";
+  };
 
-  // Header and nets
-  text << "module fo4_chain (in, out);\n  input in;\n  output out;\n";
-  for (int stage = 1; stage < stages; ++stage)
-    text << "  wire " << stageNet(stage) << ";\n";
+  // Stages, then the last stage's next
+  for (int stage = 1; stage <= stages + 1; ++stage) {
+    if (stage != stages)
+      wires.push_back(LoadedChain::node(stage));
+    add("xc" + std::to_string(stage), LoadedChain::node(stage - 1), LoadedChain::node(stage));
+  }
+
+  // Side loads of every stage, and the loads of each, with open outputs
   for (int stage = 1; stage <= stages; ++stage)
-    for (int load = 1; load <= loadsOf(stage); ++load)
-      text << "  wire " << floatingNet(stage, load) << ";\n";
-
-  // Stages and their loads
-  for (int stage = 1; stage <= stages; ++stage) {
-    std::string input = stage == 1 ? "in" : stageNet(stage - 1);
-    text << "  " << inverter << " stage" << stage << " (.A(" << input << "), .Y(" << stageNet(stage) << "));\n";
-    for (int load = 1; load <= loadsOf(stage); ++load)
-      text << "  " << inverter << " extra" << stage << "_" << load << " (.A(" << stageNet(stage) << "), .Y("
-           << floatingNet(stage, load) << "));\n";
+    for (int side = 1; side <= LoadedChain::kSideLoads; ++side) {
+      std::string sideNet = "m" + tag(stage, side);
+      wires.push_back(sideNet);
+      add("xs" + tag(stage, side), LoadedChain::node(stage), sideNet);
+      for (int load = 1; load <= LoadedChain::kSideFanout; ++load) {
+        std::string open = "o" + tag(stage, side) + "_" + std::to_string(load);
+        wires.push_back(open);
+        add("xl" + tag(stage, side) + "_" + std::to_string(load), sideNet, open);
+      }
+    }
+  for (int load = 1; load <= LoadedChain::kSideFanout; ++load) {
+    std::string open = "o" + tag(stages + 1, load);
+    wires.push_back(open);
+    add("xl" + tag(stages + 1, load), LoadedChain::node(stages + 1), open);
   }
-  text << "endmodule\n";
+
+  // Header, nets and instances
+  std::string input = LoadedChain::node(0);
+  std::string output = LoadedChain::node(stages);
+  std::ostringstream text;
+  text << "module loaded_chain (" << input << ", " << output << ");\n  input " << input << ";\n  output " << output
+       << ";\n";
+  for (const auto& wire : wires)
+    text << "  wire " << wire << ";\n";
+  text << instances.str() << "endmodule\n";
   return StructuralDesign::parse(text.str(), "the chain check's design");
-}
-
-std::vector<ChainRow> ChainCheck::readTable(const std::filesystem::path& path) {
-  auto table = CsvTable::readWithRows(path,
-                                      {"corner", "supply_v", "temperature_c", "rise_delay_s", "fall_delay_s",
-                                       "delay_s", "rise_transition_s", "fall_transition_s", "window_extensions"},
-                                      "chain rows");
-  std::vector<ChainRow> rows;
-  for (size_t index = 0; index < table.rows().size(); ++index) {
-    ChainRow row;
-    row.corner = table.text(index, "corner");
-    row.voltage = table.number(index, "supply_v");
-    row.temperature = table.number(index, "temperature_c");
-    row.riseDelay = table.number(index, "rise_delay_s");
-    row.fallDelay = table.number(index, "fall_delay_s");
-    table.number(index, "delay_s");
-    row.riseTransition = table.number(index, "rise_transition_s");
-    row.fallTransition = table.number(index, "fall_transition_s");
-    table.count(index, "window_extensions");
-    std::string line = path.string() + ": line " + std::to_string(index + 2);
-    if (row.corner.empty())
-      throw Error(line + " names no corner");
-    if (!(row.voltage > 0) || !(row.riseDelay > 0) || !(row.fallDelay > 0) || !(row.riseTransition > 0) ||
-        !(row.fallTransition > 0))
-      throw Error(line + " has a supply, delay or transition that is not positive");
-    for (const auto& earlier : rows)
-      if (earlier.corner == row.corner)
-        throw Error(line + " gives " + row.corner + " a second time");
-    rows.push_back(row);
-  }
-  return rows;
-}
-
-const ChainRow& ChainCheck::findRow(const std::vector<ChainRow>& rows, const std::string& corner) {
-  for (const auto& row : rows)
-    if (row.corner == corner)
-      return row;
-  throw Error("the chain table has no row for " + corner);
 }
 
 void ChainCheck::requireThresholds(const deck::Thresholds& thresholds, const std::string& source) {
@@ -118,31 +95,36 @@ void ChainCheck::requireThresholds(const deck::Thresholds& thresholds, const std
                 "positive, so its times do not compare with the chain's");
 }
 
-double ChainCheck::inputSlew(const ChainRow& row) { return 0.5 * (row.riseTransition + row.fallTransition); }
+double ChainCheck::endSlew(double transition, double slewDerate) {
+  if (!(transition > 0) || !(slewDerate > 0) || !std::isfinite(transition))
+    throw Error("the chain's end transition " + formatNumber(transition) + " s or the slew derate " +
+                formatNumber(slewDerate) + " is not positive");
+  return transition / slewDerate;
+}
 
-std::vector<ChainComparison> ChainCheck::compare(const std::string& library, const ChainRow& row,
-                                                 const StaPathReport& sta, double slewDerate) {
-  if (!(slewDerate > 0))
-    throw Error(library + " " + row.corner + ": the slew derate is not positive");
+std::vector<ChainComparison> ChainCheck::compare(const std::string& library, const std::string& corner,
+                                                 const ChainEdge& rise, const ChainEdge& fall, const StaPathReport& sta,
+                                                 int stages) {
   std::vector<ChainComparison> comparisons;
   for (bool inputRises : {true, false}) {
     const auto& path = inputRises ? sta.rise : sta.fall;
+    const auto& spice = inputRises ? rise : fall;
     std::string edge = inputRises ? "rise" : "fall";
-    if (path.stages != variation::ChainDeck::kStages)
-      throw Error(library + " " + row.corner + ": OpenSTA timed " + std::to_string(path.stages) + " stages for a " +
-                  edge + " input, not " + std::to_string(variation::ChainDeck::kStages));
-    if (path.outputRises != inputRises)
-      throw Error(library + " " + row.corner + ": OpenSTA's path for a " + edge +
-                  " input ends on the other edge, which an even chain of inverters cannot do");
+    if (path.stages != stages)
+      throw Error(library + " " + corner + ": OpenSTA timed " + std::to_string(path.stages) + " stages for a " + edge +
+                  " input, not " + std::to_string(stages));
+    if (path.outputRises != (inputRises == (stages % 2 == 0)))
+      throw Error(library + " " + corner + ": OpenSTA's path for a " + edge + " input ends on the edge that " +
+                  std::to_string(stages) + " inverters cannot give");
     ChainComparison comparison;
     comparison.library = library;
-    comparison.corner = row.corner;
+    comparison.corner = corner;
     comparison.edge = edge;
-    comparison.inputSlew = inputSlew(row);
+    comparison.inputSlew = spice.inputSlew;
     comparison.staDelay = path.delay;
-    comparison.spiceDelay = inputRises ? row.riseDelay : row.fallDelay;
-    comparison.staSlew = path.slew * slewDerate;
-    comparison.spiceSlew = inputRises ? row.riseTransition : row.fallTransition;
+    comparison.spiceDelay = spice.delay;
+    comparison.staSlew = path.slew;
+    comparison.spiceSlew = spice.endSlew;
     comparisons.push_back(comparison);
   }
   return comparisons;

@@ -92,7 +92,7 @@ std::string PathDeck::text(const deck::DeckTemplate& deckTemplate, const PathCir
 
 std::string PathDeck::controlBlock(const PathCircuit& circuit, const deck::Thresholds& thresholds,
                                    const PathStimulus& stimulus) const {
-  if (!(circuit.voltage > 0) || !(stimulus.slew > 0) || !(stimulus.load > 0) || !(stimulus.start >= 0) ||
+  if (!(circuit.voltage > 0) || !(stimulus.slew > 0) || !(stimulus.load > 0) || !(stimulus.start > 0) ||
       !(stimulus.maxStep > 0))
     throw Error(name_ + ": supply, slew, load, start and step must be positive");
 
@@ -103,17 +103,15 @@ std::string PathDeck::controlBlock(const PathCircuit& circuit, const deck::Thres
   for (int point = 0; point < kPoints; ++point) {
     bool inputRises = point == 0;
     bool outputRises = path_.outputRises(inputRises);
-    double ramp = deck::rampDuration(stimulus.slew, thresholds, inputRises);
-    if (!(stimulus.stop > stimulus.start + ramp))
-      throw Error(name_ + ": the transient ends before the input ramp does");
+    auto edge = stimulus.waveform.edge(stimulus.slew, thresholds, inputRises);
+    if (!(stimulus.stop > stimulus.start + edge.duration))
+      throw Error(name_ + ": the transient ends before the input edge does");
     double from = inputRises ? 0 : volts;
     double to = inputRises ? volts : 0;
 
-    // Input edge
+    // Input edge; the ramp's two corners give the text that the ramp always gave
     text << "* " << (inputRises ? "rising" : "falling") << " input\n";
-    text << "alter @vpath[pwl] = [ 0 " << deck::deckNumber(from) << " " << deck::deckNumber(stimulus.start) << " "
-         << deck::deckNumber(from) << " " << deck::deckNumber(stimulus.start + ramp) << " " << deck::deckNumber(to)
-         << " ]\n";
+    text << "alter @vpath[pwl] = " << deck::edgePwl(edge, from, to, stimulus.start) << "\n";
     text << "tran " << deck::deckNumber(stimulus.maxStep) << " " << deck::deckNumber(stimulus.stop) << " 0 "
          << deck::deckNumber(stimulus.maxStep) << "\n";
 

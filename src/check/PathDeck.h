@@ -12,6 +12,7 @@
 #include "check/StructuralDesign.h"
 #include "check/TimedPath.h"
 #include "deck/DeckTemplate.h"
+#include "deck/DriverWaveform.h"
 #include "deck/StimulusPoint.h"
 
 namespace tavlo::check {
@@ -33,14 +34,16 @@ struct PathCircuit {
 struct PathStimulus {
   double slew = 0;     // input slew between the slew thresholds, as the Liberty index gives it, s
   double load = 0;     // F
-  double start = 0;    // start of the input ramp, s
+  double start = 0;    // start of the input edge, s
   double stop = 0;     // end of the transient, s
   double maxStep = 0;  // s
+  deck::DriverWaveform waveform = deck::DriverWaveform::ramp();  // the corner's input edge
 };
 
 // Every instance of the design becomes one subcircuit call: signal pins on their nets in lower case, tied
-// pins and the supply and well ports on the rails. Point 0 is the rising input and point 1 the falling one;
-// each echoes delay=, from the input threshold of the input edge to the output threshold of the output edge.
+// pins and the supply and well ports on the rails. Point 0 is the rising input and point 1 the falling one,
+// each the stimulus waveform's edge of that direction at the stimulus slew; each echoes delay=, from the input
+// threshold of the input edge to the output threshold of the output edge.
 class PathDeck {
 public:
   PathDeck(std::string name, const StructuralDesign& design, const TimedPath& path,

@@ -61,13 +61,18 @@ StaPathReport StaPathReport::parse(const std::string& output) {
 }
 
 StaPathReport StaPathReport::run(const StaPathRequest& request) {
+  if (!(request.inputSlewRise > 0) || !(request.inputSlewFall > 0) || !(request.outputLoad >= 0))
+    throw Error("OpenSTA needs positive input transitions and a load that is not negative, got " +
+                deck::deckNumber(request.inputSlewRise) + ", " + deck::deckNumber(request.inputSlewFall) + " and " +
+                deck::deckNumber(request.outputLoad));
   std::vector<std::string> arguments{"sta", "-no_init", "-no_splash", "-exit", request.script.string()};
   run::EnvironmentSettings settings{{"TAVLO_LIBERTY", request.liberty.string()},
                                     {"TAVLO_VERILOG", request.verilog.string()},
                                     {"TAVLO_TOP", request.top},
                                     {"TAVLO_INPUT", request.input},
                                     {"TAVLO_OUTPUT", request.output},
-                                    {"TAVLO_INPUT_SLEW", deck::deckNumber(request.inputSlew)},
+                                    {"TAVLO_INPUT_SLEW_RISE", deck::deckNumber(request.inputSlewRise)},
+                                    {"TAVLO_INPUT_SLEW_FALL", deck::deckNumber(request.inputSlewFall)},
                                     {"TAVLO_OUTPUT_LOAD", deck::deckNumber(request.outputLoad)}};
   if (!request.log.empty())
     std::filesystem::create_directories(request.log.parent_path());

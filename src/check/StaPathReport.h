@@ -16,7 +16,8 @@ struct StaPathRequest {
   std::string top;
   std::string input;
   std::string output;
-  double inputSlew = 0;           // in the library's time unit
+  double inputSlewRise = 0;       // the input's rising transition, in the library's time unit
+  double inputSlewFall = 0;       // the input's falling transition
   double outputLoad = 0;          // in the library's capacitance unit
   std::filesystem::path log;      // copy of sta's output
 };
@@ -29,7 +30,8 @@ struct StaPathDelay {
 };
 
 // The delays and end slews of sta/path_delay.tcl. Its output must be exactly one result line per input edge and the end
-// line; any other line, a repeated or garbled result line, a missing end line or a non-zero exit throws.
+// line; any other line, a repeated or garbled result line, a missing end line or a non-zero exit throws, and so
+// does a request without positive input transitions.
 struct StaPathReport {
   StaPathDelay rise;  // rising input
   StaPathDelay fall;  // falling input

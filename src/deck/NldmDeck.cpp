@@ -132,18 +132,17 @@ std::string NldmDeck::controlBlock(const Thresholds& thresholds, const std::vect
   std::string inputSource = withLoadCapacitor ? sourceName(relatedPin_) : "va";
 
   for (const auto& point : points) {
-    if (!(point.stop > point.start + rampDuration(point.slew, thresholds, point.inputRises)) || !(point.maxStep > 0))
-      throw Error(name_ + ": point " + std::to_string(point.id) + " ends before its input ramp does");
+    auto edge = point.waveform.edge(point.slew, thresholds, point.inputRises);
+    if (!(point.stop > point.start + edge.duration) || !(point.maxStep > 0))
+      throw Error(name_ + ": point " + std::to_string(point.id) + " ends before its input edge does");
     double volts = point.voltage;
-    double ramp = rampDuration(point.slew, thresholds, point.inputRises);
     double from = point.inputRises ? 0 : volts;
     double to = point.inputRises ? volts : 0;
 
     // Supply, inputs and load
     text << "* point " << point.id << "\n";
     text << "alter vvpwr dc = " << deckNumber(volts) << "\n";
-    text << "alter @" << inputSource << "[pwl] = [ 0 " << deckNumber(from) << " " << deckNumber(point.start) << " "
-         << deckNumber(from) << " " << deckNumber(point.start + ramp) << " " << deckNumber(to) << " ]\n";
+    text << "alter @" << inputSource << "[pwl] = " << edgePwl(edge, from, to, point.start) << "\n";
     if (withLoadCapacitor) {
       for (const auto& pin : inputs_) {
         if (pin == relatedPin_)
@@ -158,7 +157,7 @@ std::string NldmDeck::controlBlock(const Thresholds& thresholds, const std::vect
     }
     text << "tran " << deckNumber(point.maxStep) << " " << deckNumber(point.stop) << " 0 " << deckNumber(point.maxStep) << "\n";
 
-    // Delay, output slew and input charge
+    // Delay and output slew
     double inputThreshold = point.inputRises ? thresholds.inputRise : thresholds.inputFall;
     double outputThreshold = point.outputRises ? thresholds.outputRise : thresholds.outputFall;
     std::string inputEdge = point.inputRises ? "rise=1" : "fall=1";
@@ -173,11 +172,6 @@ std::string NldmDeck::controlBlock(const Thresholds& thresholds, const std::vect
          << " targ v(" << outputNode << ") val=" << deckNumber(secondLevel) << " " << outputEdge << "\n";
     std::string echo = "echo \"@ deck=" + name_ + " point=" + std::to_string(point.id) + " delay=$&tdelay" +
                        " transition=$&tslew";
-    if (point.measureCharge) {
-      text << "meas tran qin integ i(" << inputSource << ") from=" << deckNumber(point.start) << " to="
-           << deckNumber(point.stop) << "\n";
-      echo += " charge=$&qin";
-    }
     text << echo << "\"\n";
     text << "destroy all\n";
   }

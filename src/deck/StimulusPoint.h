@@ -7,6 +7,8 @@
 #include <map>
 #include <string>
 
+#include "deck/DriverWaveform.h"
+
 namespace tavlo::kit {
 class LibertyHeader;
 }
@@ -37,7 +39,7 @@ struct StimulusPoint {
   double start = 0;          // start of the input ramp, s
   double stop = 0;           // end of the transient, s
   double maxStep = 0;        // s
-  bool measureCharge = false;
+  DriverWaveform waveform = DriverWaveform::ramp();  // the corner's input edge
 };
 
 // The header's thresholds, given in percent, as fractions, with its slew derate

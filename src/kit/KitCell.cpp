@@ -127,6 +127,23 @@ KitCell KitCell::readCell(const LibertyGroup& library, const std::string& cellNa
   cell.name_ = cellName;
   cell.area_ = cellGroup->requireNumber("area");
   cell.footprint_ = optionalValue(*cellGroup, "cell_footprint");
+
+  // Driver waveforms, each one of the header's
+  cell.driverWaveformRise_ = optionalValue(*cellGroup, "driver_waveform_rise");
+  cell.driverWaveformFall_ = optionalValue(*cellGroup, "driver_waveform_fall");
+  for (const char* attribute : {"driver_waveform_rise", "driver_waveform_fall"}) {
+    const LibertyAttribute* named = cellGroup->findAttribute(attribute);
+    if (!named)
+      continue;
+    bool known = false;
+    for (const auto& waveform : header.driverWaveforms())
+      known = known || waveform.name == named->values.front();
+    if (!known)
+      throw cellGroup->error(named->line, std::string(attribute) + " of cell " + cellName + " names \"" +
+                                              named->values.front() +
+                                              "\", which is not a driver waveform of the library");
+  }
+
   for (const auto& group : cellGroup->groups()) {
     const std::string& type = group.type();
     if (type == "pg_pin") {

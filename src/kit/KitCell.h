@@ -66,13 +66,16 @@ struct KitLatch {
 
 class KitCell {
 public:
-  // Throws when the cell is not in the library or any of its tables is malformed
+  // Throws when the cell is not in the library, any of its tables is malformed, or it names a driver
+  // waveform that the header does not hold
   static KitCell readCell(const LibertyGroup& library, const std::string& cellName,
                           const LibertyHeader& header);
 
   const std::string& name() const { return name_; }
   double area() const { return area_; }  // as the Liberty file gives it (um2)
   const std::string& footprint() const { return footprint_; }
+  const std::string& driverWaveformRise() const { return driverWaveformRise_; }  // empty when not given
+  const std::string& driverWaveformFall() const { return driverWaveformFall_; }  // empty when not given
   const std::vector<KitPowerPin>& powerPins() const { return powerPins_; }
   const std::vector<KitPin>& pins() const { return pins_; }
   const std::optional<KitLatch>& latch() const { return latch_; }
@@ -88,6 +91,8 @@ private:
   std::string name_;
   double area_ = 0;
   std::string footprint_;
+  std::string driverWaveformRise_;
+  std::string driverWaveformFall_;
   std::vector<KitPowerPin> powerPins_;
   std::vector<KitPin> pins_;
   std::optional<KitLatch> latch_;

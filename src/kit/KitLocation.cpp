@@ -104,6 +104,12 @@ std::filesystem::path KitLocation::libertyFile(const std::string& cornerName) co
                      "kit Liberty file of corner " + cornerName);
 }
 
+bool KitLocation::shipsCorner(const std::string& cornerName) const {
+  if (!isCornerName(cornerName))
+    throw Error("not a corner name: \"" + cornerName + "\"");
+  return std::filesystem::is_regular_file(libertyFolder_ / (libraryName_ + "__" + cornerName + libertySuffix_));
+}
+
 std::string KitLocation::cellName(const std::string& shortName) const {
   if (shortName.empty() || shortName.find("__") != std::string::npos)
     throw Error("not a short cell name: \"" + shortName + "\" (expected a name such as inv_1)");

@@ -29,6 +29,10 @@ public:
 
   // Liberty file of a corner named as the kit names its files (tt_025C_1v80); throws when missing
   std::filesystem::path libertyFile(const std::string& cornerName) const;
+
+  // Whether the kit ships a Liberty file of the corner. Decks at such a corner drive their inputs with the
+  // kit's ramp, and the other corners with the library's FO4 driver shapes.
+  bool shipsCorner(const std::string& cornerName) const;
   const std::filesystem::path& netlistFile() const { return netlistFile_; }
   netlist::NetlistForm netlistForm() const { return netlistForm_; }  // hdll ships CDL only
   const std::filesystem::path& lefFile() const { return lefFile_; }

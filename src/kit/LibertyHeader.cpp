@@ -127,6 +127,87 @@ TableTemplate readTemplate(const LibertyGroup& group) {
   return tableTemplate;
 }
 
+// An index of the group itself, rising strictly
+std::vector<double> waveformIndex(const LibertyGroup& group, const std::string& name) {
+  const std::vector<double> index = group.requireNumberList(name);
+  for (std::size_t i = 1; i < index.size(); ++i)
+    if (!(index[i] > index[i - 1]))
+      throw group.error(group.findAttribute(name)->line,
+                        name + " of " + group.description() + " does not rise strictly at point " +
+                            std::to_string(i));
+  return index;
+}
+
+DriverWaveformTable readDriverWaveform(const LibertyGroup& group, const std::vector<TableTemplate>& templates,
+                                       double timeScale) {
+  if (group.names().size() != 1)
+    throw group.error(group.type() + " needs exactly one name, its template");
+  for (const auto& attribute : group.attributes())
+    if (attribute.name != "driver_waveform_name" && attribute.name != "index_1" &&
+        attribute.name != "index_2" && attribute.name != "values")
+      throw group.error(attribute.line,
+                        "unexpected attribute " + attribute.name + " in " + group.description());
+  if (!group.groups().empty())
+    throw group.groups().front().error("unexpected group " + group.groups().front().description() + " in " +
+                                       group.description());
+
+  // Template
+  DriverWaveformTable waveform;
+  waveform.templateName = group.name();
+  const TableTemplate* tableTemplate = nullptr;
+  for (const auto& candidate : templates)
+    if (candidate.name == waveform.templateName && candidate.kind == "lu_table_template")
+      tableTemplate = &candidate;
+  if (!tableTemplate)
+    throw group.error("no lu_table_template " + waveform.templateName + " for " + group.description());
+  if (tableTemplate->variables != std::vector<std::string>{"input_net_transition", "normalized_voltage"})
+    throw group.error("template " + waveform.templateName +
+                      " does not take input_net_transition and normalized_voltage");
+
+  // Name and indices, which the group must give itself
+  waveform.name = group.requireValue("driver_waveform_name");
+  if (waveform.name.empty())
+    throw group.error("empty driver_waveform_name in " + group.description());
+  const std::string what = "driver waveform " + waveform.name;
+  waveform.slews = waveformIndex(group, "index_1");
+  if (!(waveform.slews.front() > 0))
+    throw group.error(group.findAttribute("index_1")->line, what + " holds a slew that is not positive");
+  waveform.levels = waveformIndex(group, "index_2");
+  if (waveform.levels.front() != 0 || waveform.levels.back() != 1)
+    throw group.error(group.findAttribute("index_2")->line, what + " levels do not run from 0 to 1");
+
+  // One row per slew, one time per level, each row rising strictly
+  const std::vector<double> values = group.requireNumberList("values");
+  const LibertyAttribute* valuesAttribute = group.findAttribute("values");
+  if (valuesAttribute->values.size() != waveform.slews.size())
+    throw group.error(valuesAttribute->line, what + " holds " +
+                                                 std::to_string(valuesAttribute->values.size()) +
+                                                 " rows of values where index_1 has " +
+                                                 std::to_string(waveform.slews.size()));
+  const std::size_t columns = waveform.levels.size();
+  for (std::size_t row = 0; row < valuesAttribute->values.size(); ++row) {
+    LibertyAttribute rowAttribute{"values", {valuesAttribute->values[row]}, true, valuesAttribute->line};
+    const std::vector<double> times = group.numberList(rowAttribute);
+    if (times.size() != columns)
+      throw group.error(valuesAttribute->line, what + " row " + std::to_string(row) + " holds " +
+                                                   std::to_string(times.size()) +
+                                                   " times where index_2 has " + std::to_string(columns));
+    for (std::size_t column = 1; column < columns; ++column)
+      if (!(times[column] > times[column - 1]))
+        throw group.error(valuesAttribute->line, what + " row " + std::to_string(row) +
+                                                     " does not rise strictly at point " +
+                                                     std::to_string(column));
+  }
+  waveform.times = values;
+
+  // SI units
+  for (auto& slew : waveform.slews)
+    slew *= timeScale;
+  for (auto& time : waveform.times)
+    time *= timeScale;
+  return waveform;
+}
+
 }  // namespace
 
 LibertyHeader LibertyHeader::read(const LibertyGroup& library) {
@@ -185,6 +266,15 @@ LibertyHeader LibertyHeader::read(const LibertyGroup& library) {
       throw library.error(attribute.line, "voltage_map needs a name and a voltage");
     header.voltageMap_.emplace_back(attribute.values[0], library.number(attribute.values[1], attribute.line));
   }
+
+  // Driver waveforms
+  for (const auto* group : library.findGroups("normalized_driver_waveform")) {
+    auto waveform = readDriverWaveform(*group, header.tableTemplates_, header.units_.timeScale);
+    for (const auto& earlier : header.driverWaveforms_)
+      if (earlier.name == waveform.name)
+        throw group->error("driver waveform " + waveform.name + " is given twice");
+    header.driverWaveforms_.push_back(std::move(waveform));
+  }
   return header;
 }
 
@@ -200,6 +290,13 @@ const TableTemplate& LibertyHeader::findTableTemplate(const std::string& name) c
     if (tableTemplate.name == name)
       return tableTemplate;
   throw LibertyError(sourceName_, 0, "no table template " + name + " in library " + libraryName_);
+}
+
+const DriverWaveformTable& LibertyHeader::findDriverWaveform(const std::string& name) const {
+  for (const auto& waveform : driverWaveforms_)
+    if (waveform.name == name)
+      return waveform;
+  throw LibertyError(sourceName_, 0, "no driver waveform " + name + " in library " + libraryName_);
 }
 
 double LibertyHeader::parseUnit(const std::string& text, const std::string& baseSymbol) {

@@ -58,9 +58,20 @@ struct TableTemplate {
   std::vector<std::vector<double>> indices;
 };
 
+// normalized_driver_waveform in SI units: the time at which the edge reaches each level, one row per slew
+struct DriverWaveformTable {
+  std::string name;             // driver_waveform_name
+  std::string templateName;
+  std::vector<double> slews;    // index_1, input_net_transition (s)
+  std::vector<double> levels;   // index_2, normalized_voltage from 0 to 1
+  std::vector<double> times;    // s, slews.size() rows of levels.size() entries
+};
+
 class LibertyHeader {
 public:
-  // Throws LibertyError for any missing unit, threshold, slew derate or nominal condition
+  // Throws LibertyError for any missing unit, threshold, slew derate or nominal condition, and for a
+  // normalized_driver_waveform group that is not whole: no name, a missing or unordered index, a row count
+  // or row length that does not match its index, or a row whose times do not rise strictly
   static LibertyHeader read(const LibertyGroup& library);
 
   const std::string& libraryName() const { return libraryName_; }
@@ -76,10 +87,12 @@ public:
   const std::vector<OperatingConditions>& operatingConditions() const { return operatingConditions_; }
   const std::vector<TableTemplate>& tableTemplates() const { return tableTemplates_; }
   const std::vector<std::pair<std::string, double>>& voltageMap() const { return voltageMap_; }
+  const std::vector<DriverWaveformTable>& driverWaveforms() const { return driverWaveforms_; }
 
   // Throw when the name is not in the library
   const OperatingConditions& findOperatingConditions(const std::string& name) const;
   const TableTemplate& findTableTemplate(const std::string& name) const;
+  const DriverWaveformTable& findDriverWaveform(const std::string& name) const;  // by driver_waveform_name
 
   // SI value of one unit written as "1ns", "10ps", "1nW", "1kohm"; baseSymbol is "s", "W", "ohm"
   static double parseUnit(const std::string& text, const std::string& baseSymbol);
@@ -98,6 +111,7 @@ private:
   std::vector<OperatingConditions> operatingConditions_;
   std::vector<TableTemplate> tableTemplates_;
   std::vector<std::pair<std::string, double>> voltageMap_;
+  std::vector<DriverWaveformTable> driverWaveforms_;
 };
 
 }  // namespace tavlo::kit

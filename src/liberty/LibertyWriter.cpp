@@ -7,8 +7,10 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <set>
 #include <sstream>
+#include <string>
 #include <utility>
 #include <vector>
 
@@ -21,6 +23,9 @@ namespace {
 using TableSize = std::pair<size_t, size_t>;
 
 const char* const timingSenses[] = {"positive_unate", "negative_unate", "non_unate"};
+
+// The kit's name for the template of every normalized_driver_waveform group
+const char* const driverWaveformTemplate = "driver_waveform_template";
 
 // Ten significant digits, the precision of the kit's files
 std::string formatValue(double value) {
@@ -157,6 +162,45 @@ void checkTable(const Table& table, const std::string& what) {
     checkFinite(table.values[i], what + " value " + std::to_string(i));
 }
 
+// A value as the file gives it back
+double writtenValue(double value, double scale) {
+  return std::strtod(formatValue(value / scale).c_str(), nullptr);
+}
+
+void checkDriverWaveform(const DriverWaveformGroup& group, double timeScale) {
+  const std::string what = "driver waveform " + group.name;
+  checkIndex(group.slews, what + " index_1");
+  if (group.slews.front() <= 0)
+    throw Error(what + " index_1 holds a slew that is not positive: " + formatNumber(group.slews.front()));
+  checkIndex(group.levels, what + " index_2");
+  if (group.levels.front() != 0 || group.levels.back() != 1)
+    throw Error(what + " index_2 runs from " + formatNumber(group.levels.front()) + " to " +
+                formatNumber(group.levels.back()) + ", not from 0 to 1");
+  const size_t columns = group.levels.size();
+  if (group.times.size() != group.slews.size() * columns)
+    throw Error(what + " holds " + std::to_string(group.times.size()) + " values, not " +
+                std::to_string(group.slews.size()) + " x " + std::to_string(columns));
+
+  // Rows rise strictly as written, so that rounding cannot join two points
+  for (size_t row = 0; row < group.slews.size(); ++row) {
+    const std::string rowName = what + " row " + std::to_string(row);
+    for (size_t column = 0; column < columns; ++column)
+      checkFinite(group.times[row * columns + column], rowName + " time " + std::to_string(column));
+    if (group.times[row * columns] != 0)
+      throw Error(rowName + " starts at " + formatNumber(group.times[row * columns]) + " s, not at 0");
+    for (size_t column = 1; column < columns; ++column)
+      if (!(writtenValue(group.times[row * columns + column], timeScale) >
+            writtenValue(group.times[row * columns + column - 1], timeScale)))
+        throw Error(rowName + " does not rise strictly at level " + formatNumber(group.levels[column]) +
+                    ": " + formatNumber(group.times[row * columns + column - 1]) + " then " +
+                    formatNumber(group.times[row * columns + column]) + " s");
+  }
+  for (size_t point = 1; point < group.slews.size(); ++point)
+    if (!(writtenValue(group.slews[point], timeScale) > writtenValue(group.slews[point - 1], timeScale)))
+      throw Error(what + " index_1 points " + std::to_string(point - 1) + " and " + std::to_string(point) +
+                  " are equal as written");
+}
+
 const Pin* findPin(const Cell& cell, const std::string& name) {
   for (const Pin& pin : cell.pins)
     if (pin.name == name)
@@ -217,13 +261,28 @@ void checkPin(const Cell& cell, const Pin& pin) {
     checkTiming(cell, timing, what);
 }
 
-void checkCell(const Cell& cell, const std::vector<std::pair<std::string, double>>& voltageMap) {
+void checkCell(const Cell& cell, const std::vector<std::pair<std::string, double>>& voltageMap,
+               const std::set<std::string>& waveformNames) {
   if (cell.name.empty())
     throw Error("a cell has no name");
   const std::string what = "cell " + cell.name;
   checkPositive(cell.area, what + " area");
   if (cell.pins.empty())
     throw Error(what + " has no pins");
+
+  // Driver waveform names
+  for (const auto& [name, attribute] : {std::pair{&cell.driverWaveformRise, "driver_waveform_rise"},
+                                        {&cell.driverWaveformFall, "driver_waveform_fall"}}) {
+    if (name->empty()) {
+      if (!waveformNames.empty())
+        throw Error(what + " has no " + attribute +
+                    ", which every cell needs in a library with driver waveforms");
+      continue;
+    }
+    if (waveformNames.count(*name) == 0)
+      throw Error(what + " " + attribute + " names '" + *name +
+                  "', which is not a driver waveform of the library");
+  }
 
   std::set<std::string> names;
   for (const PowerPin& powerPin : cell.powerPins) {
@@ -286,13 +345,20 @@ void checkLibrary(const Library& library) {
     if (comment.find("*/") != std::string::npos || comment.find_first_of("\n\r") != std::string::npos)
       throw Error("comment holds */ or a line break: " + comment);
 
+  std::set<std::string> waveformNames;
+  for (const DriverWaveformGroup& group : library.driverWaveforms) {
+    if (group.name.empty() || !waveformNames.insert(group.name).second)
+      throw Error("driver waveform name '" + group.name + "' is empty or repeated");
+    checkDriverWaveform(group, library.units.timeScale);
+  }
+
   if (library.cells.empty())
     throw Error("library " + library.name + " has no cells");
   std::set<std::string> cellNames;
   for (const Cell& cell : library.cells) {
     if (!cellNames.insert(cell.name).second)
       throw Error("cell " + cell.name + " is repeated");
-    checkCell(cell, library.voltageMap);
+    checkCell(cell, library.voltageMap, waveformNames);
   }
 }
 
@@ -316,6 +382,17 @@ private:
   std::ostringstream out_;
 };
 
+// values(), one quoted row per line, continued by backslashes
+void writeRows(Text& text, int depth, const std::vector<double>& values, size_t rows, size_t columns,
+               double scale) {
+  for (size_t row = 0; row < rows; ++row) {
+    const std::string line = "\"" + joinValues(values, row * columns, columns, scale) + "\"";
+    const bool first = row == 0;
+    const bool last = row + 1 == rows;
+    text.line(first ? depth : depth + 1, (first ? "values(" : "") + line + (last ? ");" : ", \\"));
+  }
+}
+
 void writeTable(Text& text, int depth, const std::string& name, const Table& table, const Units& units) {
   const size_t slewPoints = table.index1.size();
   const size_t loadPoints = table.index2.size();
@@ -323,14 +400,19 @@ void writeTable(Text& text, int depth, const std::string& name, const Table& tab
   text.line(depth + 1, "index_1(\"" + joinValues(table.index1, 0, slewPoints, units.timeScale) + "\");");
   text.line(depth + 1,
             "index_2(\"" + joinValues(table.index2, 0, loadPoints, units.capacitanceScale) + "\");");
-  for (size_t row = 0; row < slewPoints; ++row) {
-    const std::string values =
-        "\"" + joinValues(table.values, row * loadPoints, loadPoints, units.timeScale) + "\"";
-    const bool first = row == 0;
-    const bool last = row + 1 == slewPoints;
-    text.line(first ? depth + 1 : depth + 2, (first ? "values(" : "") + values + (last ? ");" : ", \\"));
-  }
+  writeRows(text, depth + 1, table.values, slewPoints, loadPoints, units.timeScale);
   text.line(depth, "}");
+}
+
+void writeDriverWaveform(Text& text, const DriverWaveformGroup& group, const Units& units) {
+  const size_t slewPoints = group.slews.size();
+  const size_t levelPoints = group.levels.size();
+  text.line(1, "normalized_driver_waveform (\"" + std::string(driverWaveformTemplate) + "\") {");
+  text.line(2, "index_1(\"" + joinValues(group.slews, 0, slewPoints, units.timeScale) + "\");");
+  text.line(2, "index_2(\"" + joinValues(group.levels, 0, levelPoints, 1.0) + "\");");
+  text.attribute(2, "driver_waveform_name", quoted(group.name, "driver_waveform_name"));
+  writeRows(text, 2, group.times, slewPoints, levelPoints, units.timeScale);
+  text.line(1, "}");
 }
 
 void writeHeader(Text& text, const Library& library) {
@@ -371,6 +453,18 @@ void writeHeader(Text& text, const Library& library) {
     text.line(2, "index_2(\"" + placeholderIndex(size.second) + "\");");
     text.line(1, "}");
   }
+
+  // Driver waveforms, under the kit's template name
+  if (!library.driverWaveforms.empty()) {
+    text.line(1, "lu_table_template (\"" + std::string(driverWaveformTemplate) + "\") {");
+    text.attribute(2, "variable_1", "\"input_net_transition\"");
+    text.attribute(2, "variable_2", "\"normalized_voltage\"");
+    text.line(2, "index_1(\"" + placeholderIndex(2) + "\");");
+    text.line(2, "index_2(\"" + placeholderIndex(2) + "\");");
+    text.line(1, "}");
+  }
+  for (const DriverWaveformGroup& group : library.driverWaveforms)
+    writeDriverWaveform(text, group, units);
 
   for (const auto& [name, voltage] : library.voltageMap)
     text.line(1, "voltage_map(" + quoted(name, "voltage_map name") + ", " + formatValue(voltage) + ");");
@@ -444,6 +538,10 @@ void writeCell(Text& text, const Cell& cell, const Units& units) {
   text.number(2, "area", cell.area);
   if (!cell.footprint.empty())
     text.attribute(2, "cell_footprint", quoted(cell.footprint, "cell_footprint"));
+  if (!cell.driverWaveformFall.empty())
+    text.attribute(2, "driver_waveform_fall", quoted(cell.driverWaveformFall, "driver_waveform_fall"));
+  if (!cell.driverWaveformRise.empty())
+    text.attribute(2, "driver_waveform_rise", quoted(cell.driverWaveformRise, "driver_waveform_rise"));
   for (const PowerPin& powerPin : cell.powerPins) {
     text.line(2, "pg_pin (" + quoted(powerPin.name, "pg_pin name") + ") {");
     text.attribute(3, "pg_type", quoted(powerPin.pgType, "pg_type"));

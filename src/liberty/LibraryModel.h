@@ -44,6 +44,14 @@ struct Table {
   bool empty() const { return values.empty(); }
 };
 
+// normalized_driver_waveform in SI units: the time at which the edge reaches each level, one row per slew
+struct DriverWaveformGroup {
+  std::string name;             // driver_waveform_name
+  std::vector<double> slews;    // index_1, input_net_transition (s)
+  std::vector<double> levels;   // index_2, normalized_voltage from 0 to 1
+  std::vector<double> times;    // s, slews.size() rows of levels.size() entries, each row from 0
+};
+
 struct TimingGroup {
   std::string relatedPin;
   std::string timingSense;  // positive_unate, negative_unate, non_unate
@@ -79,6 +87,8 @@ struct Cell {
   std::string name;
   double area = 0;  // um2
   std::string footprint;
+  std::string driverWaveformRise;  // a driver_waveform_name of the library, or empty
+  std::string driverWaveformFall;
   std::vector<PowerPin> powerPins;
   std::vector<Pin> pins;
 };
@@ -94,6 +104,7 @@ struct Library {
   double slewDerate = 1.0;
   std::vector<std::pair<std::string, double>> voltageMap;
   std::vector<std::string> comments;  // written at the top, one line each
+  std::vector<DriverWaveformGroup> driverWaveforms;  // when any, every cell names a rising and a falling one
   std::vector<Cell> cells;
 };
 

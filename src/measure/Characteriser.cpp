@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // Characteriser.cpp
-// NLDM tables and pin capacitance from ngspice rounds
+// NLDM tables from ngspice rounds
 // ----------------------------------------------------------------------------
 #include "measure/Characteriser.h"
 
@@ -44,9 +44,6 @@ bool CellResult::complete() const {
   for (const auto& arc : arcs)
     if (!arc.complete)
       return false;
-  for (const auto& [pin, capacitance] : capacitances)
-    if (!capacitance.complete)
-      return false;
   return true;
 }
 
@@ -54,9 +51,6 @@ std::string CellResult::failure() const {
   for (const auto& arc : arcs)
     if (!arc.complete)
       return arc.failure;
-  for (const auto& [pin, capacitance] : capacitances)
-    if (!capacitance.complete)
-      return pin + " capacitance: " + capacitance.failure;
   return "";
 }
 
@@ -65,35 +59,11 @@ bool Characteriser::SampleKey::operator<(const SampleKey& other) const {
          std::tie(other.cell, other.arc, other.corner, other.state, other.outputRises, other.location);
 }
 
-bool Characteriser::ChargeKey::operator<(const ChargeKey& other) const {
-  return std::tie(cell, pin, corner, inputRises) < std::tie(other.cell, other.pin, other.corner, other.inputRises);
-}
-
 Characteriser::Characteriser(run::SpiceRunner& runner, const std::filesystem::path& templates,
                              deck::CircuitSetting circuit, deck::Thresholds thresholds, ErrorBound bound,
                              int maxAddedPerAxis, std::string deckPrefix)
     : runner_(runner), circuit_(std::move(circuit)), thresholds_(thresholds), bound_(bound),
       maxAddedPerAxis_(maxAddedPerAxis), deckPrefix_(std::move(deckPrefix)), nldmTemplate_(deck::DeckTemplate::load(templates / "nldm_arc.sp")) {}
-
-size_t Characteriser::findArcForPin(size_t cell, const std::string& pin) const {
-  const auto& arcs = (*cells_)[cell].arcs;
-  for (size_t arc = 0; arc < arcs.size(); ++arc)
-    if (arcs[arc].relatedPin == pin && !arcs[arc].sideStates.empty())
-      return arc;
-  throw Error((*cells_)[cell].name + ": input " + pin + " switches no output, so its capacitance has no arc to ride on");
-}
-
-Location Characteriser::chargeLocation(size_t cell, const std::string& pin, size_t corner) const {
-  for (const auto& track : tracks_) {
-    if (track.cell == cell && track.corner == corner && (*cells_)[cell].arcs[track.arc].relatedPin == pin) {
-      const auto& kit = (*cells_)[cell].kitArcs[track.arc];
-      double scale = (*corners_)[corner].slewScale;
-      auto slews = startingSlews(kit.slews, scale, (*corners_)[corner].corner.voltage);
-      return {slews[slews.size() / 2], kit.loads[kit.loads.size() / 2]};
-    }
-  }
-  throw Error("no arc of input " + pin + " to measure its capacitance on");
-}
 
 LookupResult Characteriser::lookup(size_t cell, size_t arc, size_t corner, const Location& location) const {
   LookupResult result;
@@ -120,29 +90,20 @@ LookupResult Characteriser::lookup(size_t cell, size_t arc, size_t corner, const
 
 deck::StimulusPoint Characteriser::stimulus(const Request& request, double windowFactor) const {
   deck::StimulusPoint point;
-  size_t cell = request.charge ? request.chargeKey.cell : request.sample.cell;
-  size_t corner = request.charge ? request.chargeKey.corner : request.sample.corner;
+  size_t cell = request.sample.cell;
+  size_t corner = request.sample.corner;
   const auto& setup = (*cells_)[cell];
-  size_t arc = request.charge ? findArcForPin(cell, request.chargeKey.pin) : request.sample.arc;
+  size_t arc = request.sample.arc;
   const auto& spec = setup.arcs[arc];
-  size_t state = request.charge ? 0 : request.sample.state;
 
   // Edges and side levels
   point.voltage = (*corners_)[corner].corner.voltage;
-  if (request.charge) {
-    point.inputRises = request.chargeKey.inputRises;
-    point.outputRises = sensePositive(spec) == point.inputRises;
-    Location location = chargeLocation(cell, request.chargeKey.pin, corner);
-    point.slew = location.slew;
-    point.load = location.load;
-    point.measureCharge = true;
-  } else {
-    point.outputRises = request.sample.outputRises;
-    point.inputRises = sensePositive(spec) == point.outputRises;
-    point.slew = request.sample.location.slew;
-    point.load = request.sample.location.load;
-  }
-  point.sideLevels = spec.sideStates.at(state).levels;
+  point.outputRises = request.sample.outputRises;
+  point.inputRises = sensePositive(spec) == point.outputRises;
+  point.slew = request.sample.location.slew;
+  point.load = request.sample.location.load;
+  point.sideLevels = spec.sideStates.at(request.sample.state).levels;
+  point.waveform = (*corners_)[corner].waveform;
 
   // Window from the kit's 1.80 V tables, scaled to this corner
   const auto& kit = setup.kitArcs[arc];
@@ -152,9 +113,9 @@ deck::StimulusPoint Characteriser::stimulus(const Request& request, double windo
   double shortest = *std::min_element(transitionTable.values().begin(), transitionTable.values().end());
   double delay = scale * std::fabs(delayTable.findValue(point.slew / scale, point.load));
   double transition = scale * std::max(transitionTable.findValue(point.slew / scale, point.load), shortest);
-  double ramp = deck::rampDuration(point.slew, thresholds_, point.inputRises);
-  point.start = 0.05 * ramp + 0.5 * transition;
-  point.stop = point.start + windowFactor * (ramp + 3 * (delay + transition));
+  double edge = point.waveform.edge(point.slew, thresholds_, point.inputRises).duration;
+  point.start = 0.05 * edge + 0.5 * transition;
+  point.stop = point.start + windowFactor * (edge + 3 * (delay + transition));
   point.maxStep = transition / kStepsPerTransition;
   return point;
 }
@@ -164,8 +125,8 @@ void Characteriser::runRequests(const std::vector<Request>& requests, const std:
   // One deck per cell and related pin, covering every corner
   std::map<std::pair<size_t, std::string>, std::vector<const Request*>> groups;
   for (const auto& request : requests) {
-    size_t cell = request.charge ? request.chargeKey.cell : request.sample.cell;
-    std::string pin = request.charge ? request.chargeKey.pin : (*cells_)[cell].arcs[request.sample.arc].relatedPin;
+    size_t cell = request.sample.cell;
+    std::string pin = (*cells_)[cell].arcs[request.sample.arc].relatedPin;
     groups[{cell, pin}].push_back(&request);
   }
 
@@ -206,12 +167,8 @@ void Characteriser::runRequests(const std::vector<Request>& requests, const std:
         continue;
       }
       const auto& result = found->second;
-      if (request.charge) {
-        charges_[request.chargeKey] = std::fabs(result.value("charge"));
-      } else {
-        Sample sample{result.value("delay"), result.value("transition") / thresholds_.slewDerate};
-        samples_[request.sample] = sample;
-      }
+      Sample sample{result.value("delay"), result.value("transition") / thresholds_.slewDerate};
+      samples_[request.sample] = sample;
     }
   }
 }
@@ -267,17 +224,6 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
             }
           }
     }
-    if (round == 0) {
-      for (size_t cell = 0; cell < cells.size(); ++cell)
-        for (const auto& pin : cells[cell].inputs)
-          for (size_t corner = 0; corner < corners.size(); ++corner)
-            for (bool inputRises : {true, false}) {
-              Request request;
-              request.charge = true;
-              request.chargeKey = {cell, pin, corner, inputRises};
-              requests.push_back(request);
-            }
-    }
 
     // First run, then one retry with a longer window
     std::vector<Request> failed, failedAgain;
@@ -289,10 +235,7 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
     }
     for (const auto& request : failedAgain) {
       counts_.failedPoints++;
-      if (request.charge)
-        charges_[request.chargeKey] = std::nullopt;
-      else
-        samples_[request.sample] = std::nullopt;
+      samples_[request.sample] = std::nullopt;
     }
 
     for (auto& track : tracks_) {
@@ -334,21 +277,6 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
       }
     arc.complete = true;
   }
-  for (size_t cell = 0; cell < cells.size(); ++cell)
-    for (const auto& pin : cells[cell].inputs)
-      for (size_t corner = 0; corner < corners.size(); ++corner) {
-        PinCapacitance& capacitance = results[cell][corner].capacitances[pin];
-        auto rise = charges_.find({cell, pin, corner, true});
-        auto fall = charges_.find({cell, pin, corner, false});
-        if (rise == charges_.end() || fall == charges_.end() || !rise->second || !fall->second) {
-          capacitance.failure = "the charge point failed at " + corners[corner].corner.name;
-          continue;
-        }
-        double volts = corners[corner].corner.voltage;
-        capacitance.rise = *rise->second / volts;
-        capacitance.fall = *fall->second / volts;
-        capacitance.complete = true;
-      }
   return results;
 }
 

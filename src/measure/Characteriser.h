@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // Characteriser.h
-// NLDM tables and pin capacitance from ngspice rounds
+// NLDM tables from ngspice rounds
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -48,6 +48,7 @@ struct CellSetup {
 struct CornerSetting {
   Corner corner;
   double slewScale = 1;
+  deck::DriverWaveform waveform = deck::DriverWaveform::ramp();  // every input edge of the corner
 };
 
 struct ArcResult {
@@ -63,16 +64,8 @@ struct ArcResult {
   bool capped = false;
 };
 
-struct PinCapacitance {
-  bool complete = false;
-  std::string failure;
-  double rise = 0;  // F
-  double fall = 0;  // F
-};
-
 struct CellResult {
   std::vector<ArcResult> arcs;  // one per arc of the setup
-  std::map<std::string, PinCapacitance> capacitances;
   bool complete() const;
   std::string failure() const;
 };
@@ -105,17 +98,8 @@ private:
     Location location;
     bool operator<(const SampleKey& other) const;
   };
-  struct ChargeKey {
-    size_t cell;
-    std::string pin;
-    size_t corner;
-    bool inputRises;
-    bool operator<(const ChargeKey& other) const;
-  };
   struct Request {
-    bool charge = false;
     SampleKey sample;
-    ChargeKey chargeKey;
   };
   struct Track {
     size_t cell, arc, corner;
@@ -125,9 +109,7 @@ private:
   void runRequests(const std::vector<Request>& requests, const std::string& stem, double windowFactor,
                    std::vector<Request>& failed);
   deck::StimulusPoint stimulus(const Request& request, double windowFactor) const;
-  Location chargeLocation(size_t cell, const std::string& pin, size_t corner) const;
   LookupResult lookup(size_t cell, size_t arc, size_t corner, const Location& location) const;
-  size_t findArcForPin(size_t cell, const std::string& pin) const;
 
   run::SpiceRunner& runner_;
   deck::CircuitSetting circuit_;
@@ -140,7 +122,6 @@ private:
   const std::vector<CornerSetting>* corners_ = nullptr;
   std::vector<Track> tracks_;
   std::map<SampleKey, std::optional<Sample>> samples_;
-  std::map<ChargeKey, std::optional<double>> charges_;
   RunCounts counts_;
 };
 

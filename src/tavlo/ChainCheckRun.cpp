@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // ChainCheckRun.cpp
-// tavlo check chain on one run's nominal chains
+// tavlo check chain on one run's inv_1 tables
 // ----------------------------------------------------------------------------
 #include "tavlo/ChainCheckRun.h"
 
@@ -8,16 +8,22 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <optional>
 
 #include "check/ChainCheck.h"
 #include "check/CheckCsv.h"
+#include "check/LoadedChainDeck.h"
 #include "check/PathLiberty.h"
 #include "check/StaPathReport.h"
-#include "check/TimedPath.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "deck/DeckTemplate.h"
 #include "kit/KitLocation.h"
 #include "measure/Corner.h"
+#include "measure/DriverShapeTable.h"
+#include "netlist/SpiceLibrary.h"
+#include "run/SpiceRunner.h"
+#include "tavlo/WrittenLibraries.h"
 
 namespace tavlo {
 
@@ -27,6 +33,17 @@ namespace fs = std::filesystem;
 
 constexpr const char* kInverter = "inv_1";
 constexpr const char* kScript = "sta/path_delay.tcl";
+constexpr const char* kTemplate = "templates/loaded_chain.sp";
+
+// Transient window: the input edge, then two mean FO4 20% to 80% times per stage. An hd stage at 0.40 V took
+// 1.33 of them, so the window holds a chain 1.5 times slower. Largest step: a fifth of the faster FO4 20% to
+// 80% time with the trapezoidal rule, as in the chain pass, and the edge starts after one such time. At hd
+// 0.40 V that moved the delays by 0.04% and the end slews by 0.1% (rise) and 0.8% (fall) from gear at a
+// twentieth, in a third of the time. A point that misses a crossing runs once more with a window four times
+// longer.
+constexpr double kWindowTransitionsPerStage = 2;
+constexpr double kStepsPerTransition = 5;
+constexpr double kRetryWindowFactor = 4;
 
 std::string percent(double fraction) {
   char text[32];
@@ -40,103 +57,289 @@ std::string seconds(double value) {
   return text;
 }
 
+std::string wallTime(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.1f s", value);
+  return text;
+}
+
 bool nearlyEqual(double first, double second) {
   return std::fabs(first - second) <= 1e-9 * std::max(std::fabs(first), std::fabs(second));
 }
 
-bool contains(const std::vector<std::string>& names, const std::string& name) {
-  return std::find(names.begin(), names.end(), name) != names.end();
-}
+std::string edgeName(bool rises) { return rises ? "rise" : "fall"; }
 
-// One library's chain in its own cell names, written for OpenSTA, and its ngspice table
+// One library's chain: its inverter as the run's decks included it, its Verilog and its driver table
 struct LibraryChain {
+  std::string label;
   std::string inverter;
+  std::vector<std::string> ports;
+  fs::path netlist;  // as a deck in the worker folders includes it
+  fs::path models;
   check::StructuralDesign design;
   fs::path verilog;
-  std::vector<check::ChainRow> rows;
+  std::optional<std::vector<measure::DriverCorner>> drivers;
+  std::string driverProblem;  // why the driver table could not be read
 };
 
-// OpenSTA on the chain at one corner, against that corner's row
-std::vector<check::ChainComparison> compareCorner(const fs::path& root, const fs::path& runFolder,
-                                                  const LibraryRequest& request, const std::string& corner,
-                                                  const LibraryChain& chain) {
-  // Table row and Liberty header at the corner
-  const auto& row = check::ChainCheck::findRow(chain.rows, corner);
-  auto named = measure::Corner::parse(corner);
-  if (!nearlyEqual(row.voltage, named.voltage) || !nearlyEqual(row.temperature, named.temperature))
-    throw Error("the chain table's row for " + corner + " gives " + formatNumber(row.voltage) + " V and " +
-                formatNumber(row.temperature) + " C");
-  fs::path libertyFile = request.libertyFile(runFolder, corner);
-  auto liberty = check::PathLiberty::read(libertyFile, {chain.inverter}, chain.inverter);
-  if (!nearlyEqual(liberty.voltage(), named.voltage) || !nearlyEqual(liberty.temperature(), named.temperature))
-    throw Error(libertyFile.filename().string() + " gives " + formatNumber(liberty.voltage()) + " V and " +
-                formatNumber(liberty.temperature()) + " C, not the corner's");
-  check::ChainCheck::requireThresholds(liberty.thresholds(), libertyFile.string());
-  check::TimedPath path(chain.design, liberty.cells());
-  if (!path.outputRises(true) || path.outputRises(false))
-    throw Error(libertyFile.filename().string() + ": the chain's output edge is not its input's");
+// One library at one corner that OpenSTA timed, with what its deck needs and what ngspice measured
+struct ChainCase {
+  std::string library;
+  std::string corner;
+  std::string inverter;
+  std::vector<std::string> ports;
+  double voltage = 0;
+  double slewDerate = 0;
+  deck::CircuitSetting setting;
+  deck::Thresholds thresholds;
+  deck::DriverWaveform waveform = deck::DriverWaveform::ramp();
+  double riseSlew = 0;  // s, Liberty slews of the FO4 edges
+  double fallSlew = 0;
+  double start = 0;     // s
+  double stop = 0;      // s
+  double maxStep = 0;   // s
+  check::StaPathReport sta;
+  std::optional<check::ChainEdge> rise;
+  std::optional<check::ChainEdge> fall;
+  std::string failure;  // why ngspice gave no comparison
 
-  // OpenSTA. The table does not give the chain's input ramp (the failure stage sets it from its FO4 pilot),
-  // so the input transition is the mean of the last stage's rise and fall transitions; over 50 stages it
-  // moves only the first stages' delays. The last stage's four loads are instances, so the port's load is 0.
-  check::StaPathRequest staRequest;
-  staRequest.script = root / kScript;
-  staRequest.liberty = libertyFile;
-  staRequest.verilog = chain.verilog;
-  staRequest.top = chain.design.name();
-  staRequest.input = path.input();
-  staRequest.output = path.output();
-  staRequest.inputSlew = check::ChainCheck::inputSlew(row) / liberty.thresholds().slewDerate / liberty.timeScale();
-  staRequest.outputLoad = 0;
-  staRequest.log = runFolder / "checks" / "chain" / (request.label + "_" + corner + ".sta.txt");
-  auto sta = check::StaPathReport::run(staRequest);
-  return check::ChainCheck::compare(request.label, row, sta, liberty.thresholds().slewDerate);
+  double slew(bool rises) const { return rises ? riseSlew : fallSlew; }
+  std::optional<check::ChainEdge>& measured(bool rises) { return rises ? rise : fall; }
+};
+
+// One ngspice deck and how long it ran
+struct DeckTime {
+  std::string name;
+  int transients = 0;
+  bool fromCache = false;
+  double seconds = 0;
+};
+
+// The inverter, its netlist as the run prepared it, the chain's Verilog and the driver table
+LibraryChain prepareLibrary(const check::WrittenLibrary& library, const fs::path& runFolder,
+                            const fs::path& workFolder, int stages) {
+  LibraryChain chain;
+  chain.label = library.label;
+  chain.inverter = kit::KitLocation::find(library.kitLibrary).cellName(kInverter);
+  auto file = library.netlists.find(chain.inverter);
+  if (file == library.netlists.end())
+    throw Error("the run did not characterise " + chain.inverter);
+  chain.ports = netlist::SpiceLibrary(file->second).subcircuit(chain.inverter).ports;
+  chain.netlist = run::SpiceRunner::includePath(file->second, workFolder);
+  chain.models = library.models;
+  chain.design = check::ChainCheck::design(chain.inverter, stages);
+  chain.verilog = runFolder / "checks" / "chain" / (library.label + ".v");
+  writeTextFile(chain.verilog, chain.design.text());
+  try {
+    chain.drivers = measure::DriverShapeTable::read(runFolder / "tables" / ("driver_" + library.label + ".csv"));
+  } catch (const std::exception& error) {
+    chain.driverProblem = error.what();
+  }
+  return chain;
+}
+
+// The written Liberty file, the corner's FO4 edges and OpenSTA on the chain
+ChainCase timeCorner(const fs::path& root, const fs::path& runFolder, const LibraryChain& chain,
+                     const check::WrittenCorner& corner, int stages) {
+  // Liberty header and the inverter's arc
+  auto named = measure::Corner::parse(corner.name);
+  auto liberty = check::PathLiberty::read(corner.liberty, {chain.inverter}, chain.inverter);
+  if (!nearlyEqual(liberty.voltage(), named.voltage) || !nearlyEqual(liberty.temperature(), named.temperature))
+    throw Error(corner.liberty.filename().string() + " gives " + formatNumber(liberty.voltage()) + " V and " +
+                formatNumber(liberty.temperature()) + " C, not the corner's");
+  check::ChainCheck::requireThresholds(liberty.thresholds(), corner.liberty.string());
+  const auto& inverting = liberty.cells().at(chain.inverter).inverting;
+  auto arc = inverting.find("A");
+  if (arc == inverting.end() || !arc->second)
+    throw Error(corner.liberty.filename().string() + ": " + chain.inverter + " has no inverting arc from A");
+
+  // FO4 edges of the driver table
+  if (!chain.drivers)
+    throw Error("the driver table could not be read: " + chain.driverProblem);
+  const auto& driver = measure::DriverShapeTable::findCorner(*chain.drivers, corner.name);
+  ChainCase timed;
+  timed.library = chain.label;
+  timed.corner = corner.name;
+  timed.inverter = chain.inverter;
+  timed.ports = chain.ports;
+  timed.voltage = named.voltage;
+  timed.slewDerate = liberty.thresholds().slewDerate;
+  timed.setting = {chain.models, named.modelSection(), chain.netlist, named.temperature};
+  timed.thresholds = liberty.thresholds();
+  timed.waveform = driver.waveform();
+  timed.riseSlew = driver.fo4Slew(true, timed.slewDerate);
+  timed.fallSlew = driver.fo4Slew(false, timed.slewDerate);
+
+  // Window and step from the FO4 20% to 80% times
+  double riseTime = timed.riseSlew * timed.slewDerate;
+  double fallTime = timed.fallSlew * timed.slewDerate;
+  double edgeDuration = std::max(timed.waveform.edge(timed.riseSlew, timed.thresholds, true).duration,
+                                 timed.waveform.edge(timed.fallSlew, timed.thresholds, false).duration);
+  timed.maxStep = std::min(riseTime, fallTime) / kStepsPerTransition;
+  timed.start = std::min(riseTime, fallTime);
+  timed.stop = timed.start + edgeDuration + kWindowTransitionsPerStage * stages * 0.5 * (riseTime + fallTime);
+
+  // OpenSTA with each edge's own slew; every load is an instance, so the output port's own load is 0
+  check::StaPathRequest request;
+  request.script = root / kScript;
+  request.liberty = corner.liberty;
+  request.verilog = chain.verilog;
+  request.top = chain.design.name();
+  request.input = chain.design.inputs().at(0);
+  request.output = chain.design.outputs().at(0);
+  request.inputSlewRise = timed.riseSlew / liberty.timeScale();
+  request.inputSlewFall = timed.fallSlew / liberty.timeScale();
+  request.outputLoad = 0;
+  request.log = runFolder / "checks" / "chain" / (chain.label + "_" + corner.name + ".sta.txt");
+  timed.sta = check::StaPathReport::run(request);
+  return timed;
+}
+
+std::string deckName(const ChainCase& timed, bool retry) {
+  return "chain_" + timed.library + "_" + timed.corner + (retry ? "_window4" : "");
+}
+
+// One deck per case with the edges that have no result yet; a failed deck fails its case, and a missed
+// crossing is left for the retry or, in the retry, fails its case
+void simulate(std::vector<ChainCase>& cases, const deck::DeckTemplate& deckTemplate, run::SpiceRunner& runner,
+              int stages, bool retry, std::vector<DeckTime>& times) {
+  std::vector<run::DeckJob> jobs;
+  std::vector<size_t> origins;
+  std::vector<std::vector<bool>> edges;
+  for (size_t index = 0; index < cases.size(); ++index) {
+    auto& timed = cases[index];
+    if (!timed.failure.empty())
+      continue;
+    std::vector<check::ChainTransient> transients;
+    std::vector<bool> inputEdges;
+    for (bool rises : {true, false}) {
+      if (timed.measured(rises))
+        continue;
+      double stop = retry ? timed.start + kRetryWindowFactor * (timed.stop - timed.start) : timed.stop;
+      transients.push_back({rises, timed.slew(rises), timed.start, stop, timed.maxStep});
+      inputEdges.push_back(rises);
+    }
+    if (transients.empty())
+      continue;
+    try {
+      check::LoadedChainDeck deck(deckName(timed, retry), timed.inverter, timed.ports, stages);
+      jobs.push_back({deckName(timed, retry),
+                      deck.text(deckTemplate, timed.setting, timed.thresholds, timed.voltage, timed.waveform,
+                                transients),
+                      int(transients.size())});
+      origins.push_back(index);
+      edges.push_back(inputEdges);
+    } catch (const std::exception& error) {
+      timed.failure = error.what();
+    }
+  }
+  if (jobs.empty())
+    return;
+  auto outcomes = runner.run(jobs, "chain");
+
+  for (size_t job = 0; job < jobs.size(); ++job) {
+    const auto& outcome = outcomes[job];
+    auto& timed = cases[origins[job]];
+    times.push_back({outcome.name, jobs[job].expectedPoints, outcome.fromCache, outcome.seconds});
+    if (outcome.result.failed) {
+      timed.failure = run::describeFailure(outcome);
+      continue;
+    }
+    for (size_t point = 0; point < edges[job].size(); ++point) {
+      bool rises = edges[job][point];
+      const auto& result = outcome.result.points.at(int(point));
+      if (result.failed) {
+        if (retry)
+          timed.failure = "deck " + outcome.name + ": the " + edgeName(rises) +
+                          " input missed a crossing in a window four times longer (" + result.reason + ")";
+        continue;
+      }
+      try {
+        if (result.fields.count("edge") == 0 || result.fields.at("edge") != edgeName(rises))
+          throw Error("point " + std::to_string(point) + " is not the " + edgeName(rises) + " input");
+        double delay = result.value("delay");
+        if (!(delay > 0))
+          throw Error("the " + edgeName(rises) + " input gave a delay that is not positive");
+        double endSlew = check::ChainCheck::endSlew(result.value("transition"), timed.slewDerate);
+        timed.measured(rises) = check::ChainEdge{timed.slew(rises), delay, endSlew};
+      } catch (const std::exception& error) {
+        timed.failure = "deck " + outcome.name + ": " + error.what();
+      }
+    }
+  }
 }
 
 }  // namespace
 
 int runChainCheck(const fs::path& root, const RunConfig& config) {
+  return runChainCheck(root, config, check::ChainCheck::kStages);
+}
+
+int runChainCheck(const fs::path& root, const RunConfig& config, int stages) {
   fs::path runFolder = root / "build" / config.name;
   fs::path csvFile = runFolder / "checks" / "chain.csv";
+  fs::path workFolder = runFolder / "checks" / "chain" / "work";
   std::vector<std::string> problems;
   std::vector<check::ChainComparison> comparisons;
+  std::vector<DeckTime> times;
 
-  // Every library with failure_cells at each corner of [failures] that it also wrote a Liberty file for;
-  // a library or corner that fails is a problem, and the rest go on
+  // Every library with inv_1 at each corner that the kit does not ship; a library or corner that fails is a
+  // problem, and the rest go on
   try {
     fs::remove(csvFile);
-    if (!config.failures)
-      throw Error(config.name + ": the run configuration has no [failures], so it has no chain to compare");
-    for (const auto& request : config.libraries) {
-      if (request.failureCells.empty())
-        continue;
-      std::vector<std::string> corners;
-      for (const auto& corner : config.failures->corners)
-        if (contains(request.corners, corner) && contains(request.cells, kInverter))
-          corners.push_back(corner);
-      if (corners.empty()) {
-        std::cout << request.label << ": no inv_1 Liberty file at a corner of [failures], not compared\n";
+    auto deckTemplate = deck::DeckTemplate::load(root / kTemplate);
+    std::vector<ChainCase> cases;
+    for (const auto& library : writtenLibraries(root, config)) {
+      auto location = kit::KitLocation::find(library.kitLibrary);
+      if (std::find(library.cells.begin(), library.cells.end(), location.cellName(kInverter)) == library.cells.end()) {
+        std::cout << library.label << ": no inv_1, not compared\n";
         continue;
       }
+      std::vector<check::WrittenCorner> corners;
+      for (const auto& corner : library.corners) {
+        if (location.shipsCorner(corner.name))
+          std::cout << library.label << " " << corner.name << ": the kit ships this corner, not compared\n";
+        else
+          corners.push_back(corner);
+      }
+      if (corners.empty())
+        continue;
 
       LibraryChain chain;
       try {
-        chain.inverter = kit::KitLocation::find(request.name).cellName(kInverter);
-        chain.design = check::ChainCheck::design(chain.inverter);
-        chain.verilog = runFolder / "checks" / "chain" / (request.label + ".v");
-        writeTextFile(chain.verilog, chain.design.text());
-        chain.rows = check::ChainCheck::readTable(runFolder / "tables" / ("chain_" + request.label + ".csv"));
+        chain = prepareLibrary(library, runFolder, workFolder, stages);
       } catch (const std::exception& error) {
-        problems.push_back(request.label + ": " + error.what());
+        problems.push_back(library.label + ": " + error.what());
         continue;
       }
       for (const auto& corner : corners) {
         try {
-          auto compared = compareCorner(root, runFolder, request, corner, chain);
-          comparisons.insert(comparisons.end(), compared.begin(), compared.end());
+          cases.push_back(timeCorner(root, runFolder, chain, corner, stages));
         } catch (const std::exception& error) {
-          problems.push_back(request.label + " " + corner + ": " + error.what());
+          problems.push_back(library.label + " " + corner.name + ": " + error.what());
         }
+      }
+    }
+
+    // ngspice, every deck in one pool, then once more with a longer window for missed crossings
+    run::SpiceRunner runner(workFolder, root / "build" / "cache", 0);
+    simulate(cases, deckTemplate, runner, stages, false, times);
+    simulate(cases, deckTemplate, runner, stages, true, times);
+    for (const auto& timed : cases) {
+      if (!timed.failure.empty()) {
+        problems.push_back(timed.library + " " + timed.corner + ": " + timed.failure);
+        continue;
+      }
+      if (!timed.rise || !timed.fall) {
+        problems.push_back(timed.library + " " + timed.corner + ": ngspice gave no result for an edge");
+        continue;
+      }
+      try {
+        auto compared = check::ChainCheck::compare(timed.library, timed.corner, *timed.rise, *timed.fall, timed.sta,
+                                                   stages);
+        comparisons.insert(comparisons.end(), compared.begin(), compared.end());
+      } catch (const std::exception& error) {
+        problems.push_back(timed.library + " " + timed.corner + ": " + error.what());
       }
     }
   } catch (const std::exception& error) {
@@ -144,7 +347,12 @@ int runChainCheck(const fs::path& root, const RunConfig& config) {
   }
 
   if (comparisons.empty() && problems.empty())
-    problems.push_back("no chain was timed by OpenSTA and compared");
+    problems.push_back("no chain was timed by OpenSTA and ngspice and compared");
+
+  // Deck times
+  for (const auto& time : times)
+    std::cout << "deck " << time.name << ": " << time.transients << " transients, "
+              << (time.fromCache ? "from the cache" : wallTime(time.seconds)) << "\n";
 
   // Lines, table and verdict
   check::ChainVerdict verdict;
@@ -173,7 +381,7 @@ int runChainCheck(const fs::path& root, const RunConfig& config) {
     std::cout << "could not run: " << problem << "\n";
 
   // Summary, last
-  std::string summary = "no chain was timed by OpenSTA and compared";
+  std::string summary = "no chain was timed by OpenSTA and ngspice and compared";
   if (verdict.worstDelay && verdict.worstSlew) {
     const auto& delay = comparisons[*verdict.worstDelay];
     const auto& slew = comparisons[*verdict.worstSlew];

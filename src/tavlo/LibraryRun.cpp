@@ -6,10 +6,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <map>
 #include <set>
 #include <tuple>
 
+#include "check/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "kit/KitCell.h"
@@ -20,6 +22,8 @@
 #include "liberty/LibertyWriter.h"
 #include "liberty/LibraryModel.h"
 #include "measure/ArcFinder.h"
+#include "measure/DriverCharacteriser.h"
+#include "measure/DriverWaveformGroups.h"
 #include "measure/LogicFunction.h"
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
@@ -74,6 +78,13 @@ measure::KitArc kitArc(const kit::KitPin& output, const measure::ArcSpec& arc, c
     models.push_back(kitModel(*table, cell));
   }
   return {models[0].axis1().values(), models[0].axis2().values(), {models[0], models[1], models[2], models[3]}};
+}
+
+// 0.172 gives 17.2%
+std::string formatPercent(double fraction) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.1f%%", 100 * fraction);
+  return text;
 }
 
 bool isPowerType(const std::string& pgType) {
@@ -160,10 +171,11 @@ LibraryOutcome LibraryRun::execute() {
   std::string inverter = location.cellName("inv_1");
   auto [inverterPorts, inverterNetlist] = cellNetlist(inverter);
   auto inverterCell = kit::KitCell::readCell(*kitLibrary, inverter, header);
-  double pilotInputSlew = kitArc(inverterCell.requirePin("Y"),
-                                 measure::findArcs(measure::LogicFunction(inverterCell.requirePin("Y").function),
-                                                   {"A"}, "Y").at(0),
-                                 inverter).slews.front();
+  std::vector<double> inverterSlews = kitArc(inverterCell.requirePin("Y"),
+                                             measure::findArcs(measure::LogicFunction(inverterCell.requirePin("Y").function),
+                                                               {"A"}, "Y").at(0),
+                                             inverter).slews;
+  double pilotInputSlew = inverterSlews.front();
 
   for (const auto& [condition, members] : conditions) {
     deck::CircuitSetting circuit{location.modelLibrary(), condition.first, {}, condition.second};
@@ -183,10 +195,37 @@ LibraryOutcome LibraryRun::execute() {
     for (const auto& [voltage, measured] : slews)
       outcome.pilotSlews[conditionName + " " + formatNumber(voltage) + " V"] = measured;
 
+    // Driver shapes at the corners that the kit does not ship
+    std::vector<measure::DriverRequest> driverRequests;
+    for (size_t index : members)
+      if (!location.shipsCorner(corners[index].name))
+        driverRequests.push_back({corners[index].name, corners[index].voltage, slews.at(corners[index].voltage)});
+    std::map<std::string, measure::DriverCorner> drivers;
+    if (!driverRequests.empty()) {
+      measure::DriverCharacteriser driverCharacteriser(runner_, root_ / "templates", pilotCircuit, thresholds, inverter,
+                                                       inverterPorts, request_.label);
+      for (const auto& driver : driverCharacteriser.measure(driverRequests)) {
+        drivers[driver.corner] = driver;
+        outcome.drivers.push_back(driver);
+      }
+      outcome.driverDecks += driverCharacteriser.decks();
+    }
+
+    // Each corner's input edge and FO4 slews
     std::vector<measure::CornerSetting> settings;
+    std::vector<measure::CapacitanceCorner> capacitanceCorners;
     for (size_t index : members) {
-      settings.push_back({corners[index], scales.at(corners[index].voltage)});
-      outcome.slewScales[corners[index].name] = settings.back().slewScale;
+      const auto& corner = corners[index];
+      measure::CornerSetting setting{corner, scales.at(corner.voltage), deck::DriverWaveform::ramp()};
+      measure::Fo4Slews fo4{slews.at(corner.voltage).rise, slews.at(corner.voltage).fall};
+      auto driver = drivers.find(corner.name);
+      if (driver != drivers.end()) {
+        setting.waveform = driver->second.waveform();
+        fo4 = {driver->second.fo4Slew(true, thresholds.slewDerate), driver->second.fo4Slew(false, thresholds.slewDerate)};
+      }
+      settings.push_back(setting);
+      capacitanceCorners.push_back({corner.name, corner.voltage, fo4, setting.waveform});
+      outcome.slewScales[corner.name] = setting.slewScale;
     }
 
     // Tables of every cell at these corners
@@ -196,6 +235,21 @@ LibraryOutcome LibraryRun::execute() {
     for (size_t cell = 0; cell < setups.size(); ++cell)
       for (size_t member = 0; member < members.size(); ++member)
         results[cell][members[member]] = found[cell][member];
+
+    // Pin capacitance, driven by the library's inverter
+    measure::PinCapacitanceMeter meter(runner_, root_ / "templates", circuit, thresholds,
+                                       {inverter, inverterPorts, inverterNetlist}, request_.label);
+    auto charges = meter.measure(setups, capacitanceCorners);
+    for (size_t cell = 0; cell < setups.size(); ++cell)
+      for (size_t member = 0; member < members.size(); ++member)
+        for (const auto& [pin, charge] : charges[cell][member]) {
+          const auto& corner = corners[members[member]];
+          outcome.capacitances[corner.name][setups[cell].name + "." + pin] = {
+              charge, drivers.count(corner.name) > 0, capacitanceCorners[member].slews};
+        }
+    outcome.capacitanceDecks += meter.decks();
+    outcome.capacitancePoints += meter.points();
+    outcome.capacitanceRetries += meter.retriedPoints();
     const auto& counts = characteriser.counts();
     outcome.counts.decks += counts.decks;
     outcome.counts.cachedDecks += counts.cachedDecks;
@@ -233,6 +287,50 @@ LibraryOutcome LibraryRun::execute() {
     if (corner.extrapolated())
       library.comments.push_back("The device models are extrapolated at this temperature, outside -40 to 125 C.");
 
+    // Input edges and what the pin capacitances mean
+    auto baseSlews = measure::startingSlews(inverterSlews, outcome.slewScales.at(corner.name), corner.voltage);
+    const measure::DriverCorner* driver = nullptr;
+    for (const auto& candidate : outcome.drivers)
+      if (candidate.corner == corner.name)
+        driver = &candidate;
+    std::string riseWaveform = measure::DriverWaveformGroups::kRampName;
+    std::string fallWaveform = riseWaveform;
+    if (driver) {
+      auto waveform = driver->waveform();
+      riseWaveform = measure::DriverWaveformGroups::shapedName(request_.name, true);
+      fallWaveform = measure::DriverWaveformGroups::shapedName(request_.name, false);
+      library.driverWaveforms.push_back(
+          measure::DriverWaveformGroups::shaped(riseWaveform, waveform.shape(true), baseSlews, header.slewDerate()));
+      library.driverWaveforms.push_back(
+          measure::DriverWaveformGroups::shaped(fallWaveform, waveform.shape(false), baseSlews, header.slewDerate()));
+      library.comments.push_back("Input edges are " + riseWaveform + " and " + fallWaveform +
+                                 ", the edges of the library's inv_1 inside an FO4 chain whose side loads each drive "
+                                 "four inv_1, measured at this corner.");
+      double least = 0, most = 0;
+      bool first = true;
+      for (const auto& [pin, summary] : outcome.capacitances.at(corner.name)) {
+        if (!summary.charge.complete)
+          continue;
+        for (double ratio : {summary.charge.riseFull / summary.charge.riseHalf,
+                             summary.charge.fallFull / summary.charge.fallHalf}) {
+          least = first ? ratio : std::min(least, ratio);
+          most = first ? ratio : std::max(most, ratio);
+          first = false;
+        }
+      }
+      library.comments.push_back("Pin capacitances here are for timing: the charge that the pin draws until it "
+                                 "crosses 50% of the swing, over half the swing.");
+      if (!first)
+        library.comments.push_back("Switching energy needs the full-swing charge over swing of tables/capacitance_" +
+                                   request_.label + ".csv, which is " + formatPercent(least - 1) + " to " +
+                                   formatPercent(most - 1) + " larger at this corner.");
+    } else {
+      library.driverWaveforms.push_back(
+          measure::DriverWaveformGroups::ramp(riseWaveform, baseSlews, thresholds));
+      library.comments.push_back("Input edges are the kit's straight ramp, and pin capacitances the full-swing charge "
+                                 "over swing.");
+    }
+
     CornerOutcome written;
     written.corner = corner.name;
     std::set<std::string> voltageNames;
@@ -244,10 +342,14 @@ LibraryOutcome LibraryRun::execute() {
         outcome.arcs.push_back({setup.name, setup.arcs[arc].relatedPin + " to " + setup.output +
                                                 (setup.arcs[arc].when.empty() ? "" : " when " + setup.arcs[arc].when),
                                 corner.name, result.arcs[arc]});
-      for (const auto& [pin, capacitance] : result.capacitances)
-        outcome.capacitances[corner.name][setup.name + "." + pin] = capacitance;
-      if (!result.complete()) {
-        written.cellsLeftOut.push_back({setup.name, result.failure()});
+      std::string capacitanceFailure;
+      for (const auto& pin : setup.inputs) {
+        const auto& summary = outcome.capacitances.at(corner.name).at(setup.name + "." + pin);
+        if (!summary.charge.complete && capacitanceFailure.empty())
+          capacitanceFailure = pin + " capacitance: " + summary.charge.failure;
+      }
+      if (!result.complete() || !capacitanceFailure.empty()) {
+        written.cellsLeftOut.push_back({setup.name, result.complete() ? capacitanceFailure : result.failure()});
         continue;
       }
 
@@ -255,6 +357,8 @@ LibraryOutcome LibraryRun::execute() {
       model.name = setup.name;
       model.area = kit::LefReader::readMacroSize(location.lefFile(), setup.name).area();
       model.footprint = kitCell.footprint();
+      model.driverWaveformRise = riseWaveform;
+      model.driverWaveformFall = fallWaveform;
       for (const auto& powerPin : kitCell.powerPins()) {
         model.powerPins.push_back({powerPin.name, powerPin.pgType, powerPin.voltageName, powerPin.relatedBiasPin,
                                    powerPin.physicalConnection});
@@ -266,8 +370,9 @@ LibraryOutcome LibraryRun::execute() {
         liberty::Pin input;
         input.name = pin;
         input.direction = "input";
-        input.riseCapacitance = result.capacitances.at(pin).rise;
-        input.fallCapacitance = result.capacitances.at(pin).fall;
+        const auto& summary = outcome.capacitances.at(corner.name).at(setup.name + "." + pin);
+        input.riseCapacitance = summary.halfSwing ? summary.charge.riseHalf : summary.charge.riseFull;
+        input.fallCapacitance = summary.halfSwing ? summary.charge.fallHalf : summary.charge.fallFull;
         input.relatedPowerPin = kitPin.relatedPowerPin;
         input.relatedGroundPin = kitPin.relatedGroundPin;
         model.pins.push_back(input);
@@ -307,6 +412,30 @@ LibraryOutcome LibraryRun::execute() {
     }
     outcome.corners.push_back(written);
   }
+
+  // Driver shapes and every pin's capacitance, beside the Liberty files
+  std::filesystem::path tables = runFolder / "tables";
+  if (!outcome.drivers.empty())
+    measure::DriverShapeTable::write(outcome.drivers, tables / ("driver_" + request_.label + ".csv"));
+  check::CheckCsv capacitanceTable({"corner", "cell", "pin", "edge", "written", "liberty_f", "half_swing_f",
+                                    "full_swing_f", "driver_slew_s", "delay_s"});
+  for (const auto& [corner, pins] : outcome.capacitances)
+    for (const auto& [name, summary] : pins) {
+      const auto& charge = summary.charge;
+      if (!charge.complete)
+        continue;
+      auto split = name.rfind('.');
+      for (bool rising : {true, false}) {
+        double half = rising ? charge.riseHalf : charge.fallHalf;
+        double full = rising ? charge.riseFull : charge.fallFull;
+        capacitanceTable.addRow({corner, name.substr(0, split), name.substr(split + 1), rising ? "rise" : "fall",
+                                 summary.halfSwing ? "half_swing" : "full_swing",
+                                 check::CheckCsv::number(summary.halfSwing ? half : full), check::CheckCsv::number(half),
+                                 check::CheckCsv::number(full), check::CheckCsv::number(summary.slews.of(!rising)),
+                                 check::CheckCsv::number(rising ? charge.riseDelay : charge.fallDelay)});
+      }
+    }
+  capacitanceTable.write(tables / ("capacitance_" + request_.label + ".csv"));
   return outcome;
 }
 

@@ -10,6 +10,8 @@
 #include <vector>
 
 #include "measure/Characteriser.h"
+#include "measure/DriverShapeTable.h"
+#include "measure/PinCapacitanceMeter.h"
 #include "measure/SlewPilot.h"
 #include "tavlo/RunConfig.h"
 
@@ -33,11 +35,23 @@ struct CornerOutcome {
   std::vector<std::pair<std::string, std::string>> cellsLeftOut;  // cell, reason
 };
 
+// One pin at one corner, and which of its values the Liberty holds
+struct CapacitanceSummary {
+  measure::PinCharge charge;
+  bool halfSwing = false;    // the Liberty holds the half-swing values; otherwise the full-swing ones
+  measure::Fo4Slews slews;   // the corner's FO4 slews, whose other edge drives the driver's input
+};
+
 struct LibraryOutcome {
   std::string library;
   std::vector<CornerOutcome> corners;
   std::vector<ArcSummary> arcs;
-  std::map<std::string, std::map<std::string, measure::PinCapacitance>> capacitances;  // corner, cell.pin
+  std::map<std::string, std::map<std::string, CapacitanceSummary>> capacitances;  // corner, cell.pin
+  std::vector<measure::DriverCorner> drivers;             // the corners that the kit does not ship
+  int driverDecks = 0;
+  int capacitanceDecks = 0;
+  int capacitancePoints = 0;
+  int capacitanceRetries = 0;
   std::map<std::string, measure::PilotSlews> pilotSlews;  // by condition and supply
   std::map<std::string, double> slewScales;               // by corner
   measure::RunCounts counts;

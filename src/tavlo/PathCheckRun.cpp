@@ -8,6 +8,7 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <optional>
 
 #include "check/CheckCsv.h"
 #include "check/PathDeck.h"
@@ -18,7 +19,9 @@
 #include "check/TimedPath.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "kit/KitLocation.h"
 #include "measure/Corner.h"
+#include "measure/DriverShapeTable.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
 #include "tavlo/WrittenLibraries.h"
@@ -34,7 +37,7 @@ constexpr const char* kDesignLibrary = "sky130_fd_sc_hd";  // the library whose 
 constexpr const char* kScript = "sta/path_delay.tcl";
 constexpr const char* kTemplate = "templates/timed_path.sp";
 
-// Transient window: the input ramp and four times the slower STA delay, so that an ngspice delay of four
+// Transient window: the input edge and four times the slower STA delay, so that an ngspice delay of four
 // times the STA one still ends inside it. Largest step: a fiftieth of the mean STA stage delay.
 constexpr double kWindowFactor = 4;
 constexpr double kStepsPerStage = 50;
@@ -56,11 +59,14 @@ struct CheckedRow {
   const PathCase* origin = nullptr;
 };
 
-// One library's design, its Verilog file and its cells' netlists
+// One library's design, its Verilog file, its cells' netlists and its driver table
 struct LibraryDesign {
   check::StructuralDesign design;
   fs::path verilog;
   std::map<std::string, check::CellNetlist> netlists;
+  kit::KitLocation location;
+  std::optional<std::vector<measure::DriverCorner>> drivers;
+  std::string driverProblem;  // why the driver table could not be read
 };
 
 std::string percent(double fraction) {
@@ -79,11 +85,15 @@ bool nearlyEqual(double first, double second) {
   return std::fabs(first - second) <= 1e-9 * std::max(std::fabs(first), std::fabs(second));
 }
 
-// The design in the library's cell names, written for OpenSTA, with the netlists that its decks included
+// The design in the library's cell names, written for OpenSTA, with the netlists that its decks included and
+// the driver table, which only the corners that the kit does not ship need
 LibraryDesign prepareLibrary(const check::StructuralDesign& design, const check::WrittenLibrary& library,
                              const fs::path& runFolder) {
   LibraryDesign prepared{design.withLibrary(kDesignLibrary, library.kitLibrary),
                          runFolder / "checks" / "paths" / (library.label + ".v"),
+                         {},
+                         kit::KitLocation::find(library.kitLibrary),
+                         std::nullopt,
                          {}};
   writeTextFile(prepared.verilog, prepared.design.text());
   for (const auto& cell : prepared.design.cells()) {
@@ -94,7 +104,21 @@ LibraryDesign prepareLibrary(const check::StructuralDesign& design, const check:
     netlist::SpiceLibrary spice(file->second);
     prepared.netlists[cell] = {run::SpiceRunner::includePath(file->second, runFolder / "work"), spice.subcircuit(cell).ports};
   }
+  try {
+    prepared.drivers = measure::DriverShapeTable::read(runFolder / "tables" / ("driver_" + library.label + ".csv"));
+  } catch (const std::exception& error) {
+    prepared.driverProblem = error.what();
+  }
   return prepared;
+}
+
+// The kit's ramp where the kit ships the corner, and the library's FO4 driver waveform elsewhere
+deck::DriverWaveform cornerWaveform(const LibraryDesign& prepared, const std::string& corner) {
+  if (prepared.location.shipsCorner(corner))
+    return deck::DriverWaveform::ramp();
+  if (!prepared.drivers)
+    throw Error("the driver table could not be read: " + prepared.driverProblem);
+  return measure::DriverShapeTable::findCorner(*prepared.drivers, corner).waveform();
 }
 
 // OpenSTA at one corner, then the ngspice deck of the same path at the same point
@@ -108,8 +132,9 @@ PathCase timeCorner(const fs::path& root, const fs::path& runFolder, const check
     throw Error(corner.liberty.filename().string() + " gives " + formatNumber(liberty.voltage()) + " V and " +
                 formatNumber(liberty.temperature()) + " C, not the corner's");
   check::TimedPath path(prepared.design, liberty.cells());
+  auto waveform = cornerWaveform(prepared, corner.name);
 
-  // OpenSTA
+  // OpenSTA, with the same slew for both edges
   check::StaPathRequest request;
   request.script = root / kScript;
   request.liberty = corner.liberty;
@@ -117,7 +142,8 @@ PathCase timeCorner(const fs::path& root, const fs::path& runFolder, const check
   request.top = prepared.design.name();
   request.input = path.input();
   request.output = path.output();
-  request.inputSlew = liberty.inputSlew() / liberty.timeScale();
+  request.inputSlewRise = liberty.inputSlew() / liberty.timeScale();
+  request.inputSlewFall = request.inputSlewRise;
   request.outputLoad = liberty.outputLoad() / liberty.capacitanceScale();
   request.log = runFolder / "checks" / "paths" / (library.label + "_" + corner.name + ".sta.txt");
   auto sta = check::StaPathReport::run(request);
@@ -131,15 +157,16 @@ PathCase timeCorner(const fs::path& root, const fs::path& runFolder, const check
                   " input is not the one that the Liberty arcs give");
   }
 
-  // ngspice deck
-  double ramp = std::max(deck::rampDuration(liberty.inputSlew(), liberty.thresholds(), true),
-                         deck::rampDuration(liberty.inputSlew(), liberty.thresholds(), false));
+  // ngspice deck, whose input is the corner's driver waveform at OpenSTA's slew
+  double edgeDuration = std::max(waveform.edge(liberty.inputSlew(), liberty.thresholds(), true).duration,
+                                 waveform.edge(liberty.inputSlew(), liberty.thresholds(), false).duration);
   check::PathStimulus stimulus;
   stimulus.slew = liberty.inputSlew();
   stimulus.load = liberty.outputLoad();
-  stimulus.start = 0.1 * ramp;
-  stimulus.stop = stimulus.start + ramp + kWindowFactor * std::max(sta.rise.delay, sta.fall.delay);
+  stimulus.start = 0.1 * edgeDuration;
+  stimulus.stop = stimulus.start + edgeDuration + kWindowFactor * std::max(sta.rise.delay, sta.fall.delay);
   stimulus.maxStep = std::min(sta.rise.delay, sta.fall.delay) / double(path.stages().size()) / kStepsPerStage;
+  stimulus.waveform = waveform;
   check::PathCircuit circuit{library.models, named.modelSection(), named.temperature, named.voltage};
   std::string name = "paths_" + library.label + "_" + corner.name;
   check::PathDeck deck(name, prepared.design, path, prepared.netlists);

@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "common/TextFile.h"
+#include "deck/DriverShape.h"
 
 namespace tavlo {
 
@@ -65,14 +66,44 @@ std::string writeRunReport(const std::string& runName, const std::vector<Library
            << fixed(result.worstCentreRatio, 2) << " | " << result.worstCentre << " | " << outcome << " |\n";
     }
 
-    text << "\nInput pin capacitance, as charge over swing at the grid's middle slew and load, is given in the "
-         << "following table.\n\n";
-    text << "| Corner | Pin | Rise | Fall |\n|---|---|---|---|\n";
+    if (!library.drivers.empty()) {
+      text << "\nAt the corners that the kit does not ship, every input edge of the NLDM and capacitance decks is the "
+           << "library's FO4 driver shape, measured in " << library.driverDecks << " driver decks. The shapes are "
+           << "given in the following table as the time at which the edge reaches each share of its swing, counted "
+           << "from its 50% point in units of its own 20% to 80% time, with that time.\n\n";
+      text << "| Corner | Edge | 20% to 80% | 1% | 5% | 95% | 99% |\n|---|---|---|---|---|---|---|\n";
+      for (const auto& driver : library.drivers)
+        for (bool rising : {true, false}) {
+          auto shape = driver.waveform().shape(rising);
+          const auto& levels = deck::DriverShape::levels();
+          auto at = [&](double level) {
+            for (size_t index = 0; index < levels.size(); ++index)
+              if (levels[index] == level)
+                return fixed(shape.times()[index], 3);
+            return std::string("none");
+          };
+          text << "| " << driver.corner << " | " << (rising ? "rise" : "fall") << " | "
+               << engineering((rising ? driver.rise : driver.fall).transition, "s") << " | " << at(0.01) << " | "
+               << at(0.05) << " | " << at(0.95) << " | " << at(0.99) << " |\n";
+        }
+    }
+
+    text << "\nInput pin capacitance was measured with the pin driven by the library's inv_1, whose own input is the "
+         << "corner's driver waveform at the corner's FO4 slew, in " << library.capacitanceDecks << " decks with "
+         << library.capacitancePoints << " transients (" << library.capacitanceRetries << " retried). Half swing is "
+         << "the charge until the pin crosses 50% over half the swing, written at the corners with the FO4 driver "
+         << "shape. Full swing is the whole charge over the swing, written at the corners with the kit's ramp and "
+         << "used for switching energy everywhere. The values are given in the following table.\n\n";
+    text << "| Corner | Pin | Written | Rise, half | Fall, half | Rise, full | Fall, full |\n"
+         << "|---|---|---|---|---|---|---|\n";
     for (const auto& [corner, pins] : library.capacitances)
-      for (const auto& [pin, capacitance] : pins)
-        text << "| " << corner << " | " << pin << " | "
-             << (capacitance.complete ? engineering(capacitance.rise * 1e15, "fF") : "failed") << " | "
-             << (capacitance.complete ? engineering(capacitance.fall * 1e15, "fF") : "failed") << " |\n";
+      for (const auto& [pin, summary] : pins) {
+        const auto& charge = summary.charge;
+        auto value = [&](double farads) { return charge.complete ? engineering(farads * 1e15, "fF") : "failed"; };
+        text << "| " << corner << " | " << pin << " | " << (summary.halfSwing ? "half swing" : "full swing") << " | "
+             << value(charge.riseHalf) << " | " << value(charge.fallHalf) << " | " << value(charge.riseFull) << " | "
+             << value(charge.fallFull) << " |\n";
+      }
 
     text << "\nThe written files are listed in the following table.\n\n";
     text << "| Corner | File | Cells | Left out |\n|---|---|---|---|\n";

@@ -10,6 +10,7 @@
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "run/SpiceRunner.h"
+#include "tavlo/CapacitanceCheckRun.h"
 #include "tavlo/ChainCheckRun.h"
 #include "tavlo/LibraryRun.h"
 #include "tavlo/CycleCheckRun.h"
@@ -63,6 +64,25 @@ int cycleCommand(const std::filesystem::path& configPath, int workers) {
   return 0;
 }
 
+// Driver shapes, tables, pin capacitance and Liberty of the run's libraries, or of one library by label
+int nldmCommand(const std::filesystem::path& configPath, const std::string& label, int workers) {
+  std::filesystem::path root = std::filesystem::current_path();
+  auto config = tavlo::RunConfig::read(configPath);
+  if (!label.empty())
+    config.findLibrary(label);
+  tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
+  std::vector<tavlo::LibraryOutcome> outcomes;
+  for (const auto& library : config.libraries)
+    if (!library.cells.empty() && (label.empty() || library.label == label))
+      outcomes.push_back(tavlo::LibraryRun(root, config.name, library, runner).execute());
+  std::cout << tavlo::writeRunReport(config.name, outcomes);
+  for (const auto& outcome : outcomes)
+    for (const auto& corner : outcome.corners)
+      for (const auto& [cell, reason] : corner.cellsLeftOut)
+        std::cerr << "left out of " << corner.corner << ": " << cell << ": " << reason << "\n";
+  return 0;
+}
+
 int runCommand(const std::filesystem::path& configPath, int workers) {
   std::filesystem::path root = std::filesystem::current_path();
   auto config = tavlo::RunConfig::read(configPath);
@@ -112,10 +132,17 @@ int main(int argc, char** argv) {
   std::string checkName;
   std::string checkConfigPath;
   auto* check = app.add_subcommand("check", "One of the project's own checks on a run's written libraries");
-  check->add_option("name", checkName, "mapping, paths, margins, levels, cycle, chain, step or remcirc")
+  check->add_option("name", checkName, "mapping, paths, margins, levels, cycle, chain, capacitance, step or remcirc")
       ->required()
-      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels", "cycle", "chain", "step", "remcirc"}));
+      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels", "cycle", "chain", "capacitance", "step", "remcirc"}));
   check->add_option("config", checkConfigPath, "Run configuration, runs/NAME.toml")->required();
+
+  std::string nldmConfigPath;
+  std::string nldmLibrary;
+  auto* nldmStage = app.add_subcommand("nldm", "Driver shapes, NLDM tables, pin capacitance and Liberty of a run");
+  nldmStage->add_option("config", nldmConfigPath, "Run configuration, runs/NAME.toml")->required();
+  nldmStage->add_option("--library", nldmLibrary, "Only the [[library]] of this label");
+  nldmStage->add_option("--workers", workers, "ngspice workers (default: the number of cores)");
 
   std::string marginsConfigPath;
   auto* marginsStage = app.add_subcommand("margins", "Ideal-inverter levels of a run, tables/margins.csv");
@@ -136,6 +163,8 @@ int main(int argc, char** argv) {
   try {
     if (run->parsed())
       return runCommand(configPath, workers);
+    if (nldmStage->parsed())
+      return nldmCommand(nldmConfigPath, nldmLibrary, workers);
     if (marginsStage->parsed())
       return marginsCommand(marginsConfigPath, workers);
     if (failuresStage->parsed())
@@ -159,6 +188,8 @@ int main(int argc, char** argv) {
         return tavlo::runRemcircCheck(root, config);
       if (checkName == "chain")
         return tavlo::runChainCheck(root, config);
+      if (checkName == "capacitance")
+        return tavlo::runCapacitanceCheck(root, config);
       return tavlo::runLevelsCheck(root, config);
     }
   } catch (const tavlo::Error& error) {

@@ -363,6 +363,129 @@ TEST(LibertyHeaderTest, ParsesUnits) {
   EXPECT_THROW(LibertyHeader::parseUnit("1Gs", "s"), Error);
 }
 
+// Driver waveforms of the hand case, in picoseconds
+
+const std::string waveformTemplate = "  lu_table_template (driver_waveform_template) {\n"
+                                     "    variable_1 : input_net_transition ;\n"
+                                     "    variable_2 : normalized_voltage ;\n"
+                                     "    index_1 (\"1, 2\") ;\n"
+                                     "    index_2 (\"1, 2\") ;\n"
+                                     "  }\n";
+
+const std::string risingWaveform = "  normalized_driver_waveform (driver_waveform_template) {\n"
+                                   "    index_1 (\"10, 100\") ;\n"
+                                   "    index_2 (\"0, 0.25, 1\") ;\n"
+                                   "    driver_waveform_name : \"demo_rise\" ;\n"
+                                   "    values (\"0, 4, 20\", \\\n"
+                                   "            \"0, 35, 150\") ;\n"
+                                   "  }\n";
+
+const std::string fallingWaveform = "  normalized_driver_waveform (driver_waveform_template) {\n"
+                                    "    driver_waveform_name : demo_fall ;\n"
+                                    "    index_1 (\"20\") ;\n"
+                                    "    index_2 (\"0, 0.5, 0.75, 1\") ;\n"
+                                    "    values (\"0, 12, 19, 30\") ;\n"
+                                    "  }\n";
+
+// The hand case with the template and both groups before its voltage map, and the inverter naming them
+std::string waveformText(const std::string& rising = risingWaveform) {
+  std::string text = replaced(smallText(), "  voltage_map (VPWR, 0.5) ;",
+                              waveformTemplate + rising + fallingWaveform + "  voltage_map (VPWR, 0.5) ;");
+  return replaced(text, "    cell_footprint : \"demo__inv\" ;\n",
+                  "    cell_footprint : \"demo__inv\" ;\n"
+                  "    driver_waveform_fall : \"demo_fall\" ;\n"
+                  "    driver_waveform_rise : \"demo_rise\" ;\n");
+}
+
+TEST(LibertyHeaderTest, ReadsDriverWaveforms) {
+  auto library = readCase(waveformText());
+  auto header = LibertyHeader::read(*library);
+  ASSERT_EQ(header.driverWaveforms().size(), 2u);
+
+  // Rows and indices in seconds, levels as written
+  const auto& rise = header.findDriverWaveform("demo_rise");
+  EXPECT_EQ(rise.name, "demo_rise");
+  EXPECT_EQ(rise.templateName, "driver_waveform_template");
+  ASSERT_EQ(rise.slews.size(), 2u);
+  expectClose(rise.slews[0], 10e-12);
+  expectClose(rise.slews[1], 100e-12);
+  EXPECT_EQ(rise.levels, (std::vector<double>{0, 0.25, 1}));
+  ASSERT_EQ(rise.times.size(), 6u);
+  EXPECT_EQ(rise.times[0], 0);
+  expectClose(rise.times[1], 4e-12);
+  expectClose(rise.times[2], 20e-12);
+  EXPECT_EQ(rise.times[3], 0);
+  expectClose(rise.times[4], 35e-12);
+  expectClose(rise.times[5], 150e-12);
+
+  const auto& fall = header.findDriverWaveform("demo_fall");
+  ASSERT_EQ(fall.slews.size(), 1u);
+  expectClose(fall.slews[0], 20e-12);
+  EXPECT_EQ(fall.levels, (std::vector<double>{0, 0.5, 0.75, 1}));
+  ASSERT_EQ(fall.times.size(), 4u);
+  expectClose(fall.times[2], 19e-12);
+  expectClose(fall.times[3], 30e-12);
+  EXPECT_THROW(header.findDriverWaveform("ramp"), LibertyError);
+
+  // The template stays an ordinary template; the hand case without groups has none
+  EXPECT_EQ(header.findTableTemplate("driver_waveform_template").variables,
+            (std::vector<std::string>{"input_net_transition", "normalized_voltage"}));
+  EXPECT_TRUE(LibertyHeader::read(*readCase(smallText())).driverWaveforms().empty());
+}
+
+TEST(LibertyHeaderTest, RejectsGarbledDriverWaveform) {
+  const std::string rows = "\"0, 4, 20\", \\\n            \"0, 35, 150\"";
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {"no index_1", withoutLine(risingWaveform, "index_1")},
+      {"no index_2", withoutLine(risingWaveform, "index_2")},
+      {"no name", withoutLine(risingWaveform, "driver_waveform_name")},
+      {"empty name", replaced(risingWaveform, "\"demo_rise\"", "\"\"")},
+      {"name given twice",
+       replaced(risingWaveform, "    index_1", "    driver_waveform_name : x ;\n    index_1")},
+      {"no values", replaced(risingWaveform, "    values (" + rows + ") ;\n", "")},
+      {"row one short", replaced(risingWaveform, rows, "\"0, 4, 20\", \"0, 35\"")},
+      {"row one over", replaced(risingWaveform, rows, "\"0, 4, 20\", \"0, 35, 150, 160\"")},
+      {"ragged rows of the right count", replaced(risingWaveform, rows, "\"0, 4\", \"20, 0, 35, 150\"")},
+      {"one row short", replaced(risingWaveform, rows, "\"0, 4, 20\"")},
+      {"one row over", replaced(risingWaveform, rows, rows + ", \"0, 40, 160\"")},
+      {"rows in one string", replaced(risingWaveform, rows, "\"0, 4, 20, 0, 35, 150\"")},
+      {"garbled time", replaced(risingWaveform, "\"0, 35, 150\"", "\"0, 35x, 150\"")},
+      {"time repeated", replaced(risingWaveform, "\"0, 35, 150\"", "\"0, 35, 35\"")},
+      {"time falling", replaced(risingWaveform, "\"0, 4, 20\"", "\"4, 0, 20\"")},
+      {"slews unordered", replaced(risingWaveform, "\"10, 100\"", "\"100, 10\"")},
+      {"slews repeated", replaced(risingWaveform, "\"10, 100\"", "\"10, 10\"")},
+      {"zero slew", replaced(risingWaveform, "\"10, 100\"", "\"0, 100\"")},
+      {"levels unordered", replaced(risingWaveform, "\"0, 0.25, 1\"", "\"0, 1, 0.25\"")},
+      {"levels from above 0", replaced(risingWaveform, "\"0, 0.25, 1\"", "\"0.01, 0.25, 1\"")},
+      {"levels short of 1", replaced(risingWaveform, "\"0, 0.25, 1\"", "\"0, 0.25, 0.99\"")},
+      {"levels past 1", replaced(risingWaveform, "\"0, 0.25, 1\"", "\"0, 0.25, 1.01\"")},
+      {"simple index", replaced(risingWaveform, "index_1 (\"10, 100\")", "index_1 : 10")},
+      {"unknown template", replaced(risingWaveform, "(driver_waveform_template)", "(del_1_7_7)")},
+      {"template of delays", replaced(risingWaveform, "(driver_waveform_template)", "(delay_2x3)")},
+      {"two names", replaced(risingWaveform, "(driver_waveform_template)",
+                             "(driver_waveform_template, driver_waveform_template)")},
+      {"unexpected attribute",
+       replaced(risingWaveform, "    index_1", "    index_3 (\"1, 2\") ;\n    index_1")},
+      {"unexpected group", replaced(risingWaveform, "    index_1", "    values (x) {\n    }\n    index_1")},
+      {"name of the other group", replaced(risingWaveform, "\"demo_rise\"", "\"demo_fall\"")},
+  };
+  for (const auto& [name, rising] : cases) {
+    SCOPED_TRACE(name);
+    auto library = readCase(waveformText(rising));
+    EXPECT_THROW(LibertyHeader::read(*library), LibertyError);
+  }
+
+  // A template with other variables
+  auto library = readCase(replaced(waveformText(), "variable_2 : normalized_voltage", "variable_2 : time"));
+  EXPECT_THROW(LibertyHeader::read(*library), LibertyError);
+
+  // The accepted side: one row of two levels from 0 to 1, and times one step apart
+  std::string accepted = replaced(risingWaveform, "\"10, 100\"", "\"10\"");
+  accepted = replaced(accepted, "\"0, 0.25, 1\"", "\"0, 1\"");
+  accepted = replaced(accepted, rows, "\"0, 1e-9\"");
+  EXPECT_NO_THROW(LibertyHeader::read(*readCase(waveformText(accepted))));
+}
+
 // Cells of the hand case
 
 class SmallCellTest : public ::testing::Test {
@@ -490,6 +613,32 @@ TEST_F(SmallCellTest, ReadsLatchConstraints) {
   expectClose(fall->index1[1], 70e-12);
 }
 
+TEST_F(SmallCellTest, ReadsDriverWaveformNames) {
+  auto cell = readText(waveformText(), "demo__inv_1");
+  EXPECT_EQ(cell.driverWaveformRise(), "demo_rise");
+  EXPECT_EQ(cell.driverWaveformFall(), "demo_fall");
+  auto latch = readText(waveformText(), "demo__latch_1");
+  EXPECT_EQ(latch.driverWaveformRise(), "");
+  EXPECT_EQ(latch.driverWaveformFall(), "");
+}
+
+TEST_F(SmallCellTest, RejectsUnknownDriverWaveformName) {
+  const std::string text = waveformText();
+  const std::string rise = "driver_waveform_rise : \"demo_rise\"";
+  const std::string fall = "driver_waveform_fall : \"demo_fall\"";
+  EXPECT_THROW(readText(replaced(text, rise, "driver_waveform_rise : \"nokit\""), "demo__inv_1"), LibertyError);
+  EXPECT_THROW(readText(replaced(text, fall, "driver_waveform_fall : \"ramp\""), "demo__inv_1"), LibertyError);
+  EXPECT_THROW(readText(replaced(text, fall, "driver_waveform_fall : \"\""), "demo__inv_1"), LibertyError);
+  EXPECT_THROW(readText(replaced(text, fall, fall + " ;\n    driver_waveform_fall : \"demo_rise\""), "demo__inv_1"),
+               LibertyError);
+
+  // Names in a library without groups
+  const std::string footprint = "    cell_footprint : \"demo__inv\" ;\n";
+  const std::string named =
+      replaced(smallText(), footprint, footprint + "    driver_waveform_rise : \"ramp\" ;\n");
+  EXPECT_THROW(readText(named, "demo__inv_1"), LibertyError);
+}
+
 TEST_F(SmallCellTest, RejectsMissingCell) {
   EXPECT_THROW(KitCell::readCell(*library_, "demo__nand2_1", *header_), LibertyError);
 }
@@ -579,6 +728,31 @@ TEST_F(KitLibertyTest, HdHeader) {
   EXPECT_FALSE(header.voltageMap().empty());
 }
 
+// The kit's straight ramp: every row runs over slew / 0.6 from 0, to the rounding of the file
+TEST_F(KitLibertyTest, HdRampWaveform) {
+  const auto& library = hdLibrary();
+  auto header = LibertyHeader::read(library);
+  ASSERT_EQ(header.driverWaveforms().size(), 1u);
+  const auto& ramp = header.findDriverWaveform("ramp");
+  EXPECT_EQ(ramp.templateName, "driver_waveform_template");
+  ASSERT_EQ(ramp.slews.size(), 8u);
+  expectClose(ramp.slews.front(), 0.01e-9);
+  expectClose(ramp.slews.back(), 1.5e-9);
+  EXPECT_EQ(ramp.levels, (std::vector<double>{0, 0.5, 1}));
+  ASSERT_EQ(ramp.times.size(), 24u);
+  for (std::size_t row = 0; row < ramp.slews.size(); ++row) {
+    SCOPED_TRACE(row);
+    const double duration = ramp.slews[row] / 0.6;
+    EXPECT_EQ(ramp.times[3 * row], 0);
+    EXPECT_NEAR(ramp.times[3 * row + 1], duration / 2, 1e-5 * duration);
+    EXPECT_NEAR(ramp.times[3 * row + 2], duration, 1e-5 * duration);
+  }
+
+  auto cell = KitCell::readCell(library, "sky130_fd_sc_hd__inv_1", header);
+  EXPECT_EQ(cell.driverWaveformRise(), "ramp");
+  EXPECT_EQ(cell.driverWaveformFall(), "ramp");
+}
+
 TEST_F(KitLibertyTest, HdInverterIndices) {
   const auto& library = hdLibrary();
   auto header = LibertyHeader::read(library);
@@ -650,7 +824,12 @@ TEST_F(KitLibertyTest, HdllGzipHeader) {
   EXPECT_DOUBLE_EQ(header.units().timeScale, 1e-9);
   EXPECT_DOUBLE_EQ(header.units().capacitanceScale, 1e-12);
 
+  // No driver waveform in the hdll file
+  EXPECT_TRUE(header.driverWaveforms().empty());
+
   auto cell = KitCell::readCell(*library, "sky130_fd_sc_hdll__inv_1", header);
+  EXPECT_EQ(cell.driverWaveformRise(), "");
+  EXPECT_EQ(cell.driverWaveformFall(), "");
   const KitTable* rise = cell.requirePin("Y").timings.at(0).findTable("cell_rise");
   ASSERT_NE(rise, nullptr);
   EXPECT_EQ(rise->values.size(), rise->index1.size() * rise->index2.size());

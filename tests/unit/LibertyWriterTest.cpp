@@ -18,9 +18,14 @@
 
 #include <gtest/gtest.h>
 
+#include "MadeUpDriverShapes.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "kit/KitCell.h"
+#include "kit/LibertyHeader.h"
+#include "kit/LibertyReader.h"
 #include "liberty/LibertyWriter.h"
+#include "measure/DriverWaveformGroups.h"
 
 namespace tavlo::liberty {
 namespace {
@@ -111,6 +116,37 @@ Library makeLibrary() {
   nand.pins = {makeInput("A", 1.7e-15, 1.9e-15), makeInput("B", 1.6e-15, 1.8e-15), nandOutput};
 
   library.cells = {inverter, nand};
+  return library;
+}
+
+// The test library with a kit library's FO4 groups, which every cell names
+const std::vector<double> waveformSlews = {1.0e-11, 5.0e-11, 2.5e-10};
+
+Library makeShapedLibrary(const std::string& kitLibrary, double slewDerate) {
+  Library library = makeLibrary();
+  library.slewDerate = slewDerate;
+  const std::string rise = measure::DriverWaveformGroups::shapedName(kitLibrary, true);
+  const std::string fall = measure::DriverWaveformGroups::shapedName(kitLibrary, false);
+  library.driverWaveforms = {
+      measure::DriverWaveformGroups::shaped(rise, test::madeUpRisingShape(), waveformSlews, slewDerate),
+      measure::DriverWaveformGroups::shaped(fall, test::madeUpFallingShape(), waveformSlews, slewDerate)};
+  for (Cell& cell : library.cells) {
+    cell.driverWaveformRise = rise;
+    cell.driverWaveformFall = fall;
+  }
+  return library;
+}
+
+// The test library with the kit's ramp for 20% and 80% slew thresholds, which every cell names for both edges
+Library makeRampLibrary() {
+  Library library = makeLibrary();
+  deck::Thresholds thresholds;
+  thresholds.slewLowerRise = thresholds.slewLowerFall = 0.2;
+  thresholds.slewUpperRise = thresholds.slewUpperFall = 0.8;
+  thresholds.slewDerate = library.slewDerate;
+  library.driverWaveforms = {measure::DriverWaveformGroups::ramp("ramp", waveformSlews, thresholds)};
+  for (Cell& cell : library.cells)
+    cell.driverWaveformRise = cell.driverWaveformFall = "ramp";
   return library;
 }
 
@@ -278,6 +314,48 @@ TEST_F(LibertyWriterTest, YosysReadsWithoutWarning) {
   EXPECT_EQ(listed.status, 0) << listed.output;
   EXPECT_NE(listed.output.find("Imported 2 cell types from liberty file."), std::string::npos)
       << listed.output;
+}
+
+// Libraries with driver waveforms, each in its own file
+std::vector<std::pair<std::string, Library>> waveformLibraries() {
+  return {{"hd_fo4", makeShapedLibrary("sky130_fd_sc_hd", 1.0)},
+          {"hdll_fo4", makeShapedLibrary("sky130_fd_sc_hdll", 0.75)},
+          {"ramp", makeRampLibrary()}};
+}
+
+TEST_F(LibertyWriterTest, OpenStaReadsDriverWaveformsWithoutWarning) {
+  for (const auto& [name, model] : waveformLibraries()) {
+    SCOPED_TRACE(name);
+    const fs::path library = folder_ / (name + ".lib");
+    LibertyWriter::writeFile(model, library);
+    const fs::path script = folder_ / (name + ".tcl");
+    writeTextFile(script, "read_liberty " + library.string() +
+                              "\nputs \"lib cells: [llength [get_lib_cells */*]]\"\n");
+
+    const CommandResult result = runCommand("sta -no_init -no_splash -exit '" + script.string() + "'");
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_TRUE(linesStartingWith(result.output, {"Warning", "Error"}).empty()) << result.output;
+    EXPECT_EQ(linesStartingWith(result.output, {"lib cells: 2"}).size(), 1u) << result.output;
+  }
+}
+
+TEST_F(LibertyWriterTest, YosysReadsDriverWaveformsWithoutWarning) {
+  for (const auto& [name, model] : waveformLibraries()) {
+    SCOPED_TRACE(name);
+    const fs::path library = folder_ / (name + ".lib");
+    LibertyWriter::writeFile(model, library);
+
+    const CommandResult result = runCommand("yosys -q -p 'read_liberty -lib " + library.string() + "'");
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_TRUE(linesStartingWith(result.output, {"Warning", "WARNING", "Error", "ERROR"}).empty())
+        << result.output;
+    EXPECT_EQ(result.output.find("arning"), std::string::npos) << result.output;
+
+    const CommandResult listed = runCommand("yosys -p 'read_liberty -lib " + library.string() + "'");
+    EXPECT_EQ(listed.status, 0) << listed.output;
+    EXPECT_NE(listed.output.find("Imported 2 cell types from liberty file."), std::string::npos)
+        << listed.output;
+  }
 }
 
 // Layout and units
@@ -707,6 +785,311 @@ TEST_F(LibertyWriterTest, ChecksAcceptLimits) {
   for (const auto& [name, change] : cases) {
     SCOPED_TRACE(name);
     Library library = makeLibrary();
+    change(library);
+    EXPECT_NO_THROW(LibertyWriter::write(library));
+  }
+}
+
+// Driver waveforms
+
+TEST_F(LibertyWriterTest, DriverWaveformLayout) {
+  const std::string text = LibertyWriter::write(makeShapedLibrary("sky130_fd_sc_hd", 1.0));
+
+  // Template after the table templates, groups after it and before the voltage map
+  EXPECT_EQ(groupText(text, "lu_table_template (\"driver_waveform_template\")"),
+            "lu_table_template (\"driver_waveform_template\") {\n"
+            "        variable_1 : \"input_net_transition\";\n"
+            "        variable_2 : \"normalized_voltage\";\n"
+            "        index_1(\"1, 2\");\n"
+            "        index_2(\"1, 2\");\n"
+            "    }");
+  const size_t waveformTemplate = text.find("lu_table_template (\"driver_waveform_template\")");
+  EXPECT_LT(text.find("lu_table_template (\"del_1_3_2\")"), waveformTemplate);
+  const size_t rise = text.find("normalized_driver_waveform (");
+  const size_t fall = text.find("normalized_driver_waveform (", rise + 1);
+  ASSERT_NE(fall, std::string::npos);
+  EXPECT_EQ(text.find("normalized_driver_waveform (", fall + 1), std::string::npos);
+  EXPECT_LT(waveformTemplate, rise);
+  EXPECT_LT(fall, text.find("voltage_map("));
+
+  // Indices, name, then one row per slew
+  const std::string riseGroup = groupText(text, "normalized_driver_waveform (", rise);
+  EXPECT_EQ(riseGroup.rfind("normalized_driver_waveform (\"driver_waveform_template\") {\n"
+                            "        index_1(\"0.01, 0.05, 0.25\");\n"
+                            "        index_2(\"0, 0.001, 0.002, 0.005, 0.01, ",
+                            0),
+            0u)
+      << riseGroup;
+  EXPECT_NE(riseGroup.find(" 0.998, 0.999, 1\");\n"
+                           "        driver_waveform_name : \"hd_fo4_rise\";\n"
+                           "        values(\"0, "),
+            std::string::npos)
+      << riseGroup;
+  EXPECT_NE(riseGroup.find("\", \\\n            \"0, "), std::string::npos) << riseGroup;
+  const auto rows = complexAttribute(riseGroup, "values");
+  ASSERT_EQ(rows.size(), 3u);
+  for (const auto& row : rows) {
+    ASSERT_EQ(row.size(), 35u);
+    EXPECT_EQ(row.front(), 0);
+  }
+  EXPECT_EQ(simpleAttribute(groupText(text, "normalized_driver_waveform (", fall), "driver_waveform_name"),
+            "\"hd_fo4_fall\"");
+
+  // Cells name both, falling first, after the footprint and before the pg pins
+  EXPECT_NE(cellText(text, "tavlo_test__inv")
+                .find("        cell_footprint : \"tavlo_test__inv\";\n"
+                      "        driver_waveform_fall : \"hd_fo4_fall\";\n"
+                      "        driver_waveform_rise : \"hd_fo4_rise\";\n"
+                      "        pg_pin (\"VGND\") {\n"),
+            std::string::npos);
+  EXPECT_NE(cellText(text, "tavlo_test__nand2")
+                .find("        area : 5;\n"
+                      "        driver_waveform_fall : \"hd_fo4_fall\";\n"
+                      "        driver_waveform_rise : \"hd_fo4_rise\";\n"
+                      "        pg_pin (\"VGND\") {\n"),
+            std::string::npos);
+  expectNoMachinePath(text);
+}
+
+TEST_F(LibertyWriterTest, NoDriverWaveformsNoWaveformText) {
+  const std::string text = LibertyWriter::write(makeLibrary());
+  EXPECT_EQ(text.find("driver_waveform"), std::string::npos);
+  EXPECT_EQ(text.find("normalized_voltage"), std::string::npos);
+}
+
+// Written values against the model, to ten significant digits
+void expectSameValues(const std::vector<double>& read, const std::vector<double>& written) {
+  ASSERT_EQ(read.size(), written.size());
+  for (size_t i = 0; i < read.size(); ++i)
+    EXPECT_NEAR(read[i], written[i], 1e-9 * std::fabs(written[i])) << "point " << i;
+}
+
+// Reads the written text through the kit's reader: groups, cell names and each row's 20% to 80% time
+void expectWaveformsReadBack(const Library& library, bool shaped) {
+  const std::string text = LibertyWriter::write(library);
+  const auto group = kit::LibertyReader::readText(text, "written.lib");
+  const auto header = kit::LibertyHeader::read(*group);
+  EXPECT_DOUBLE_EQ(header.slewDerate(), library.slewDerate);
+
+  ASSERT_EQ(header.driverWaveforms().size(), library.driverWaveforms.size());
+  for (const DriverWaveformGroup& written : library.driverWaveforms) {
+    SCOPED_TRACE(written.name);
+    const kit::DriverWaveformTable& read = header.findDriverWaveform(written.name);
+    EXPECT_EQ(read.templateName, "driver_waveform_template");
+    expectSameValues(read.slews, written.slews);
+    EXPECT_EQ(read.levels, written.levels);
+    expectSameValues(read.times, written.times);
+
+    const size_t columns = read.levels.size();
+    for (size_t row = 0; row < read.slews.size(); ++row) {
+      const std::vector<double> times(read.times.begin() + row * columns,
+                                      read.times.begin() + (row + 1) * columns);
+      EXPECT_EQ(times.front(), 0);
+      const double width = read.slews[row] * header.slewDerate();
+      const double span =
+          test::timeAtLevel(read.levels, times, 0.8) - test::timeAtLevel(read.levels, times, 0.2);
+      if (shaped)
+        EXPECT_NEAR(span, width, 1e-3 * width) << "row " << row;
+      else
+        EXPECT_NEAR(times.back(), width / 0.6, 1e-9 * width / 0.6) << "row " << row;
+    }
+  }
+
+  for (const Cell& cell : library.cells) {
+    const auto kitCell = kit::KitCell::readCell(*group, cell.name, header);
+    EXPECT_EQ(kitCell.driverWaveformRise(), cell.driverWaveformRise);
+    EXPECT_EQ(kitCell.driverWaveformFall(), cell.driverWaveformFall);
+  }
+}
+
+TEST_F(LibertyWriterTest, ShapedWaveformsReadBack) {
+  {
+    SCOPED_TRACE("hd");
+    const Library library = makeShapedLibrary("sky130_fd_sc_hd", 1.0);
+    EXPECT_EQ(library.driverWaveforms[0].name, "hd_fo4_rise");
+    EXPECT_EQ(library.cells[1].driverWaveformFall, "hd_fo4_fall");
+    expectWaveformsReadBack(library, true);
+  }
+  {
+    SCOPED_TRACE("hdll");
+    const Library library = makeShapedLibrary("sky130_fd_sc_hdll", 0.75);
+    EXPECT_EQ(library.driverWaveforms[1].name, "hdll_fo4_fall");
+    expectWaveformsReadBack(library, true);
+  }
+
+  // In picoseconds the same groups read back
+  Library picoseconds = makeShapedLibrary("sky130_fd_sc_hdll", 0.75);
+  picoseconds.units.time = "1ps";
+  picoseconds.units.timeScale = 1e-12;
+  const std::string text = LibertyWriter::write(picoseconds);
+  EXPECT_NE(text.find("        index_1(\"10, 50, 250\");\n        index_2(\"0, 0.001"), std::string::npos);
+  expectWaveformsReadBack(picoseconds, true);
+}
+
+TEST_F(LibertyWriterTest, RampWaveformReadsBack) {
+  const Library library = makeRampLibrary();
+  const std::string text = LibertyWriter::write(library);
+  EXPECT_EQ(groupText(text, "normalized_driver_waveform ("),
+            "normalized_driver_waveform (\"driver_waveform_template\") {\n"
+            "        index_1(\"0.01, 0.05, 0.25\");\n"
+            "        index_2(\"0, 0.5, 1\");\n"
+            "        driver_waveform_name : \"ramp\";\n"
+            "        values(\"0, 0.008333333333, 0.01666666667\", \\\n"
+            "            \"0, 0.04166666667, 0.08333333333\", \\\n"
+            "            \"0, 0.2083333333, 0.4166666667\");\n"
+            "    }");
+  EXPECT_NE(cellText(text, "tavlo_test__inv")
+                .find("        driver_waveform_fall : \"ramp\";\n"
+                      "        driver_waveform_rise : \"ramp\";\n"),
+            std::string::npos);
+  expectWaveformsReadBack(library, false);
+}
+
+TEST_F(LibertyWriterTest, NearThresholdCellWithoutRiseWritesNothing) {
+  Library library = makeShapedLibrary("sky130_fd_sc_hd", 1.0);
+  library.cells[1].driverWaveformRise.clear();
+  const fs::path path = folder_ / "tt_025C_0v40.lib";
+  try {
+    LibertyWriter::writeFile(library, path);
+    ADD_FAILURE() << "no throw";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("cell tavlo_test__nand2 has no driver_waveform_rise"),
+              std::string::npos)
+        << error.what();
+  }
+  EXPECT_FALSE(fs::exists(path));
+  EXPECT_FALSE(holdsPartialFile(folder_));
+}
+
+DriverWaveformGroup& riseGroup(Library& library) {
+  return library.driverWaveforms[0];
+}
+
+// Row 0 of the rising group: 35 levels at the slew 10 ps, so its times lie between 0 and about 41 ps
+double& riseTime(Library& library, size_t row, size_t column) {
+  return library.driverWaveforms[0].times[row * 35 + column];
+}
+
+TEST_F(LibertyWriterTest, DriverWaveformChecksThrow) {
+  const std::vector<BadModel> cases = {
+      {"empty group name", [](Library& l) { riseGroup(l).name.clear(); }, "driver waveform name '' is empty"},
+      {"repeated group name", [](Library& l) { l.driverWaveforms[1].name = "hd_fo4_rise"; },
+       "driver waveform name 'hd_fo4_rise' is empty or repeated"},
+      {"quote in group name",
+       [](Library& l) {
+         riseGroup(l).name = "hd\"rise";
+         for (Cell& cell : l.cells)
+           cell.driverWaveformRise = "hd\"rise";
+       },
+       "holds a quote"},
+      {"no slews",
+       [](Library& l) {
+         riseGroup(l).slews.clear();
+         riseGroup(l).times.clear();
+       },
+       "hd_fo4_rise index_1 is empty"},
+      {"zero slew", [](Library& l) { riseGroup(l).slews[0] = 0; },
+       "index_1 holds a slew that is not positive"},
+      {"negative slew", [](Library& l) { riseGroup(l).slews[0] = -1e-15; }, "slew that is not positive"},
+      {"repeated slew", [](Library& l) { riseGroup(l).slews[2] = riseGroup(l).slews[1]; },
+       "index_1 is not strictly increasing at point 2"},
+      {"decreasing slew", [](Library& l) { riseGroup(l).slews[0] = 6.0e-11; },
+       "index_1 is not strictly increasing at point 1"},
+      {"NaN slew", [](Library& l) { riseGroup(l).slews[1] = notANumber; }, "index_1 point 1 is not finite"},
+      {"slews equal as written",
+       [](Library& l) { riseGroup(l).slews[1] = riseGroup(l).slews[0] * (1 + 1e-12); },
+       "index_1 points 0 and 1 are equal as written"},
+      {"first level above 0", [](Library& l) { riseGroup(l).levels[0] = 0.0005; },
+       "index_2 runs from 0.0005 to 1, not from 0 to 1"},
+      {"first level below 0", [](Library& l) { riseGroup(l).levels[0] = -1e-9; }, "not from 0 to 1"},
+      {"last level below 1", [](Library& l) { riseGroup(l).levels.back() = 0.9995; },
+       "runs from 0 to 0.9995, not from 0 to 1"},
+      {"last level above 1", [](Library& l) { riseGroup(l).levels.back() = 1 + 1e-9; }, "not from 0 to 1"},
+      {"repeated level", [](Library& l) { riseGroup(l).levels[5] = riseGroup(l).levels[4]; },
+       "index_2 is not strictly increasing at point 5"},
+      {"NaN level", [](Library& l) { riseGroup(l).levels[3] = notANumber; }, "index_2 point 3 is not finite"},
+      {"row 1 not from 0", [](Library& l) { riseTime(l, 1, 0) = 1e-15; },
+       "row 1 starts at 1e-15 s, not at 0"},
+      {"row 0 from below 0", [](Library& l) { riseTime(l, 0, 0) = -1e-15; }, "row 0 starts at -1e-15 s"},
+      {"repeated time", [](Library& l) { riseTime(l, 0, 10) = riseTime(l, 0, 9); },
+       "row 0 does not rise strictly at level 0.15"},
+      {"falling time", [](Library& l) { riseTime(l, 2, 5) = riseTime(l, 2, 3); },
+       "row 2 does not rise strictly at level 0.02"},
+      {"last time below the one before", [](Library& l) { riseTime(l, 2, 34) = riseTime(l, 2, 33) * 0.999; },
+       "row 2 does not rise strictly at level 1"},
+      {"times equal as written",
+       [](Library& l) {
+         riseTime(l, 0, 1) = 1.0e-12;
+         riseTime(l, 0, 2) = 1.0000000001e-12;
+       },
+       "row 0 does not rise strictly at level 0.002"},
+      {"NaN time", [](Library& l) { riseTime(l, 1, 5) = notANumber; }, "row 1 time 5 is not finite"},
+      {"infinite time", [](Library& l) { riseTime(l, 2, 34) = infinity; }, "row 2 time 34 is not finite"},
+      {"one value short", [](Library& l) { riseGroup(l).times.pop_back(); }, "holds 104 values, not 3 x 35"},
+      {"one value over", [](Library& l) { riseGroup(l).times.push_back(1e-9); },
+       "holds 106 values, not 3 x 35"},
+      {"a row short of a level",
+       [](Library& l) {
+         riseGroup(l).levels.erase(riseGroup(l).levels.begin() + 5);
+       },
+       "holds 105 values, not 3 x 34"},
+      {"unknown rising group", [](Library& l) { l.cells[0].driverWaveformRise = "hd_fo4_ris"; },
+       "cell tavlo_test__inv driver_waveform_rise names 'hd_fo4_ris'"},
+      {"unknown falling group", [](Library& l) { l.cells[1].driverWaveformFall = "hdll_fo4_fall"; },
+       "cell tavlo_test__nand2 driver_waveform_fall names 'hdll_fo4_fall'"},
+      {"rising name on the falling edge only", [](Library& l) { l.cells[0].driverWaveformRise.clear(); },
+       "cell tavlo_test__inv has no driver_waveform_rise"},
+      {"no falling name", [](Library& l) { l.cells[1].driverWaveformFall.clear(); },
+       "cell tavlo_test__nand2 has no driver_waveform_fall"},
+      {"names without groups", [](Library& l) { l.driverWaveforms.clear(); },
+       "names 'hd_fo4_rise', which is not a driver waveform of the library"},
+      {"group dropped that a cell names", [](Library& l) { l.driverWaveforms.pop_back(); },
+       "driver_waveform_fall names 'hd_fo4_fall'"},
+  };
+
+  for (const BadModel& bad : cases) {
+    SCOPED_TRACE(bad.name);
+    Library library = makeShapedLibrary("sky130_fd_sc_hd", 1.0);
+    bad.change(library);
+    try {
+      LibertyWriter::write(library);
+      ADD_FAILURE() << "no throw";
+    } catch (const Error& error) {
+      EXPECT_NE(std::string(error.what()).find(bad.message), std::string::npos) << error.what();
+    }
+  }
+}
+
+// The accepted side of each waveform limit
+TEST_F(LibertyWriterTest, DriverWaveformChecksAcceptLimits) {
+  const std::vector<std::pair<std::string, std::function<void(Library&)>>> cases = {
+      {"times one written digit apart",
+       [](Library& l) {
+         riseTime(l, 0, 1) = 1.0e-12;
+         riseTime(l, 0, 2) = 1.000000001e-12;
+       }},
+      {"slews one written digit apart",
+       [](Library& l) { riseGroup(l).slews[1] = riseGroup(l).slews[0] * (1 + 1e-9); }},
+      {"one slew",
+       [](Library& l) {
+         riseGroup(l).slews.resize(1);
+         riseGroup(l).times.resize(35);
+       }},
+      {"two levels",
+       [](Library& l) {
+         riseGroup(l).levels = {0, 1};
+         riseGroup(l).times = {0, 1e-11, 0, 5e-11, 0, 2.5e-10};
+       }},
+      {"smallest positive slew", [](Library& l) { riseGroup(l).slews[0] = 1e-18; }},
+      {"one group for both edges and one that no cell names",
+       [](Library& l) {
+         for (Cell& cell : l.cells)
+           cell.driverWaveformFall = "hd_fo4_rise";
+       }},
+  };
+  for (const auto& [name, change] : cases) {
+    SCOPED_TRACE(name);
+    Library library = makeShapedLibrary("sky130_fd_sc_hd", 1.0);
     change(library);
     EXPECT_NO_THROW(LibertyWriter::write(library));
   }

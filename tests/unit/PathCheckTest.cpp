@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <map>
 #include <regex>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,9 @@
 #include "check/StructuralDesign.h"
 #include "check/TimedPath.h"
 #include "common/Error.h"
+#include "common/TextFile.h"
+
+#include "MadeUpDriverShapes.h"
 
 using namespace tavlo;
 using namespace tavlo::check;
@@ -48,6 +52,38 @@ StructuralDesign designWith(const std::string& body) {
 
 PathDelayRow row(const std::string& corner, double sta, double spice) {
   return {"sky130_fd_sc_hd", corner, "rise", sta, spice};
+}
+
+// The deck of the timed path with three made-up netlists, at 0.40 V with a slew derate of 0.75
+PathDeck timedPathDeck() {
+  auto design = timedPathDesign();
+  std::map<std::string, CellNetlist> netlists = {
+      {kInverter, {"../../netlists/" + kInverter + ".spice", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}}},
+      {kNand, {"../../netlists/" + kNand + ".spice", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}}},
+      {kBuffer, {"../../netlists/" + kBuffer + ".spice", {"A", "VGND", "VNB", "VPB", "VPWR", "X"}}}};
+  return PathDeck("paths_test", design, TimedPath(design, samplePins()), netlists);
+}
+
+std::string timedPathText(const PathStimulus& stimulus) {
+  deck::Thresholds thresholds{0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 0.75};
+  return timedPathDeck().text(deck::DeckTemplate::load(sourceFolder / "templates" / "timed_path.sp"),
+                              {"models.lib", "tt", 25, 0.4}, thresholds, stimulus);
+}
+
+// Time and voltage pairs of the PWL that the deck alters for one input edge
+std::vector<std::pair<double, double>> inputPwl(const std::string& text, bool inputRises) {
+  std::regex line("alter @vpath\\[pwl\\] = \\[ ([^\\]]+) \\]");
+  std::vector<std::string> lists;
+  for (auto match = std::sregex_iterator(text.begin(), text.end(), line); match != std::sregex_iterator(); ++match)
+    lists.push_back((*match)[1]);
+  if (lists.size() != 2)
+    throw Error("the deck alters the input " + std::to_string(lists.size()) + " times, not twice");
+  std::istringstream stream(lists[inputRises ? 0 : 1]);
+  std::vector<std::pair<double, double>> pairs;
+  double time = 0, volts = 0;
+  while (stream >> time >> volts)
+    pairs.emplace_back(time, volts);
+  return pairs;
 }
 
 // What sta/path_delay.tcl printed for the one-inverter case
@@ -319,6 +355,57 @@ TEST(PathDeck, TimedPathDeckText) {
   EXPECT_NE(text.find("echo \"@ deck=paths_test point=1 edge=fall delay=$&tdelay\""), std::string::npos);
   EXPECT_NE(text.find("tran 1e-08 2e-05 0 1e-08"), std::string::npos);
   EXPECT_EQ(text.find("{{"), std::string::npos);
+}
+
+// With the kit's ramp the deck is byte for byte what the deck wrote before the driver waveform came in
+// (timed_path_ramp_deck.sp), so cached results of the kit corners stay valid
+TEST(PathDeck, RampDeckIsTheTextWrittenBefore) {
+  std::string before = readTextFile(casesFolder / "timed_path_ramp_deck.sp");
+  PathStimulus stimulus{6e-7, 2e-15, 1e-7, 2e-5, 1e-8};
+  EXPECT_EQ(timedPathText(stimulus), before);
+  stimulus.waveform = deck::DriverWaveform::ramp();
+  EXPECT_EQ(timedPathText(stimulus), before);
+}
+
+// Made-up shapes at a slew of 600 ns and a derate of 0.75: 20% to 80% takes 450 ns. The rising shape
+// reaches its rail at -1.35 - 0.001 x (-1.2368 + 1.35) / 0.001 = -1.4632 slews and level 0.2 at -0.45, so
+// 20% of the swing (0.08 V) comes 1.0132 x 450 = 455.94 ns after the edge starts at 100 ns. The falling
+// shape starts at -1.25 - 0.088 = -1.338 and reaches level 0.2 at -0.55, so 0.32 V comes 0.788 x 450 =
+// 354.6 ns after the start. The rising edge ends at 2.65 + 0.001 x 264.1 = 2.9141 slews, 4.3773 slews after
+// its start.
+TEST(PathDeck, ShapedWaveformWritesTheShapeCorners) {
+  PathStimulus stimulus{6e-7, 2e-15, 1e-7, 2e-5, 1e-8};
+  stimulus.waveform = deck::DriverWaveform::shaped(test::madeUpRisingShape(), test::madeUpFallingShape());
+  std::string text = timedPathText(stimulus);
+  auto rising = inputPwl(text, true);
+  auto falling = inputPwl(text, false);
+  size_t corners = deck::DriverShape::levels().size() + 2;
+  ASSERT_EQ(rising.size(), corners + 1);
+  ASSERT_EQ(falling.size(), corners + 1);
+  auto pairAt = [](const std::vector<std::pair<double, double>>& pairs, double volts) {
+    for (const auto& pair : pairs)
+      if (std::fabs(pair.second - volts) < 1e-12)
+        return pair;
+    return std::pair<double, double>{-1, -1};
+  };
+
+  // Rails, the 20% point and the end of the rising edge
+  EXPECT_EQ(rising[0], (std::pair<double, double>{0, 0}));
+  EXPECT_EQ(rising[1], (std::pair<double, double>{1e-7, 0}));
+  EXPECT_NEAR(pairAt(rising, 0.08).first, 1e-7 + 455.94e-9, 1e-15);
+  EXPECT_NEAR(rising.back().first, 1e-7 + 4.3773 * 450e-9, 1e-15);
+  EXPECT_DOUBLE_EQ(rising.back().second, 0.4);
+  EXPECT_EQ(falling[1], (std::pair<double, double>{1e-7, 0.4}));
+  EXPECT_NEAR(pairAt(falling, 0.32).first, 1e-7 + 354.6e-9, 1e-15);
+  EXPECT_DOUBLE_EQ(falling.back().second, 0);
+
+  // Delay still runs from the input's 50% point, and the window must hold the whole shaped edge, which the
+  // ramp of 750 ns does not need
+  EXPECT_NE(text.find("meas tran tdelay trig v(in) val=0.2 rise=1 targ v(out) val=0.2 rise=1"), std::string::npos);
+  stimulus.stop = 1.5e-6;
+  EXPECT_THROW(timedPathText(stimulus), Error);
+  stimulus.waveform = deck::DriverWaveform::ramp();
+  EXPECT_NO_THROW(timedPathText(stimulus));
 }
 
 TEST(PathDeck, NetsOrPortsThatDoNotFitThrow) {

@@ -47,17 +47,19 @@ StaPathRequest oneInverterRequest(const fs::path& liberty, const fs::path& log) 
   request.top = "one_inverter";
   request.input = "in";
   request.output = "out";
-  request.inputSlew = 0.1;    // ns, index_1[1] of the case file
-  request.outputLoad = 0.005; // pF, index_2[1]
+  request.inputSlewRise = 0.1;  // ns, index_1[1] of the case file
+  request.inputSlewFall = 0.1;
+  request.outputLoad = 0.005;   // pF, index_2[1]
   request.log = log;
   return request;
 }
 
 // A project root holding the check's design, script and template, the kit's netlists cut as a run cuts
-// them, and a Liberty file of the test's choice for sky130_fd_sc_hd at tt_025C_1v80
+// them, and a Liberty file of the test's choice for sky130_fd_sc_hd at a corner, tt_025C_1v80 unless given
 class PathCheckRoot : public StaCheckRoot {
 public:
-  PathCheckRoot(const std::string& name, const fs::path& design, const fs::path& liberty)
+  PathCheckRoot(const std::string& name, const fs::path& design, const fs::path& liberty,
+                const std::string& corner = "tt_025C_1v80")
       : StaCheckRoot("paths_" + name) {
     const fs::path& root = path();
     fs::create_directories(root / "designs");
@@ -72,7 +74,7 @@ public:
     preparer.prepare(location.cellName("nand2_1"));
     preparer.prepare(location.cellName("buf_1"));
     if (!liberty.empty()) {
-      fs::path written = root / "build" / "paths_test" / "lib" / "sky130_fd_sc_hd" / "tt_025C_1v80.lib";
+      fs::path written = root / "build" / "paths_test" / "lib" / "sky130_fd_sc_hd" / (corner + ".lib");
       fs::create_directories(written.parent_path());
       fs::copy_file(liberty, written);
     }
@@ -82,7 +84,7 @@ public:
     request.name = "sky130_fd_sc_hd";
     request.label = "sky130_fd_sc_hd";
     request.cells = {"inv_1", "nand2_1", "buf_1"};
-    request.corners = {"tt_025C_1v80"};
+    request.corners = {corner};
     config().libraries.push_back(request);
   }
 
@@ -102,9 +104,10 @@ TEST(StaPathRun, OneInverterAtAGridPointIsTheTableValue) {
   TemporaryFolder folder("paths_grid");
   auto liberty = PathLiberty::read(casesFolder / "small_inverter.lib", {kInverter}, kInverter);
   auto request = oneInverterRequest(casesFolder / "small_inverter.lib", folder.path() / "sta.txt");
-  request.inputSlew = liberty.inputSlew() / liberty.timeScale();
+  request.inputSlewRise = liberty.inputSlew() / liberty.timeScale();
+  request.inputSlewFall = request.inputSlewRise;
   request.outputLoad = liberty.outputLoad() / liberty.capacitanceScale();
-  EXPECT_DOUBLE_EQ(request.inputSlew, 0.1);
+  EXPECT_DOUBLE_EQ(request.inputSlewRise, 0.1);
   EXPECT_DOUBLE_EQ(request.outputLoad, 0.005);
 
   auto report = StaPathReport::run(request);
@@ -116,6 +119,23 @@ TEST(StaPathRun, OneInverterAtAGridPointIsTheTableValue) {
   EXPECT_NEAR(report.rise.slew, 0.041e-9, 0.001 * 0.041e-9);
   EXPECT_NEAR(report.fall.slew, 0.061e-9, 0.001 * 0.061e-9);
   EXPECT_TRUE(fs::exists(folder.path() / "sta.txt"));
+}
+
+// Each input edge takes its own transition: a rising input of 0.5 ns makes the output fall in
+// cell_fall[2][1] = 0.079 ns, and a falling input of 0.01 ns makes it rise in cell_rise[0][1] = 0.045 ns.
+// Exchanged transitions would give 0.031 and 0.099 ns.
+TEST(StaPathRun, EachEdgeTakesItsOwnInputSlew) {
+  TemporaryFolder folder("paths_edge_slews");
+  auto request = oneInverterRequest(casesFolder / "small_inverter.lib", folder.path() / "sta.txt");
+  request.inputSlewRise = 0.5;
+  request.inputSlewFall = 0.01;
+  auto report = StaPathReport::run(request);
+  EXPECT_NEAR(report.rise.delay, 0.079e-9, 0.001 * 0.079e-9);
+  EXPECT_NEAR(report.fall.delay, 0.045e-9, 0.001 * 0.045e-9);
+
+  // A transition left unset cannot be timed
+  request.inputSlewFall = 0;
+  EXPECT_THROW(StaPathReport::run(request), Error);
 }
 
 // OpenSTA takes 1'b1 on a side input as logic one, so the path runs through the other input's arc, and 1'b0
@@ -234,4 +254,20 @@ TEST(PathCheckRun, LibertyFarFromTheCellFails) {
   EXPECT_EQ(csv.rfind("library,corner,edge,stages,input_slew,output_load,sta_delay,spice_delay,error_pct\n", 0), 0u);
   EXPECT_NE(csv.find("sky130_fd_sc_hd,tt_025C_1v80,rise,1,1e-10,5e-15,"), std::string::npos) << csv;
   EXPECT_NE(csv.find("sky130_fd_sc_hd,tt_025C_1v80,fall,1,1e-10,5e-15,"), std::string::npos) << csv;
+}
+
+// At a corner that the kit does not ship the deck's input is the driver waveform, which a run without its
+// driver table cannot give. chain_inverter.lib is a 0.40 V inverter file, so the check gets that far.
+TEST(PathCheckRun, MissingDriverTableFailsNearThreshold) {
+  PathCheckRoot root("no_driver", casesFolder / "one_inverter.v", fs::path(TAVLO_TEST_CASES) / "chain" /
+                     "chain_inverter.lib", "tt_025C_0v40");
+  auto [status, output] = root.check();
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(output.find("could not run: sky130_fd_sc_hd tt_025C_0v40: the driver table could not be read: "),
+            std::string::npos)
+      << output;
+  EXPECT_NE(output.find("driver_sky130_fd_sc_hd.csv"), std::string::npos) << output;
+  fs::path log = root.path() / "build" / "paths_test" / "checks" / "paths" / "sky130_fd_sc_hd_tt_025C_0v40.sta.txt";
+  EXPECT_FALSE(fs::exists(log)) << "OpenSTA ran without a driver table";
+  EXPECT_EQ(lastLine(output).rfind("PATHS FAIL: no path was timed", 0), 0u) << output;
 }

@@ -8,8 +8,12 @@ compared with the kit's own.
 This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1, and their sky130_fd_sc_hdll twins, at
 tt_025C_1v80, tt_025C_0v60 and tt_025C_0v40, and the hd pair once more from Magic-extracted netlists at tt_025C_1v80.
 It writes NLDM delay and transition tables of every arc, with every sensitising side state simulated and the slowest
-one written, and input pin capacitance. Two checks of its own judge the written models as designs use them: Yosys
-maps a small design onto every written Liberty file, and OpenSTA times a path of sixteen stages against ngspice.
+one written, and input pin capacitance. At 1.80 V, which the kit ships, every input edge is the kit's straight ramp.
+At the near-threshold corners it is the library's own FO4 driver shape, the edge of its inv_1 inside an FO4 chain,
+which the Liberty names as its normalized driver waveform, and pin capacitance is the charge that the pin draws until
+it crosses 50% of its swing, over half the swing. Four checks of its own judge the written models as designs use
+them: Yosys maps a small design onto every written Liberty file, OpenSTA times a path of sixteen stages and a
+50-stage FO4 chain against ngspice, and a second method measures every pin capacitance again.
 
 It also solves the ideal inverter of the failure criteria at every supply of the grid at 25 C and 125 C, and runs the
 failure benches without variation: inv_1, nand2_1 and dlxtn_1 of both libraries and the hd dlxtp_1, with inputs at
@@ -20,9 +24,8 @@ against a closed-form subthreshold inverter, and the levels check of the benches
 Build order step 3 has begun with the Monte Carlo chain pass. It writes its own model sections with the kit's
 mismatch and global variation both on, runs the 50-stage fanout-of-four chain of each library on every sample with
 fixed seeds, and writes the cycle time, the mean plus three sigma of the chain delay, per supply. CI runs 50 samples
-per library at 0.40 V, and runs/montecarlo.toml runs 200 at every supply of the grid. Four checks of its own stand
-behind it: the cycle time recomputed from the samples, the integration step, remcirc, and OpenSTA's delay of the
-nominal chain. The parts of the specification that are not built yet, or not met, are listed one row each in
+per library at 0.40 V, and runs/montecarlo.toml runs 200 at every supply of the grid. Three checks of its own stand
+behind it: the cycle time recomputed from the samples, the integration step and remcirc. The parts of the specification that are not built yet, or not met, are listed one row each in
 signoff/pending.
 
 ## 1. Fresh machine
@@ -36,7 +39,7 @@ runs sign-off on it.
 
 `make sample` first runs `signoff extract` on signoff/sample_hd_extracted.toml, which writes the Magic-extracted hd
 netlists into build/extracted/. `make test` runs the unit tests, the project's mapping, paths, margins, levels,
-chain, step, remcirc and cycle checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
+chain, capacitance, step, remcirc and cycle checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
 Debian packages that the build uses, calls `make test` and prints signoff/pending at its end.
 
 ## 2. Tools
@@ -82,7 +85,10 @@ The repository is laid out by stage, as the following table shows.
 ## 5. Commands
 
 `tavlo run runs/NAME.toml [--workers N]` characterises every library of a run configuration into build/NAME/:
-lib/LABEL/CORNER.lib, the cut netlists, one work folder per ngspice worker, and report.md. A library's label is its
+lib/LABEL/CORNER.lib, tables/driver_LABEL.csv (the FO4 driver shapes of the near-threshold corners),
+tables/capacitance_LABEL.csv (every pin's capacitance to its 50% point and over its full swing), the cut netlists,
+one work folder per ngspice worker, and report.md. `tavlo nldm runs/NAME.toml [--library LABEL]` runs that part
+alone, for every library or for one. A library's label is its
 name unless the configuration gives one, as the extracted hd library does. Results are cached in build/cache by a
 SHA-256 over each deck's text, the workers' .spiceinit, the ngspice version and every file the deck includes, so an
 unchanged rerun simulates nothing.
@@ -96,8 +102,6 @@ With [montecarlo] (base seed, samples, temperature, supplies and libraries), `ta
 build/NAME/models.lib and runs the chain pass into tables/cycle_LIBRARY.csv and tables/device_spread.csv, after the
 margins and before the failure benches. `tavlo cycle runs/NAME.toml` runs that pass alone.
 
-`tavlo check mapping`, `paths`, `margins`, `levels`, `chain`, `step`, `remcirc` and `cycle`, each followed by
-runs/NAME.toml, run the project's own checks on what the run wrote. Each writes its compared points to
-build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot run. The chain check exits 1 on a judged miss
-and 2 when it cannot run, since its miss stands in signoff/pending (check/chain) and `make checks` lets only that
-judged miss through while the row stands. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
+`tavlo check mapping`, `paths`, `chain`, `capacitance`, `margins`, `levels`, `step`, `remcirc` and `cycle`, each
+followed by runs/NAME.toml, run the project's own checks on what the run wrote. Each writes its compared points to
+build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot run. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
