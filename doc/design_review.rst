@@ -246,9 +246,11 @@ and stands on signoff/pending until then.
        decks, the capacitance decks and secants, the loaded chain of the chain check, the models check and two
        faults.
      - high
-     - Each new CI item is measured. The run's model library, with only the bins that the run's devices use, is
-       the next repair's.
-     - The CI time under taskset -c 0,1 in each issue's closing note.
+     - Each new CI item is measured. Every deck loads the run's model library, with only the bins that the run's
+       devices use (method, section 14), and a fault's build configures with the compile lines of the first
+       build, colour diagnostics off, so that only the patched units compile again.
+     - The CI time under taskset -c 0,1 in each issue's closing note, and the models check, which requires the
+       run's library to echo the kit library's results to the last digit.
    * - R32
      - A corner missing the chain check was to be dropped from its sign-off configuration, but the locked limits
        fix the corner, and the verdict would be SIGNOFF FAIL, or SIGNOFF OPEN with sign-off's own key.
@@ -261,5 +263,7 @@ and stands on signoff/pending until then.
      - Pruning the model library by drawn size removes the bins that the margins solver's width scan of
        pfet_01v8_hvt needs (0.42 to 1000 um, about 39.8 um at 0.40 V).
      - medium
-     - A deck whose sizes are not fixed in advance keeps every bin of its scanned device.
-     - Built with the run's model library in the next repair, where the margins stage runs on it in CI.
+     - A deck whose sizes are not fixed in advance keeps every bin of its scanned device: the margins solver uses
+       the section tt_scan, whose devices_scan.spice keeps every bin of pfet_01v8_hvt.
+     - The margins stage on the run's model library in every CI run, and RunModelsTest (a template device with a
+       parameter width is scanned and keeps every bin).

@@ -71,7 +71,8 @@ are listed in the following table.
 Every deck's text sets ``.option gmin=1e-15 method=gear chgtol=1e-18``, except that the chain template integrates
 with ``method=trap`` (section 12) and the small device decks keep the default method. The default gmin adds about
 0.4 pA to an inv_1 that leaks tens of femtoamperes at 0.40 V, and the default chgtol is larger than the charge on a
-femtofarad node at 0.40 V. The models come from the combined model library of the kit, in the corner's process section.
+femtofarad node at 0.40 V. The models come from the run's model library (section 14), in the corner's process
+section, which holds the kit's combined library with only the bins of the run's devices.
 
 Each point of a session alters the supply, the input PWL sources and the load, runs one transient, measures, echoes
 one result line and ends with ``destroy all``, so that a measurement that fails cannot leave the previous point's
@@ -90,10 +91,17 @@ thresholds, which is slew / 0.6 for the kit's 20% and 80%. At every other corner
 shape of section 13, scaled so that its 20% to 80% time is the slew times the derate. The window of a shaped edge
 counts its whole length from rail to rail where a ramp's counts the ramp.
 
-The window of a point is placed from the kit's 1.80 V table of the same arc, read at the slew divided by the corner's
-slew scale and multiplied by that scale. The transient ends three delays and transitions after the input ramp, and
-its largest step is one fiftieth of the expected transition. A point whose measurement fails is run once more with a
-window four times longer, and is a failed point after that. A failed point is never given a value. The kit's tables
+The window of a point is placed from the kit's 1.80 V table of the same arc, read at the slew divided by a slew scale
+and multiplied by that scale. The input edge starts a twentieth of its own length plus half the expected transition
+after time 0, and the largest step is one fiftieth of the expected transition, both at the corner's slew scale
+(section 5). The transient ends three delays and transitions after the input edge, taken as the longer of the
+estimates at the corner's slew scale and at the scale of the output edge alone, the pilot's slew of that edge at the
+supply over the same at 1.80 V. The inverter's two edges slow down unequally near threshold: in a sample run before this rule hdll's
+falling output slowed 143670 times at 0.40 V and its rising output 31590 times, where the mean gave 63725, and 42
+nand2_1 points with falling outputs ended before their output reached 20% and ran again. Since start and step keep
+the corner's slew scale and no window is shorter than before, the end of the window only decides whether a crossing
+is seen. A point whose measurement fails is run once more with a window four times longer, and is a failed point
+after that. A failed point is never given a value. The kit's tables
 place windows only and are never written.
 
 An empty value or a measure-failure line fails a point. Any other error line, an unparsed result line, a repeated
@@ -316,10 +324,10 @@ temperature, supplies of the grid and libraries. ``tavlo run`` runs it after the
 benches. It needs tables/margins.csv, whose VOL and VOH drive the chain's input.
 
 Models. The combined library's tt_mm section sets MC_MM_SWITCH (mismatch) and its mc section sets MC_PR_SWITCH
-(global process variation), never both. Tavlo writes build/NAME/models.lib with three sections of its own, tt_mc
-(both switches 1), tt_mc_global (MC_PR_SWITCH alone) and tt_mc_mismatch (MC_MM_SWITCH alone). Each takes the mc
-section's parameters and every file the mc section includes, which covers the continuous model files that tt_mm
-includes as well. Of tt_mm's legacy corner files, only the two files of sky130_fd_pr__special_nfet_01v8 are taken
+(global process variation), never both. The run's model library (section 14) holds three sections of Tavlo's own,
+tt_mc (both switches 1), tt_mc_global (MC_PR_SWITCH alone) and tt_mc_mismatch (MC_MM_SWITCH alone). Each takes the
+mc section's parameters and every file the mc section includes, in its order, with the run's devices in place of the
+continuous device files. Of tt_mm's legacy corner files, only the two files of sky130_fd_pr__special_nfet_01v8 are taken
 (its tt.pm3 and mismatch.corner files, which corners/tt.spice includes), since the hd latches and the converted
 hdll latch use that device and the mc section does not define it. The rest of tt_mm's legacy files define again what
 the mc section's montecarlo.spice defines. With corners/tt.spice included whole, ngspice printed 96 warnings of the
@@ -355,10 +363,82 @@ over mean.
      - 1.081
      - 1.081
 
-So nfet_01v8 and pfet_01v8_hvt receive both variations, and special_nfet_01v8 receives mismatch alone: its model
-files hold MC_MM_SWITCH terms and no MC_PR_SWITCH term, so the latches' special nfets carry no global process
-variation. The global variation of the continuous models is that of their line widths (polycd and activecd), the
-junction capacitances and the nldd, with no global threshold term for nfet_01v8 or pfet_01v8_hvt.
+So nfet_01v8 and pfet_01v8_hvt receive both variations, and special_nfet_01v8 receives mismatch alone. Its model files
+hold MC_MM_SWITCH terms and no MC_PR_SWITCH term, so the latches' special nfets carry no global process variation.
+Which global parameters vary was read from a probe deck of five seeds, 20261 to 20265, under tt_mc_global of the
+sample run's models.lib, which held the mc section's files whole. The deck prints every parameter that the mc section's files draw, after ``setseed`` and
+``mc_source``, and its on-currents equal the sample run's first five global samples. The line widths sw_polycd and
+sw_activecd vary, and they are the only varying parameters that the model text of nfet_01v8 and pfet_01v8_hvt reads.
+Their global threshold shifts (sw_vth0_sky130_fd_pr__nfet_01v8_mc and sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc) are
+constants of 0. The five junction capacitances (sw_nsd_pw_cj, sw_psd_nw_cj, sw_nw_pw_cj, sw_pw_dnw_cj and
+sw_dnw_sub_cj), sw_nldd, sw_cap_mim_ca and the resistances that the kit writes with GAUSS stayed at their
+nominal values in all five seeds. The kit writes each as its nominal plus a GAUSS term of nominal 0, such as
+GAUSS(0,0.025,1) for the capacitances and sw_nldd, and a relative spread of a zero nominal is 0 whatever the draw. The
+n-well resistor multiplier sw_nw_rs_mult is written as 1 plus EXP(AGAUSS(0,0.12,1)), so it lies near 2 in every sample
+and is 1 only without global variation. Neither device reads it. The probe's values are given in the following table,
+lengths in nm, with tt (no variation) for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - sw_polycd
+     - sw_activecd
+     - sw_nw_rs_mult
+     - sw_nldd
+     - sw_func_nsd_pw_cj
+     - sw_func_psd_nw_cj
+   * - tt
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1.0038
+   * - 20261
+     - 0.249
+     - -6.952
+     - 1.944
+     - 1
+     - 1
+     - 1.0038
+   * - 20262
+     - 1.514
+     - 4.907
+     - 1.903
+     - 1
+     - 1
+     - 1.0038
+   * - 20263
+     - -0.859
+     - -4.248
+     - 2.054
+     - 1
+     - 1
+     - 1.0038
+   * - 20264
+     - -0.815
+     - 10.388
+     - 1.912
+     - 1
+     - 1
+     - 1.0038
+   * - 20265
+     - 0.220
+     - -4.642
+     - 2.056
+     - 1
+     - 1
+     - 1.0038
+
+The junction capacitance ratio sw_func_psd_nw_cj is 1.0038 at tt as well, since the kit divides the nominal 7.408e-4
+by 7.3802e-4. The other drawn parameters (the via and contact resistances, the field oxide and local interconnect
+capacitances, the metal and MIM width offsets, sw_vth0_sky130_fd_pr__nfet_01v8_zvt and the parameters of
+critical.spice) vary, and the model text of none of the three devices reads them. Under tt_mc_mismatch every probed
+parameter takes its value without variation, and under tt_mc each equals its tt_mc_global value of the same seed. The
+global spread of nfet_01v8 and pfet_01v8_hvt therefore comes from two line widths alone and is smaller than their
+mismatch in the device-spread table (0.056 against 0.797 for nfet_01v8, 0.199 against 0.382 for pfet_01v8_hvt), so the
+spread of the chain is mostly mismatch.
 
 Samples and seeds. Sample k of a run uses seed S + k. In a deck, each sample is ``setseed S+k`` and ``mc_source``,
 which re-parses the deck and draws new values, then every supply of the pass, each as alter, tran, meas and echo,
@@ -535,4 +615,41 @@ of each slew's ramp, and every cell names it for both edges. The hdll kit's file
 the same template name in both libraries. Sign-off re-simulates each arc with the waveform that the cell names, and
 OpenSTA and Yosys read the groups without a warning. OpenSTA does not use them in NLDM delay calculation, so the
 tables carry the shape into STA.
+
+14. Model library of a run
+==========================
+
+Parsing dominates short decks. The kit's combined library defines 48 bins of nfet_01v8 and of pfet_01v8_hvt, and
+ngspice gives every instance of a device subcircuit its own copy of all of them. ``tavlo run``, and each stage command
+(``tavlo nldm``, ``margins``, ``failures``, ``cycle``, and ``tavlo models`` alone), therefore first writes the run's
+model library into build/NAME/models/ from the kit's files.
+
+The drawn sizes come from every netlist that the run's decks instantiate: each library's cells, failure cells and
+inv_1, cut from the kit or read from the given folder, the fixed devices of the ideal inverter's template and the
+device-spread devices. A size is the width of one finger (w over nf, on which BSIM4 bins) and the length, in um, the
+models' unit under the kit's scale of 1e-6. devices.spice holds each of these devices' subcircuits from the kit's
+continuous device files, with only the model cards whose lmin to lmax and wmin to wmax hold one of its sizes,
+boundaries kept, and the first definition where two files define a device. A size that no bin holds stops the run
+with the device and the size. A device that the continuous files do not define (sky130_fd_pr__special_nfet_01v8)
+comes whole from the kit's legacy files of that device, its .pm3 and mismatch .corner files. models.lib holds, per
+process of the run, the kit section's parameters and parameter files with devices.spice in place of its device files.
+Its legacy corner files, the continuous files of devices that no deck uses (bipolars, diodes, resistors, capacitors)
+and every other device are left out. The margins solver scans the width of pfet_01v8_hvt from 0.42 um to 1000 um, so
+its decks use PROCESS_scan, whose devices_scan.spice keeps every bin of that device (design review, R33). The Monte
+Carlo sections of section 12 take the mc section's includes whole and in their order, with devices.spice in place of
+the continuous device files. parameters/montecarlo.spice draws the global parameters and includes further legacy
+files. A probe that left it out, or moved it after the devices, gave sample 0 of the hd chain at 0.40 V other draws
+(a rise delay of 876.1 us against 842.9 us), so it stays where the kit puts it. Each generated file says in its first
+line that tavlo generated it and from which kit file.
+
+Decks include models.lib by a path relative to their worker folder, as they include netlists, so that a copy of the
+project reuses the cache. The cache key follows the includes into the generated files, so every deck's key covers
+their digests. Sign-off keeps simulating with the kit's own combined library.
+
+The models check (``tavlo check models``) runs a fixed set of decks twice, once on the kit's combined library and once
+on the run's: one NLDM point per cell of every library at its 0.40 V and 1.80 V corners, at the middle of the cell's
+first written cell_rise table with a ramp input, and the chain of every library of [montecarlo] with its first sample
+at the first supply, the kit's side on mc sections written from the kit's files whole. Every echoed value must be
+identical as text. The planted fault "process parameters of another section" makes the run's tt sections include
+the kit's parameters_fet_ss.spice, and the check then finds 30 of the sample's 59 echoed values different.
 

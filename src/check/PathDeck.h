@@ -24,7 +24,7 @@ struct CellNetlist {
 };
 
 struct PathCircuit {
-  std::filesystem::path models;  // the combined model library
+  std::filesystem::path models;  // a model library, the run's or the kit's combined one
   std::string section;           // tt
   double temperature = 25;       // C
   double voltage = 0;            // V

@@ -23,7 +23,7 @@ struct WrittenLibrary {
   std::vector<std::string> cells;    // full names, sky130_fd_sc_hd__inv_1
   std::vector<WrittenCorner> corners;
   std::map<std::string, std::filesystem::path> netlists;  // full cell name, the file its decks included
-  std::filesystem::path models;      // the combined model library
+  std::filesystem::path models;      // the run's model library, build/RUN/models/models.lib
 };
 
 }  // namespace tavlo::check

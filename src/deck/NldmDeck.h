@@ -14,7 +14,7 @@
 namespace tavlo::deck {
 
 struct CircuitSetting {
-  std::filesystem::path models;   // the combined model library
+  std::filesystem::path models;   // a model library, the run's or the kit's combined one
   std::string section;            // tt
   std::filesystem::path netlist;  // the cut cell netlist
   double temperature = 25;        // C

@@ -54,6 +54,31 @@ std::string CellResult::failure() const {
   return "";
 }
 
+PointWindow placeWindow(const TableModel& delayTable, const TableModel& transitionTable, double slew, double load,
+                        double slewScale, double edgeScale, double edgeDuration, double windowFactor) {
+  if (!(slewScale > 0) || !(edgeScale > 0) || !(edgeDuration > 0) || !(windowFactor >= 1))
+    throw Error("a window needs positive scales and edge length and a window factor of 1 or more");
+  double shortest = *std::min_element(transitionTable.values().begin(), transitionTable.values().end());
+  auto expectedDelay = [&](double scale) { return scale * std::fabs(delayTable.findValue(slew / scale, load)); };
+  auto expectedTransition = [&](double scale) {
+    return scale * std::max(transitionTable.findValue(slew / scale, load), shortest);
+  };
+
+  // Start and step from the mean scale
+  PointWindow window;
+  double transition = expectedTransition(slewScale);
+  window.start = 0.05 * edgeDuration + 0.5 * transition;
+  window.maxStep = transition / kStepsPerTransition;
+
+  // The end takes the longer of the mean scale's estimate and that of the output edge's own scale. The pilot
+  // inverter's two edges slow down unequally near threshold, and the mean scale read hdll's falling outputs at
+  // 0.40 V 2.25 times too fast. Start and step keep the mean scale, so the end only decides whether a crossing
+  // is seen, and no window is shorter than the mean scale alone would make it.
+  double tail = std::max(expectedDelay(slewScale) + transition, expectedDelay(edgeScale) + expectedTransition(edgeScale));
+  window.stop = window.start + windowFactor * (edgeDuration + 3 * tail);
+  return window;
+}
+
 bool Characteriser::SampleKey::operator<(const SampleKey& other) const {
   return std::tie(cell, arc, corner, state, outputRises, location) <
          std::tie(other.cell, other.arc, other.corner, other.state, other.outputRises, other.location);
@@ -107,16 +132,14 @@ deck::StimulusPoint Characteriser::stimulus(const Request& request, double windo
 
   // Window from the kit's 1.80 V tables, scaled to this corner
   const auto& kit = setup.kitArcs[arc];
-  double scale = (*corners_)[corner].slewScale;
-  const auto& delayTable = kit.tables[point.outputRises ? 0 : 1];
-  const auto& transitionTable = kit.tables[point.outputRises ? 2 : 3];
-  double shortest = *std::min_element(transitionTable.values().begin(), transitionTable.values().end());
-  double delay = scale * std::fabs(delayTable.findValue(point.slew / scale, point.load));
-  double transition = scale * std::max(transitionTable.findValue(point.slew / scale, point.load), shortest);
+  const auto& setting = (*corners_)[corner];
   double edge = point.waveform.edge(point.slew, thresholds_, point.inputRises).duration;
-  point.start = 0.05 * edge + 0.5 * transition;
-  point.stop = point.start + windowFactor * (edge + 3 * (delay + transition));
-  point.maxStep = transition / kStepsPerTransition;
+  auto window = placeWindow(kit.tables[point.outputRises ? 0 : 1], kit.tables[point.outputRises ? 2 : 3], point.slew,
+                            point.load, setting.slewScale, point.outputRises ? setting.riseScale : setting.fallScale,
+                            edge, windowFactor);
+  point.start = window.start;
+  point.stop = window.stop;
+  point.maxStep = window.maxStep;
   return point;
 }
 
@@ -180,9 +203,12 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
   tracks_.clear();
   if (corners.empty())
     throw Error("no corner to characterise");
-  for (const auto& setting : corners)
+  for (const auto& setting : corners) {
     if (setting.corner.process != corners[0].corner.process || setting.corner.temperature != corners[0].corner.temperature)
       throw Error("corners of one characterisation share process and temperature");
+    if (!(setting.slewScale > 0) || !(setting.riseScale > 0) || !(setting.fallScale > 0))
+      throw Error(setting.corner.name + ": every slew scale must be positive");
+  }
 
   // One grid planner per arc and corner
   for (size_t cell = 0; cell < cells.size(); ++cell) {

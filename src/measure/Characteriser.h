@@ -45,9 +45,24 @@ struct CellSetup {
   std::vector<KitArc> kitArcs;  // one per arc
 };
 
+// Where a point's transient starts its input edge, ends, and its largest step
+struct PointWindow {
+  double start = 0;    // s
+  double stop = 0;     // s
+  double maxStep = 0;  // s
+};
+
+// A point's window from the kit's 1.80 V delay and transition tables of its arc and output edge, read at the slew
+// divided by a scale and multiplied by it. The start and step take the corner's mean slew scale, the end the longer
+// of the estimates at the mean scale and at the output edge's own scale, after an input edge of edgeDuration.
+PointWindow placeWindow(const TableModel& delayTable, const TableModel& transitionTable, double slew, double load,
+                        double slewScale, double edgeScale, double edgeDuration, double windowFactor);
+
 struct CornerSetting {
   Corner corner;
   double slewScale = 1;
+  double riseScale = 1;  // the pilot's rising output alone, which ends the windows of rising outputs
+  double fallScale = 1;  // the same for falling outputs
   deck::DriverWaveform waveform = deck::DriverWaveform::ramp();  // every input edge of the corner
 };
 

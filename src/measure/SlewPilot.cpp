@@ -116,4 +116,20 @@ std::map<double, double> SlewPilot::scales(const std::map<double, PilotSlews>& s
   return result;
 }
 
+std::map<double, double> SlewPilot::edgeScales(const std::map<double, PilotSlews>& slews, double referenceVoltage,
+                                               bool outputRises) {
+  auto reference = slews.find(referenceVoltage);
+  if (reference == slews.end())
+    throw Error("pilot has no run at the reference supply " + formatNumber(referenceVoltage) + " V");
+  auto edgeSlew = [outputRises](const PilotSlews& measured) { return outputRises ? measured.rise : measured.fall; };
+  std::map<double, double> result;
+  for (const auto& [voltage, measured] : slews) {
+    if (!(edgeSlew(measured) > 0) || !(edgeSlew(reference->second) > 0))
+      throw Error("pilot has no positive " + std::string(outputRises ? "rising" : "falling") + " slew at " +
+                  formatNumber(voltage) + " V");
+    result[voltage] = edgeSlew(measured) / edgeSlew(reference->second);
+  }
+  return result;
+}
+
 }  // namespace tavlo::measure

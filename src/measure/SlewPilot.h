@@ -51,6 +51,10 @@ public:
   // Ratio of each supply's mean slew to the reference supply's
   static std::map<double, double> scales(const std::map<double, PilotSlews>& slews, double referenceVoltage);
 
+  // Ratio of each supply's slew of one output edge to the reference supply's
+  static std::map<double, double> edgeScales(const std::map<double, PilotSlews>& slews, double referenceVoltage,
+                                             bool outputRises);
+
 private:
   run::SpiceRunner& runner_;
   std::filesystem::path templates_;

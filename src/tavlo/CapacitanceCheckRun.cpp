@@ -29,6 +29,7 @@
 #include "measure/LogicFunction.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
+#include "tavlo/RunModelLibrary.h"
 
 namespace tavlo {
 
@@ -78,6 +79,7 @@ struct LibrarySetup {
   std::string inverter;
   std::vector<std::string> inverterPorts;
   fs::path inverterNetlist;
+  fs::path models;  // the run's model library as the decks include it
   std::optional<std::vector<measure::DriverCorner>> drivers;
   std::string driverProblem;  // why the driver table could not be read
 };
@@ -167,6 +169,7 @@ LibrarySetup prepareLibrary(const fs::path& root, const fs::path& runFolder, con
   fs::path inverterFile = netlistFile(root, runFolder, request, setup.inverter);
   setup.inverterPorts = netlist::SpiceLibrary(inverterFile).subcircuit(setup.inverter).ports;
   setup.inverterNetlist = run::SpiceRunner::includePath(inverterFile, workFolder);
+  setup.models = runModelInclude(root, runFolder.filename().string(), workFolder);
 
   // The driver table, needed only at corners that the kit does not ship
   try {
@@ -195,7 +198,7 @@ CornerCase prepareCorner(const fs::path& runFolder, const LibrarySetup& setup, c
   prepared.corner = corner;
   prepared.ships = setup.location.shipsCorner(corner);
   prepared.voltage = named.voltage;
-  prepared.setting = {setup.location.modelLibrary(), named.modelSection(), {}, named.temperature};
+  prepared.setting = {setup.models, named.modelSection(), {}, named.temperature};
   prepared.thresholds = liberty.thresholds;
   prepared.substitute = {setup.inverter, setup.inverterPorts, {"A"}, "A", "Y", setup.inverterNetlist,
                          setup.inverter, setup.inverterPorts, setup.inverterNetlist};

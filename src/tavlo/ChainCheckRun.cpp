@@ -126,7 +126,9 @@ LibraryChain prepareLibrary(const check::WrittenLibrary& library, const fs::path
     throw Error("the run did not characterise " + chain.inverter);
   chain.ports = netlist::SpiceLibrary(file->second).subcircuit(chain.inverter).ports;
   chain.netlist = run::SpiceRunner::includePath(file->second, workFolder);
-  chain.models = library.models;
+  if (!fs::is_regular_file(library.models))
+    throw Error(library.models.string() + " does not exist: the run's model library is written by tavlo run");
+  chain.models = run::SpiceRunner::includePath(library.models, workFolder);
   chain.design = check::ChainCheck::design(chain.inverter, stages);
   chain.verilog = runFolder / "checks" / "chain" / (library.label + ".v");
   writeTextFile(chain.verilog, chain.design.text());

@@ -22,6 +22,8 @@
 #include "variation/DeviceSpread.h"
 #include "variation/VariationModels.h"
 
+#include "tavlo/RunModelLibrary.h"
+
 namespace tavlo {
 
 namespace fs = std::filesystem;
@@ -86,17 +88,11 @@ std::vector<ChainPlan> planChains(const fs::path& root, const RunConfig& config,
   for (double supply : request.supplies)
     margins.find(supply, request.temperature);
 
-  // Variation models, one file for every library of the run
+  // The run's model library, whose variation sections hold the run's devices alone
   std::vector<std::unique_ptr<LibraryKit>> kits;
   for (const auto& label : request.libraries)
     kits.push_back(LibraryKit::open(config.findLibrary(label), runFolder));
-  for (const auto& kit : kits)
-    if (kit->location.modelLibrary() != kits.front()->location.modelLibrary())
-      throw Error(config.name + ": the Monte Carlo libraries do not share one model library");
-  variation::VariationModels models(kits.front()->location.modelLibrary(), "tt",
-                                    variation::VariationModels::cellLegacyDevices());
-  writeTextFile(runFolder / "models.lib", models.text());
-  auto modelsInclude = run::SpiceRunner::includePath(runFolder / "models.lib", runFolder / "work");
+  auto modelsInclude = runModelInclude(root, config.name, runFolder / "work");
 
   // Time scale of each library from the nominal pilot, then the nominal chain at each supply
   std::vector<ChainPlan> plans;
@@ -109,11 +105,12 @@ std::vector<ChainPlan> planChains(const fs::path& root, const RunConfig& config,
     plan.inverter = kit->location.cellName(kInverter);
     plan.ports = kit->ports(kInverter);
     auto netlist = kit->netlistInclude(kInverter, runFolder);
-    deck::CircuitSetting nominal{kit->location.modelLibrary(), "tt", netlist, request.temperature};
-    plan.circuit = {modelsInclude, models.sectionName(variation::Variation::Both), netlist, request.temperature};
+    deck::CircuitSetting nominal{modelsInclude, "tt", netlist, request.temperature};
+    plan.circuit = {modelsInclude, variation::VariationModels::sectionName("tt", variation::Variation::Both), netlist,
+                    request.temperature};
     plan.nominalCircuit = nominal;
     for (auto variation : {variation::Variation::Both, variation::Variation::Global, variation::Variation::Mismatch})
-      plan.sections[variation] = models.sectionName(variation);
+      plan.sections[variation] = variation::VariationModels::sectionName("tt", variation);
     measure::SlewPilot pilot(runner, root / "templates", nominal, kit->thresholds);
     auto slews = pilot.measure("chain_pilot_" + plan.library + "_" + corners[0].substr(0, corners[0].rfind('_')),
                                plan.inverter, plan.ports, request.supplies, kitLeastSlew(kit->readCell(kInverter)));
@@ -287,7 +284,7 @@ std::string cycleReportSection(const CycleOutcome& outcome, const RunConfig& con
   std::string text = "\n## " + std::to_string(number) + ". Cycle time under variation\n\n";
   text += "The chain pass ran " + std::to_string(request.samples) + " Monte Carlo samples per library, seeds " +
           std::to_string(request.seed) + " to " + std::to_string(request.seed + request.samples - 1) +
-          ", with mismatch and global variation (build/" + config.name + "/models.lib, section tt_mc). Each "
+          ", with mismatch and global variation (build/" + config.name + "/models/models.lib, section tt_mc). Each "
           "sample's chain is 50 stages of the library's inv_1, each driving three more inv_1, with the input at "
           "the ideal inverter's VOL and VOH. The chain delay is the larger of the rise and fall delays, and the "
           "cycle time is the mean plus three sample standard deviations.\n\n";
@@ -320,7 +317,7 @@ std::string cycleReportSection(const CycleOutcome& outcome, const RunConfig& con
   text += "\nThe on-current |ID| at |VGS| = |VDS| = " + formatted(outcome.deviceSupply, "%.3f") +
           " V of single devices, over " + std::to_string(kSpreadSamples) + " samples with seeds from " +
           std::to_string(request.seed) + ", is given below per variation (tables/device_spread.csv). None is the "
-          "kit's tt section. A device receives a variation when its current differs between samples.\n\n";
+          "run's tt section. A device receives a variation when its current differs between samples.\n\n";
   text += "| Device | Variation | Mean (nA) | Sigma over mean | Least (nA) | Greatest (nA) | Receives |\n";
   text += "|---|---|---|---|---|---|---|\n";
   for (const auto& row : outcome.devices)

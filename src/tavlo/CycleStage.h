@@ -32,9 +32,9 @@ struct ChainPlan {
   std::string library;                      // label
   std::string inverter;                     // sky130_fd_sc_hd__inv_1
   std::vector<std::string> ports;
-  deck::CircuitSetting circuit;             // models.lib, section tt_mc
-  deck::CircuitSetting nominalCircuit;      // the kit's combined library, section tt
-  std::map<variation::Variation, std::string> sections;  // of models.lib
+  deck::CircuitSetting circuit;             // the run's model library, section tt_mc
+  deck::CircuitSetting nominalCircuit;      // the run's model library, section tt
+  std::map<variation::Variation, std::string> sections;  // of the run's model library
   std::vector<std::string> corners;         // one per point
   std::vector<variation::ChainPoint> points;
   std::vector<ChainResult> nominal;         // the chain without variation, one per point
@@ -42,7 +42,7 @@ struct ChainPlan {
   variation::ChainDeck deck(const std::string& name) const;
 };
 
-// Writes build/RUN/models.lib and plans the chain of every library of [montecarlo]. Runs the nominal
+// Plans the chain of every library of [montecarlo] on the run's model library. Runs the nominal
 // pilots and chains, which the cache keeps. Throws without [montecarlo] or a margins row of its supplies.
 std::vector<ChainPlan> planChains(const std::filesystem::path& root, const RunConfig& config,
                                   run::SpiceRunner& runner);

@@ -35,6 +35,8 @@
 #include "variation/FailureJudge.h"
 #include "variation/PhaseSequence.h"
 
+#include "tavlo/RunModelLibrary.h"
+
 namespace tavlo {
 
 const char* const kPhaseTimeSource =
@@ -137,7 +139,8 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
       conditionRun.request = &request;
       conditionRun.conditionName = members[0].name.substr(0, members[0].name.rfind('_'));
       conditionRun.members = members;
-      conditionRun.circuit = {context->location.modelLibrary(), condition.first, inverterNetlist, condition.second};
+      conditionRun.circuit = {runModelInclude(root, config.name, runFolder / "work"), condition.first, inverterNetlist,
+                              condition.second};
       conditionRun.inverter = inverter;
       conditionRun.inverterPorts = inverterPorts;
       std::vector<double> voltages;

@@ -28,6 +28,7 @@
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
+#include "tavlo/RunModelLibrary.h"
 
 namespace tavlo {
 
@@ -178,7 +179,8 @@ LibraryOutcome LibraryRun::execute() {
   double pilotInputSlew = inverterSlews.front();
 
   for (const auto& [condition, members] : conditions) {
-    deck::CircuitSetting circuit{location.modelLibrary(), condition.first, {}, condition.second};
+    deck::CircuitSetting circuit{runModelInclude(root_, runName_, runFolder / "work"), condition.first, {},
+                                 condition.second};
     std::string conditionName = corners[members[0]].name.substr(0, corners[members[0]].name.rfind('_'));
 
     // Slew scale of each supply against the kit's nominal supply
@@ -192,6 +194,8 @@ LibraryOutcome LibraryRun::execute() {
     measure::SlewPilot pilot(runner_, root_ / "templates", pilotCircuit, thresholds);
     auto slews = pilot.measure("pilot_" + request_.label + "_" + conditionName, inverter, inverterPorts, voltages, pilotInputSlew);
     auto scales = measure::SlewPilot::scales(slews, reference);
+    auto riseScales = measure::SlewPilot::edgeScales(slews, reference, true);
+    auto fallScales = measure::SlewPilot::edgeScales(slews, reference, false);
     for (const auto& [voltage, measured] : slews)
       outcome.pilotSlews[conditionName + " " + formatNumber(voltage) + " V"] = measured;
 
@@ -216,7 +220,8 @@ LibraryOutcome LibraryRun::execute() {
     std::vector<measure::CapacitanceCorner> capacitanceCorners;
     for (size_t index : members) {
       const auto& corner = corners[index];
-      measure::CornerSetting setting{corner, scales.at(corner.voltage), deck::DriverWaveform::ramp()};
+      measure::CornerSetting setting{corner, scales.at(corner.voltage), riseScales.at(corner.voltage),
+                                     fallScales.at(corner.voltage), deck::DriverWaveform::ramp()};
       measure::Fo4Slews fo4{slews.at(corner.voltage).rise, slews.at(corner.voltage).fall};
       auto driver = drivers.find(corner.name);
       if (driver != drivers.end()) {
@@ -280,7 +285,8 @@ LibraryOutcome LibraryRun::execute() {
     library.comments.push_back("Written by tavlo from its own ngspice runs of the kit's transistor netlists.");
     library.comments.push_back("Units, thresholds, slew derate and starting grids follow the kit's " +
                                std::string(kit::KitLocation::kReferenceCorner) + " header; no table value is taken from it.");
-    library.comments.push_back("Device models: combined model library, section " + corner.process + ", " +
+    library.comments.push_back("Device models: the kit's combined model library, section " + corner.process +
+                               ", with only the bins of the run's devices (build/" + runName_ + "/models), " +
                                formatNumber(corner.temperature) + " C, " + formatNumber(corner.voltage) + " V.");
     if (!request_.netlists.empty())
       library.comments.push_back("Netlists: " + request_.netlists.string() + "/CELL.spice, included as they are.");

@@ -12,13 +12,13 @@
 #include "measure/Corner.h"
 #include "run/SpiceRunner.h"
 
+#include "tavlo/RunModelLibrary.h"
+
 namespace tavlo {
 
 namespace {
 
-// Both libraries share the ideal inverter, so the models come from either kit library
-constexpr const char* kModelLibrary = "sky130_fd_sc_hd";
-constexpr const char* kSection = "tt";
+constexpr const char* kProcess = "tt";
 
 }  // namespace
 
@@ -30,8 +30,10 @@ margins::MarginOutcome runMarginStage(const std::filesystem::path& root, const R
                                       run::SpiceRunner& runner) {
   if (!config.margins)
     throw Error(config.name + ": the run configuration has no [margins]");
-  auto location = kit::KitLocation::find(kModelLibrary);
-  margins::MarginSolver solver(runner, root / "templates", location.modelLibrary(), kSection);
+  // The run's section that keeps every bin of the scanned pfet
+  margins::MarginSolver solver(runner, root / "templates",
+                               runModelInclude(root, config.name, root / "build" / config.name / "work"),
+                               kit::RunModels::scanSection(kProcess));
   auto outcome = solver.solve("margins", config.margins->temperatures, measure::Corner::gridSupplies());
   outcome.table.write(marginTablePath(root, config));
   return outcome;

@@ -167,7 +167,10 @@ PathCase timeCorner(const fs::path& root, const fs::path& runFolder, const check
   stimulus.stop = stimulus.start + edgeDuration + kWindowFactor * std::max(sta.rise.delay, sta.fall.delay);
   stimulus.maxStep = std::min(sta.rise.delay, sta.fall.delay) / double(path.stages().size()) / kStepsPerStage;
   stimulus.waveform = waveform;
-  check::PathCircuit circuit{library.models, named.modelSection(), named.temperature, named.voltage};
+  if (!fs::is_regular_file(library.models))
+    throw Error(library.models.string() + " does not exist: the run's model library is written by tavlo run");
+  check::PathCircuit circuit{run::SpiceRunner::includePath(library.models, runFolder / "work"), named.modelSection(),
+                             named.temperature, named.voltage};
   std::string name = "paths_" + library.label + "_" + corner.name;
   check::PathDeck deck(name, prepared.design, path, prepared.netlists);
 

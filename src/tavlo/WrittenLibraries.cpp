@@ -18,7 +18,7 @@ std::vector<check::WrittenLibrary> writtenLibraries(const std::filesystem::path&
     check::WrittenLibrary library;
     library.label = request.label;
     library.kitLibrary = request.name;
-    library.models = location.modelLibrary();
+    library.models = runFolder / "models" / "models.lib";
     for (const auto& corner : request.corners)
       library.corners.push_back({corner, request.libertyFile(runFolder, corner)});
     for (const auto& shortName : request.cells) {

@@ -20,9 +20,11 @@
 #include "tavlo/LevelsCheckRun.h"
 #include "tavlo/MarginCheckRun.h"
 #include "tavlo/MarginStage.h"
+#include "tavlo/ModelsCheckRun.h"
 #include "tavlo/PathCheckRun.h"
 #include "tavlo/RemcircCheckRun.h"
 #include "tavlo/RunConfig.h"
+#include "tavlo/RunModelLibrary.h"
 #include "tavlo/StepCheckRun.h"
 #include "tavlo/RunReport.h"
 
@@ -41,6 +43,7 @@ bool marginStep(const std::filesystem::path& root, const tavlo::RunConfig& confi
 int marginsCommand(const std::filesystem::path& configPath, int workers) {
   std::filesystem::path root = std::filesystem::current_path();
   auto config = tavlo::RunConfig::read(configPath);
+  tavlo::writeRunModels(root, config);
   tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
   std::string report;
   bool solved = marginStep(root, config, runner, report, 1);
@@ -51,6 +54,7 @@ int marginsCommand(const std::filesystem::path& configPath, int workers) {
 int failuresCommand(const std::filesystem::path& configPath, int workers) {
   std::filesystem::path root = std::filesystem::current_path();
   auto config = tavlo::RunConfig::read(configPath);
+  tavlo::writeRunModels(root, config);
   tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
   std::cout << tavlo::failureReportSection(tavlo::runFailureStage(root, config, runner), 1);
   return 0;
@@ -59,6 +63,7 @@ int failuresCommand(const std::filesystem::path& configPath, int workers) {
 int cycleCommand(const std::filesystem::path& configPath, int workers) {
   std::filesystem::path root = std::filesystem::current_path();
   auto config = tavlo::RunConfig::read(configPath);
+  tavlo::writeRunModels(root, config);
   tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
   std::cout << tavlo::cycleReportSection(tavlo::runCycleStage(root, config, runner), config, 1);
   return 0;
@@ -70,6 +75,7 @@ int nldmCommand(const std::filesystem::path& configPath, const std::string& labe
   auto config = tavlo::RunConfig::read(configPath);
   if (!label.empty())
     config.findLibrary(label);
+  tavlo::writeRunModels(root, config);
   tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
   std::vector<tavlo::LibraryOutcome> outcomes;
   for (const auto& library : config.libraries)
@@ -87,6 +93,9 @@ int runCommand(const std::filesystem::path& configPath, int workers) {
   std::filesystem::path root = std::filesystem::current_path();
   auto config = tavlo::RunConfig::read(configPath);
   std::filesystem::path runFolder = root / "build" / config.name;
+
+  // The run's model library, before any deck
+  tavlo::writeRunModels(root, config);
   tavlo::run::SpiceRunner runner(runFolder / "work", root / "build" / "cache", workers);
 
   std::vector<tavlo::LibraryOutcome> outcomes;
@@ -132,10 +141,15 @@ int main(int argc, char** argv) {
   std::string checkName;
   std::string checkConfigPath;
   auto* check = app.add_subcommand("check", "One of the project's own checks on a run's written libraries");
-  check->add_option("name", checkName, "mapping, paths, margins, levels, cycle, chain, capacitance, step or remcirc")
+  check->add_option("name", checkName, "mapping, paths, margins, levels, cycle, chain, capacitance, models, step or remcirc")
       ->required()
-      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels", "cycle", "chain", "capacitance", "step", "remcirc"}));
+      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels", "cycle", "chain", "capacitance", "models", "step",
+                             "remcirc"}));
   check->add_option("config", checkConfigPath, "Run configuration, runs/NAME.toml")->required();
+
+  std::string modelsConfigPath;
+  auto* modelsStage = app.add_subcommand("models", "The run's model library, build/RUN/models/");
+  modelsStage->add_option("config", modelsConfigPath, "Run configuration, runs/NAME.toml")->required();
 
   std::string nldmConfigPath;
   std::string nldmLibrary;
@@ -163,6 +177,12 @@ int main(int argc, char** argv) {
   try {
     if (run->parsed())
       return runCommand(configPath, workers);
+    if (modelsStage->parsed()) {
+      auto config = tavlo::RunConfig::read(modelsConfigPath);
+      auto models = tavlo::writeRunModels(std::filesystem::current_path(), config);
+      std::cout << "wrote " << models.library().string() << "\n";
+      return 0;
+    }
     if (nldmStage->parsed())
       return nldmCommand(nldmConfigPath, nldmLibrary, workers);
     if (marginsStage->parsed())
@@ -190,6 +210,8 @@ int main(int argc, char** argv) {
         return tavlo::runChainCheck(root, config);
       if (checkName == "capacitance")
         return tavlo::runCapacitanceCheck(root, config);
+      if (checkName == "models")
+        return tavlo::runModelsCheck(root, config);
       return tavlo::runLevelsCheck(root, config);
     }
   } catch (const tavlo::Error& error) {

@@ -10,6 +10,7 @@
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "common/TextTools.h"
+#include "kit/ModelSection.h"
 
 namespace tavlo::variation {
 
@@ -19,71 +20,6 @@ namespace {
 
 constexpr const char* kMismatchSwitch = "MC_MM_SWITCH";
 constexpr const char* kGlobalSwitch = "MC_PR_SWITCH";
-
-struct Section {
-  std::vector<std::pair<std::string, std::string>> parameters;
-  std::vector<fs::path> includes;  // canonical
-};
-
-std::string unquoted(const std::string& text) {
-  if (text.size() >= 2 && text.front() == '"' && text.back() == '"')
-    return text.substr(1, text.size() - 2);
-  return text;
-}
-
-// The included file of an .include card, resolved against the including file's folder
-fs::path includedFile(const std::vector<std::string>& words, const fs::path& including, const std::string& line) {
-  if (words.size() != 2)
-    throw Error(including.string() + ": garbled include card: " + line);
-  fs::path file = unquoted(words[1]);
-  if (file.is_relative())
-    file = including.parent_path() / file;
-  if (!fs::exists(file))
-    throw Error(including.string() + " includes " + file.string() + ", which does not exist");
-  return fs::canonical(file);
-}
-
-// One .lib NAME ... .endl section of the kit's model library
-Section readSection(const std::string& text, const fs::path& library, const std::string& name) {
-  Section section;
-  bool inside = false;
-  bool found = false;
-  bool closed = false;
-  for (const auto& rawLine : splitLines(text)) {
-    auto line = trim(rawLine, " \t\r");
-    if (line.empty() || line[0] == '*')
-      continue;
-    auto words = splitWords(line);
-    auto keyword = lowerCase(words[0]);
-    if (!inside) {
-      if (keyword == ".lib" && words.size() == 2 && words[1] == name)
-        inside = found = true;
-      continue;
-    }
-    if (keyword == ".endl") {
-      if (words.size() > 2 || (words.size() == 2 && words[1] != name))
-        throw Error(library.string() + ": section " + name + " ends with " + line);
-      closed = true;
-      break;
-    }
-    if (keyword == ".param") {
-      auto assignment = line.substr(words[0].size());
-      auto equals = assignment.find('=');
-      if (equals == std::string::npos)
-        throw Error(library.string() + ": garbled parameter card in section " + name + ": " + line);
-      section.parameters.push_back({trim(assignment.substr(0, equals)), trim(assignment.substr(equals + 1))});
-    } else if (keyword == ".include" || keyword == ".inc") {
-      section.includes.push_back(includedFile(words, library, line));
-    } else {
-      throw Error(library.string() + ": card that a model section should not hold, in " + name + ": " + line);
-    }
-  }
-  if (!found)
-    throw Error(library.string() + " has no section " + name);
-  if (!closed)
-    throw Error(library.string() + ": section " + name + " has no .endl");
-  return section;
-}
 
 bool holds(const std::vector<fs::path>& files, const fs::path& file) {
   return std::find(files.begin(), files.end(), file) != files.end();
@@ -101,9 +37,8 @@ VariationModels::VariationModels(const fs::path& kitModelLibrary, const std::str
     : process_(process) {
   if (process != "tt")
     throw Error("the kit's mc section varies the tt process only, not " + process);
-  auto text = readTextFile(kitModelLibrary);
-  auto mismatch = readSection(text, kitModelLibrary, process + "_mm");
-  auto global = readSection(text, kitModelLibrary, "mc");
+  auto mismatch = kit::ModelSection::read(kitModelLibrary, process + "_mm");
+  auto global = kit::ModelSection::read(kitModelLibrary, "mc");
 
   // Parameters of mc, whose two switches each section sets
   parameters_ = global.parameters;
@@ -113,41 +48,25 @@ VariationModels::VariationModels(const fs::path& kitModelLibrary, const std::str
       throw Error(kitModelLibrary.string() + ": section mc does not set " + name);
   }
 
-  // Every include of mc, then what only tt_mm holds among the shared model files
+  // Every include of mc, then the files of the legacy devices that only tt_mm's own files include
   includes_ = global.includes;
   std::vector<fs::path> legacyFiles;
   for (const auto& file : mismatch.includes)
     if (!holds(includes_, file))
       legacyFiles.push_back(file);
-
-  // Legacy devices from tt_mm's own files, one include level down
-  for (const auto& device : legacyDevices) {
-    std::vector<fs::path> deviceFiles;
-    for (const auto& legacy : legacyFiles)
-      for (const auto& rawLine : splitLines(readTextFile(legacy))) {
-        auto line = trim(rawLine, " \t\r");
-        auto words = splitWords(line);
-        if (words.empty() || (lowerCase(words[0]) != ".include" && lowerCase(words[0]) != ".inc"))
-          continue;
-        auto file = includedFile(words, legacy, line);
-        if (file.filename().string().rfind(device + "__", 0) == 0 && !holds(deviceFiles, file))
-          deviceFiles.push_back(file);
-      }
-    if (deviceFiles.empty())
-      throw Error(kitModelLibrary.string() + ": no legacy file of section " + process + "_mm defines " + device);
-    for (const auto& file : deviceFiles)
+  for (const auto& device : legacyDevices)
+    for (const auto& file : kit::findLegacyDeviceFiles(legacyFiles, device))
       includes_.push_back(file);
-  }
 }
 
-std::string VariationModels::sectionName(Variation variation) const {
+std::string VariationModels::sectionName(const std::string& process, Variation variation) {
   switch (variation) {
     case Variation::Both:
-      return process_ + "_mc";
+      return process + "_mc";
     case Variation::Global:
-      return process_ + "_mc_global";
+      return process + "_mc_global";
     case Variation::Mismatch:
-      return process_ + "_mc_mismatch";
+      return process + "_mc_mismatch";
   }
   throw Error("unknown variation");
 }

@@ -26,7 +26,8 @@ public:
                   const std::vector<std::string>& legacyDevices);
 
   // tt_mc, tt_mc_global, tt_mc_mismatch
-  std::string sectionName(Variation variation) const;
+  std::string sectionName(Variation variation) const { return sectionName(process_, variation); }
+  static std::string sectionName(const std::string& process, Variation variation);
 
   // Every section, each include an absolute path
   std::string text() const;

@@ -183,6 +183,7 @@ public:
     request.cells = cells;
     request.corners = {corner};
     config_.libraries.push_back(request);
+    tavlo::test::writeRunModels(root, config_);
   }
 
   // Exit status and standard output of the check

@@ -128,6 +128,7 @@ public:
     request.cells = {"inv_1"};
     request.corners = {corner};
     config().libraries.push_back(request);
+    tavlo::test::writeRunModels(path(), config());
   }
 
   // Exit status and standard output of the check on the full chain

@@ -71,7 +71,7 @@ TEST(RunConfig, TwoLibrariesWritingOneFolderThrow) {
 }
 
 TEST(RunConfig, GarbledKeysThrow) {
-  for (const std::string& extra : {"label = 3\n", "label = \"a/b\"\n", "label = \"\"\n", "netlists = 3\n",
+  for (const std::string extra : {"label = 3\n", "label = \"a/b\"\n", "label = \"\"\n", "netlists = 3\n",
                                    "netlists = \"\"\n", "cell = [\"inv_1\"]\n"}) {
     ConfigFile file("garbled", "name = \"t\"\n" + library(extra));
     EXPECT_THROW(RunConfig::read(file.path()), Error) << extra;
@@ -110,7 +110,7 @@ TEST(RunConfig, LibraryWithOnlyFailureCells) {
 }
 
 TEST(RunConfig, GarbledMarginsAndFailuresThrow) {
-  for (const std::string& extra :
+  for (const std::string extra :
        {"[margins]\ntemperatures = []\n", "[margins]\ntemperatures = [\"hot\"]\n",
         "[margins]\ntemperatures = [25]\nsupplies = [0.4]\n", "[failures]\ncorners = [\"tt_025C_0v40\"]\n",
         "[margins]\ntemperatures = [25]\n[failures]\ncorners = []\n", "margins = 3\n"}) {

@@ -12,6 +12,7 @@
 #include <gtest/gtest.h>
 
 #include "tavlo/RunConfig.h"
+#include "tavlo/RunModelLibrary.h"
 
 #include "TemporaryFolder.h"
 
@@ -43,6 +44,16 @@ private:
   TemporaryFolder folder_;
   RunConfig config_;
 };
+
+// The run's model library of a made-up root, as tavlo run writes it before any deck: the root gets the source
+// tree's ideal inverter template, whose devices the library holds too
+inline void writeRunModels(const std::filesystem::path& root, const RunConfig& config) {
+  std::filesystem::create_directories(root / "templates");
+  std::filesystem::copy_file(std::filesystem::path(TAVLO_SOURCE_DIR) / "templates" / "ideal_inverter.sp",
+                             root / "templates" / "ideal_inverter.sp",
+                             std::filesystem::copy_options::overwrite_existing);
+  tavlo::writeRunModels(root, config);
+}
 
 // The last line of a check's output
 inline std::string lastLine(const std::string& text) {

@@ -1,0 +1,3 @@
+* Made-up device file whose subcircuit never ends
+.subckt sky130_fd_pr__nfet_01v8 d g s b
+.model nmodel.0 nmos lmin = 1.5e-07 lmax = 1.8e-07 wmin = 4.2e-07 wmax = 6.5e-07

@@ -1,0 +1,2 @@
+* Made-up process parameters
+.param sw_width_offset = 0

@@ -39,7 +39,7 @@ runs sign-off on it.
 
 `make sample` first runs `signoff extract` on signoff/sample_hd_extracted.toml, which writes the Magic-extracted hd
 netlists into build/extracted/. `make test` runs the unit tests, the project's mapping, paths, margins, levels,
-chain, capacitance, step, remcirc and cycle checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
+chain, capacitance, models, step, remcirc and cycle checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
 Debian packages that the build uses, calls `make test` and prints signoff/pending at its end.
 
 ## 2. Tools
@@ -84,8 +84,10 @@ The repository is laid out by stage, as the following table shows.
 
 ## 5. Commands
 
-`tavlo run runs/NAME.toml [--workers N]` characterises every library of a run configuration into build/NAME/:
-lib/LABEL/CORNER.lib, tables/driver_LABEL.csv (the FO4 driver shapes of the near-threshold corners),
+`tavlo run runs/NAME.toml [--workers N]` characterises every library of a run configuration into build/NAME/. It
+first writes the run's model library into models/: the kit's combined library with only the model bins that the
+run's devices use, which every deck of the run then loads (`tavlo models runs/NAME.toml` writes it alone). It then
+writes lib/LABEL/CORNER.lib, tables/driver_LABEL.csv (the FO4 driver shapes of the near-threshold corners),
 tables/capacitance_LABEL.csv (every pin's capacitance to its 50% point and over its full swing), the cut netlists,
 one work folder per ngspice worker, and report.md. `tavlo nldm runs/NAME.toml [--library LABEL]` runs that part
 alone, for every library or for one. A library's label is its
@@ -99,9 +101,9 @@ tables/failures_LIBRARY.csv and failures/levels_LIBRARY.csv. `tavlo margins runs
 `tavlo failures runs/NAME.toml` run one of these stages alone, the second reading the first's table.
 
 With [montecarlo] (base seed, samples, temperature, supplies and libraries), `tavlo run` also writes
-build/NAME/models.lib and runs the chain pass into tables/cycle_LIBRARY.csv and tables/device_spread.csv, after the
+the variation sections of the run's model library and runs the chain pass into tables/cycle_LIBRARY.csv and tables/device_spread.csv, after the
 margins and before the failure benches. `tavlo cycle runs/NAME.toml` runs that pass alone.
 
-`tavlo check mapping`, `paths`, `chain`, `capacitance`, `margins`, `levels`, `step`, `remcirc` and `cycle`, each
+`tavlo check mapping`, `paths`, `chain`, `capacitance`, `models`, `margins`, `levels`, `step`, `remcirc` and `cycle`, each
 followed by runs/NAME.toml, run the project's own checks on what the run wrote. Each writes its compared points to
 build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot run. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
