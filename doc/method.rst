@@ -11,7 +11,9 @@ characterises every arc in rounds of ngspice sessions, and writes one Liberty fi
 build/RUN/lib/LABEL/CORNER.lib with a short report in build/RUN/report.md. LABEL is the library's name unless the
 configuration gives another, as it does for the extracted hd cells. Corners that share
 process and temperature share their decks, so one session sweeps supply, input slew and load for one cell and
-related pin.
+related pin. The stages of a run (the model library, a library's tables, margins, the chain pass and the failure
+benches), with the run's configuration and report, are in src/flow, and the command line and the check runners in
+src/tavlo.
 
 2. Netlists
 ===========

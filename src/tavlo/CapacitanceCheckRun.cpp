@@ -12,7 +12,7 @@
 #include <optional>
 
 #include "check/CapacitanceCheck.h"
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/QuasiStaticDeck.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
@@ -29,7 +29,7 @@
 #include "measure/LogicFunction.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/RunModelLibrary.h"
+#include "flow/RunModelLibrary.h"
 
 namespace tavlo {
 
@@ -502,7 +502,7 @@ int runCapacitanceCheck(const fs::path& root, const RunConfig& config) {
   check::CapacitanceVerdict verdict;
   try {
     verdict = check::CapacitanceCheck::judge(comparisons);
-    check::CheckCsv csv({"library", "corner", "cell", "pin", "edge", "method", "liberty_f", "reference_f", "error_pct",
+    CheckCsv csv({"library", "corner", "cell", "pin", "edge", "method", "liberty_f", "reference_f", "error_pct",
                          "bound_pct", "runs", "verdict"});
     for (const auto& row : rows) {
       const auto& comparison = row.comparison;
@@ -512,9 +512,9 @@ int runCapacitanceCheck(const fs::path& root, const RunConfig& config) {
                 << shortNumber(comparison.reference, "F") << ", error " << percent(comparison.error()) << ", bound "
                 << percent(comparison.bound()) << " (" << row.detail << ")\n";
       csv.addRow({comparison.library, comparison.corner, comparison.cell, comparison.pin, comparison.edge,
-                  check::methodName(comparison.method), check::CheckCsv::number(comparison.liberty),
-                  check::CheckCsv::number(comparison.reference), check::CheckCsv::number(100 * comparison.error()),
-                  check::CheckCsv::number(100 * comparison.bound()), std::to_string(comparison.runs),
+                  check::methodName(comparison.method), CheckCsv::number(comparison.liberty),
+                  CheckCsv::number(comparison.reference), CheckCsv::number(100 * comparison.error()),
+                  CheckCsv::number(100 * comparison.bound()), std::to_string(comparison.runs),
                   comparison.passed() ? "pass" : "fail"});
     }
     csv.write(csvFile);

@@ -11,7 +11,7 @@
 #include <optional>
 
 #include "check/ChainCheck.h"
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/LoadedChainDeck.h"
 #include "check/PathLiberty.h"
 #include "check/StaPathReport.h"
@@ -23,7 +23,7 @@
 #include "measure/DriverShapeTable.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/WrittenLibraries.h"
+#include "flow/WrittenLibraries.h"
 
 namespace tavlo {
 
@@ -360,7 +360,7 @@ int runChainCheck(const fs::path& root, const RunConfig& config, int stages) {
   check::ChainVerdict verdict;
   try {
     verdict = check::ChainCheck::judge(comparisons);
-    check::CheckCsv csv({"library", "corner", "edge", "input_slew_s", "sta_delay_s", "spice_delay_s",
+    CheckCsv csv({"library", "corner", "edge", "input_slew_s", "sta_delay_s", "spice_delay_s",
                          "delay_error_pct", "sta_slew_s", "spice_slew_s", "slew_error_pct", "bound_pct", "verdict"});
     for (const auto& comparison : comparisons) {
       std::cout << (comparison.passed() ? "PASS " : "FAIL ") << comparison.library << " " << comparison.corner
@@ -368,11 +368,11 @@ int runChainCheck(const fs::path& root, const RunConfig& config, int stages) {
                 << seconds(comparison.spiceDelay) << ", error " << percent(comparison.delayError()) << "; end slew STA "
                 << seconds(comparison.staSlew) << ", ngspice " << seconds(comparison.spiceSlew) << ", error "
                 << percent(comparison.slewError()) << " (input slew " << seconds(comparison.inputSlew) << ")\n";
-      csv.addRow({comparison.library, comparison.corner, comparison.edge, check::CheckCsv::number(comparison.inputSlew),
-                  check::CheckCsv::number(comparison.staDelay), check::CheckCsv::number(comparison.spiceDelay),
-                  check::CheckCsv::number(100 * comparison.delayError()), check::CheckCsv::number(comparison.staSlew),
-                  check::CheckCsv::number(comparison.spiceSlew), check::CheckCsv::number(100 * comparison.slewError()),
-                  check::CheckCsv::number(100 * check::ChainCheck::kBound), comparison.passed() ? "pass" : "fail"});
+      csv.addRow({comparison.library, comparison.corner, comparison.edge, CheckCsv::number(comparison.inputSlew),
+                  CheckCsv::number(comparison.staDelay), CheckCsv::number(comparison.spiceDelay),
+                  CheckCsv::number(100 * comparison.delayError()), CheckCsv::number(comparison.staSlew),
+                  CheckCsv::number(comparison.spiceSlew), CheckCsv::number(100 * comparison.slewError()),
+                  CheckCsv::number(100 * check::ChainCheck::kBound), comparison.passed() ? "pass" : "fail"});
     }
     csv.write(csvFile);
   } catch (const std::exception& error) {

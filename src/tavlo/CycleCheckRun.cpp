@@ -8,7 +8,7 @@
 #include <iostream>
 #include <string>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/CycleCheck.h"
 #include "common/Error.h"
 
@@ -54,7 +54,7 @@ int runCycleCheck(const fs::path& root, const RunConfig& config) {
     plan.seed = request.seed;
 
     // One table per library; an unread table fails the check and the others are still compared
-    check::CheckCsv csv({"library", "corner", "samples", "written_cycle_s", "recomputed_cycle_s", "error_pct",
+    CheckCsv csv({"library", "corner", "samples", "written_cycle_s", "recomputed_cycle_s", "error_pct",
                          "verdict"});
     int failed = 0;
     int unread = 0;
@@ -72,8 +72,8 @@ int runCycleCheck(const fs::path& root, const RunConfig& config) {
       int libraryFailed = 0;
       for (const auto& comparison : comparisons) {
         csv.addRow({comparison.library, comparison.corner, std::to_string(comparison.samples),
-                    check::CheckCsv::number(comparison.written), check::CheckCsv::number(comparison.recomputed),
-                    check::CheckCsv::number(100 * comparison.error), comparison.passed ? "pass" : "fail"});
+                    CheckCsv::number(comparison.written), CheckCsv::number(comparison.recomputed),
+                    CheckCsv::number(100 * comparison.error), comparison.passed ? "pass" : "fail"});
         if (!comparison.passed)
           ++libraryFailed;
       }

@@ -8,11 +8,11 @@
 #include <cstdio>
 #include <iostream>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/LevelsCheck.h"
 #include "common/Error.h"
 #include "margins/MarginTable.h"
-#include "tavlo/MarginStage.h"
+#include "flow/MarginStage.h"
 
 namespace tavlo {
 
@@ -30,7 +30,7 @@ int runLevelsCheck(const std::filesystem::path& root, const RunConfig& config) {
   try {
     auto margins = margins::MarginTable::read(marginTablePath(root, config));
     std::filesystem::path runFolder = root / "build" / config.name;
-    check::CheckCsv csv({"library", "cell", "corner", "phase", "phase_name", "pin", "logic", "level_v", "expected_v",
+    CheckCsv csv({"library", "cell", "corner", "phase", "phase_name", "pin", "logic", "level_v", "expected_v",
                          "error_v", "bound_v", "verdict"});
     int libraries = 0;
     int failed = 0;
@@ -44,9 +44,9 @@ int runLevelsCheck(const std::filesystem::path& root, const RunConfig& config) {
       for (const auto& comparison : comparisons) {
         const auto& pin = comparison.pin;
         csv.addRow({pin.library, pin.cell, pin.corner, std::to_string(pin.phase), pin.phaseName, pin.pin,
-                    pin.logic ? "1" : "0", check::CheckCsv::number(pin.level),
-                    check::CheckCsv::number(comparison.expected), check::CheckCsv::number(comparison.error),
-                    check::CheckCsv::number(check::LevelsCheck::kBound), comparison.passed ? "pass" : "fail"});
+                    pin.logic ? "1" : "0", CheckCsv::number(pin.level),
+                    CheckCsv::number(comparison.expected), CheckCsv::number(comparison.error),
+                    CheckCsv::number(check::LevelsCheck::kBound), comparison.passed ? "pass" : "fail"});
         if (!comparison.passed)
           ++libraryFailed;
       }

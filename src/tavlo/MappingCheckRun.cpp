@@ -6,10 +6,10 @@
 
 #include <iostream>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/MappingCheck.h"
 #include "common/TextFile.h"
-#include "tavlo/WrittenLibraries.h"
+#include "flow/WrittenLibraries.h"
 
 namespace tavlo {
 
@@ -57,7 +57,7 @@ int runMappingCheck(const fs::path& root, const RunConfig& config) {
 
   // For each Liberty file, one count row per cell of the Liberty and per unmapped cell type, and a total
   // row with the chip area
-  check::CheckCsv csv({"library", "corner", "liberty", "cell", "count", "area", "unmapped", "warnings", "verdict",
+  CheckCsv csv({"library", "corner", "liberty", "cell", "count", "area", "unmapped", "warnings", "verdict",
                       "reason"});
   int checked = 0;
   int passed = 0;
@@ -88,7 +88,7 @@ int runMappingCheck(const fs::path& root, const RunConfig& config) {
                     warnings, verdict, reason});
       const std::string total = outcome.stat ? std::to_string(outcome.stat->cellCount) : "";
       const std::string area =
-          outcome.stat && outcome.stat->chipArea ? check::CheckCsv::number(*outcome.stat->chipArea) : "";
+          outcome.stat && outcome.stat->chipArea ? CheckCsv::number(*outcome.stat->chipArea) : "";
       csv.addRow({library.label, corner.name, liberty, "total", total, area, unmapped, warnings, verdict, reason});
     }
   }

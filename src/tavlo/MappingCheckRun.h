@@ -6,7 +6,7 @@
 
 #include <filesystem>
 
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 namespace tavlo {
 

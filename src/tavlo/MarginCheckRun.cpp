@@ -7,7 +7,7 @@
 #include <cstdio>
 #include <iostream>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/ClosedFormInverter.h"
 #include "check/MarginJudge.h"
 #include "check/SlopeFactor.h"
@@ -61,7 +61,7 @@ int runMarginCheck(const fs::path& root, const RunConfig& config) {
     auto factors = check::measureSlopeFactors(runner, deckTemplate, models, kSection, kTemperature, kSupplies);
 
     // Closed form, table and one line per supply
-    check::CheckCsv csv({"supply_v", "level", "solver_v", "closed_form_v", "ratio", "bound", "verdict"});
+    CheckCsv csv({"supply_v", "level", "solver_v", "closed_form_v", "ratio", "bound", "verdict"});
     std::vector<check::MarginLevel> allLevels;
     for (size_t index = 0; index < rows.size(); ++index) {
       const auto& row = rows[index];
@@ -71,9 +71,9 @@ int runMarginCheck(const fs::path& root, const RunConfig& config) {
       auto verdict = check::MarginJudge::judge(levels);
       for (const auto& level : levels) {
         double ratio = level.ratio();
-        csv.addRow({check::CheckCsv::number(level.voltage), level.name, check::CheckCsv::number(level.solver),
-                    check::CheckCsv::number(level.closedForm), check::CheckCsv::number(ratio),
-                    check::CheckCsv::number(check::MarginJudge::kBound),
+        csv.addRow({CheckCsv::number(level.voltage), level.name, CheckCsv::number(level.solver),
+                    CheckCsv::number(level.closedForm), CheckCsv::number(ratio),
+                    CheckCsv::number(check::MarginJudge::kBound),
                     check::MarginJudge::withinBound(ratio) ? "PASS" : "FAIL"});
       }
       std::cout << (verdict.passed ? "PASS " : "FAIL ") << fixed(row.voltage, 3) << " V " << fixed(kTemperature, 0)

@@ -8,7 +8,7 @@
 #include <iostream>
 #include <map>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/ModelsCheck.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
@@ -22,9 +22,9 @@
 #include "measure/LogicFunction.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/CycleStage.h"
-#include "tavlo/LibraryKit.h"
-#include "tavlo/RunModelLibrary.h"
+#include "flow/CycleStage.h"
+#include "flow/LibraryKit.h"
+#include "flow/RunModelLibrary.h"
 #include "variation/VariationModels.h"
 
 namespace tavlo {
@@ -189,7 +189,7 @@ int runModelsCheck(const fs::path& root, const RunConfig& config) {
 
   // Lines, table and verdict
   int differing = 0;
-  check::CheckCsv csv({"deck", "point", "field", "kit", "run", "verdict"});
+  CheckCsv csv({"deck", "point", "field", "kit", "run", "verdict"});
   for (const auto& comparison : comparisons) {
     differing += comparison.identical() ? 0 : 1;
     std::cout << (comparison.identical() ? "SAME " : "DIFF ") << comparison.deck << " point " << comparison.point

@@ -10,7 +10,7 @@
 #include <iostream>
 #include <optional>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/PathDeck.h"
 #include "check/PathJudge.h"
 #include "check/PathLiberty.h"
@@ -24,7 +24,7 @@
 #include "measure/DriverShapeTable.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/WrittenLibraries.h"
+#include "flow/WrittenLibraries.h"
 
 namespace tavlo {
 
@@ -255,7 +255,7 @@ int runPathCheck(const std::filesystem::path& root, const RunConfig& config) {
   check::PathVerdict verdict;
   try {
     verdict = check::PathJudge::judge(rows);
-    check::CheckCsv csv({"library", "corner", "edge", "stages", "input_slew", "output_load", "sta_delay",
+    CheckCsv csv({"library", "corner", "edge", "stages", "input_slew", "output_load", "sta_delay",
                          "spice_delay", "error_pct"});
     for (const auto& entry : checked) {
       const auto& row = entry.row;
@@ -265,9 +265,9 @@ int runPathCheck(const std::filesystem::path& root, const RunConfig& config) {
                 << " (slew " << shortNumber(origin.inputSlew, "s") << ", load " << shortNumber(origin.outputLoad, "F")
                 << " from " << origin.pointChoice << ", " << origin.stages << " stages)\n";
       csv.addRow({row.library, row.corner, row.edge, std::to_string(origin.stages),
-                  check::CheckCsv::number(origin.inputSlew), check::CheckCsv::number(origin.outputLoad),
-                  check::CheckCsv::number(row.staDelay), check::CheckCsv::number(row.spiceDelay),
-                  check::CheckCsv::number(100 * row.error())});
+                  CheckCsv::number(origin.inputSlew), CheckCsv::number(origin.outputLoad),
+                  CheckCsv::number(row.staDelay), CheckCsv::number(row.spiceDelay),
+                  CheckCsv::number(100 * row.error())});
     }
     csv.write(csvFile);
   } catch (const std::exception& error) {

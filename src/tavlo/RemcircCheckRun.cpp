@@ -6,13 +6,13 @@
 
 #include <iostream>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/RemcircCheck.h"
 #include "common/Error.h"
 #include "common/TextTools.h"
 #include "deck/DeckTemplate.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/CycleStage.h"
+#include "flow/CycleStage.h"
 
 namespace tavlo {
 
@@ -52,7 +52,7 @@ int runRemcircCheck(const std::filesystem::path& root, const RunConfig& config) 
     auto comparisons = check::RemcircCheck::compare(outcomes[0].result, outcomes[1].result, check::RemcircCheck::kSamples);
 
     // Table and memory
-    check::CheckCsv csv({"library", "corner", "sample", "quantity", "with_remcirc_s", "without_remcirc_s", "verdict"});
+    CheckCsv csv({"library", "corner", "sample", "quantity", "with_remcirc_s", "without_remcirc_s", "verdict"});
     int differing = 0;
     for (const auto& comparison : comparisons) {
       csv.addRow({plan.library, plan.corners.front(), comparison.sample, comparison.quantity, comparison.with,

@@ -6,13 +6,13 @@
 
 #include <iostream>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/StepCheck.h"
 #include "common/Error.h"
 #include "common/TextTools.h"
 #include "deck/DeckTemplate.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/CycleStage.h"
+#include "flow/CycleStage.h"
 
 namespace tavlo {
 
@@ -45,7 +45,7 @@ int runStepCheck(const std::filesystem::path& root, const RunConfig& config) {
     auto outcomes = runner.run(jobs, "step");
 
     // Rise, fall and the chain delay of each library
-    check::CheckCsv csv({"library", "corner", "quantity", "coarse_step_s", "fine_step_s", "coarse_s", "fine_s",
+    CheckCsv csv({"library", "corner", "quantity", "coarse_step_s", "fine_step_s", "coarse_s", "fine_s",
                          "error_pct", "bound_pct", "verdict"});
     std::vector<check::StepComparison> comparisons;
     for (size_t index = 0; index < plans.size(); ++index) {
@@ -66,10 +66,10 @@ int runStepCheck(const std::filesystem::path& root, const RunConfig& config) {
         comparisons.push_back(check::StepCheck::compare(plans[index].library, plans[index].corners.front(),
                                                         quantity, value(coarse), value(fine)));
         const auto& comparison = comparisons.back();
-        csv.addRow({comparison.library, comparison.corner, comparison.quantity, check::CheckCsv::number(coarseStep),
-                    check::CheckCsv::number(fineStep), check::CheckCsv::number(comparison.coarse),
-                    check::CheckCsv::number(comparison.fine), check::CheckCsv::number(100 * comparison.error),
-                    check::CheckCsv::number(100 * check::StepCheck::kBound), comparison.passed ? "pass" : "fail"});
+        csv.addRow({comparison.library, comparison.corner, comparison.quantity, CheckCsv::number(coarseStep),
+                    CheckCsv::number(fineStep), CheckCsv::number(comparison.coarse),
+                    CheckCsv::number(comparison.fine), CheckCsv::number(100 * comparison.error),
+                    CheckCsv::number(100 * check::StepCheck::kBound), comparison.passed ? "pass" : "fail"});
         std::cout << (comparison.passed ? "PASS " : "FAIL ") << comparison.library << " " << comparison.corner << " "
                   << comparison.quantity << ": " << formatted(1e6 * comparison.coarse, "%.6g") << " us at "
                   << formatted(1e9 * coarseStep, "%.4g") << " ns step, " << formatted(1e6 * comparison.fine, "%.6g")

@@ -265,14 +265,14 @@ std::vector<SpreadRow> DeviceSpread::rows(const std::vector<run::DeckOutcome>& o
   return list;
 }
 
-check::CheckCsv DeviceSpread::table(const std::vector<SpreadRow>& rows) {
-  check::CheckCsv csv(
+CheckCsv DeviceSpread::table(const std::vector<SpreadRow>& rows) {
+  CheckCsv csv(
       {"device", "variation", "samples", "mean_a", "sigma_a", "sigma_over_mean", "least_a", "greatest_a", "varies"});
   for (const auto& row : rows)
     csv.addRow({row.device, variationLabel(row.variation), std::to_string(row.samples),
-                check::CheckCsv::number(row.mean), check::CheckCsv::number(row.sigma),
-                check::CheckCsv::number(row.sigmaOverMean), check::CheckCsv::number(row.least),
-                check::CheckCsv::number(row.greatest), row.varies ? "yes" : "no"});
+                CheckCsv::number(row.mean), CheckCsv::number(row.sigma),
+                CheckCsv::number(row.sigmaOverMean), CheckCsv::number(row.least),
+                CheckCsv::number(row.greatest), row.varies ? "yes" : "no"});
   return csv;
 }
 

@@ -9,7 +9,7 @@
 #include <string>
 #include <vector>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "deck/DeckTemplate.h"
 #include "run/SpiceRunner.h"
 #include "variation/SamplePlan.h"
@@ -106,7 +106,7 @@ public:
   std::vector<SpreadRow> rows(const std::vector<run::DeckOutcome>& outcomes) const;
 
   // device, variation, samples, mean_a, sigma_a, sigma_over_mean, least_a, greatest_a, varies
-  static check::CheckCsv table(const std::vector<SpreadRow>& rows);
+  static CheckCsv table(const std::vector<SpreadRow>& rows);
 
 private:
   std::string devicesText() const;

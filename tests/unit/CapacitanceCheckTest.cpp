@@ -25,7 +25,7 @@
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
 #include "tavlo/CapacitanceCheckRun.h"
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 #include "StaCheckRoot.h"
 #include "TemporaryFolder.h"

@@ -26,7 +26,7 @@
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
 #include "tavlo/ChainCheckRun.h"
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 #include "MadeUpDriverShapes.h"
 #include "StaCheckRoot.h"

@@ -12,7 +12,7 @@
 
 #include <gtest/gtest.h>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "check/CycleCheck.h"
 #include "common/CsvTable.h"
 #include "common/Error.h"
@@ -60,7 +60,7 @@ CyclePlan plan() {
   return result;
 }
 
-std::string number(double value) { return check::CheckCsv::number(value); }
+std::string number(double value) { return CheckCsv::number(value); }
 
 std::string sampleLine(const std::string& corner, double supply, int sample, double rise, double fall) {
   return "sample," + corner + "," + number(supply) + ",25," + std::to_string(sample) + "," +

@@ -4,7 +4,7 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "tavlo/CycleStage.h"
+#include "flow/CycleStage.h"
 #include "variation/CycleTime.h"
 
 namespace tavlo {

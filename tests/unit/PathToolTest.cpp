@@ -21,7 +21,7 @@
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
 #include "tavlo/PathCheckRun.h"
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 #include "StaCheckRoot.h"
 

@@ -12,8 +12,8 @@
 
 #include "common/Error.h"
 #include "common/TextFile.h"
-#include "tavlo/RunConfig.h"
-#include "tavlo/WrittenLibraries.h"
+#include "flow/RunConfig.h"
+#include "flow/WrittenLibraries.h"
 
 namespace {
 

@@ -11,7 +11,7 @@
 #include "common/TextTools.h"
 #include "kit/DeviceModelFile.h"
 #include "kit/RunModels.h"
-#include "tavlo/RunModelLibrary.h"
+#include "flow/RunModelLibrary.h"
 
 #include "TemporaryFolder.h"
 

@@ -12,8 +12,8 @@
 #include "common/TextFile.h"
 #include "deck/DeckTemplate.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/LibraryKit.h"
-#include "tavlo/RunConfig.h"
+#include "flow/LibraryKit.h"
+#include "flow/RunConfig.h"
 #include "variation/ChainDeck.h"
 #include "variation/VariationModels.h"
 

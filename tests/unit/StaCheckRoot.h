@@ -11,8 +11,8 @@
 
 #include <gtest/gtest.h>
 
-#include "tavlo/RunConfig.h"
-#include "tavlo/RunModelLibrary.h"
+#include "flow/RunConfig.h"
+#include "flow/RunModelLibrary.h"
 
 #include "TemporaryFolder.h"
 

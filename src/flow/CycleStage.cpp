@@ -2,13 +2,13 @@
 // CycleStage.cpp
 // tavlo cycle: Monte Carlo chain pass and cycle time
 // ----------------------------------------------------------------------------
-#include "tavlo/CycleStage.h"
+#include "flow/CycleStage.h"
 
 #include <algorithm>
 #include <cmath>
 #include <map>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "common/TextTools.h"
@@ -16,13 +16,13 @@
 #include "margins/MarginTable.h"
 #include "measure/SlewPilot.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/LibraryKit.h"
-#include "tavlo/MarginStage.h"
-#include "tavlo/NominalChain.h"
+#include "flow/LibraryKit.h"
+#include "flow/MarginStage.h"
+#include "flow/NominalChain.h"
 #include "variation/DeviceSpread.h"
 #include "variation/VariationModels.h"
 
-#include "tavlo/RunModelLibrary.h"
+#include "flow/RunModelLibrary.h"
 
 namespace tavlo {
 
@@ -43,7 +43,7 @@ struct PendingPoint {
   variation::ChainPoint point;
 };
 
-std::string number(double value) { return check::CheckCsv::number(value); }
+std::string number(double value) { return CheckCsv::number(value); }
 
 }  // namespace
 
@@ -250,7 +250,7 @@ CycleOutcome runCycleStage(const fs::path& root, const RunConfig& config, run::S
   for (size_t plan = 0; plan < plans.size(); ++plan) {
     LibraryCycle library;
     library.library = plans[plan].library;
-    check::CheckCsv table(variation::CycleTime::tableColumns());
+    CheckCsv table(variation::CycleTime::tableColumns());
     for (size_t supply = 0; supply < plans[plan].points.size(); ++supply) {
       CycleSupply entry;
       entry.corner = plans[plan].corners[supply];

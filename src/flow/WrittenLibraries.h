@@ -8,7 +8,7 @@
 #include <vector>
 
 #include "check/WrittenLibrary.h"
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 namespace tavlo {
 

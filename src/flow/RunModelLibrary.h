@@ -8,7 +8,7 @@
 #include <string>
 
 #include "kit/RunModels.h"
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 namespace tavlo {
 

@@ -2,7 +2,7 @@
 // LibraryRun.cpp
 // One library of a run, from kit to Liberty
 // ----------------------------------------------------------------------------
-#include "tavlo/LibraryRun.h"
+#include "flow/LibraryRun.h"
 
 #include <algorithm>
 #include <cmath>
@@ -11,7 +11,7 @@
 #include <set>
 #include <tuple>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "kit/KitCell.h"
@@ -28,7 +28,7 @@
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/RunModelLibrary.h"
+#include "flow/RunModelLibrary.h"
 
 namespace tavlo {
 
@@ -423,7 +423,7 @@ LibraryOutcome LibraryRun::execute() {
   std::filesystem::path tables = runFolder / "tables";
   if (!outcome.drivers.empty())
     measure::DriverShapeTable::write(outcome.drivers, tables / ("driver_" + request_.label + ".csv"));
-  check::CheckCsv capacitanceTable({"corner", "cell", "pin", "edge", "written", "liberty_f", "half_swing_f",
+  CheckCsv capacitanceTable({"corner", "cell", "pin", "edge", "written", "liberty_f", "half_swing_f",
                                     "full_swing_f", "driver_slew_s", "delay_s"});
   for (const auto& [corner, pins] : outcome.capacitances)
     for (const auto& [name, summary] : pins) {
@@ -436,9 +436,9 @@ LibraryOutcome LibraryRun::execute() {
         double full = rising ? charge.riseFull : charge.fallFull;
         capacitanceTable.addRow({corner, name.substr(0, split), name.substr(split + 1), rising ? "rise" : "fall",
                                  summary.halfSwing ? "half_swing" : "full_swing",
-                                 check::CheckCsv::number(summary.halfSwing ? half : full), check::CheckCsv::number(half),
-                                 check::CheckCsv::number(full), check::CheckCsv::number(summary.slews.of(!rising)),
-                                 check::CheckCsv::number(rising ? charge.riseDelay : charge.fallDelay)});
+                                 CheckCsv::number(summary.halfSwing ? half : full), CheckCsv::number(half),
+                                 CheckCsv::number(full), CheckCsv::number(summary.slews.of(!rising)),
+                                 CheckCsv::number(rising ? charge.riseDelay : charge.fallDelay)});
       }
     }
   capacitanceTable.write(tables / ("capacitance_" + request_.label + ".csv"));

@@ -2,7 +2,7 @@
 // FailureStage.cpp
 // tavlo failures: nominal chain and failure benches
 // ----------------------------------------------------------------------------
-#include "tavlo/FailureStage.h"
+#include "flow/FailureStage.h"
 
 #include <algorithm>
 #include <cmath>
@@ -11,7 +11,7 @@
 #include <map>
 #include <memory>
 
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextTools.h"
 #include "common/TextFile.h"
@@ -28,14 +28,14 @@
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "tavlo/LibraryKit.h"
-#include "tavlo/MarginStage.h"
+#include "flow/LibraryKit.h"
+#include "flow/MarginStage.h"
 #include "variation/ChainDeck.h"
 #include "variation/FailureBench.h"
 #include "variation/FailureJudge.h"
 #include "variation/PhaseSequence.h"
 
-#include "tavlo/RunModelLibrary.h"
+#include "flow/RunModelLibrary.h"
 
 namespace tavlo {
 
@@ -231,24 +231,24 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
     const auto& request = *context->request;
     LibraryFailures failures;
     failures.library = request.label;
-    check::CheckCsv chainCsv({"corner", "supply_v", "temperature_c", "rise_delay_s", "fall_delay_s", "delay_s",
+    CheckCsv chainCsv({"corner", "supply_v", "temperature_c", "rise_delay_s", "fall_delay_s", "delay_s",
                               "rise_transition_s", "fall_transition_s", "window_extensions"});
-    check::CheckCsv failureCsv({"cell", "check", "corner", "supply_v", "temperature_c", "variation", "verdict",
+    CheckCsv failureCsv({"cell", "check", "corner", "supply_v", "temperature_c", "variation", "verdict",
                                 "first_failing_phase", "worst_margin_v", "worst_phase", "phase_time_s",
                                 "phase_time_from"});
-    check::CheckCsv levelCsv(levelColumns());
+    CheckCsv levelCsv(levelColumns());
 
     for (const auto& conditionRun : runs) {
       if (conditionRun.request != &request)
         continue;
       for (const auto& [index, chainResult] : conditionRun.chains) {
         failures.chains.push_back(chainResult);
-        chainCsv.addRow({chainResult.corner, check::CheckCsv::number(chainResult.voltage),
-                         check::CheckCsv::number(conditionRun.circuit.temperature),
-                         check::CheckCsv::number(chainResult.riseDelay), check::CheckCsv::number(chainResult.fallDelay),
-                         check::CheckCsv::number(chainResult.delay()),
-                         check::CheckCsv::number(chainResult.riseTransition),
-                         check::CheckCsv::number(chainResult.fallTransition), std::to_string(chainResult.extensions)});
+        chainCsv.addRow({chainResult.corner, CheckCsv::number(chainResult.voltage),
+                         CheckCsv::number(conditionRun.circuit.temperature),
+                         CheckCsv::number(chainResult.riseDelay), CheckCsv::number(chainResult.fallDelay),
+                         CheckCsv::number(chainResult.delay()),
+                         CheckCsv::number(chainResult.riseTransition),
+                         CheckCsv::number(chainResult.fallTransition), std::to_string(chainResult.extensions)});
       }
     }
 
@@ -276,9 +276,9 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
           for (const auto& pin : sequence.inputs()) {
             auto half = phaseSpec.halfLevels.find(pin);
             bool logic = half != phaseSpec.halfLevels.end() ? half->second : phaseSpec.levels.at(pin);
-            levelCsv.addRow({request.label, benchJob.cell, corner.name, check::CheckCsv::number(corner.voltage),
-                             check::CheckCsv::number(corner.temperature), std::to_string(phase), phaseSpec.name, pin,
-                             logic ? "1" : "0", check::CheckCsv::number(point.value("in_" + deck::lowerName(pin)))});
+            levelCsv.addRow({request.label, benchJob.cell, corner.name, CheckCsv::number(corner.voltage),
+                             CheckCsv::number(corner.temperature), std::to_string(phase), phaseSpec.name, pin,
+                             logic ? "1" : "0", CheckCsv::number(point.value("in_" + deck::lowerName(pin)))});
           }
         }
         for (const auto& verdict : judge.judge(sequence, levels)) {
@@ -295,10 +295,10 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
           failureRow.phaseTime = benchJob.points[index].phaseTime;
           failures.rows.push_back(failureRow);
           failureCsv.addRow({failureRow.cell, failureRow.check, failureRow.corner,
-                             check::CheckCsv::number(failureRow.voltage),
-                             check::CheckCsv::number(failureRow.temperature), "none", failureRow.passed ? "pass" : "fail",
-                             failureRow.firstFailingPhase, check::CheckCsv::number(failureRow.worstMargin),
-                             failureRow.worstPhase, check::CheckCsv::number(failureRow.phaseTime), kPhaseTimeSource});
+                             CheckCsv::number(failureRow.voltage),
+                             CheckCsv::number(failureRow.temperature), "none", failureRow.passed ? "pass" : "fail",
+                             failureRow.firstFailingPhase, CheckCsv::number(failureRow.worstMargin),
+                             failureRow.worstPhase, CheckCsv::number(failureRow.phaseTime), kPhaseTimeSource});
         }
       }
     }

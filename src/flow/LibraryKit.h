@@ -15,7 +15,7 @@
 #include "kit/LibertyHeader.h"
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 namespace tavlo {
 

@@ -2,7 +2,7 @@
 // RunConfig.cpp
 // Run configuration read from runs/NAME.toml
 // ----------------------------------------------------------------------------
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 #include <algorithm>
 #include <climits>

@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "tavlo/LibraryRun.h"
+#include "flow/LibraryRun.h"
 
 namespace tavlo {
 

@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // CheckCsv.h
-// Compared points of a check as CSV
+// Rows of a table or a check as CSV
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-namespace tavlo::check {
+namespace tavlo {
 
 // One header line and one line per row, every row as wide as the header. A field that holds a comma,
 // quote or line break is quoted, with its quotes doubled.
@@ -27,4 +27,4 @@ private:
   std::vector<std::vector<std::string>> rows_;
 };
 
-}  // namespace tavlo::check
+}  // namespace tavlo

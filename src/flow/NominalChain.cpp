@@ -2,7 +2,7 @@
 // NominalChain.cpp
 // Fanout-of-four chain without variation, one deck per supply
 // ----------------------------------------------------------------------------
-#include "tavlo/NominalChain.h"
+#include "flow/NominalChain.h"
 
 #include <algorithm>
 

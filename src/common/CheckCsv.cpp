@@ -1,8 +1,8 @@
 // ----------------------------------------------------------------------------
 // CheckCsv.cpp
-// Compared points of a check as CSV
+// Rows of a table or a check as CSV
 // ----------------------------------------------------------------------------
-#include "check/CheckCsv.h"
+#include "common/CheckCsv.h"
 
 #include <cmath>
 #include <cstdio>
@@ -10,7 +10,7 @@
 #include "common/Error.h"
 #include "common/TextFile.h"
 
-namespace tavlo::check {
+namespace tavlo {
 
 namespace {
 
@@ -64,4 +64,4 @@ std::string CheckCsv::number(double value) {
   return buffer;
 }
 
-}  // namespace tavlo::check
+}  // namespace tavlo

@@ -2,7 +2,7 @@
 // LibraryKit.cpp
 // One library's kit data and prepared netlists
 // ----------------------------------------------------------------------------
-#include "tavlo/LibraryKit.h"
+#include "flow/LibraryKit.h"
 
 #include <algorithm>
 #include <cmath>

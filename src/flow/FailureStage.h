@@ -8,8 +8,8 @@
 #include <string>
 #include <vector>
 
-#include "tavlo/NominalChain.h"
-#include "tavlo/RunConfig.h"
+#include "flow/NominalChain.h"
+#include "flow/RunConfig.h"
 
 namespace tavlo::run {
 class SpiceRunner;

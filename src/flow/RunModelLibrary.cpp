@@ -2,7 +2,7 @@
 // RunModelLibrary.cpp
 // The run's model library, written and found
 // ----------------------------------------------------------------------------
-#include "tavlo/RunModelLibrary.h"
+#include "flow/RunModelLibrary.h"
 
 #include <algorithm>
 #include <set>

@@ -2,7 +2,7 @@
 // MarginStage.cpp
 // tavlo margins: the ideal inverter of a run
 // ----------------------------------------------------------------------------
-#include "tavlo/MarginStage.h"
+#include "flow/MarginStage.h"
 
 #include <cstdio>
 
@@ -12,7 +12,7 @@
 #include "measure/Corner.h"
 #include "run/SpiceRunner.h"
 
-#include "tavlo/RunModelLibrary.h"
+#include "flow/RunModelLibrary.h"
 
 namespace tavlo {
 

@@ -8,7 +8,7 @@
 #include <string>
 
 #include "margins/MarginSolver.h"
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 namespace tavlo::run {
 class SpiceRunner;

@@ -2,7 +2,7 @@
 // RunReport.cpp
 // Short Markdown report of one run
 // ----------------------------------------------------------------------------
-#include "tavlo/RunReport.h"
+#include "flow/RunReport.h"
 
 #include <cstdio>
 #include <sstream>

@@ -13,7 +13,7 @@
 #include "measure/DriverShapeTable.h"
 #include "measure/PinCapacitanceMeter.h"
 #include "measure/SlewPilot.h"
-#include "tavlo/RunConfig.h"
+#include "flow/RunConfig.h"
 
 namespace tavlo::run {
 class SpiceRunner;

@@ -2,7 +2,7 @@
 // WrittenLibraries.cpp
 // What a run configuration's libraries left in build/RUN
 // ----------------------------------------------------------------------------
-#include "tavlo/WrittenLibraries.h"
+#include "flow/WrittenLibraries.h"
 
 #include "kit/KitLocation.h"
 

@@ -11,8 +11,8 @@
 #include <vector>
 
 #include "deck/NldmDeck.h"
-#include "tavlo/NominalChain.h"
-#include "tavlo/RunConfig.h"
+#include "flow/NominalChain.h"
+#include "flow/RunConfig.h"
 #include "variation/ChainDeck.h"
 #include "variation/CycleTime.h"
 #include "variation/DeviceSpread.h"

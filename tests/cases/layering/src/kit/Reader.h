@@ -1,0 +1,2 @@
+// Layering case: a kit header that includes nothing of the project
+#pragma once

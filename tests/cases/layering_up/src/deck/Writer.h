@@ -1,0 +1,2 @@
+// Layering case: a deck header
+#pragma once

@@ -67,12 +67,16 @@ dlxtp_1, so the latch pair is dlxtn_1, which both libraries have, and the hd dlx
 
 ## 4. Layout
 
-The repository is laid out by stage, as the following table shows.
+The repository is laid out by stage, as the following table shows. The folders of src/ form layers, lowest first:
+common; run, netlist and liberty; kit; deck; measure and margins; variation; check; flow; tavlo. A file includes
+headers of its own layer and the layers below it only, which the unit test IncludeLayers.SourceTreeFollowsTheOrder
+checks on every build.
 
 | Path | Holds |
 |---|---|
-| src/kit, src/netlist, src/deck, src/run, src/measure, src/margins, src/variation, src/liberty, src/check | the C++17 library, one folder per stage |
-| src/tavlo | the `tavlo` front end and the run pipeline |
+| src/common, src/run, src/netlist, src/liberty, src/kit, src/deck, src/measure, src/margins, src/variation, src/check | the C++17 library, one folder per stage |
+| src/flow | the run's stages and what they share: configuration, kit handle, model library, report, written libraries |
+| src/tavlo | the `tavlo` command line and the check runners |
 | templates/ | SPICE deck templates |
 | designs/, sta/, synth/ | small Verilog designs, OpenSTA Tcl and Yosys scripts of the checks |
 | scripts/ | thin matplotlib plots and report summaries of CSV and JSON files |
