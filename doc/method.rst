@@ -155,8 +155,8 @@ fails, and the cell is left out.
 
 The run writes both values of every pin to tables/capacitance_LIBRARY.csv, with the driver's slew and 50% delay, and
 the report gives them side by side. The Liberty header of a shaped corner says that its capacitances are for timing,
-and by how much the full-swing charge, which switching energy needs, is larger there. In the CI sample run (section
-9 names it) the full-swing value was 14.8 to 24.5% larger at hd 0.40 V (inv_1 A 1.132 / 1.153 fF to its 50% point
+and by how much the full-swing charge, which switching energy needs, is larger there. In the CI run of 9403f1c the
+full-swing value was 14.8 to 24.5% larger at hd 0.40 V (inv_1 A 1.132 / 1.153 fF to its 50% point
 and 1.391 fF over the swing), and at 1.80 V hd inv_1 A drew 1.861 / 1.618 fF to its 50% point and 2.056 fF over the
 swing.
 
@@ -525,7 +525,7 @@ stage 3 lay within 0.0012 slews of stage 4, and with three times within 0.0004 (
 A deck's input edge for a Liberty slew S is the shape scaled so that its 20% to 80% time is S times the library's
 slew derate, placed on straight lines from the first rail to the first level and from the last level to the other
 rail, each continuing the slope of its neighbouring segment. Delay is measured from the edge's 50% crossing. The
-shapes of the CI sample run (section 9 names it) are given in the following table, in slews from the 50% point, with
+shapes of the CI run of 9403f1c are given in the following table, in slews from the 50% point, with
 the 20% to 80% time.
 
 .. list-table::

@@ -3,8 +3,8 @@
 # check_summary.py
 # Markdown tables of the project's checks of one run
 # ----------------------------------------------------------------------------
-# Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv, levels.csv, chain.csv, capacitance.csv, step.csv,
-# remcirc.csv and cycle.csv as the checks wrote them. It judges nothing.
+# Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv, levels.csv, chain.csv, capacitance.csv, models.csv,
+# step.csv, remcirc.csv and cycle.csv as the checks wrote them. It judges nothing.
 import argparse
 import csv
 import os
@@ -29,7 +29,7 @@ def read_rows(path, columns):
 
 def main():
     parser = argparse.ArgumentParser(description="Summarise the paths, mapping, margins, levels, chain, "
-                                                 "capacitance, step, remcirc and cycle checks of one run.")
+                                                 "capacitance, models, step, remcirc and cycle checks of one run.")
     parser.add_argument("run", help="the run's name, such as sample")
     arguments = parser.parse_args()
     folder = f"build/{arguments.run}/checks"
@@ -131,6 +131,14 @@ def main():
               f"{worst['corner']} {worst['cell']}.{worst['pin']} {worst['edge']}, against the check's "
               f"{float(worst['bound_pct']):g}%.", end="")
     print()
+
+    # Models
+    rows = read_rows(f"{folder}/models.csv", ["deck", "point", "field", "kit", "run", "verdict"])
+    decks = sorted({row["deck"] for row in rows})
+    differing = [row for row in rows if row["verdict"] != "same"]
+    print(f"\nThe models check ran {len(decks)} decks on the kit's combined library and on the run's model library")
+    print(f"and compared {len(rows)} echoed values as text; {len(differing)} differ. The decks are one NLDM point per")
+    print("cell at 0.40 V and 1.80 V and the Monte Carlo chain's first sample per library.")
 
     # Step
     rows = read_rows(f"{folder}/step.csv", ["library", "corner", "quantity", "coarse_step_s", "fine_step_s",

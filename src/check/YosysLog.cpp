@@ -14,8 +14,8 @@
 #include <sstream>
 
 #include "common/Error.h"
-#include "common/TextTools.h"
 #include "common/TextFile.h"
+#include "common/TextTools.h"
 
 namespace tavlo::check {
 

@@ -10,12 +10,12 @@
 #include <vector>
 
 #include "deck/StimulusPoint.h"
+#include "flow/RunConfig.h"
 #include "kit/KitCell.h"
 #include "kit/KitLocation.h"
 #include "kit/LibertyHeader.h"
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
-#include "flow/RunConfig.h"
 
 namespace tavlo {
 

@@ -14,6 +14,7 @@
 #include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "flow/RunModelLibrary.h"
 #include "kit/KitCell.h"
 #include "kit/KitLocation.h"
 #include "kit/LefReader.h"
@@ -28,7 +29,6 @@
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "flow/RunModelLibrary.h"
 
 namespace tavlo {
 

@@ -9,11 +9,11 @@
 #include <string>
 #include <vector>
 
+#include "flow/RunConfig.h"
 #include "measure/Characteriser.h"
 #include "measure/DriverShapeTable.h"
 #include "measure/PinCapacitanceMeter.h"
 #include "measure/SlewPilot.h"
-#include "flow/RunConfig.h"
 
 namespace tavlo::run {
 class SpiceRunner;

@@ -7,8 +7,8 @@
 #include <filesystem>
 #include <string>
 
-#include "margins/MarginSolver.h"
 #include "flow/RunConfig.h"
+#include "margins/MarginSolver.h"
 
 namespace tavlo::run {
 class SpiceRunner;

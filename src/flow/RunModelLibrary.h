@@ -7,8 +7,8 @@
 #include <filesystem>
 #include <string>
 
-#include "kit/RunModels.h"
 #include "flow/RunConfig.h"
+#include "kit/RunModels.h"
 
 namespace tavlo {
 

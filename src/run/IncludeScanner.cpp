@@ -12,8 +12,8 @@
 #include <sstream>
 
 #include "common/Error.h"
-#include "common/TextTools.h"
 #include "common/TextFile.h"
+#include "common/TextTools.h"
 #include "run/FileStamp.h"
 
 namespace tavlo::run {

@@ -12,12 +12,13 @@
 #include <optional>
 
 #include "check/CapacitanceCheck.h"
-#include "common/CheckCsv.h"
 #include "check/QuasiStaticDeck.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "deck/CapacitanceDeck.h"
 #include "deck/DeckTemplate.h"
+#include "flow/RunModelLibrary.h"
 #include "kit/KitCell.h"
 #include "kit/KitLocation.h"
 #include "kit/LibertyHeader.h"
@@ -29,7 +30,7 @@
 #include "measure/LogicFunction.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "flow/RunModelLibrary.h"
+#include "tavlo/CheckText.h"
 
 namespace tavlo {
 
@@ -41,22 +42,6 @@ constexpr const char* kInverter = "inv_1";
 constexpr const char* kPinTemplate = "templates/pin_capacitance.sp";
 constexpr const char* kQuasiStaticTemplate = "templates/pin_quasistatic.sp";
 constexpr double kRetryWindowFactor = 4;
-
-std::string percent(double fraction) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.2f%%", 100 * fraction);
-  return text;
-}
-
-std::string shortNumber(double value, const char* unit) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.4e %s", value, unit);
-  return text;
-}
-
-bool nearlyEqual(double first, double second) {
-  return std::fabs(first - second) <= 1e-9 * std::max(std::fabs(first), std::fabs(second));
-}
 
 std::string edgeName(bool rises) { return rises ? "rise" : "fall"; }
 
@@ -536,11 +521,7 @@ int runCapacitanceCheck(const fs::path& root, const RunConfig& config) {
               (problems.empty() ? "" : ", " + std::to_string(problems.size()) + " could not run");
   }
   std::cout << summary << "\n";
-  bool passed = verdict.passed && problems.empty();
-  std::cout << (passed ? "capacitance check PASS" : "capacitance check FAIL") << std::endl;
-  if (!problems.empty())
-    return 2;
-  return passed ? 0 : 1;
+  return finishCheck("capacitance", verdict.passed, !problems.empty());
 }
 
 }  // namespace tavlo

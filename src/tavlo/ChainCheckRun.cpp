@@ -11,19 +11,20 @@
 #include <optional>
 
 #include "check/ChainCheck.h"
-#include "common/CheckCsv.h"
 #include "check/LoadedChainDeck.h"
 #include "check/PathLiberty.h"
 #include "check/StaPathReport.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "deck/DeckTemplate.h"
+#include "flow/WrittenLibraries.h"
 #include "kit/KitLocation.h"
 #include "measure/Corner.h"
 #include "measure/DriverShapeTable.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "flow/WrittenLibraries.h"
+#include "tavlo/CheckText.h"
 
 namespace tavlo {
 
@@ -45,26 +46,10 @@ constexpr double kWindowTransitionsPerStage = 2;
 constexpr double kStepsPerTransition = 5;
 constexpr double kRetryWindowFactor = 4;
 
-std::string percent(double fraction) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.2f%%", 100 * fraction);
-  return text;
-}
-
-std::string seconds(double value) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.4e s", value);
-  return text;
-}
-
 std::string wallTime(double value) {
   char text[40];
   std::snprintf(text, sizeof text, "%.1f s", value);
   return text;
-}
-
-bool nearlyEqual(double first, double second) {
-  return std::fabs(first - second) <= 1e-9 * std::max(std::fabs(first), std::fabs(second));
 }
 
 std::string edgeName(bool rises) { return rises ? "rise" : "fall"; }
@@ -364,10 +349,10 @@ int runChainCheck(const fs::path& root, const RunConfig& config, int stages) {
                          "delay_error_pct", "sta_slew_s", "spice_slew_s", "slew_error_pct", "bound_pct", "verdict"});
     for (const auto& comparison : comparisons) {
       std::cout << (comparison.passed() ? "PASS " : "FAIL ") << comparison.library << " " << comparison.corner
-                << " " << comparison.edge << ": delay STA " << seconds(comparison.staDelay) << ", ngspice "
-                << seconds(comparison.spiceDelay) << ", error " << percent(comparison.delayError()) << "; end slew STA "
-                << seconds(comparison.staSlew) << ", ngspice " << seconds(comparison.spiceSlew) << ", error "
-                << percent(comparison.slewError()) << " (input slew " << seconds(comparison.inputSlew) << ")\n";
+                << " " << comparison.edge << ": delay STA " << shortNumber(comparison.staDelay, "s") << ", ngspice "
+                << shortNumber(comparison.spiceDelay, "s") << ", error " << percent(comparison.delayError()) << "; end slew STA "
+                << shortNumber(comparison.staSlew, "s") << ", ngspice " << shortNumber(comparison.spiceSlew, "s") << ", error "
+                << percent(comparison.slewError()) << " (input slew " << shortNumber(comparison.inputSlew, "s") << ")\n";
       csv.addRow({comparison.library, comparison.corner, comparison.edge, CheckCsv::number(comparison.inputSlew),
                   CheckCsv::number(comparison.staDelay), CheckCsv::number(comparison.spiceDelay),
                   CheckCsv::number(100 * comparison.delayError()), CheckCsv::number(comparison.staSlew),
@@ -394,11 +379,7 @@ int runChainCheck(const fs::path& root, const RunConfig& config, int stages) {
               (problems.empty() ? "" : ", " + std::to_string(problems.size()) + " could not run");
   }
   std::cout << summary << "\n";
-  bool passed = verdict.passed && problems.empty();
-  std::cout << (passed ? "chain check PASS" : "chain check FAIL") << std::endl;
-  if (!problems.empty())
-    return 2;
-  return passed ? 0 : 1;
+  return finishCheck("chain", verdict.passed, !problems.empty());
 }
 
 }  // namespace tavlo

@@ -8,8 +8,8 @@
 #include <iostream>
 #include <string>
 
-#include "common/CheckCsv.h"
 #include "check/CycleCheck.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 
 namespace tavlo {

@@ -8,11 +8,11 @@
 #include <cstdio>
 #include <iostream>
 
-#include "common/CheckCsv.h"
 #include "check/LevelsCheck.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
-#include "margins/MarginTable.h"
 #include "flow/MarginStage.h"
+#include "margins/MarginTable.h"
 
 namespace tavlo {
 

@@ -6,8 +6,8 @@
 
 #include <iostream>
 
-#include "common/CheckCsv.h"
 #include "check/MappingCheck.h"
+#include "common/CheckCsv.h"
 #include "common/TextFile.h"
 #include "flow/WrittenLibraries.h"
 

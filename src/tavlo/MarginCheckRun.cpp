@@ -7,10 +7,10 @@
 #include <cstdio>
 #include <iostream>
 
-#include "common/CheckCsv.h"
 #include "check/ClosedFormInverter.h"
 #include "check/MarginJudge.h"
 #include "check/SlopeFactor.h"
+#include "common/CheckCsv.h"
 #include "common/TextFile.h"
 #include "kit/KitLocation.h"
 #include "margins/MarginTable.h"

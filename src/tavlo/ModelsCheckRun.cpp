@@ -8,12 +8,15 @@
 #include <iostream>
 #include <map>
 
-#include "common/CheckCsv.h"
 #include "check/ModelsCheck.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "deck/DeckTemplate.h"
 #include "deck/NldmDeck.h"
+#include "flow/CycleStage.h"
+#include "flow/LibraryKit.h"
+#include "flow/RunModelLibrary.h"
 #include "kit/KitCell.h"
 #include "kit/LibertyHeader.h"
 #include "kit/LibertyReader.h"
@@ -22,9 +25,7 @@
 #include "measure/LogicFunction.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "flow/CycleStage.h"
-#include "flow/LibraryKit.h"
-#include "flow/RunModelLibrary.h"
+#include "tavlo/CheckText.h"
 #include "variation/VariationModels.h"
 
 namespace tavlo {
@@ -206,11 +207,7 @@ int runModelsCheck(const fs::path& root, const RunConfig& config) {
     std::cout << "could not run: " << problem << "\n";
   std::cout << comparisons.size() << " echoed values compared, " << differing << " differ"
             << (problems.empty() ? "" : ", " + std::to_string(problems.size()) + " could not run") << "\n";
-  bool passed = problems.empty() && check::ModelsCheck::judge(comparisons);
-  std::cout << (passed ? "models check PASS" : "models check FAIL") << std::endl;
-  if (!problems.empty() || comparisons.empty())
-    return 2;
-  return passed ? 0 : 1;
+  return finishCheck("models", check::ModelsCheck::judge(comparisons), !problems.empty() || comparisons.empty());
 }
 
 }  // namespace tavlo

@@ -10,21 +10,22 @@
 #include <iostream>
 #include <optional>
 
-#include "common/CheckCsv.h"
 #include "check/PathDeck.h"
 #include "check/PathJudge.h"
 #include "check/PathLiberty.h"
 #include "check/StaPathReport.h"
 #include "check/StructuralDesign.h"
 #include "check/TimedPath.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "flow/WrittenLibraries.h"
 #include "kit/KitLocation.h"
 #include "measure/Corner.h"
 #include "measure/DriverShapeTable.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
-#include "flow/WrittenLibraries.h"
+#include "tavlo/CheckText.h"
 
 namespace tavlo {
 
@@ -68,22 +69,6 @@ struct LibraryDesign {
   std::optional<std::vector<measure::DriverCorner>> drivers;
   std::string driverProblem;  // why the driver table could not be read
 };
-
-std::string percent(double fraction) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.2f%%", 100 * fraction);
-  return text;
-}
-
-std::string shortNumber(double value, const char* unit) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.4e %s", value, unit);
-  return text;
-}
-
-bool nearlyEqual(double first, double second) {
-  return std::fabs(first - second) <= 1e-9 * std::max(std::fabs(first), std::fabs(second));
-}
 
 // The design in the library's cell names, written for OpenSTA, with the netlists that its decks included and
 // the driver table, which only the corners that the kit does not ship need

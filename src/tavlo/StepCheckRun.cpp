@@ -6,13 +6,13 @@
 
 #include <iostream>
 
-#include "common/CheckCsv.h"
 #include "check/StepCheck.h"
+#include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextTools.h"
 #include "deck/DeckTemplate.h"
-#include "run/SpiceRunner.h"
 #include "flow/CycleStage.h"
+#include "run/SpiceRunner.h"
 
 namespace tavlo {
 

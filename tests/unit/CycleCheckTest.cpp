@@ -12,8 +12,8 @@
 
 #include <gtest/gtest.h>
 
-#include "common/CheckCsv.h"
 #include "check/CycleCheck.h"
+#include "common/CheckCsv.h"
 #include "common/CsvTable.h"
 #include "common/Error.h"
 #include "common/TextFile.h"

@@ -16,12 +16,12 @@
 #include "check/TimedPath.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "flow/RunConfig.h"
 #include "kit/KitLocation.h"
 #include "netlist/NetlistPreparer.h"
 #include "netlist/SpiceLibrary.h"
 #include "run/SpiceRunner.h"
 #include "tavlo/PathCheckRun.h"
-#include "flow/RunConfig.h"
 
 #include "StaCheckRoot.h"
 

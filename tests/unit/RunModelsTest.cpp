@@ -9,9 +9,9 @@
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "common/TextTools.h"
+#include "flow/RunModelLibrary.h"
 #include "kit/DeviceModelFile.h"
 #include "kit/RunModels.h"
-#include "flow/RunModelLibrary.h"
 
 #include "TemporaryFolder.h"
 

@@ -11,9 +11,9 @@
 
 #include "common/TextFile.h"
 #include "deck/DeckTemplate.h"
-#include "run/SpiceRunner.h"
 #include "flow/LibraryKit.h"
 #include "flow/RunConfig.h"
+#include "run/SpiceRunner.h"
 #include "variation/ChainDeck.h"
 #include "variation/VariationModels.h"
 
