@@ -48,6 +48,7 @@ checks: $(SAMPLE)
 	$(BUILD)/tavlo check step $(RUN) || status=1; \
 	$(BUILD)/tavlo check remcirc $(RUN) || status=1; \
 	$(BUILD)/tavlo check cycle $(RUN) || status=1; \
+	$(BUILD)/tavlo check replay $(RUN) || status=1; \
 	mkdir -p build/$(RUNNAME)/plots; \
 	scripts/error_histogram.py build/$(RUNNAME)/checks/paths.csv --bound 10 \
 	  --out build/$(RUNNAME)/plots/paths.png || status=1; \

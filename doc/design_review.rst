@@ -78,8 +78,9 @@ and stands on signoff/pending until then.
      - Each failure phase lasts one cycle time, a statistic of all samples, which no single sample has.
      - medium
      - Two passes: the chain over all samples, then failures and energy with the same seeds.
-     - The chain pass and its cycle check are built (tables/cycle_LIBRARY.csv). The failure pass, the replay check
-       and the draw match between passes are not built yet (step 3, second half).
+     - The chain pass and its cycle check (tables/cycle_LIBRARY.csv), the failure pass at the cycle time
+       (tables/failures_LIBRARY.csv) and the replay check. The draw match is measured by a probe device at the end
+       of both decks (failures/probe_LIBRARY.csv, method section 15): its currents differ between the passes.
    * - R9
      - dlxtn_1 hold at 1.80 V is negative, so a bracket from zero returns zero. The ideal inverter's VM is not
        monotonic in pfet width at 0.40 V and 125 C.
@@ -158,7 +159,10 @@ and stands on signoff/pending until then.
      - high
      - The looped run writes each sample's level and judged margin per phase, and the replay recomputes every
        margin from raw levels within 1 mV.
-     - Not built yet (step 3): the failure recount of the replay check.
+     - The replay check's recount (ReplayCheck), with ReplayCheckTest: a margin 1.1 mV off fails and 0.9 mV off
+       passes in a passing and a failing sample with the rows in both orders, a phase verdict against its
+       margin's sign fails both ways, and a judge with VOH and VOL exchanged fails where no sample fails. CI
+       recounts every phase of samples 0 to 9 of each library.
    * - R20
      - A chain's total energy is the same with rise and fall power exchanged.
      - high
@@ -174,7 +178,9 @@ and stands on signoff/pending until then.
      - CI loops 50 samples per library and replays 10, so a check that fails on a missing sample always fails.
      - medium
      - CI compares the replayed samples verdict by verdict and states the coverage. The named run replays all.
-     - Not built yet (step 3): the replay check.
+     - The replay check in CI (10 of 50 samples per library, coverage printed and in checks/replay.csv) and in
+       the named run runs/montecarlo.toml (all 200), with ReplayCheckTest (a differing verdict, a replayed sample
+       missing from the looped results and a garbled file each fail).
    * - R23
      - The mapping check on the sample's inv_1 and nand2_1: Yosys's abc refused the library ("Library with only
        2 cell classes cannot be used"). A probe on inv_1, inv_8, nand2_1, a21oi_1 and mux2i_1 of the kit's 1.80 V

@@ -298,9 +298,9 @@ A latch is recognised by the latch group of the kit's Liberty, whose enable name
 !GATE_N for dlxtn_1), and its output is the pin whose function is the latch's state. The expected output of a
 combinational phase is the Liberty function of the kit's cell.
 
-The failure pass at the Monte Carlo cycle time of section 12 is the second half of build order step 3 and is not
-built yet, so the phase time here is the nominal delay of the library's 50-stage fanout-of-four chain at that
-supply, and the tables and the report say so. The chain is 50 stages
+These benches run without variation, so the phase time here is the nominal delay of the library's 50-stage
+fanout-of-four chain at that supply, and the tables and the report say so. The failure pass under variation
+(section 15) takes the cycle time of section 12 instead. The chain is 50 stages
 of the library's inv_1, each driving the next and three more inv_1, the last driving four, with the input rising from
 VOL to VOH and falling back. Its delay is the larger of the two 50% to 50% delays from the input to the 50th stage.
 Its window comes from the fanout-of-four slew pilot of section 4: each edge gets 150 pilot transitions, and a point
@@ -314,7 +314,7 @@ sky130_fd_pr__special_nfet_01v8, so the CDL conversion of section 2 writes an nf
 sky130_fd_pr__special_nfet_01v8. Sign-off's own conversion keeps nfet_01v8.
 
 The stage writes tables/chain_LIBRARY.csv (rise and fall delays and last-stage transitions per supply),
-tables/failures_LIBRARY.csv (one row per cell, check and supply, with its verdict, first failing phase, least
+tables/failures_nominal_LIBRARY.csv (one row per cell, check and supply, with its verdict, first failing phase, least
 margin, phase time and where the phase time comes from) and failures/levels_LIBRARY.csv (every input pin at every
 phase's end, which the levels check reads).
 
@@ -365,7 +365,14 @@ over mean.
      - 1.081
      - 1.081
 
-So nfet_01v8 and pfet_01v8_hvt receive both variations, and special_nfet_01v8 receives mismatch alone. Its model files
+So nfet_01v8 and pfet_01v8_hvt receive both variations, and special_nfet_01v8 receives mismatch alone. Each spread
+deck also holds an identical twin of every device at the same bias, placed after all of them, and tables/device_spread.csv
+gives the largest share by which a twin's current lies from its device's over the samples. A draw shared by the whole
+sample would leave it at zero. @@TWIN@@ So ngspice draws the kit's global parameters afresh for each
+device. The kit writes each as an expression holding AGAUSS, and in a probe deck two voltage sources that read
+sw_polycd under one seed took two different values, so each reading evaluates it again.
+The global variation of a run is therefore a second, smaller per-device spread and not one process shift per sample,
+which signoff/pending lists as not met. Its model files
 hold MC_MM_SWITCH terms and no MC_PR_SWITCH term, so the latches' special nfets carry no global process variation.
 Which global parameters vary was read from a probe deck of five seeds, 20261 to 20265, under tt_mc_global of the
 sample run's models.lib, which held the mc section's files whole. The deck prints every parameter that the mc section's files draw, after ``setseed`` and
@@ -655,3 +662,57 @@ at the first supply, the kit's side on mc sections written from the kit's files 
 identical as text. The planted fault "process parameters of another section" makes the run's tt sections include
 the kit's parameters_fet_ss.spice, and the check then finds 30 of the sample's 59 echoed values different.
 
+
+15. Failure pass and replay
+===========================
+
+``tavlo run`` runs the failure pass after the chain pass of section 12, and ``tavlo failure-pass runs/NAME.toml``
+runs it alone. It covers every library of [montecarlo] that lists failure_cells, at every supply of the pass, on
+samples 0 to N - 1 with the chain pass's seeds S + k. It reads tables/margins.csv and each library's
+tables/cycle_LIBRARY.csv first, and turns down a supply whose cycle time or levels are missing before any deck runs.
+
+Deck. templates/failure_pass.sp holds every failure bench of one library side by side, each as in section 11: its
+own supply source, its inputs driven at VOL and VOH and four inv_1 loads on the shared supply vpwr, with its nodes,
+sources and instances named after its cell. Each sample is ``setseed S+k`` and ``mc_source``, then every supply of
+the pass, then ``remcirc``. At each supply one transient runs all benches together, its window the longest
+sequence's phases plus one ramp, and each bench's output and inputs are sampled at the end of each of its phases.
+Every phase lasts the cycle time of that library and supply, the mean plus three sigma of the chain pass. Each input
+ramp lasts the nominal chain's mean 20% to 80% transition over 0.6, and the largest step is one fifth of its faster
+transition, as in the chain pass. Decks hold at most 25 samples and are cut as in section 12. Every echo line names
+its sample and seed, and the stage requires both to be the ones that the deck ran at that place.
+
+Verdicts. A scored phase's margin is its level less VOH for a high output and VOL less its level for a low one. A
+high passes at a margin of zero or more and a low above zero. A sample fails a check when any phase of the check
+fails, and the first failing phase in sequence order is recorded, whatever the order in which the levels were read.
+The pass writes tables/failures_LIBRARY.csv (cell, check, corner, supply, samples, failures, rate, resolution and
+seeds), failures/samples_LIBRARY.csv (each sample's verdict, first failing phase and least margin per cell, check and
+supply) and failures/phases_LIBRARY.csv (each sample's level, margin and verdict per scored phase). A rate of N
+samples resolves 1/N, so the report prints no failure as "< 1/N" and never as 0. Where a rate falls to zero between
+neighbouring supplies, the report marks the lower supply with "drops to zero".
+
+Replay. ``tavlo replay runs/NAME.toml`` (or ``tavlo check replay``) writes one deck per library and sample for
+samples 0 to R - 1, R the replay count of [montecarlo]. Each deck is the looped deck's netlist with that one sample's
+``setseed S+k`` and ``mc_source``, and each runs in a fresh ngspice process. The replay writes its raw levels and
+the verdicts that the pass's judge gives them into build/NAME/replay/. The replay check then compares every replayed
+verdict with the looped one, sample by sample, and fails on any difference, on a replayed verdict or phase that the
+looped files lack, and on a garbled, repeated or missing row. Its recount (design review, R19) computes every
+replayed phase's margin again with code of its own, from the replay's raw level and VOL and VOH read from
+tables/margins.csv, and requires the looped margin within 1 mV of it, each looped phase verdict to equal its
+recounted margin's sign, and each looped check verdict to pass exactly when all its recounted phases pass. A judge
+with VOH and VOL exchanged moves the margin of every phase by VOH - VOL, and one that drops failures passes a phase
+whose recounted margin is negative, so both fail the recount where no sample fails (ReplayCheckTest). CI replays
+samples 0 to 9 of the 50 of each library and states that coverage. The named run runs/montecarlo.toml replays all of
+its 200 samples, so that each of its failure counts is reproduced exactly (R22).
+
+Draws across passes (R8). Both the chain deck and the failure deck end with the same probe device, an nfet_01v8 of
+W 0.65 um and L 0.15 um with gate and drain at vpwr, as their last instance, so that every other device draws first
+and the passes' results do not move. A Monte Carlo point echoes its on-current, the chain pass writes it to
+tables/cycle_LIBRARY.csv and the failure pass compares the two per sample and supply in
+failures/probe_LIBRARY.csv. @@PROBE@@ ngspice draws each instance's values in turn as it expands the
+circuit, so a device's draws depend on every instance before it, and the two passes hold different circuits. The
+device spread's twins (section 12) show further that the kit's global parameters are drawn again for each device.
+Sample k of the failure pass therefore shares its seed with sample k of the chain pass and no device value. The two
+passes need no more than that: the cycle time is a statistic of the chain pass, which the failure pass takes as its
+phase time.
+
+Cost. @@COST@@

@@ -4,7 +4,7 @@
 # Markdown tables of the project's checks of one run
 # ----------------------------------------------------------------------------
 # Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv, levels.csv, chain.csv, capacitance.csv, models.csv,
-# step.csv, remcirc.csv and cycle.csv as the checks wrote them. It judges nothing.
+# step.csv, remcirc.csv, cycle.csv and replay.csv as the checks wrote them. It judges nothing.
 import argparse
 import csv
 import os
@@ -29,7 +29,7 @@ def read_rows(path, columns):
 
 def main():
     parser = argparse.ArgumentParser(description="Summarise the paths, mapping, margins, levels, chain, "
-                                                 "capacitance, models, step, remcirc and cycle checks of one run.")
+                                                 "capacitance, models, step, remcirc, cycle and replay checks of one run.")
     parser.add_argument("run", help="the run's name, such as sample")
     arguments = parser.parse_args()
     folder = f"build/{arguments.run}/checks"
@@ -183,6 +183,21 @@ def main():
     worst = max(rows, key=lambda row: abs(float(row["error_pct"])))
     print(f"\nThe largest error is {float(worst['error_pct']):+.4f}%, at {worst['library']} {worst['corner']}, "
           f"against the check's 0.1%.")
+
+    # Replay
+    rows = read_rows(f"{folder}/replay.csv", ["library", "replayed_samples", "looped_samples", "verdicts",
+                                               "differing", "phases", "worst_margin_difference_v", "misses",
+                                               "verdict"])
+    print("\nThe replay check ran each replayed sample of the failure pass in a deck and ngspice process of its own,")
+    print("compared its verdicts with the looped run's, and recounted every replayed phase's margin from the")
+    print("replay's raw level and tables/margins.csv, as given in the following table.\n")
+    print("| Library | Replayed of looped samples | Verdicts | Differing | Phases recounted | "
+          "Largest margin difference (mV) | Misses | Verdict |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['library']} | {row['replayed_samples']} of {row['looped_samples']} | {row['verdicts']} | "
+              f"{row['differing']} | {row['phases']} | {1e3 * float(row['worst_margin_difference_v']):.4f} | "
+              f"{row['misses']} | {row['verdict']} |")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,9 @@ vvgnd vgnd 0 0
 * Cell under test and its loads
 {{instances}}
 
+* Probe device, the last instance so that every other device draws first
+{{probe}}
+
 .control
 {{control}}
 quit

@@ -20,6 +20,9 @@ vin n0 0 pwl(0 0 1 0)
 * Stages and their loads
 {{stages}}
 
+* Probe device, the last instance so that every other device draws first
+{{probe}}
+
 .control
 {{control}}
 quit

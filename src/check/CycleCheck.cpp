@@ -124,7 +124,11 @@ std::vector<CycleCorner> CycleCheck::parseCycles(const std::string& text, const 
                                                  const CyclePlan& plan) {
   requirePlan(plan, where);
   auto table = CsvTable::parse(text, where);
-  table.requireColumns(variation::CycleTime::tableColumns());
+  // The columns it reads; the probe current that follows them is the failure pass's
+  std::vector<std::string> columns{"row", "corner", "supply_v", "temperature_c"};
+  columns.insert(columns.end(), kSampleColumns.begin(), kSampleColumns.end());
+  columns.insert(columns.end(), kCycleColumns.begin(), kCycleColumns.end());
+  table.requireColumns(columns);
 
   std::map<std::string, CornerRows> corners;
   for (const auto& corner : plan.corners)

@@ -20,6 +20,7 @@
 #include "measure/SlewPilot.h"
 #include "run/SpiceRunner.h"
 #include "variation/DeviceSpread.h"
+#include "variation/DeviceProbe.h"
 #include "variation/VariationModels.h"
 
 #include "flow/RunModelLibrary.h"
@@ -196,6 +197,7 @@ CycleOutcome runCycleStage(const fs::path& root, const RunConfig& config, run::S
         result.riseDelay = point.value("rise_delay");
         result.fallDelay = point.value("fall_delay");
         result.extensions = extension;
+        result.probeCurrent = std::fabs(point.value(variation::DeviceProbe::kField));
         results[{place.plan, place.sample}][place.supply] = result;
       }
     }
@@ -261,15 +263,19 @@ CycleOutcome runCycleStage(const fs::path& root, const RunConfig& config, run::S
         const auto& result = results.at({plan, sample}).at(supply);
         entry.samples.push_back(result);
         delays.push_back(result.delay());
-        table.addRow({"sample", entry.corner, number(entry.voltage), number(request.temperature),
-                      std::to_string(result.sample), std::to_string(result.seed), number(result.riseDelay),
-                      number(result.fallDelay), number(result.delay()), std::to_string(result.extensions), "", "",
-                      "", ""});
+        std::vector<std::string> row{"sample", entry.corner, number(entry.voltage), number(request.temperature),
+                                     std::to_string(result.sample), std::to_string(result.seed),
+                                     number(result.riseDelay), number(result.fallDelay), number(result.delay()),
+                                     std::to_string(result.extensions), "", "", "", "",
+                                     number(result.probeCurrent)};
+        table.addRow(row);
       }
       entry.cycle = variation::CycleTime::fromDelays(delays);
-      table.addRow({"cycle", entry.corner, number(entry.voltage), number(request.temperature), "", "", "", "", "", "",
-                    std::to_string(entry.cycle.samples), number(entry.cycle.mean), number(entry.cycle.sigma),
-                    number(entry.cycle.cycle)});
+      std::vector<std::string> row{"cycle", entry.corner, number(entry.voltage), number(request.temperature), "", "",
+                                   "", "", "", "", std::to_string(entry.cycle.samples), number(entry.cycle.mean),
+                                   number(entry.cycle.sigma), number(entry.cycle.cycle)};
+      row.resize(variation::CycleTime::tableColumns().size());
+      table.addRow(row);
       library.supplies.push_back(std::move(entry));
     }
     library.table = cycleTablePath(root, config, library.library);
@@ -317,14 +323,17 @@ std::string cycleReportSection(const CycleOutcome& outcome, const RunConfig& con
   text += "\nThe on-current |ID| at |VGS| = |VDS| = " + formatted(outcome.deviceSupply, "%.3f") +
           " V of single devices, over " + std::to_string(kSpreadSamples) + " samples with seeds from " +
           std::to_string(request.seed) + ", is given below per variation (tables/device_spread.csv). None is the "
-          "run's tt section. A device receives a variation when its current differs between samples.\n\n";
-  text += "| Device | Variation | Mean (nA) | Sigma over mean | Least (nA) | Greatest (nA) | Receives |\n";
-  text += "|---|---|---|---|---|---|---|\n";
+          "run's tt section. A device receives a variation when its current differs between samples. Twin apart is "
+          "the largest |I(twin) - I| / I over the samples, the twin an identical device at the same bias placed "
+          "after every device: a draw shared by the whole sample would leave it at zero.\n\n";
+  text += "| Device | Variation | Mean (nA) | Sigma over mean | Least (nA) | Greatest (nA) | Receives | Twin apart |\n";
+  text += "|---|---|---|---|---|---|---|---|\n";
   for (const auto& row : outcome.devices)
     text += "| " + row.device + " | " + variation::variationLabel(row.variation) + " | " +
             formatted(1e9 * row.mean, "%.4g") + " | " + formatted(row.sigmaOverMean, "%.3f") + " | " +
             formatted(1e9 * row.least, "%.4g") + " | " + formatted(1e9 * row.greatest, "%.4g") + " | " +
-            (row.variation == variation::SpreadVariation::None ? "nominal" : row.varies ? "yes" : "no") + " |\n";
+            (row.variation == variation::SpreadVariation::None ? "nominal" : row.varies ? "yes" : "no") + " | " +
+            formatted(row.twinApart, "%.4f") + " |\n";
   return text;
 }
 

@@ -55,6 +55,7 @@ struct ChainSampleResult {
   double riseDelay = 0;  // s
   double fallDelay = 0;  // s
   int extensions = 0;
+  double probeCurrent = 0;      // A, of the probe device
   double delay() const;  // the larger of the two
 };
 

@@ -40,7 +40,7 @@
 namespace tavlo {
 
 const char* const kPhaseTimeSource =
-    "nominal delay of the library's 50-stage FO4 chain (the failure pass at the Monte Carlo cycle time is not built yet)";
+    "nominal delay of the library's 50-stage FO4 chain without variation";
 
 namespace {
 
@@ -48,7 +48,8 @@ namespace fs = std::filesystem;
 
 constexpr const char* kInverter = "inv_1";
 
-// The cell's bench sequence and output pin, from its kit Liberty
+}  // namespace
+
 std::pair<variation::PhaseSequence, std::string> benchSequence(const kit::KitCell& cell) {
   if (cell.latch()) {
     const auto& latch = *cell.latch();
@@ -78,8 +79,6 @@ std::pair<variation::PhaseSequence, std::string> benchSequence(const kit::KitCel
     throw Error(cell.name() + " has no output with a function");
   return {variation::PhaseSequence::combinational(inputs, measure::LogicFunction(output->function)), output->name};
 }
-
-}  // namespace
 
 
 const std::vector<std::string>& levelColumns() {
@@ -304,7 +303,7 @@ FailureOutcome runFailureStage(const fs::path& root, const RunConfig& config, ru
     }
 
     chainCsv.write(runFolder / "tables" / ("chain_" + request.label + ".csv"));
-    failures.table = runFolder / "tables" / ("failures_" + request.label + ".csv");
+    failures.table = runFolder / "tables" / ("failures_nominal_" + request.label + ".csv");
     failureCsv.write(failures.table);
     failures.levels = runFolder / "failures" / ("levels_" + request.label + ".csv");
     levelCsv.write(failures.levels);
@@ -326,9 +325,9 @@ std::string failureReportSection(const FailureOutcome& outcome, int number) {
       text += "| " + library.library + " | " + chain.corner + " | " + formatted(1e6 * chain.riseDelay, "%.4f") + " | " +
               formatted(1e6 * chain.fallDelay, "%.4f") + " | " + formatted(1e6 * chain.delay(), "%.4f") + " | " +
               formatted(1e9 * chain.fastestTransition(), "%.2f") + " |\n";
-  // One row per library, cell and check over its supplies; tables/failures_LIBRARY.csv holds every supply
+  // One row per library, cell and check over its supplies; tables/failures_nominal_LIBRARY.csv holds every supply
   text += "\nThe verdicts are given below, one row per cell and check over the supplies run, with the least margin "
-          "over every phase and supply. tables/failures_LIBRARY.csv holds each supply's row.\n\n";
+          "over every phase and supply. tables/failures_nominal_LIBRARY.csv holds each supply's row.\n\n";
   text += "| Library | Cell | Check | Supplies passed | Failing supplies | Least margin (mV) | At |\n";
   text += "|---|---|---|---|---|---|---|\n";
   for (const auto& library : outcome.libraries) {

@@ -10,6 +10,8 @@
 
 #include "flow/NominalChain.h"
 #include "flow/RunConfig.h"
+#include "kit/KitCell.h"
+#include "variation/PhaseSequence.h"
 
 namespace tavlo::run {
 class SpiceRunner;
@@ -46,11 +48,14 @@ struct FailureOutcome {
 
 // Runs the nominal chain and the failure benches of every library's failure_cells at the corners of
 // [failures], reading tables/margins.csv, which must exist and parse. Writes tables/chain_LIBRARY.csv,
-// tables/failures_LIBRARY.csv and failures/levels_LIBRARY.csv.
+// tables/failures_nominal_LIBRARY.csv and failures/levels_LIBRARY.csv.
 FailureOutcome runFailureStage(const std::filesystem::path& root, const RunConfig& config, run::SpiceRunner& runner);
 
 // Report section NUMBER: phase times and every check's verdict
 std::string failureReportSection(const FailureOutcome& outcome, int number);
+
+// The cell's bench sequence and output pin, from its kit Liberty
+std::pair<variation::PhaseSequence, std::string> benchSequence(const kit::KitCell& cell);
 
 // Column names of the levels file that the levels check reads
 const std::vector<std::string>& levelColumns();

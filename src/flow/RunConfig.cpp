@@ -64,7 +64,7 @@ int wholeNumber(const toml::table& table, const std::string& key, long long leas
 MonteCarloRequest readMonteCarlo(const toml::table* table, const RunConfig& config, const std::string& where) {
   if (!table)
     throw Error(where + " must be a table");
-  refuseUnknownKeys(*table, {"seed", "samples", "temperature", "supplies", "libraries"}, where);
+  refuseUnknownKeys(*table, {"seed", "samples", "temperature", "supplies", "libraries", "replay"}, where);
   if (!config.margins)
     throw Error(where + " needs [margins], whose levels drive the chain's input");
   MonteCarloRequest request;
@@ -74,6 +74,15 @@ MonteCarloRequest readMonteCarlo(const toml::table* table, const RunConfig& conf
   request.samples = wholeNumber(*table, "samples", 2, where);
   if (request.samples - 1 > INT_MAX - request.seed)
     throw Error(where + ": seed plus samples passes " + std::to_string(INT_MAX) + ", the largest seed ngspice takes");
+
+  // Replayed samples, the first of the run, all of them unless fewer are named
+  request.replay = request.samples;
+  if ((*table)["replay"]) {
+    request.replay = wholeNumber(*table, "replay", 1, where);
+    if (request.replay > request.samples)
+      throw Error(where + ": replay is " + std::to_string(request.replay) + ", more than the " +
+                  std::to_string(request.samples) + " samples");
+  }
 
   // Temperature of a margins row
   auto temperature = (*table)["temperature"].value<double>();

@@ -38,6 +38,7 @@ struct FailureRequest {
 struct MonteCarloRequest {
   int seed = 0;
   int samples = 0;
+  int replay = 0;                    // samples 0 to replay - 1 replayed one deck each
   double temperature = 0;            // C
   std::vector<double> supplies;      // V, each on the grid
   std::vector<std::string> libraries;  // labels of [[library]] entries

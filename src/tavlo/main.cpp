@@ -10,6 +10,7 @@
 #include "common/Error.h"
 #include "common/TextFile.h"
 #include "flow/CycleStage.h"
+#include "flow/FailurePass.h"
 #include "flow/FailureStage.h"
 #include "flow/LibraryRun.h"
 #include "flow/MarginStage.h"
@@ -26,6 +27,7 @@
 #include "tavlo/ModelsCheckRun.h"
 #include "tavlo/PathCheckRun.h"
 #include "tavlo/RemcircCheckRun.h"
+#include "tavlo/ReplayCheckRun.h"
 #include "tavlo/StepCheckRun.h"
 
 namespace {
@@ -57,6 +59,15 @@ int failuresCommand(const std::filesystem::path& configPath, int workers) {
   tavlo::writeRunModels(root, config);
   tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
   std::cout << tavlo::failureReportSection(tavlo::runFailureStage(root, config, runner), 1);
+  return 0;
+}
+
+int failurePassCommand(const std::filesystem::path& configPath, int workers) {
+  std::filesystem::path root = std::filesystem::current_path();
+  auto config = tavlo::RunConfig::read(configPath);
+  tavlo::writeRunModels(root, config);
+  tavlo::run::SpiceRunner runner(root / "build" / config.name / "work", root / "build" / "cache", workers);
+  std::cout << tavlo::failurePassReportSection(tavlo::runFailurePass(root, config, runner), 1);
   return 0;
 }
 
@@ -105,14 +116,16 @@ int runCommand(const std::filesystem::path& configPath, int workers) {
 
   std::string report = tavlo::writeRunReport(config.name, outcomes);
 
-  // Margins, then the failure benches that read them. A corner without margins fails the run, and the
+  // Margins, the chain pass and the failure pass at its cycle times, then the nominal failure benches. A corner without margins fails the run, and the
   // benches still run wherever their own corners were solved.
   int section = int(outcomes.size());
   bool solved = true;
   if (config.margins)
     solved = marginStep(root, config, runner, report, ++section);
-  if (config.monteCarlo)
+  if (config.monteCarlo) {
     report += tavlo::cycleReportSection(tavlo::runCycleStage(root, config, runner), config, ++section);
+    report += tavlo::failurePassReportSection(tavlo::runFailurePass(root, config, runner), ++section);
+  }
   if (config.failures)
     report += tavlo::failureReportSection(tavlo::runFailureStage(root, config, runner), ++section);
   tavlo::writeTextFile(runFolder / "report.md", report);
@@ -141,11 +154,23 @@ int main(int argc, char** argv) {
   std::string checkName;
   std::string checkConfigPath;
   auto* check = app.add_subcommand("check", "One of the project's own checks on a run's written libraries");
-  check->add_option("name", checkName, "mapping, paths, margins, levels, cycle, chain, capacitance, models, step or remcirc")
+  check->add_option("name", checkName,
+                    "mapping, paths, margins, levels, cycle, chain, capacitance, models, step, remcirc or replay")
       ->required()
       ->check(CLI::IsMember({"mapping", "paths", "margins", "levels", "cycle", "chain", "capacitance", "models", "step",
-                             "remcirc"}));
+                             "remcirc", "replay"}));
   check->add_option("config", checkConfigPath, "Run configuration, runs/NAME.toml")->required();
+  check->add_option("--workers", workers, "ngspice workers of the checks that simulate (default: the number of cores)");
+
+  std::string replayConfigPath;
+  auto* replay = app.add_subcommand("replay", "Deck-per-sample replay of a run's failure pass, and the replay check");
+  replay->add_option("config", replayConfigPath, "Run configuration, runs/NAME.toml")->required();
+  replay->add_option("--workers", workers, "ngspice workers (default: the number of cores)");
+
+  std::string failurePassConfigPath;
+  auto* failurePass = app.add_subcommand("failure-pass", "Monte Carlo failure pass of a run at its cycle times");
+  failurePass->add_option("config", failurePassConfigPath, "Run configuration, runs/NAME.toml")->required();
+  failurePass->add_option("--workers", workers, "ngspice workers (default: the number of cores)");
 
   std::string modelsConfigPath;
   auto* modelsStage = app.add_subcommand("models", "The run's model library, build/RUN/models/");
@@ -191,6 +216,11 @@ int main(int argc, char** argv) {
       return failuresCommand(failuresConfigPath, workers);
     if (cycleStage->parsed())
       return cycleCommand(cycleConfigPath, workers);
+    if (failurePass->parsed())
+      return failurePassCommand(failurePassConfigPath, workers);
+    if (replay->parsed())
+      return tavlo::runReplayCheck(std::filesystem::current_path(), tavlo::RunConfig::read(replayConfigPath),
+                                   workers);
     if (check->parsed()) {
       auto config = tavlo::RunConfig::read(checkConfigPath);
       auto root = std::filesystem::current_path();
@@ -212,6 +242,8 @@ int main(int argc, char** argv) {
         return tavlo::runCapacitanceCheck(root, config);
       if (checkName == "models")
         return tavlo::runModelsCheck(root, config);
+      if (checkName == "replay")
+        return tavlo::runReplayCheck(root, config, workers);
       return tavlo::runLevelsCheck(root, config);
     }
   } catch (const tavlo::Error& error) {

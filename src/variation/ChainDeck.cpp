@@ -9,6 +9,7 @@
 
 #include "common/Error.h"
 #include "deck/DeckText.h"
+#include "variation/DeviceProbe.h"
 
 namespace tavlo::variation {
 
@@ -53,7 +54,8 @@ std::string ChainDeck::instance(const std::string& name, const std::string& inpu
   return line + " " + cell_;
 }
 
-std::string ChainDeck::pointControl(const ChainPoint& point, int number, const std::string& fields) const {
+std::string ChainDeck::pointControl(const ChainPoint& point, int number, const std::string& fields,
+                                    bool probe) const {
   if (!(point.riseStart > 0) || !(point.fallStart > point.riseStart + point.ramp) ||
       !(point.stop > point.fallStart + point.ramp) || !(point.maxStep > 0) || !(point.voh > point.vol))
     throw Error(name_ + ": point " + std::to_string(point.id) + " has edges out of order");
@@ -83,8 +85,10 @@ std::string ChainDeck::pointControl(const ChainPoint& point, int number, const s
           << last << ") val=" << deck::deckNumber(high) << " rise=1\n";
   control << "meas tran fall_transition trig v(" << last << ") val=" << deck::deckNumber(high)
           << " fall=1 targ v(" << last << ") val=" << deck::deckNumber(low) << " fall=1\n";
+  if (probe)
+    control << DeviceProbe::measureLine();
   control << "echo \"@ deck=" << name_ << " point=" << number << fields
-          << " rise_delay=$&rise_delay fall_delay=$&fall_delay rise_transition=$&rise_transition"
+          << (probe ? DeviceProbe::echoField() : "") << " rise_delay=$&rise_delay fall_delay=$&fall_delay rise_transition=$&rise_transition"
           << " fall_transition=$&fall_transition\"\n";
   control << "destroy all\n";
   return control.str();
@@ -94,7 +98,7 @@ std::string ChainDeck::text(const deck::DeckTemplate& deckTemplate, const deck::
                             const std::vector<ChainPoint>& points) const {
   std::string control;
   for (const auto& point : points)
-    control += pointControl(point, point.id, "");
+    control += pointControl(point, point.id, "", false);
   return fill(deckTemplate, circuit, points, control);
 }
 
@@ -113,7 +117,8 @@ std::string ChainDeck::monteCarloText(const deck::DeckTemplate& deckTemplate, co
     control += "mc_source\n";
     for (const auto& point : points)
       control += pointControl(point, number++,
-                              " sample=" + std::to_string(sample.sample) + " seed=" + std::to_string(sample.seed));
+                              " sample=" + std::to_string(sample.sample) + " seed=" + std::to_string(sample.seed),
+                              true);
     control += "remcirc\n";
   }
   return fill(deckTemplate, circuit, points, control);
@@ -139,6 +144,7 @@ std::string ChainDeck::fill(const deck::DeckTemplate& deckTemplate, const deck::
 
   return deckTemplate.fill({{"deck", name_},
                             {"cell", cell_},
+                            {"probe", DeviceProbe::netlist()},
                             {"models", circuit.models.string()},
                             {"section", circuit.section},
                             {"netlist", circuit.netlist.string()},

@@ -61,7 +61,7 @@ public:
                    const std::vector<ChainPoint>& points) const;
 
   // Monte Carlo samples, each `setseed SEED` and `mc_source`, then every point, then `remcirc`. The point
-  // numbers run sample by sample, and each result line also echoes sample and seed. The circuit's section
+  // numbers run sample by sample, and each result line also echoes sample, seed and the probe device's current. The circuit's section
   // must turn the kit's random switches on.
   std::string monteCarloText(const deck::DeckTemplate& deckTemplate, const deck::CircuitSetting& circuit,
                              const std::vector<ChainPoint>& points, const std::vector<ChainSample>& samples) const;
@@ -72,8 +72,9 @@ public:
 private:
   std::string instance(const std::string& name, const std::string& input, const std::string& output) const;
 
-  // The alter, tran, meas and echo lines of one point, echoing its number and the given fields
-  std::string pointControl(const ChainPoint& point, int number, const std::string& fields) const;
+  // The alter, tran, meas and echo lines of one point, echoing its number, the given fields and, for a
+  // Monte Carlo point, the probe device's on-current
+  std::string pointControl(const ChainPoint& point, int number, const std::string& fields, bool probe) const;
 
   std::string fill(const deck::DeckTemplate& deckTemplate, const deck::CircuitSetting& circuit,
                    const std::vector<ChainPoint>& points, std::string control) const;

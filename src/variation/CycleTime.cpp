@@ -15,7 +15,7 @@ const std::vector<std::string>& CycleTime::tableColumns() {
   static const std::vector<std::string> names{"row",          "corner",       "supply_v", "temperature_c",
                                               "sample",       "seed",         "rise_delay_s", "fall_delay_s",
                                               "delay_s",      "window_extensions", "samples", "mean_s",
-                                              "sigma_s",      "cycle_s"};
+                                              "sigma_s",      "cycle_s",      "probe_current_a"};
   return names;
 }
 

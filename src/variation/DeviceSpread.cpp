@@ -136,23 +136,25 @@ int DeviceSpread::points(SpreadVariation variation) const {
 }
 
 std::string DeviceSpread::devicesText() const {
+  // Each device, then its identical twin after every device, so that the first devices draw as before
   std::ostringstream text;
-  for (const auto& device : devices()) {
-    std::string key = device.key();
-    std::string drain = "d_" + key;
-    std::string size = " w=" + deck::deckNumber(device.width) + " l=" + deck::deckNumber(device.length);
-    if (device.pChannel) {
-      // Drain current leaves the drain into the source's plus node
-      text << "* " << device.model << ": source and bulk at the supply, gate and drain at 0\n";
-      text << "vi_" << key << " " << drain << " 0 0\n";
-      text << "x_" << key << " " << drain << " 0 vdd vdd " << device.model << size << "\n";
-    } else {
-      // Drain current enters the source's plus node from the supply
-      text << "* " << device.model << ": gate and drain at the supply, source and bulk at 0\n";
-      text << "vi_" << key << " vdd " << drain << " 0\n";
-      text << "x_" << key << " " << drain << " vdd 0 0 " << device.model << size << "\n";
+  for (const char* suffix : {"", "_twin"})
+    for (const auto& device : devices()) {
+      std::string key = device.key() + suffix;
+      std::string drain = "d_" + key;
+      std::string size = " w=" + deck::deckNumber(device.width) + " l=" + deck::deckNumber(device.length);
+      if (device.pChannel) {
+        // Drain current leaves the drain into the source's plus node
+        text << "* " << device.model << suffix << ": source and bulk at the supply, gate and drain at 0\n";
+        text << "vi_" << key << " " << drain << " 0 0\n";
+        text << "x_" << key << " " << drain << " 0 vdd vdd " << device.model << size << "\n";
+      } else {
+        // Drain current enters the source's plus node from the supply
+        text << "* " << device.model << suffix << ": gate and drain at the supply, source and bulk at 0\n";
+        text << "vi_" << key << " vdd " << drain << " 0\n";
+        text << "x_" << key << " " << drain << " vdd 0 0 " << device.model << size << "\n";
+      }
     }
-  }
   std::string result = text.str();
   result.pop_back();
   return result;
@@ -160,11 +162,13 @@ std::string DeviceSpread::devicesText() const {
 
 std::string DeviceSpread::echoLine(const std::string& name, int point, const std::string& fields) const {
   std::ostringstream text;
-  for (const auto& device : devices())
-    text << "let " << device.key() << " = i(vi_" << device.key() << ")\n";
+  for (const char* suffix : {"", "_twin"})
+    for (const auto& device : devices())
+      text << "let " << device.key() << suffix << " = i(vi_" << device.key() << suffix << ")\n";
   text << "echo \"@ deck=" << name << " point=" << point << fields;
-  for (const auto& device : devices())
-    text << " " << device.key() << "=$&" << device.key();
+  for (const char* suffix : {"", "_twin"})
+    for (const auto& device : devices())
+      text << " " << device.key() << suffix << "=$&" << device.key() << suffix;
   text << "\"\n";
   text << "destroy all\n";
   return text.str();
@@ -215,6 +219,19 @@ std::vector<run::DeckJob> DeviceSpread::jobs(const deck::DeckTemplate& deckTempl
   return list;
 }
 
+double largestApart(const std::vector<double>& currents, const std::vector<double>& twins) {
+  if (currents.size() != twins.size() || currents.empty())
+    throw Error("device spread: " + std::to_string(twins.size()) + " twin currents for " +
+                std::to_string(currents.size()) + " samples");
+  double largest = 0;
+  for (size_t index = 0; index < currents.size(); ++index) {
+    if (!positiveFinite(std::fabs(currents[index])))
+      throw Error("device spread: a current of " + formatNumber(currents[index]) + " A");
+    largest = std::max(largest, std::fabs(twins[index] - currents[index]) / std::fabs(currents[index]));
+  }
+  return largest;
+}
+
 std::vector<SpreadRow> DeviceSpread::rows(const std::vector<run::DeckOutcome>& outcomes) const {
   if (outcomes.size() != variations().size())
     throw Error(name_ + ": " + std::to_string(outcomes.size()) + " deck outcomes for " +
@@ -222,6 +239,7 @@ std::vector<SpreadRow> DeviceSpread::rows(const std::vector<run::DeckOutcome>& o
 
   // Currents of each device, deck by deck
   std::map<SpreadVariation, std::map<std::string, std::vector<double>>> currents;
+  std::map<SpreadVariation, std::map<std::string, std::vector<double>>> twins;
   for (size_t index = 0; index < outcomes.size(); ++index) {
     auto variation = variations()[index];
     const auto& outcome = outcomes[index];
@@ -246,8 +264,10 @@ std::vector<SpreadRow> DeviceSpread::rows(const std::vector<run::DeckOutcome>& o
                         formatNumber(seed) + ", not sample " + std::to_string(point) + " and seed " +
                         std::to_string(plan_.seed(point)));
         }
-        for (const auto& device : devices())
+        for (const auto& device : devices()) {
           currents[variation][device.model].push_back(result.value(device.key()));
+          twins[variation][device.model].push_back(result.value(device.key() + "_twin"));
+        }
       } catch (const Error& error) {
         throw Error("deck " + outcome.name + ": " + error.what());
       }
@@ -261,18 +281,20 @@ std::vector<SpreadRow> DeviceSpread::rows(const std::vector<run::DeckOutcome>& o
       const auto& values = currents.at(variation).at(device.model);
       list.push_back(variation == SpreadVariation::None ? SpreadRow::nominal(device.model, values.front())
                                                         : SpreadRow::fromCurrents(device.model, variation, values));
+      list.back().twinApart = largestApart(values, twins.at(variation).at(device.model));
     }
   return list;
 }
 
 CheckCsv DeviceSpread::table(const std::vector<SpreadRow>& rows) {
   CheckCsv csv(
-      {"device", "variation", "samples", "mean_a", "sigma_a", "sigma_over_mean", "least_a", "greatest_a", "varies"});
+      {"device", "variation", "samples", "mean_a", "sigma_a", "sigma_over_mean", "least_a", "greatest_a", "varies",
+       "twin_apart"});
   for (const auto& row : rows)
     csv.addRow({row.device, variationLabel(row.variation), std::to_string(row.samples),
                 CheckCsv::number(row.mean), CheckCsv::number(row.sigma),
                 CheckCsv::number(row.sigmaOverMean), CheckCsv::number(row.least),
-                CheckCsv::number(row.greatest), row.varies ? "yes" : "no"});
+                CheckCsv::number(row.greatest), row.varies ? "yes" : "no", CheckCsv::number(row.twinApart)});
   return csv;
 }
 

@@ -34,6 +34,9 @@ enum class SpreadVariation { None, Global, Mismatch, Both };
 // none, global, mismatch, both
 std::string variationLabel(SpreadVariation variation);
 
+// Largest |twin - current| / |current| over paired samples; throws on unequal counts or a zero current
+double largestApart(const std::vector<double>& currents, const std::vector<double>& twins);
+
 // One device under one variation. The on-current is |ID| at |VGS| = |VDS| = VDD.
 struct SpreadRow {
   std::string device;
@@ -45,6 +48,7 @@ struct SpreadRow {
   double least = 0;          // A
   double greatest = 0;       // A
   bool varies = false;       // the currents are not all equal, as ngspice echoes them
+  double twinApart = 0;      // largest |I(twin) - I| / I over the samples, the twin an identical device
 
   // Statistics of the samples' currents; throws for fewer than two or one that is not a positive finite number
   static SpreadRow fromCurrents(const std::string& device, SpreadVariation variation,
@@ -73,6 +77,10 @@ struct SpreadSetting {
 // switch rather than skipping it, so sample k draws the same numbers in all three sections: in a run at
 // 0.40 V the special nfet's mismatch and both currents were equal sample by sample. The rows of one device
 // are therefore paired across variations, not independent.
+//
+// Each deck also holds an identical twin of every device, placed after all of them. A draw shared by the
+// whole sample gives both the same current. Under the global section alone the twins of a run at 0.40 V
+// differed, so ngspice draws the kit's global parameters afresh for each device.
 class DeviceSpread {
 public:
   // ngspice's default gmin of 1e-12 across the drain junction added 0.3% to the pfet's 0.12 nA at 0.40 V

@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // FailureBench.h
-// Failure bench deck of one cell over supplies
+// Failure bench of one cell over supplies
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -33,16 +33,19 @@ struct BenchCircuit {
   std::filesystem::path loadNetlist;
 };
 
-// The cell has its own supply source vdut, its inputs are driven at VOL and VOH, and its output drives
-// four copies of the load cell on the supply vpwr. Each phase echoes the output and every input pin
-// sampled at the phase's end, as output=V and in_PIN=V.
+// The cell has its own supply source, its inputs are driven at VOL and VOH, and its output drives four
+// copies of the load cell on the supply vpwr. Each phase echoes the output and every input pin sampled at
+// the phase's end, as output=V and in_PIN=V. A bench with a prefix names its nodes, sources and instances
+// after it, so that several benches share one deck; without one it is the deck's only bench.
 class FailureBench {
 public:
   static constexpr int kLoads = 4;
 
   FailureBench(std::string name, std::string cell, std::vector<std::string> ports, std::string output,
-               std::string loadCell, std::vector<std::string> loadPorts, PhaseSequence sequence);
+               std::string loadCell, std::vector<std::string> loadPorts, PhaseSequence sequence,
+               std::string prefix = "");
 
+  // A deck of this bench alone over the given supplies, from failure_bench.sp
   std::string text(const deck::DeckTemplate& deckTemplate, const BenchCircuit& circuit,
                    const std::vector<BenchPoint>& points) const;
 
@@ -53,9 +56,24 @@ public:
   // Time and voltage pairs of one input's PWL source at one point
   std::vector<std::pair<double, double>> inputWave(const std::string& pin, const BenchPoint& point) const;
 
+  // Pieces of a deck: the input sources, the cell and its loads, the cell's supply source
+  std::string sources() const;
+  std::string instances() const;
+  std::string supplySource() const;
+
+  // The alter lines of one point, its transient's least stop time, and the meas and echo lines of each
+  // phase, numbered from firstNumber, each echo carrying the given fields
+  std::string pointSetup(const BenchPoint& point) const;
+  double window(const BenchPoint& point) const;
+  std::string phaseMeasures(const BenchPoint& point, int firstNumber, const std::string& fields) const;
+
   const PhaseSequence& sequence() const { return sequence_; }
+  const std::string& cell() const { return cell_; }
 
 private:
+  std::string node(const std::string& base) const;
+  std::string instance(const std::string& base) const;
+
   std::string name_;
   std::string cell_;
   std::vector<std::string> ports_;
@@ -63,6 +81,7 @@ private:
   std::string loadCell_;
   std::vector<std::string> loadPorts_;
   PhaseSequence sequence_;
+  std::string prefix_;
 };
 
 }  // namespace tavlo::variation

@@ -100,29 +100,36 @@ TEST(ChainDeckMonteCarlo, SamplesInTurnEachWithEveryPoint) {
   std::string tran0 = "tran 3e-07 0.0006033333333 0 3e-07";
   std::string tran1 = "tran 1.02e-08 2.0815e-05 0 1.02e-08";
   std::string echo = "echo \"@ deck=chain point=";
+  std::string globals = " probe_current=$&probe_current";
   EXPECT_EQ(orderingLines(text),
             (std::vector<std::string>{"setseed 20261",
                                       "mc_source",
                                       "alter vvpwr dc = 0.4",
                                       tran0,
-                                      echo + "0 sample=0 seed=20261",
+                                      echo + "0 sample=0 seed=20261" + globals,
                                       "alter vvpwr dc = 0.6",
                                       tran1,
-                                      echo + "1 sample=0 seed=20261",
+                                      echo + "1 sample=0 seed=20261" + globals,
                                       "remcirc",
                                       "setseed 20262",
                                       "mc_source",
                                       "alter vvpwr dc = 0.4",
                                       tran0,
-                                      echo + "2 sample=1 seed=20262",
+                                      echo + "2 sample=1 seed=20262" + globals,
                                       "alter vvpwr dc = 0.6",
                                       tran1,
-                                      echo + "3 sample=1 seed=20262",
+                                      echo + "3 sample=1 seed=20262" + globals,
                                       "remcirc",
                                       "quit"}))
       << text;
-  EXPECT_NE(text.find("point=3 sample=1 seed=20262 rise_delay=$&rise_delay fall_delay=$&fall_delay "
+  EXPECT_NE(text.find("point=3 sample=1 seed=20262 probe_current=$&probe_current "
+                      "rise_delay=$&rise_delay fall_delay=$&fall_delay "
                       "rise_transition=$&rise_transition fall_transition=$&fall_transition\"\ndestroy all\nremcirc\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("meas tran probe_current find i(vprobe) at=0\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("vprobe vpwr probe 0\nxprobe probe probe vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\n"
+                      ".control\n"),
             std::string::npos)
       << text;
 }

@@ -55,12 +55,18 @@ SpreadSetting caseSetting(int samples) {
 }
 
 // One echoed line as the decks write it; the seed is 100 + sample as in caseSetting
-std::string resultLine(const std::string& deck, int point, bool sampled, const std::vector<std::string>& currents) {
+// Twins take the device's own currents unless given
+std::string resultLine(const std::string& deck, int point, bool sampled, const std::vector<std::string>& currents,
+                       std::vector<std::string> twins = {}) {
+  if (twins.empty())
+    twins = currents;
   std::string line = "@ deck=" + deck + " point=" + std::to_string(point);
   if (sampled)
     line += " sample=" + std::to_string(point) + " seed=" + std::to_string(100 + point);
   for (size_t index = 0; index < deviceKeys.size(); ++index)
     line += " " + deviceKeys[index] + "=" + currents[index];
+  for (size_t index = 0; index < deviceKeys.size(); ++index)
+    line += " " + deviceKeys[index] + "_twin=" + twins[index];
   return line + "\n";
 }
 
@@ -79,7 +85,8 @@ std::vector<run::DeckOutcome> caseOutcomes() {
   return {outcomeOf(stem + "_none", resultLine(stem + "_none", 0, false, {"9E-10", "1.2E-10", "7E-10"}), 1),
           outcomeOf(stem + "_global",
                     resultLine(stem + "_global", 0, true, {"8E-10", "1E-10", "7E-10"}) +
-                        resultLine(stem + "_global", 1, true, {"1E-09", "1.4E-10", "7E-10"}),
+                        resultLine(stem + "_global", 1, true, {"1E-09", "1.4E-10", "7E-10"},
+                                   {"1.1E-09", "1.4E-10", "7E-10"}),
                     2),
           outcomeOf(stem + "_mismatch",
                     resultLine(stem + "_mismatch", 0, true, {"2E-09", "1E-10", "6E-10"}) +
@@ -178,8 +185,12 @@ TEST(DeviceSpreadDeck, MonteCarloDeckLoopsEverySeed) {
         "x_special_nfet_01v8 d_special_nfet_01v8 vdd 0 0 sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n",
         "setseed 100\nmc_source\nop\n", "setseed 101\nmc_source\nop\n", "setseed 102\nmc_source\nop\n",
         "let pfet_01v8_hvt = i(vi_pfet_01v8_hvt)\n",
+        "x_nfet_01v8_twin d_nfet_01v8_twin vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n",
+        "let special_nfet_01v8_twin = i(vi_special_nfet_01v8_twin)\n",
         "echo \"@ deck=spread_case_mismatch point=2 sample=2 seed=102 nfet_01v8=$&nfet_01v8 "
-        "pfet_01v8_hvt=$&pfet_01v8_hvt special_nfet_01v8=$&special_nfet_01v8\"\ndestroy all\nremcirc\n"})
+        "pfet_01v8_hvt=$&pfet_01v8_hvt special_nfet_01v8=$&special_nfet_01v8 nfet_01v8_twin=$&nfet_01v8_twin "
+        "pfet_01v8_hvt_twin=$&pfet_01v8_hvt_twin special_nfet_01v8_twin=$&special_nfet_01v8_twin\"\n"
+        "destroy all\nremcirc\n"})
     EXPECT_NE(text.find(expected), std::string::npos) << expected;
   EXPECT_EQ(countOf(text, "setseed "), 3u);
   EXPECT_EQ(countOf(text, "mc_source"), 3u);
@@ -277,6 +288,11 @@ TEST(DeviceSpreadRows, RowsFromEchoedCurrents) {
   EXPECT_EQ(both.least, 1e-9);
   EXPECT_EQ(both.greatest, 3e-9);
 
+  // Twins: the nfet's under global lies 10% apart in sample 1
+  EXPECT_NEAR(byName.at("sky130_fd_pr__nfet_01v8 global")->twinApart, 0.1, 1e-12);
+  EXPECT_EQ(byName.at("sky130_fd_pr__nfet_01v8 none")->twinApart, 0);
+  EXPECT_EQ(byName.at("sky130_fd_pr__nfet_01v8 mismatch")->twinApart, 0);
+
   // The made-up special nfet keeps its current under global only
   EXPECT_FALSE(byName.at("sky130_fd_pr__special_nfet_01v8 global")->varies);
   EXPECT_TRUE(byName.at("sky130_fd_pr__special_nfet_01v8 mismatch")->varies);
@@ -284,10 +300,10 @@ TEST(DeviceSpreadRows, RowsFromEchoedCurrents) {
 
   auto text = DeviceSpread::table(rows).text();
   EXPECT_EQ(text.substr(0, text.find('\n')),
-            "device,variation,samples,mean_a,sigma_a,sigma_over_mean,least_a,greatest_a,varies");
-  EXPECT_NE(text.find("\nsky130_fd_pr__special_nfet_01v8,global,2,7e-10,0,0,7e-10,7e-10,no\n"), std::string::npos)
+            "device,variation,samples,mean_a,sigma_a,sigma_over_mean,least_a,greatest_a,varies,twin_apart");
+  EXPECT_NE(text.find("\nsky130_fd_pr__special_nfet_01v8,global,2,7e-10,0,0,7e-10,7e-10,no,0\n"), std::string::npos)
       << text;
-  EXPECT_NE(text.find("\nsky130_fd_pr__nfet_01v8,none,1,9e-10,0,0,9e-10,9e-10,no\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("\nsky130_fd_pr__nfet_01v8,none,1,9e-10,0,0,9e-10,9e-10,no,0\n"), std::string::npos) << text;
 }
 
 TEST(DeviceSpreadRows, FailedGarbledOrMisplacedOutcomesThrow) {
@@ -396,4 +412,14 @@ TEST(DeviceSpreadSimulation, FiveSamplesAndSwitchesOffAgainstTheKitSection) {
   for (const auto& [device, current] : switchedOff)
     EXPECT_NEAR(current / nominal.at(device), 1, 0.001)
         << device << ": tt_mc with both switches at 0 gives " << current << " A, the kit's tt " << nominal.at(device);
+}
+
+// The largest share apart, whichever sample holds it
+TEST(DeviceSpreadRows, LargestApartInEitherOrder) {
+  EXPECT_NEAR(variation::largestApart({1e-9, 2e-9}, {1.2e-9, 2.1e-9}), 0.2, 1e-12);
+  EXPECT_NEAR(variation::largestApart({2e-9, 1e-9}, {2.1e-9, 1.2e-9}), 0.2, 1e-12);
+  EXPECT_EQ(variation::largestApart({1e-9}, {1e-9}), 0);
+  EXPECT_THROW(variation::largestApart({1e-9, 2e-9}, {1e-9}), Error);
+  EXPECT_THROW(variation::largestApart({0}, {1e-9}), Error);
+  EXPECT_THROW(variation::largestApart({}, {}), Error);
 }

@@ -136,6 +136,7 @@ TEST(RunConfig, SampleRunsFiftyMonteCarloSamplesAt0v40) {
   EXPECT_EQ(request.supplies, (std::vector<double>{0.4}));
   EXPECT_EQ(request.libraries, (std::vector<std::string>{"sky130_fd_sc_hd", "sky130_fd_sc_hdll"}));
   EXPECT_EQ(request.cornerNames(), (std::vector<std::string>{"tt_025C_0v40"}));
+  EXPECT_EQ(request.replay, 10);
 }
 
 TEST(RunConfig, MonteCarloRunCoversTheWholeGrid) {
@@ -144,6 +145,7 @@ TEST(RunConfig, MonteCarloRunCoversTheWholeGrid) {
   const auto& request = *config.monteCarlo;
   EXPECT_EQ(request.seed, 20261);
   EXPECT_EQ(request.samples, 200);
+  EXPECT_EQ(request.replay, 200);
   EXPECT_EQ(request.temperature, 25);
   ASSERT_EQ(request.supplies.size(), 10u);
   EXPECT_EQ(request.supplies.front(), 0.4);
@@ -196,6 +198,15 @@ TEST(RunConfig, MonteCarloAtEachLimit) {
   EXPECT_EQ(request.samples, 2);
   EXPECT_EQ(request.supplies, (std::vector<double>{0.625, 0.4}));
   EXPECT_EQ(request.libraries, (std::vector<std::string>{"sky130_fd_sc_hdll"}));
+  EXPECT_EQ(request.replay, 2);
+
+  // Replay of one sample and of every sample
+  ConfigFile one("montecarlo_replay_one",
+                 monteCarloConfig(monteCarloKeys("1", "2", "25", "[0.4]", bothLibraries) + "replay = 1\n"));
+  EXPECT_EQ(RunConfig::read(one.path()).monteCarlo->replay, 1);
+  ConfigFile every("montecarlo_replay_every",
+                   monteCarloConfig(monteCarloKeys("1", "2", "25", "[0.4]", bothLibraries) + "replay = 2\n"));
+  EXPECT_EQ(RunConfig::read(every.path()).monteCarlo->replay, 2);
 
   // The last seed INT_MAX
   ConfigFile highest("montecarlo_highest",
@@ -241,6 +252,11 @@ TEST(RunConfig, GarbledMonteCarloThrowsNamingTheCause) {
        "temperature 125 C is not one of [margins]"},
       {"no_margins", monteCarloConfig(monteCarloKeys("20261", "50", "25", good, bothLibraries), ""),
        "needs [margins]"},
+      {"replay_past_samples",
+       monteCarloConfig(monteCarloKeys("20261", "50", "25", good, bothLibraries) + "replay = 51\n"),
+       "replay is 51, more than the 50 samples"},
+      {"replay_zero", monteCarloConfig(monteCarloKeys("20261", "50", "25", good, bothLibraries) + "replay = 0\n"),
+       "replay is 0"},
       {"unknown_key", monteCarloConfig(monteCarloKeys("20261", "50", "25", good, bothLibraries) + "sample = 3\n"),
        "unknown key sample"}};
   for (const auto& entry : cases) {

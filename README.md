@@ -101,13 +101,19 @@ unchanged rerun simulates nothing.
 
 When the configuration has [margins], `tavlo run` also solves the ideal inverter into build/NAME/tables/margins.csv,
 and with [failures] it runs the nominal chain and the failure benches into tables/chain_LIBRARY.csv,
-tables/failures_LIBRARY.csv and failures/levels_LIBRARY.csv. `tavlo margins runs/NAME.toml` and
+tables/failures_nominal_LIBRARY.csv and failures/levels_LIBRARY.csv. `tavlo margins runs/NAME.toml` and
 `tavlo failures runs/NAME.toml` run one of these stages alone, the second reading the first's table.
 
-With [montecarlo] (base seed, samples, temperature, supplies and libraries), `tavlo run` also writes
-the variation sections of the run's model library and runs the chain pass into tables/cycle_LIBRARY.csv and tables/device_spread.csv, after the
-margins and before the failure benches. `tavlo cycle runs/NAME.toml` runs that pass alone.
+With [montecarlo] (base seed, samples, temperature, supplies, libraries and the replayed sample count), `tavlo run`
+also writes the variation sections of the run's model library and runs the chain pass into tables/cycle_LIBRARY.csv
+and tables/device_spread.csv, after the margins and before the failure benches. It then runs the failure pass, every
+failure cell's bench on every sample with each phase one cycle time, into tables/failures_LIBRARY.csv (failures, rate
+and resolution per cell, check and supply), failures/samples_LIBRARY.csv and failures/phases_LIBRARY.csv (each
+sample's verdicts and judged phases) and failures/probe_LIBRARY.csv. `tavlo cycle runs/NAME.toml` and
+`tavlo failure-pass runs/NAME.toml` run one pass alone. `tavlo replay runs/NAME.toml` runs the first replayed samples
+again, one deck and one ngspice process each, into build/NAME/replay/, and then runs the replay check.
 
-`tavlo check mapping`, `paths`, `chain`, `capacitance`, `models`, `margins`, `levels`, `step`, `remcirc` and `cycle`, each
+`tavlo check mapping`, `paths`, `chain`, `capacitance`, `models`, `margins`, `levels`, `step`, `remcirc`, `cycle` and
+`replay`, each
 followed by runs/NAME.toml, run the project's own checks on what the run wrote. Each writes its compared points to
 build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot run. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
