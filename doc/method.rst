@@ -368,7 +368,9 @@ over mean.
 So nfet_01v8 and pfet_01v8_hvt receive both variations, and special_nfet_01v8 receives mismatch alone. Each spread
 deck also holds an identical twin of every device at the same bias, placed after all of them, and tables/device_spread.csv
 gives the largest share by which a twin's current lies from its device's over the samples. A draw shared by the whole
-sample would leave it at zero. @@TWIN@@ So ngspice draws the kit's global parameters afresh for each
+sample would leave it at zero. In the sample run of the CI run of 0e9e8fc (seeds 20261 to 20280, 0.40 V), under the
+global section alone the twin of nfet_01v8 lay up to 0.296 from its device and that of pfet_01v8_hvt up to 0.552,
+and special_nfet_01v8, which receives no global variation, at 0. So ngspice draws the kit's global parameters afresh for each
 device. The kit writes each as an expression holding AGAUSS, and in a probe deck two voltage sources that read
 sw_polycd under one seed took two different values, so each reading evaluates it again.
 The global variation of a run is therefore a second, smaller per-device spread and not one process shift per sample,
@@ -708,11 +710,19 @@ Draws across passes (R8). Both the chain deck and the failure deck end with the 
 W 0.65 um and L 0.15 um with gate and drain at vpwr, as their last instance, so that every other device draws first
 and the passes' results do not move. A Monte Carlo point echoes its on-current, the chain pass writes it to
 tables/cycle_LIBRARY.csv and the failure pass compares the two per sample and supply in
-failures/probe_LIBRARY.csv. @@PROBE@@ ngspice draws each instance's values in turn as it expands the
+failures/probe_LIBRARY.csv. In the sample run of the CI run of 0e9e8fc at 0.40 V, none of the 50 samples of
+either library drew the same probe current in both passes: the failure pass's current over the chain pass's ranged
+from 0.028 to 7.38 in hd (median 1.12) and from 0.078 to 5.55 in hdll (median 0.86). ngspice draws each instance's values in turn as it expands the
 circuit, so a device's draws depend on every instance before it, and the two passes hold different circuits. The
 device spread's twins (section 12) show further that the kit's global parameters are drawn again for each device.
 Sample k of the failure pass therefore shares its seed with sample k of the chain pass and no device value. The two
 passes need no more than that: the cycle time is a statistic of the chain pass, which the failure pass takes as its
 phase time.
 
-Cost. @@COST@@
+Cost. In the same run the failure pass took 2.49 s of wall time per sample over the benches of a library, four
+decks of 25 samples on two workers, and the replay 2.25 s per deck of one sample, each a fresh ngspice process, so
+a looped sample cost 1.11 times a replayed one. Every bench passed every check in all 50 samples of both libraries
+at 0.40 V (each rate < 1/50), the least margin being 14.24 mV (hd nand2_1, output high, sample 28), and the replay
+check reproduced all 200 verdicts of samples 0 to 9 of hd and hdll with no margin difference above 0.0001 mV.
+Adding the probe device moved the sampled hd chain delays by at most 0.0017% and the nominal hd chain delay at 0.60 V
+by 0.036% against the CI run of 9403f1c. The probe draws after every chain device, so these changes are numerical.

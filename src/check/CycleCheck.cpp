@@ -124,11 +124,7 @@ std::vector<CycleCorner> CycleCheck::parseCycles(const std::string& text, const 
                                                  const CyclePlan& plan) {
   requirePlan(plan, where);
   auto table = CsvTable::parse(text, where);
-  // The columns it reads; the probe current that follows them is the failure pass's
-  std::vector<std::string> columns{"row", "corner", "supply_v", "temperature_c"};
-  columns.insert(columns.end(), kSampleColumns.begin(), kSampleColumns.end());
-  columns.insert(columns.end(), kCycleColumns.begin(), kCycleColumns.end());
-  table.requireColumns(columns);
+  table.requireColumns(variation::CycleTime::tableColumns());
 
   std::map<std::string, CornerRows> corners;
   for (const auto& corner : plan.corners)

@@ -65,12 +65,12 @@ std::string number(double value) { return CheckCsv::number(value); }
 std::string sampleLine(const std::string& corner, double supply, int sample, double rise, double fall) {
   return "sample," + corner + "," + number(supply) + ",25," + std::to_string(sample) + "," +
          std::to_string(kSeed + sample) + "," + number(rise) + "," + number(fall) + "," + number(std::max(rise, fall)) +
-         "," + (sample == 3 ? "1" : "0") + ",,,,";
+         "," + (sample == 3 ? "1" : "0") + ",,,,,1e-09";
 }
 
 std::string cycleLine(const std::string& corner, double supply, double mean, double sigma, double cycle) {
   return "cycle," + corner + "," + number(supply) + ",25,,,,,,," + std::to_string(kSamples) + "," + number(mean) +
-         "," + number(sigma) + "," + number(cycle);
+         "," + number(sigma) + "," + number(cycle) + ",";
 }
 
 // Header, then lines 1-4 samples and 5 cycle at 0.40 V, lines 6-9 samples and 10 cycle at 0.60 V; each
@@ -78,7 +78,7 @@ std::string cycleLine(const std::string& corner, double supply, double mean, dou
 std::vector<std::string> tableLines(double error040 = 0, double error060 = 0) {
   std::vector<std::string> lines{
       "row,corner,supply_v,temperature_c,sample,seed,rise_delay_s,fall_delay_s,delay_s,window_extensions,samples,"
-      "mean_s,sigma_s,cycle_s"};
+      "mean_s,sigma_s,cycle_s,probe_current_a"};
   for (int sample = 0; sample < kSamples; ++sample)
     lines.push_back(sampleLine(kCorners[0], 0.4, sample, kEdges040[sample].first, kEdges040[sample].second));
   lines.push_back(cycleLine(kCorners[0], 0.4, kMean040, kSigma040, kCycle040 * (1 + error040)));
@@ -350,7 +350,7 @@ TEST(CycleCheck, MissingEmptyOrGarbledFileFails) {
   // Columns out of order
   auto lines = tableLines();
   lines[0] = "corner,row,supply_v,temperature_c,sample,seed,rise_delay_s,fall_delay_s,delay_s,window_extensions,"
-             "samples,mean_s,sigma_s,cycle_s";
+             "samples,mean_s,sigma_s,cycle_s,probe_current_a";
   EXPECT_THROW(parse(lines), Error);
 
   auto corners = CycleCheck::readCycles(casesFolder / "cycle_good.csv", plan());

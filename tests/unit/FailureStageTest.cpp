@@ -20,6 +20,7 @@
 #include "run/SpiceRunner.h"
 #include "variation/ChainDeck.h"
 #include "variation/FailureBench.h"
+#include "variation/FailurePassDeck.h"
 #include "variation/PhaseSequence.h"
 
 using namespace tavlo;
@@ -197,5 +198,48 @@ TEST(FailureStage, BenchLevelSecondSimulationAt0v60) {
   EXPECT_NEAR(outcomes[0].result.points.at(2).value("output"), high, 1e-4);
   EXPECT_NEAR(outcomes[0].result.points.at(1).value("in_a"), voh, 1e-6);
   EXPECT_NEAR(outcomes[0].result.points.at(2).value("in_a"), vol, 1e-6);
+  std::filesystem::remove_all(setup.folder);
+}
+
+// One sample of the failure pass deck at tt, where the sample draws nothing, against operating points written here
+// by hand: the inverter's settled output low and high, and the probe device's on-current. An exchange of VOH and
+// VOL at the input moves the output by most of the supply, and a probe at half or twice its current fails.
+TEST(FailurePassSimulation, TtSampleAgainstHandWrittenOperatingPoints) {
+  auto setup = inverterSetup("pass");
+  run::SpiceRunner runner(setup.folder / "work", setup.folder / "cache", 2);
+  const double vol = 0.0147234;
+  const double voh = 0.5853;
+  auto sequence = variation::PhaseSequence::combinational({"A"}, measure::LogicFunction("!A"));
+  variation::FailurePassDeck deck(
+      "pass_test", "hd",
+      {variation::FailureBench("pass_inv_1", setup.cell, setup.ports, "Y", setup.cell, setup.ports, sequence, "inv_1")});
+  variation::PassCircuit circuit{setup.location.modelLibrary(), "tt", 25, {setup.netlist}};
+  variation::BenchPoint point{0, 0.6, vol, voh, 10e-6, 0.1e-6, 10e-9};
+  auto deckTemplate = deck::DeckTemplate::load(sourceFolder / "templates" / "failure_pass.sp");
+
+  std::string text = "* hand-written inverter into four inverters, and one nfet\n";
+  text += ".lib \"" + setup.location.modelLibrary().string() + "\" tt\n";
+  text += ".include \"" + setup.netlist.string() + "\"\n";
+  text += ".option gmin=1e-15\n.temp 25\nvdd vdd 0 0.6\nva a 0 0.5853\n";
+  text += "xd a 0 0 vdd vdd y " + setup.cell + "\n";
+  for (int copy = 1; copy <= 4; ++copy)
+    text += "xl" + std::to_string(copy) + " y 0 0 vdd vdd z" + std::to_string(copy) + " " + setup.cell + "\n";
+  text += "vn vdd n 0\nxn n n 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n";
+  text += ".control\nop\necho \"@ point=0 low=$&v(y) probe=$&i(vn)\"\ndestroy all\n";
+  text += "alter va dc = 0.0147234\nop\necho \"@ point=1 high=$&v(y)\"\ndestroy all\nquit\n.endc\n.end\n";
+
+  auto outcomes = runner.run({{"pass_test", deck.text(deckTemplate, circuit, {point}, {{0, 20261}}), 3},
+                              {"pass_by_hand", text, 2}},
+                             "test");
+  ASSERT_FALSE(outcomes[0].result.failed) << outcomes[0].output;
+  ASSERT_FALSE(outcomes[1].result.failed) << outcomes[1].output;
+  double low = outcomes[1].result.points.at(0).value("low");
+  double high = outcomes[1].result.points.at(1).value("high");
+  double probe = std::fabs(outcomes[1].result.points.at(0).value("probe"));
+  EXPECT_NEAR(outcomes[0].result.points.at(1).value("output"), low, 1e-4);
+  EXPECT_NEAR(outcomes[0].result.points.at(2).value("output"), high, 1e-4);
+  EXPECT_NEAR(std::fabs(outcomes[0].result.points.at(0).value("probe_current")), probe, 1e-3 * probe);
+  EXPECT_EQ(outcomes[0].result.points.at(2).value("sample"), 0);
+  EXPECT_EQ(outcomes[0].result.points.at(2).value("seed"), 20261);
   std::filesystem::remove_all(setup.folder);
 }
