@@ -84,6 +84,22 @@ InverterSetup inverterSetup(const std::string& name) {
   return setup;
 }
 
+// An inverter driven at VOH into four inverters, its output low at point 0 and high at point 1, with the given
+// lines added to the netlist and to point 0's echo
+std::string handWrittenBench(const InverterSetup& setup, const std::string& netlist, const std::string& echo) {
+  std::string text = "* hand-written inverter into four inverters\n";
+  text += ".lib \"" + setup.location.modelLibrary().string() + "\" tt\n";
+  text += ".include \"" + setup.netlist.string() + "\"\n";
+  text += ".option gmin=1e-15\n.temp 25\nvdd vdd 0 0.6\nva a 0 0.5853\n";
+  text += "xd a 0 0 vdd vdd y " + setup.cell + "\n";
+  for (int copy = 1; copy <= 4; ++copy)
+    text += "xl" + std::to_string(copy) + " y 0 0 vdd vdd z" + std::to_string(copy) + " " + setup.cell + "\n";
+  text += netlist;
+  text += ".control\nop\necho \"@ point=0 low=$&v(y)" + echo + "\"\ndestroy all\n";
+  text += "alter va dc = 0.0147234\nop\necho \"@ point=1 high=$&v(y)\"\ndestroy all\nquit\n.endc\n.end\n";
+  return text;
+}
+
 }  // namespace
 
 // A missing or garbled margins table stops the stage before any simulation
@@ -177,15 +193,7 @@ TEST(FailureStage, BenchLevelSecondSimulationAt0v60) {
   variation::BenchPoint point{0, 0.6, vol, voh, 10e-6, 0.1e-6, 10e-9};
   auto deckTemplate = deck::DeckTemplate::load(sourceFolder / "templates" / "failure_bench.sp");
 
-  std::string text = "* hand-written inverter into four inverters\n";
-  text += ".lib \"" + setup.location.modelLibrary().string() + "\" tt\n";
-  text += ".include \"" + setup.netlist.string() + "\"\n";
-  text += ".option gmin=1e-15\n.temp 25\nvdd vdd 0 0.6\nva a 0 0.5853\n";
-  text += "xd a 0 0 vdd vdd y " + setup.cell + "\n";
-  for (int copy = 1; copy <= 4; ++copy)
-    text += "xl" + std::to_string(copy) + " y 0 0 vdd vdd z" + std::to_string(copy) + " " + setup.cell + "\n";
-  text += ".control\nop\necho \"@ point=0 low=$&v(y)\"\ndestroy all\n";
-  text += "alter va dc = 0.0147234\nop\necho \"@ point=1 high=$&v(y)\"\ndestroy all\nquit\n.endc\n.end\n";
+  std::string text = handWrittenBench(setup, "", "");
 
   auto outcomes = runner.run({{"bench_test", bench.text(deckTemplate, circuit, {point}), 3},
                               {"bench_by_hand", text, 2}},
@@ -217,16 +225,8 @@ TEST(FailurePassSimulation, TtSampleAgainstHandWrittenOperatingPoints) {
   variation::BenchPoint point{0, 0.6, vol, voh, 10e-6, 0.1e-6, 10e-9};
   auto deckTemplate = deck::DeckTemplate::load(sourceFolder / "templates" / "failure_pass.sp");
 
-  std::string text = "* hand-written inverter into four inverters, and one nfet\n";
-  text += ".lib \"" + setup.location.modelLibrary().string() + "\" tt\n";
-  text += ".include \"" + setup.netlist.string() + "\"\n";
-  text += ".option gmin=1e-15\n.temp 25\nvdd vdd 0 0.6\nva a 0 0.5853\n";
-  text += "xd a 0 0 vdd vdd y " + setup.cell + "\n";
-  for (int copy = 1; copy <= 4; ++copy)
-    text += "xl" + std::to_string(copy) + " y 0 0 vdd vdd z" + std::to_string(copy) + " " + setup.cell + "\n";
-  text += "vn vdd n 0\nxn n n 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n";
-  text += ".control\nop\necho \"@ point=0 low=$&v(y) probe=$&i(vn)\"\ndestroy all\n";
-  text += "alter va dc = 0.0147234\nop\necho \"@ point=1 high=$&v(y)\"\ndestroy all\nquit\n.endc\n.end\n";
+  std::string text =
+      handWrittenBench(setup, "vn vdd n 0\nxn n n 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n", " probe=$&i(vn)");
 
   auto outcomes = runner.run({{"pass_test", deck.text(deckTemplate, circuit, {point}, {{0, 20261}}), 3},
                               {"pass_by_hand", text, 2}},
