@@ -1,10 +1,13 @@
 # Tavlo run sample
 
+Copied from build/sample/report.md of the CI run of commit f1e57fd on a clean clone, with an empty HOME and TERM
+unset, under taskset -c 0,1.
+
 Written by tavlo at the end of `tavlo run runs/sample.toml`. Every figure below comes from this run's ngspice decks; `.spiceinit` sets num_threads=1, ngbehavior=hsa and ng_nomodcheck, the last of which hides model-check warnings.
 
 ## 1. sky130_fd_sc_hd
 
-The run used 21 decks (0 from the cache) in 6 rounds, with 7704 transients. 0 points were retried with a window four times longer, and 0 failed after that.
+The run used 19 decks (0 from the cache) in 6 rounds, with 7054 transients. 0 points were retried with a window four times longer, and 0 failed after that.
 
 The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
 
@@ -28,31 +31,40 @@ The grids of each arc are given in the following table. The worst centre is the 
 | sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_1v80 | 12 x 13 | 5 | 6 | 1.46 | cell_fall at slew 1.288e-09 s, load 1.854e-15 F | capped at six points per axis |
 | sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_1v80 | 12 x 13 | 5 | 6 | 0.91 | cell_fall at slew 1.288e-09 s, load 4.882e-15 F | met |
 | sky130_fd_sc_hd__buf_1 | A to X | tt_025C_1v80 | 9 x 7 | 2 | 0 | 0.92 | cell_rise at slew 2.024e-10 s, load 8.816e-16 F | met |
-| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_0v60 | 13 x 13 | 6 | 6 | 1.47 | fall_transition at slew 7.084e-07 s, load 3.604e-14 F | capped at six points per axis |
-| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v60 | 13 x 13 | 6 | 6 | 1.00 | rise_transition at slew 1.633e-06 s, load 1.285e-14 F | met |
-| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v60 | 13 x 12 | 6 | 5 | 1.32 | rise_transition at slew 7.084e-07 s, load 2.392e-15 F | capped at six points per axis |
-| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v60 | 10 x 8 | 3 | 1 | 0.92 | fall_transition at slew 6.212e-07 s, load 2.227e-15 F | met |
-| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_0v40 | 16 x 13 | 6 | 6 | 1.71 | fall_transition at slew 6.207e-05 s, load 3.604e-14 F | capped at six points per axis |
-| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v40 | 16 x 12 | 6 | 5 | 1.09 | fall_transition at slew 1.168e-05 s, load 1.854e-15 F | capped at six points per axis |
-| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v40 | 16 x 12 | 6 | 5 | 0.98 | fall_transition at slew 6.695e-06 s, load 9.083e-16 F | met |
-| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v40 | 11 x 8 | 1 | 1 | 0.99 | fall_transition at slew 0.0001083 s, load 5.627e-15 F | met |
+| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_0v60 | 13 x 13 | 6 | 6 | 1.38 | fall_transition at slew 3.073e-07 s, load 1.35e-14 F | capped at six points per axis |
+| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v60 | 13 x 12 | 6 | 5 | 1.00 | fall_transition at slew 5.784e-08 s, load 9.083e-16 F | capped at six points per axis |
+| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v60 | 13 x 13 | 6 | 6 | 1.34 | fall_transition at slew 1.633e-06 s, load 3.385e-14 F | capped at six points per axis |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v60 | 8 x 8 | 1 | 1 | 0.93 | rise_transition at slew 2.034e-06 s, load 2.227e-15 F | met |
+| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_0v40 | 15 x 13 | 5 | 6 | 1.00 | fall_transition at slew 3.557e-05 s, load 1.35e-14 F | met |
+| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v40 | 12 x 12 | 2 | 5 | 0.87 | cell_fall at slew 6.207e-05 s, load 9.083e-16 F | met |
+| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v40 | 11 x 12 | 1 | 5 | 0.98 | fall_transition at slew 2.039e-05 s, load 4.882e-15 F | met |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v40 | 10 x 8 | 0 | 1 | 0.99 | fall_transition at slew 0.000189 s, load 1.422e-14 F | met |
 
-Input pin capacitance, as charge over swing at the grid's middle slew and load, is given in the following table.
+At the corners that the kit does not ship, every input edge of the NLDM and capacitance decks is the library's FO4 driver shape, measured in 4 driver decks. The shapes are given in the following table as the time at which the edge reaches each share of its swing, counted from its 50% point in units of its own 20% to 80% time, with that time.
 
-| Corner | Pin | Rise | Fall |
-|---|---|---|---|
-| tt_025C_0v40 | sky130_fd_sc_hd__buf_1.A | 1.105 fF | 1.105 fF |
-| tt_025C_0v40 | sky130_fd_sc_hd__inv_1.A | 1.391 fF | 1.391 fF |
-| tt_025C_0v40 | sky130_fd_sc_hd__nand2_1.A | 1.391 fF | 1.391 fF |
-| tt_025C_0v40 | sky130_fd_sc_hd__nand2_1.B | 1.343 fF | 1.327 fF |
-| tt_025C_0v60 | sky130_fd_sc_hd__buf_1.A | 1.142 fF | 1.143 fF |
-| tt_025C_0v60 | sky130_fd_sc_hd__inv_1.A | 1.433 fF | 1.434 fF |
-| tt_025C_0v60 | sky130_fd_sc_hd__nand2_1.A | 1.434 fF | 1.434 fF |
-| tt_025C_0v60 | sky130_fd_sc_hd__nand2_1.B | 1.392 fF | 1.349 fF |
-| tt_025C_1v80 | sky130_fd_sc_hd__buf_1.A | 1.641 fF | 1.64 fF |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1.A | 2.056 fF | 2.056 fF |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.A | 2.057 fF | 2.057 fF |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.B | 2.03 fF | 1.995 fF |
+| Corner | Edge | 20% to 80% | 1% | 5% | 95% | 99% |
+|---|---|---|---|---|---|---|
+| tt_025C_0v60 | rise | 1.829e-07 s | -0.662 | -0.605 | 1.434 | 1.741 |
+| tt_025C_0v60 | fall | 7.874e-08 s | -1.144 | -0.929 | 0.776 | 0.966 |
+| tt_025C_0v40 | rise | 1.589e-05 s | -0.672 | -0.610 | 1.338 | 1.671 |
+| tt_025C_0v40 | fall | 7.316e-06 s | -1.269 | -1.001 | 0.757 | 1.001 |
+
+Input pin capacitance was measured with the pin driven by the library's inv_1, whose own input is the corner's driver waveform at the corner's FO4 slew, in 4 decks with 24 transients (0 retried). Half swing is the charge until the pin crosses 50% over half the swing, written at the corners with the FO4 driver shape. Full swing is the whole charge over the swing, written at the corners with the kit's ramp and used for switching energy everywhere. The values are given in the following table.
+
+| Corner | Pin | Written | Rise, half | Fall, half | Rise, full | Fall, full |
+|---|---|---|---|---|---|---|
+| tt_025C_0v40 | sky130_fd_sc_hd__buf_1.A | half swing | 0.8875 fF | 0.9031 fF | 1.105 fF | 1.105 fF |
+| tt_025C_0v40 | sky130_fd_sc_hd__inv_1.A | half swing | 1.132 fF | 1.153 fF | 1.391 fF | 1.392 fF |
+| tt_025C_0v40 | sky130_fd_sc_hd__nand2_1.A | half swing | 1.132 fF | 1.152 fF | 1.391 fF | 1.392 fF |
+| tt_025C_0v40 | sky130_fd_sc_hd__nand2_1.B | half swing | 1.1 fF | 1.154 fF | 1.343 fF | 1.325 fF |
+| tt_025C_0v60 | sky130_fd_sc_hd__buf_1.A | half swing | 0.9187 fF | 0.9338 fF | 1.142 fF | 1.142 fF |
+| tt_025C_0v60 | sky130_fd_sc_hd__inv_1.A | half swing | 1.169 fF | 1.195 fF | 1.434 fF | 1.433 fF |
+| tt_025C_0v60 | sky130_fd_sc_hd__nand2_1.A | half swing | 1.169 fF | 1.194 fF | 1.434 fF | 1.434 fF |
+| tt_025C_0v60 | sky130_fd_sc_hd__nand2_1.B | half swing | 1.133 fF | 1.196 fF | 1.393 fF | 1.347 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_1.A | full swing | 1.393 fF | 1.278 fF | 1.641 fF | 1.641 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1.A | full swing | 1.861 fF | 1.618 fF | 2.056 fF | 2.056 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.A | full swing | 1.838 fF | 1.592 fF | 2.057 fF | 2.057 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.B | full swing | 1.838 fF | 1.619 fF | 2.03 fF | 1.993 fF |
 
 The written files are listed in the following table.
 
@@ -64,7 +76,7 @@ The written files are listed in the following table.
 
 ## 2. sky130_fd_sc_hdll
 
-The run used 22 decks (0 from the cache) in 6 rounds, with 6281 transients. 161 points were retried with a window four times longer, and 0 failed after that.
+The run used 18 decks (0 from the cache) in 5 rounds, with 3816 transients. 0 points were retried with a window four times longer, and 0 failed after that.
 
 The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
 
@@ -88,31 +100,40 @@ The grids of each arc are given in the following table. The worst centre is the 
 | sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_1v80 | 11 x 12 | 4 | 5 | 0.98 | cell_fall at slew 8.631e-10 s, load 8.686e-16 F | met |
 | sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_1v80 | 11 x 11 | 4 | 4 | 0.87 | cell_fall at slew 8.631e-10 s, load 8.686e-16 F | met |
 | sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_1v80 | 9 x 7 | 2 | 0 | 0.77 | cell_rise at slew 2.024e-10 s, load 8.425e-16 F | met |
-| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_0v60 | 13 x 11 | 6 | 4 | 1.33 | fall_transition at slew 7.252e-07 s, load 1.092e-14 F | capped at six points per axis |
-| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v60 | 11 x 9 | 4 | 2 | 0.98 | fall_transition at slew 7.252e-07 s, load 4.189e-15 F | met |
-| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v60 | 11 x 9 | 4 | 2 | 1.00 | fall_transition at slew 7.252e-07 s, load 4.189e-15 F | met |
-| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v60 | 7 x 7 | 0 | 0 | 0.92 | rise_transition at slew 9.036e-07 s, load 8.425e-16 F | met |
-| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_0v40 | 16 x 12 | 6 | 5 | 0.95 | fall_transition at slew 6.498e-05 s, load 1.092e-14 F | met |
-| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v40 | 15 x 11 | 5 | 4 | 0.89 | rise_transition at slew 4.647e-06 s, load 8.686e-16 F | met |
-| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v40 | 15 x 10 | 5 | 3 | 0.94 | rise_transition at slew 1.223e-05 s, load 2.149e-15 F | met |
-| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v40 | 11 x 7 | 1 | 0 | 0.64 | rise_transition at slew 3.724e-05 s, load 8.425e-16 F | met |
+| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_0v60 | 8 x 7 | 1 | 0 | 0.89 | cell_rise at slew 3.92e-07 s, load 2.206e-15 F | met |
+| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v60 | 8 x 7 | 1 | 0 | 0.87 | rise_transition at slew 3.92e-07 s, load 5.316e-15 F | met |
+| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v60 | 7 x 7 | 0 | 0 | 0.93 | cell_rise at slew 9.036e-07 s, load 5.316e-15 F | met |
+| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v60 | 8 x 7 | 1 | 0 | 0.67 | fall_transition at slew 3.92e-07 s, load 8.425e-16 F | met |
+| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_0v40 | 10 x 8 | 0 | 1 | 1.00 | cell_rise at slew 7.518e-05 s, load 5.541e-15 F | met |
+| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v40 | 10 x 7 | 0 | 0 | 0.91 | rise_transition at slew 1.415e-05 s, load 1.315e-14 F | met |
+| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v40 | 10 x 7 | 0 | 0 | 0.91 | rise_transition at slew 1.415e-05 s, load 1.315e-14 F | met |
+| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v40 | 10 x 7 | 0 | 0 | 0.65 | rise_transition at slew 7.518e-05 s, load 4.732e-15 F | met |
 
-Input pin capacitance, as charge over swing at the grid's middle slew and load, is given in the following table.
+At the corners that the kit does not ship, every input edge of the NLDM and capacitance decks is the library's FO4 driver shape, measured in 4 driver decks. The shapes are given in the following table as the time at which the edge reaches each share of its swing, counted from its 50% point in units of its own 20% to 80% time, with that time.
 
-| Corner | Pin | Rise | Fall |
-|---|---|---|---|
-| tt_025C_0v40 | sky130_fd_sc_hdll__buf_1.A | 1.183 fF | 1.183 fF |
-| tt_025C_0v40 | sky130_fd_sc_hdll__inv_1.A | 1.496 fF | 1.494 fF |
-| tt_025C_0v40 | sky130_fd_sc_hdll__nand2_1.A | 1.487 fF | 1.494 fF |
-| tt_025C_0v40 | sky130_fd_sc_hdll__nand2_1.B | 1.435 fF | 1.413 fF |
-| tt_025C_0v60 | sky130_fd_sc_hdll__buf_1.A | 1.226 fF | 1.23 fF |
-| tt_025C_0v60 | sky130_fd_sc_hdll__inv_1.A | 1.554 fF | 1.555 fF |
-| tt_025C_0v60 | sky130_fd_sc_hdll__nand2_1.A | 1.553 fF | 1.555 fF |
-| tt_025C_0v60 | sky130_fd_sc_hdll__nand2_1.B | 1.508 fF | 1.455 fF |
-| tt_025C_1v80 | sky130_fd_sc_hdll__buf_1.A | 1.79 fF | 1.788 fF |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_1.A | 2.256 fF | 2.256 fF |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1.A | 2.257 fF | 2.257 fF |
-| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1.B | 2.229 fF | 2.194 fF |
+| Corner | Edge | 20% to 80% | 1% | 5% | 95% | 99% |
+|---|---|---|---|---|---|---|
+| tt_025C_0v60 | rise | 9.102e-08 s | -0.804 | -0.707 | 0.961 | 1.822 |
+| tt_025C_0v60 | fall | 5.782e-08 s | -0.899 | -0.756 | 0.954 | 1.405 |
+| tt_025C_0v40 | rise | 4.783e-06 s | -1.024 | -0.847 | 0.845 | 1.566 |
+| tt_025C_0v40 | fall | 6.205e-06 s | -0.759 | -0.662 | 1.122 | 2.274 |
+
+Input pin capacitance was measured with the pin driven by the library's inv_1, whose own input is the corner's driver waveform at the corner's FO4 slew, in 4 decks with 24 transients (0 retried). Half swing is the charge until the pin crosses 50% over half the swing, written at the corners with the FO4 driver shape. Full swing is the whole charge over the swing, written at the corners with the kit's ramp and used for switching energy everywhere. The values are given in the following table.
+
+| Corner | Pin | Written | Rise, half | Fall, half | Rise, full | Fall, full |
+|---|---|---|---|---|---|---|
+| tt_025C_0v40 | sky130_fd_sc_hdll__buf_1.A | half swing | 0.9758 fF | 0.9657 fF | 1.183 fF | 1.183 fF |
+| tt_025C_0v40 | sky130_fd_sc_hdll__inv_1.A | half swing | 1.251 fF | 1.24 fF | 1.496 fF | 1.495 fF |
+| tt_025C_0v40 | sky130_fd_sc_hdll__nand2_1.A | half swing | 1.248 fF | 1.236 fF | 1.496 fF | 1.495 fF |
+| tt_025C_0v40 | sky130_fd_sc_hdll__nand2_1.B | half swing | 1.215 fF | 1.24 fF | 1.441 fF | 1.417 fF |
+| tt_025C_0v60 | sky130_fd_sc_hdll__buf_1.A | half swing | 1.029 fF | 0.9924 fF | 1.23 fF | 1.229 fF |
+| tt_025C_0v60 | sky130_fd_sc_hdll__inv_1.A | half swing | 1.328 fF | 1.274 fF | 1.554 fF | 1.554 fF |
+| tt_025C_0v60 | sky130_fd_sc_hdll__nand2_1.A | half swing | 1.327 fF | 1.271 fF | 1.554 fF | 1.554 fF |
+| tt_025C_0v60 | sky130_fd_sc_hdll__nand2_1.B | half swing | 1.291 fF | 1.274 fF | 1.509 fF | 1.457 fF |
+| tt_025C_1v80 | sky130_fd_sc_hdll__buf_1.A | full swing | 1.537 fF | 1.369 fF | 1.79 fF | 1.79 fF |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_1.A | full swing | 2.071 fF | 1.749 fF | 2.256 fF | 2.256 fF |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1.A | full swing | 2.052 fF | 1.726 fF | 2.256 fF | 2.256 fF |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1.B | full swing | 2.046 fF | 1.75 fF | 2.229 fF | 2.191 fF |
 
 The written files are listed in the following table.
 
@@ -124,7 +145,7 @@ The written files are listed in the following table.
 
 ## 3. sky130_fd_sc_hd_extracted
 
-The run used 18 decks (0 from the cache) in 6 rounds, with 2138 transients. 0 points were retried with a window four times longer, and 0 failed after that.
+The run used 18 decks (0 from the cache) in 6 rounds, with 2130 transients. 0 points were retried with a window four times longer, and 0 failed after that.
 
 The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
 
@@ -145,14 +166,14 @@ The grids of each arc are given in the following table. The worst centre is the 
 | sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_1v80 | 12 x 11 | 5 | 4 | 0.82 | cell_fall at slew 1.288e-09 s, load 9.083e-16 F | met |
 | sky130_fd_sc_hd__buf_1 | A to X | tt_025C_1v80 | 9 x 7 | 2 | 0 | 0.75 | cell_rise at slew 2.024e-10 s, load 8.816e-16 F | met |
 
-Input pin capacitance, as charge over swing at the grid's middle slew and load, is given in the following table.
+Input pin capacitance was measured with the pin driven by the library's inv_1, whose own input is the corner's driver waveform at the corner's FO4 slew, in 4 decks with 8 transients (0 retried). Half swing is the charge until the pin crosses 50% over half the swing, written at the corners with the FO4 driver shape. Full swing is the whole charge over the swing, written at the corners with the kit's ramp and used for switching energy everywhere. The values are given in the following table.
 
-| Corner | Pin | Rise | Fall |
-|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__buf_1.A | 2.235 fF | 2.234 fF |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1.A | 2.423 fF | 2.423 fF |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.A | 2.484 fF | 2.484 fF |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.B | 2.435 fF | 2.399 fF |
+| Corner | Pin | Written | Rise, half | Fall, half | Rise, full | Fall, full |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_1.A | full swing | 1.807 fF | 1.678 fF | 2.235 fF | 2.235 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1.A | full swing | 2.196 fF | 1.941 fF | 2.423 fF | 2.423 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.A | full swing | 2.194 fF | 1.939 fF | 2.484 fF | 2.483 fF |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1.B | full swing | 2.224 fF | 1.979 fF | 2.435 fF | 2.398 fF |
 
 The written files are listed in the following table.
 
@@ -189,7 +210,7 @@ The ideal inverter (nfet_01v8 W 0.65 um L 0.15 um, pfet_01v8_hvt L 0.15 um) was 
 
 ## 5. Cycle time under variation
 
-The chain pass ran 50 Monte Carlo samples per library, seeds 20261 to 20310, with mismatch and global variation (build/sample/models.lib, section tt_mc). Each sample's chain is 50 stages of the library's inv_1, each driving three more inv_1, with the input at the ideal inverter's VOL and VOH. The chain delay is the larger of the rise and fall delays, and the cycle time is the mean plus three sample standard deviations.
+The chain pass ran 50 Monte Carlo samples per library, seeds 20261 to 20310, with mismatch and global variation (build/sample/models/models.lib, section tt_mc). Each sample's chain is 50 stages of the library's inv_1, each driving three more inv_1, with the input at the ideal inverter's VOL and VOH. The chain delay is the larger of the rise and fall delays, and the cycle time is the mean plus three sample standard deviations.
 
 The cycle time per library and supply is given below.
 
@@ -198,39 +219,80 @@ The cycle time per library and supply is given below.
 | sky130_fd_sc_hd | tt_025C_0v40 | 820.4 | 50 | 932 | 51.89 | 0.0557 | 1088 | 0 |
 | sky130_fd_sc_hdll | tt_025C_0v40 | 443.7 | 50 | 619.4 | 74.69 | 0.1206 | 843.5 | 1 |
 
-The pass used 4 chain decks of at most 25 samples, 0 of them from the cache. Retry decks, one per sample whose points missed a crossing, with windows four times longer: 1. The simulated decks took 9.2 s of wall time per sample over all its supplies, and the largest resident memory of one chain deck was 323 MiB.
+The pass used 4 chain decks of at most 25 samples, 0 of them from the cache. Retry decks, one per sample whose points missed a crossing, with windows four times longer: 1. The simulated decks took 13.2 s of wall time per sample over all its supplies, and the largest resident memory of one chain deck was 89 MiB.
 
-The on-current |ID| at |VGS| = |VDS| = 0.400 V of single devices, over 20 samples with seeds from 20261, is given below per variation (tables/device_spread.csv). None is the kit's tt section. A device receives a variation when its current differs between samples.
+The on-current |ID| at |VGS| = |VDS| = 0.400 V of single devices, over 20 samples with seeds from 20261, is given below per variation (tables/device_spread.csv). None is the run's tt section. A device receives a variation when its current differs between samples. Twin apart is the largest |I(twin) - I| / I over the samples, the twin an identical device at the same bias placed after every device: a draw shared by the whole sample would leave it at zero.
 
-| Device | Variation | Mean (nA) | Sigma over mean | Least (nA) | Greatest (nA) | Receives |
-|---|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 | none | 0.9422 | 0.000 | 0.9422 | 0.9422 | nominal |
-| sky130_fd_pr__nfet_01v8 | global | 0.9619 | 0.056 | 0.8456 | 1.059 | yes |
-| sky130_fd_pr__nfet_01v8 | mismatch | 1.292 | 0.797 | 0.2848 | 4.784 | yes |
-| sky130_fd_pr__nfet_01v8 | both | 1.327 | 0.838 | 0.2919 | 5.316 | yes |
-| sky130_fd_pr__pfet_01v8_hvt | none | 0.1211 | 0.000 | 0.1211 | 0.1211 | nominal |
-| sky130_fd_pr__pfet_01v8_hvt | global | 0.1265 | 0.199 | 0.09272 | 0.1897 | yes |
-| sky130_fd_pr__pfet_01v8_hvt | mismatch | 0.1162 | 0.382 | 0.05443 | 0.2454 | yes |
-| sky130_fd_pr__pfet_01v8_hvt | both | 0.1219 | 0.426 | 0.046 | 0.2325 | yes |
-| sky130_fd_pr__special_nfet_01v8 | none | 0.6925 | 0.000 | 0.6925 | 0.6925 | nominal |
-| sky130_fd_pr__special_nfet_01v8 | global | 0.6925 | 0.000 | 0.6925 | 0.6925 | no |
-| sky130_fd_pr__special_nfet_01v8 | mismatch | 1.011 | 1.081 | 0.09656 | 4.667 | yes |
-| sky130_fd_pr__special_nfet_01v8 | both | 1.011 | 1.081 | 0.09656 | 4.667 | yes |
+| Device | Variation | Mean (nA) | Sigma over mean | Least (nA) | Greatest (nA) | Receives | Twin apart |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | none | 0.9422 | 0.000 | 0.9422 | 0.9422 | nominal | 0.0000 |
+| sky130_fd_pr__nfet_01v8 | global | 0.9619 | 0.056 | 0.8456 | 1.059 | yes | 0.2959 |
+| sky130_fd_pr__nfet_01v8 | mismatch | 1.292 | 0.797 | 0.2848 | 4.784 | yes | 7.2154 |
+| sky130_fd_pr__nfet_01v8 | both | 1.327 | 0.838 | 0.2919 | 5.316 | yes | 7.0092 |
+| sky130_fd_pr__pfet_01v8_hvt | none | 0.1211 | 0.000 | 0.1211 | 0.1211 | nominal | 0.0000 |
+| sky130_fd_pr__pfet_01v8_hvt | global | 0.1265 | 0.199 | 0.09272 | 0.1897 | yes | 0.5517 |
+| sky130_fd_pr__pfet_01v8_hvt | mismatch | 0.1162 | 0.382 | 0.05443 | 0.2454 | yes | 3.8445 |
+| sky130_fd_pr__pfet_01v8_hvt | both | 0.1219 | 0.426 | 0.046 | 0.2325 | yes | 2.2873 |
+| sky130_fd_pr__special_nfet_01v8 | none | 0.6925 | 0.000 | 0.6925 | 0.6925 | nominal | 0.0000 |
+| sky130_fd_pr__special_nfet_01v8 | global | 0.6925 | 0.000 | 0.6925 | 0.6925 | no | 0.0000 |
+| sky130_fd_pr__special_nfet_01v8 | mismatch | 1.011 | 1.081 | 0.09656 | 4.667 | yes | 22.3475 |
+| sky130_fd_pr__special_nfet_01v8 | both | 1.011 | 1.081 | 0.09656 | 4.667 | yes | 22.3475 |
 
-## 6. Failures at tt without variation
+## 6. Failure rates under variation
 
-Every phase lasts the nominal delay of the library's 50-stage FO4 chain (the failure pass at the Monte Carlo cycle time is not built yet). Inputs are driven at the ideal inverter's VOL and VOH, a high output passes at or above VOH and a low one below VOL. The stage used 13 decks.
+The failure pass ran every failure bench of each library on samples 0 to 49 (seeds 20261 to 20310, those of the chain pass) with mismatch and global variation, each phase lasting the cycle time of its library and supply. A sample fails a check when any phase of it fails. A rate of N samples resolves 1/N, so no failure is printed as a bound, < 1/N. The pass used 4 decks, 0 of them from the cache, and the simulated decks took 3.11 s of wall time per sample over every bench and supply.
+
+The rates of sky130_fd_sc_hd are given below, with the cycle time of each supply. A rate marked with a drop to zero is zero at the next higher supply.
+
+| Cell | Check | Corner | Cycle time (us) | Failures | Rate | Resolution | Next supply |
+|---|---|---|---|---|---|---|---|
+| inv_1 | output low | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| inv_1 | output high | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| nand2_1 | output high | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| nand2_1 | output low | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtp_1 | write high | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtp_1 | hold high | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtp_1 | write low | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtp_1 | hold low | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtn_1 | write high | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtn_1 | hold high | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtn_1 | write low | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtn_1 | hold low | tt_025C_0v40 | 1088 | 0 of 50 | < 1/50 | 0.02 |  |
+
+The rates of sky130_fd_sc_hdll are given below, with the cycle time of each supply. A rate marked with a drop to zero is zero at the next higher supply.
+
+| Cell | Check | Corner | Cycle time (us) | Failures | Rate | Resolution | Next supply |
+|---|---|---|---|---|---|---|---|
+| inv_1 | output low | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+| inv_1 | output high | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+| nand2_1 | output high | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+| nand2_1 | output low | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtn_1 | write high | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtn_1 | hold high | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtn_1 | write low | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+| dlxtn_1 | hold low | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+
+The probe device (an nfet_01v8 of W 0.65 um and L 0.15 um with gate and drain at the supply, the last instance of both the chain and the failure decks) gives the on-current of one device of sample k in both passes. Equal currents would mean that sample k drew the same values for that device in both passes. The comparison is given below.
+
+| Library | Sample and supply pairs | Equal within 1e-6 | Median of failure over chain current |
+|---|---|---|---|
+| sky130_fd_sc_hd | 50 | 0 | 1.1212 |
+| sky130_fd_sc_hdll | 50 | 0 | 0.8633 |
+
+## 7. Failures at tt without variation
+
+Every phase lasts the nominal delay of the library's 50-stage FO4 chain without variation. Inputs are driven at the ideal inverter's VOL and VOH, a high output passes at or above VOH and a low one below VOL. The stage used 13 decks.
 
 The nominal chain delay per library and supply is given below.
 
 | Library | Corner | Rise delay (us) | Fall delay (us) | Phase time (us) | Fastest transition (ns) |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_0v40 | 796.1470 | 820.3650 | 820.3650 | 6491.33 |
-| sky130_fd_sc_hd | tt_025C_0v60 | 9.6128 | 9.8929 | 9.8929 | 65.81 |
+| sky130_fd_sc_hd | tt_025C_0v40 | 796.1510 | 820.3710 | 820.3710 | 6491.07 |
+| sky130_fd_sc_hd | tt_025C_0v60 | 9.6164 | 9.8965 | 9.8965 | 65.75 |
 | sky130_fd_sc_hdll | tt_025C_0v40 | 443.7180 | 437.9490 | 443.7180 | 4316.00 |
-| sky130_fd_sc_hdll | tt_025C_0v60 | 6.2691 | 6.3297 | 6.3297 | 50.67 |
+| sky130_fd_sc_hdll | tt_025C_0v60 | 6.2691 | 6.3296 | 6.3296 | 50.67 |
 
-The verdicts are given below, one row per cell and check over the supplies run, with the least margin over every phase and supply. tables/failures_LIBRARY.csv holds each supply's row.
+The verdicts are given below, one row per cell and check over the supplies run, with the least margin over every phase and supply. tables/failures_nominal_LIBRARY.csv holds each supply's row.
 
 | Library | Cell | Check | Supplies passed | Failing supplies | Least margin (mV) | At |
 |---|---|---|---|---|---|---|
