@@ -45,9 +45,7 @@ std::string FailurePassPlan::deckName(int first, int last) const {
   return "failures_" + library + "_" + std::to_string(first) + "_" + std::to_string(last);
 }
 
-variation::FailurePassDeck FailurePassPlan::namedDeck(const std::string& name) const {
-  return {name, library, deck->benches()};
-}
+variation::FailurePassDeck FailurePassPlan::deck(const std::string& name) const { return {name, library, benches}; }
 
 double cycleTimeOf(const fs::path& table, const std::string& corner) {
   auto csv = CsvTable::read(table);
@@ -115,11 +113,10 @@ std::vector<FailurePassPlan> planFailurePass(const fs::path& root, const RunConf
     plan.circuit.models = modelsInclude;
     plan.circuit.section = variation::VariationModels::sectionName("tt", variation::Variation::Both);
     plan.circuit.temperature = request.temperature;
-    std::vector<variation::FailureBench> benches;
     for (const auto& shortName : plan.cells) {
       std::string cellName = kit->location.cellName(shortName);
       auto [sequence, outputPin] = benchSequence(kit->readCell(shortName));
-      benches.emplace_back(plan.library + "_" + shortName, cellName, kit->spice->subcircuit(cellName).ports, outputPin,
+      plan.benches.emplace_back(plan.library + "_" + shortName, cellName, kit->spice->subcircuit(cellName).ports, outputPin,
                            inverter, inverterPorts, sequence, shortName);
       plan.circuit.netlists.push_back(kit->netlistInclude(shortName, runFolder));
     }
@@ -127,7 +124,6 @@ std::vector<FailurePassPlan> planFailurePass(const fs::path& root, const RunConf
     if (std::find(plan.circuit.netlists.begin(), plan.circuit.netlists.end(), inverterNetlist) ==
         plan.circuit.netlists.end())
       plan.circuit.netlists.push_back(inverterNetlist);
-    plan.deck = std::make_shared<variation::FailurePassDeck>(plan.deckName(0, 0), plan.library, benches);
   }
   return plans;
 }
@@ -136,8 +132,8 @@ SampleResults judgeSamples(const FailurePassPlan& plan, const run::DeckOutcome& 
                            const std::vector<variation::ChainSample>& samples) {
   if (deck.result.failed)
     throw Error(run::describeFailure(deck));
-  auto places = plan.deck->layout(samples, plan.points.size());
-  const auto& benches = plan.deck->benches();
+  auto places = plan.deck(deck.name).layout(samples, plan.points.size());
+  const auto& benches = plan.benches;
   std::map<int, int> seeds;
   for (const auto& sample : samples)
     seeds[sample.sample] = sample.seed;
@@ -173,14 +169,16 @@ SampleResults judgeSamples(const FailurePassPlan& plan, const run::DeckOutcome& 
         const auto& benchLevels = levels.at({sample.sample, supply, bench});
         for (const auto& level : benchLevels) {
           const auto& phase = sequence.phases()[level.phase];
-          results.phases.push_back({plan.cells[bench], phase.check, plan.corners[supply], point.voltage,
-                                    sample.sample, sample.seed, level.phase, phase.name, phase.outputHigh,
+          results.phases.push_back({{plan.cells[bench], phase.check, plan.corners[supply], point.voltage,
+                                     sample.sample, sample.seed},
+                                    level.phase, phase.name, phase.outputHigh,
                                     level.level, judge.margin(phase.outputHigh, level.level),
                                     judge.passes(phase.outputHigh, level.level)});
         }
         for (const auto& verdict : judge.judge(sequence, benchLevels))
-          results.verdicts.push_back({plan.cells[bench], verdict.check, plan.corners[supply], point.voltage,
-                                      sample.sample, sample.seed, verdict.passed,
+          results.verdicts.push_back({{plan.cells[bench], verdict.check, plan.corners[supply], point.voltage,
+                                       sample.sample, sample.seed},
+                                      verdict.passed,
                                       verdict.passed ? "" : sequence.phases()[verdict.firstFailingPhase].name,
                                       verdict.worstMargin});
       }
@@ -242,7 +240,7 @@ FailurePassOutcome runFailurePass(const fs::path& root, const RunConfig& config,
       for (int sample = batch.first; sample < batch.first + batch.count; ++sample)
         samples.push_back({sample, samplePlan.seed(sample)});
       std::string name = plans[plan].deckName(batch.first, batch.first + batch.count - 1);
-      auto deck = plans[plan].namedDeck(name);
+      auto deck = plans[plan].deck(name);
       jobs.push_back({name, deck.text(passTemplate, plans[plan].circuit, plans[plan].points, samples),
                       int(deck.layout(samples, plans[plan].points.size()).size())});
       layout.push_back({plan, samples});

@@ -5,7 +5,6 @@
 #pragma once
 
 #include <filesystem>
-#include <memory>
 #include <string>
 #include <vector>
 
@@ -28,19 +27,23 @@ struct FailurePassPlan {
   std::vector<std::string> corners;          // one per supply
   std::vector<variation::BenchPoint> points;  // one per supply
   variation::PassCircuit circuit;
-  std::shared_ptr<variation::FailurePassDeck> deck;
+  std::vector<variation::FailureBench> benches;  // one per cell, in cells' order
   std::string deckName(int first, int last) const;
-  variation::FailurePassDeck namedDeck(const std::string& name) const;
+  variation::FailurePassDeck deck(const std::string& name) const;
 };
 
-// One scored phase of one sample, as judged
-struct PhaseRecord {
+// One sample of one check of one cell at one supply
+struct SampleCheck {
   std::string cell;
   std::string check;
   std::string corner;
   double voltage = 0;
   int sample = 0;
   int seed = 0;
+};
+
+// One scored phase of one sample, as judged
+struct PhaseRecord : SampleCheck {
   int phase = 0;
   std::string phaseName;
   bool outputHigh = false;
@@ -50,13 +53,7 @@ struct PhaseRecord {
 };
 
 // One sample's verdict on one check of one cell at one supply
-struct SampleVerdict {
-  std::string cell;
-  std::string check;
-  std::string corner;
-  double voltage = 0;
-  int sample = 0;
-  int seed = 0;
+struct SampleVerdict : SampleCheck {
   bool passed = false;
   std::string firstFailingPhase;  // empty when it passed
   double leastMargin = 0;         // V

@@ -45,7 +45,7 @@ ReplayOutcome runReplay(const fs::path& root, const RunConfig& config, run::Spic
     for (int sample = 0; sample < request.replay; ++sample) {
       variation::ChainSample entry{sample, request.seed + sample};
       std::string name = "replay_" + plans[plan].library + "_" + std::to_string(sample);
-      auto deck = plans[plan].namedDeck(name);
+      auto deck = plans[plan].deck(name);
       jobs.push_back({name, deck.text(passTemplate, plans[plan].circuit, plans[plan].points, {entry}),
                       int(deck.layout({entry}, plans[plan].points.size()).size())});
       layout.push_back({plan, entry});

@@ -42,12 +42,11 @@ FailurePassPlan twoBenchPlan() {
   plan.corners = {"tt_025C_0v40"};
   plan.points = {{0, 0.4, 0.0148, 0.3854, 1e-3, 1e-5, 1e-6}};
   plan.circuit = {"models.lib", "tt_mc", 25, {"inv.spice", "nand.spice"}};
-  std::vector<variation::FailureBench> benches{
+  plan.benches = {
       {"lib_inv_1", "inv", inverterPorts, "Y", "inv", inverterPorts,
        variation::PhaseSequence::combinational({"A"}, measure::LogicFunction("!A")), "inv_1"},
       {"lib_nand2_1", "nand", nandPorts, "Y", "inv", inverterPorts,
        variation::PhaseSequence::combinational({"A", "B"}, measure::LogicFunction("!(A&B)")), "nand2_1"}};
-  plan.deck = std::make_shared<variation::FailurePassDeck>("lib", "lib", benches);
   return plan;
 }
 
@@ -55,7 +54,7 @@ FailurePassPlan twoBenchPlan() {
 template <typename Level>
 run::DeckOutcome echoed(const FailurePassPlan& plan, const std::vector<variation::ChainSample>& samples, Level level,
                         int seedShift = 0, double probeShift = 0) {
-  auto places = plan.deck->layout(samples, plan.points.size());
+  auto places = plan.deck("lib").layout(samples, plan.points.size());
   std::string output;
   for (size_t index = 0; index < places.size(); ++index) {
     const auto& place = places[index];
@@ -77,7 +76,7 @@ run::DeckOutcome echoed(const FailurePassPlan& plan, const std::vector<variation
 
 // Every output at its expected rail
 double railLevel(const FailurePassPlan& plan, const variation::PassPlace& place) {
-  const auto& phase = plan.deck->benches()[place.bench].sequence().phases()[place.phase];
+  const auto& phase = plan.benches[place.bench].sequence().phases()[place.phase];
   return phase.outputHigh ? 0.4 : 0.0;
 }
 
@@ -133,7 +132,7 @@ TEST(FailurePass, BenchWithoutACycleTimeForItsSupplyIsTurnedDown) {
 TEST(FailurePassDeck, EachSampleDrawsThenRunsEveryBenchInOneTransient) {
   auto plan = twoBenchPlan();
   auto deckTemplate = deck::DeckTemplate::load(templates / "failure_pass.sp");
-  auto text = plan.deck->text(deckTemplate, plan.circuit, plan.points, {{3, 20264}, {4, 20265}});
+  auto text = plan.deck("lib").text(deckTemplate, plan.circuit, plan.points, {{3, 20264}, {4, 20265}});
   EXPECT_NE(text.find("setseed 20264\nmc_source\n"), std::string::npos);
   EXPECT_NE(text.find("setseed 20265\nmc_source\n"), std::string::npos);
   EXPECT_NE(text.find("vdut_inv_1 vdut_inv_1 0 0.4\nvdut_nand2_1 vdut_nand2_1 0 0.4\n"), std::string::npos) << text;
@@ -154,15 +153,15 @@ TEST(FailurePassDeck, EachSampleDrawsThenRunsEveryBenchInOneTransient) {
   EXPECT_NE(text.find("point=15 sample=4 seed=20265 probe_current=$&probe_current output=$&nand2_1_output_4"),
             std::string::npos)
       << text;
-  EXPECT_EQ(plan.deck->layout({{3, 20264}, {4, 20265}}, 1).size(), 16u);
+  EXPECT_EQ(plan.deck("lib").layout({{3, 20264}, {4, 20265}}, 1).size(), 16u);
 }
 
 // A replay deck of sample k holds the looped deck's netlist, so that it parses the same circuit
 TEST(FailurePassDeck, ReplayDeckKeepsTheLoopedNetlist) {
   auto plan = twoBenchPlan();
   auto deckTemplate = deck::DeckTemplate::load(templates / "failure_pass.sp");
-  auto looped = plan.namedDeck("looped").text(deckTemplate, plan.circuit, plan.points, {{0, 20261}, {1, 20262}});
-  auto replay = plan.namedDeck("replay").text(deckTemplate, plan.circuit, plan.points, {{1, 20262}});
+  auto looped = plan.deck("looped").text(deckTemplate, plan.circuit, plan.points, {{0, 20261}, {1, 20262}});
+  auto replay = plan.deck("replay").text(deckTemplate, plan.circuit, plan.points, {{1, 20262}});
   auto netlist = [](const std::string& text) {
     auto start = text.find('\n');
     return text.substr(start, text.find(".control") - start);
