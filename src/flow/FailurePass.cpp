@@ -41,6 +41,10 @@ constexpr double kSameCurrent = 1e-6;
 
 }  // namespace
 
+bool ProbeMatch::same() const {
+  return std::fabs(chainCurrent - failureCurrent) <= kSameCurrent * std::fabs(failureCurrent);
+}
+
 std::string FailurePassPlan::deckName(int first, int last) const {
   return "failures_" + library + "_" + std::to_string(first) + "_" + std::to_string(last);
 }
@@ -327,9 +331,8 @@ FailurePassOutcome runFailurePass(const fs::path& root, const RunConfig& config,
                       std::to_string(sample) + " at " + plan.corners[supply]);
         ProbeMatch match{plan.corners[supply], plan.points[supply].voltage, sample, samplePlan.seed(sample),
                          chain->second, currents[supply]};
-        bool same = std::fabs(match.chainCurrent - match.failureCurrent) <= kSameCurrent * match.failureCurrent;
         probeTable.addRow({match.corner, number(match.voltage), std::to_string(sample), std::to_string(match.seed),
-                           number(match.chainCurrent), number(match.failureCurrent), same ? "yes" : "no"});
+                           number(match.chainCurrent), number(match.failureCurrent), match.same() ? "yes" : "no"});
         library.probes.push_back(match);
       }
 
@@ -390,7 +393,7 @@ std::string failurePassReportSection(const FailurePassOutcome& outcome, int numb
     int same = 0;
     for (const auto& probe : library.probes) {
       ratios.push_back(probe.failureCurrent / probe.chainCurrent);
-      if (std::fabs(probe.chainCurrent - probe.failureCurrent) <= kSameCurrent * probe.failureCurrent)
+      if (probe.same())
         ++same;
     }
     std::sort(ratios.begin(), ratios.end());

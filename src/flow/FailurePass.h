@@ -67,6 +67,7 @@ struct ProbeMatch {
   int seed = 0;
   double chainCurrent = 0;    // A
   double failureCurrent = 0;  // A
+  bool same() const;          // equal within a part in a million
 };
 
 // What the decks of some samples gave: verdicts, phases and probe currents in sample order
