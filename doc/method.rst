@@ -456,8 +456,8 @@ which re-parses the deck and draws new values, then every supply of the pass, ea
 and then ``remcirc``. Every result line echoes its sample and seed, and the stage requires both to be the ones that
 the deck ran at that place. A deck holds at most 25 samples, and a library's samples are cut into consecutive
 batches, at least as many as the workers share among the libraries, whose sizes differ by one at most. A sample's
-result does not depend on its deck or place: sample 3 of the hdll chain at 0.60 V echoes the same delays alone in a
-deck and fourth in a deck of four (SampleIndependenceTest), and the remcirc check below runs five samples with and
+result does not depend on its deck or place: sample 1 of the hdll chain at 0.60 V echoes the same delays alone in a
+deck and second in a deck of two (SampleIndependenceTest), and the remcirc check below runs five samples with and
 without remcirc.
 
 Chain. Per library, the nominal slew pilot and the nominal chain at each supply run first, at tt without variation,

@@ -139,14 +139,14 @@ TEST(FailureStage, ChainDelaySecondSimulationAt1v80) {
   run::SpiceRunner runner(setup.folder / "work", setup.folder / "cache", 2);
   deck::CircuitSetting circuit{setup.location.modelLibrary(), "tt", setup.netlist, 25};
   variation::ChainDeck chain("chain_test", setup.cell, setup.ports);
-  variation::ChainPoint point{0, 1.8, 0, 1.8, 20e-12, 50e-12, 10.05e-9, 20.05e-9, 5e-12};
+  variation::ChainPoint point{0, 1.8, 0, 1.8, 20e-12, 50e-12, 5.05e-9, 10.05e-9, 5e-12};
   auto deckTemplate = deck::DeckTemplate::load(sourceFolder / "templates" / "fo4_chain.sp");
 
   std::string text = "* hand-written 50-stage chain\n";
   text += ".lib \"" + setup.location.modelLibrary().string() + "\" tt\n";
   text += ".include \"" + setup.netlist.string() + "\"\n";
   text += ".option gmin=1e-15\n.temp 25\nvdd vdd 0 1.8\n";
-  text += "vin s0 0 pwl(0 0 50p 0 70p 1.8 10.05n 1.8 10.07n 0)\n";
+  text += "vin s0 0 pwl(0 0 50p 0 70p 1.8 5.05n 1.8 5.07n 0)\n";
   for (int stage = 1; stage <= 50; ++stage) {
     std::string in = "s" + std::to_string(stage - 1);
     std::string out = "s" + std::to_string(stage);
@@ -155,7 +155,7 @@ TEST(FailureStage, ChainDelaySecondSimulationAt1v80) {
       text += "xf" + std::to_string(stage) + "_" + std::to_string(load) + " " + out + " 0 0 vdd vdd f" +
               std::to_string(stage) + "_" + std::to_string(load) + " " + setup.cell + "\n";
   }
-  text += ".control\ntran 2p 20.05n 0 2p\n";
+  text += ".control\ntran 2p 10.05n 0 2p\n";
   text += "meas tran rise trig v(s0) val=0.9 rise=1 targ v(s50) val=0.9 rise=1\n";
   text += "meas tran fall trig v(s0) val=0.9 fall=1 targ v(s50) val=0.9 fall=1\n";
   text += "meas tran up trig v(s50) val=0.36 rise=1 targ v(s50) val=1.44 rise=1\n";
