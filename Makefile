@@ -52,6 +52,7 @@ checks: $(SAMPLE)
 	mkdir -p build/$(RUNNAME)/plots; \
 	scripts/error_histogram.py build/$(RUNNAME)/checks/paths.csv --bound 10 \
 	  --out build/$(RUNNAME)/plots/paths.png || status=1; \
+	scripts/energy_supply.py build/$(RUNNAME) --out build/$(RUNNAME)/plots/energy_supply.png || status=1; \
 	exit $$status
 
 # Sign-off of every sample configuration. Only a last line that begins SIGNOFF PASS is signed off.

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
+#include <tuple>
 
 #include "common/CheckCsv.h"
 #include "common/CsvTable.h"
@@ -24,6 +25,7 @@
 #include "variation/ChainDeck.h"
 #include "variation/DeviceProbe.h"
 #include "variation/FailureJudge.h"
+#include "variation/MinimumEnergySupply.h"
 #include "variation/VariationModels.h"
 
 namespace tavlo {
@@ -62,6 +64,63 @@ double cycleTimeOf(const fs::path& table, const std::string& corner) {
     }
   throw Error(table.string() + " holds no cycle time for " + corner +
               ", so its failure benches have no phase time; run the chain pass there first");
+}
+
+OperationEnergy operationEnergy(const std::vector<PhaseCharge>& phases, double voltage, double phaseTime,
+                                int operations) {
+  if (phases.empty() || operations < 1 || !(phaseTime > 0))
+    throw Error("energy per operation needs energy phases, one operation or more and a positive phase time");
+  double charge = 0;
+  double leakageCharge = 0;
+  for (const auto& phase : phases) {
+    charge += phase.charge;
+    leakageCharge += phase.endCurrent * phaseTime;
+  }
+  OperationEnergy energy;
+  energy.total = -voltage * charge / operations;
+  energy.leakage = -voltage * leakageCharge / operations;
+  energy.dynamic = energy.total - energy.leakage;
+  return energy;
+}
+
+std::vector<EnergySummary> summarizeEnergies(const FailurePassPlan& plan, const std::vector<SampleEnergy>& energies) {
+  // Sample energies per cell and supply
+  std::map<std::pair<size_t, size_t>, std::vector<OperationEnergy>> groups;
+  for (const auto& entry : energies) {
+    size_t cell = size_t(std::find(plan.cells.begin(), plan.cells.end(), entry.cell) - plan.cells.begin());
+    size_t supply = size_t(std::find(plan.corners.begin(), plan.corners.end(), entry.corner) - plan.corners.begin());
+    if (cell == plan.cells.size() || supply == plan.corners.size())
+      throw Error("energy of " + entry.cell + " at " + entry.corner + " belongs to no bench of " + plan.library);
+    groups[{cell, supply}].push_back(entry.energy);
+  }
+
+  // Means and the standard error of the total
+  std::vector<EnergySummary> summaries;
+  for (size_t cell = 0; cell < plan.cells.size(); ++cell)
+    for (size_t supply = 0; supply < plan.corners.size(); ++supply) {
+      auto found = groups.find({cell, supply});
+      size_t count = found == groups.end() ? 0 : found->second.size();
+      if (count < 2)
+        throw Error(plan.library + " " + plan.cells[cell] + " at " + plan.corners[supply] + " has " +
+                    std::to_string(count) + " sample energies, and a standard error needs two or more");
+      EnergySummary summary;
+      summary.cell = plan.cells[cell];
+      summary.corner = plan.corners[supply];
+      summary.voltage = plan.points.at(supply).voltage;
+      summary.samples = int(count);
+      summary.operations = plan.benches.at(cell).sequence().operations();
+      for (const auto& energy : found->second) {
+        summary.energy += energy.total / double(count);
+        summary.dynamic += energy.dynamic / double(count);
+        summary.leakage += energy.leakage / double(count);
+      }
+      double squares = 0;
+      for (const auto& energy : found->second)
+        squares += (energy.total - summary.energy) * (energy.total - summary.energy);
+      summary.standardError = std::sqrt(squares / double(count - 1)) / std::sqrt(double(count));
+      summaries.push_back(summary);
+    }
+  return summaries;
 }
 
 std::vector<FailurePassPlan> planFailurePass(const fs::path& root, const RunConfig& config, run::SpiceRunner& runner) {
@@ -142,8 +201,9 @@ SampleResults judgeSamples(const FailurePassPlan& plan, const run::DeckOutcome& 
   for (const auto& sample : samples)
     seeds[sample.sample] = sample.seed;
 
-  // Output levels of each sample, supply and bench
+  // Output levels and energy phase charges of each sample, supply and bench
   std::map<std::tuple<int, size_t, size_t>, std::vector<variation::PhaseLevel>> levels;
+  std::map<std::tuple<int, size_t, size_t>, std::vector<PhaseCharge>> charges;
   std::map<std::pair<int, size_t>, double> probes;
   for (size_t index = 0; index < places.size(); ++index) {
     const auto& place = places[index];
@@ -156,8 +216,12 @@ SampleResults judgeSamples(const FailurePassPlan& plan, const run::DeckOutcome& 
       probes[{place.sample, place.supply}] = probe;
     else if (std::fabs(known->second - probe) > kSameCurrent * std::fabs(probe))
       throw Error("deck " + deck.name + " point " + std::to_string(index) + " echoes another probe current");
-    if (benches[place.bench].sequence().phases()[place.phase].scored)
+    const auto& phase = benches[place.bench].sequence().phases()[place.phase];
+    if (phase.scored)
       levels[{place.sample, place.supply, place.bench}].push_back({place.phase, point.value("output")});
+    if (phase.energy)
+      charges[{place.sample, place.supply, place.bench}].push_back(
+          {point.value("charge"), point.value("supply_current")});
   }
 
   // Verdicts and judged phases, sample by sample
@@ -185,6 +249,10 @@ SampleResults judgeSamples(const FailurePassPlan& plan, const run::DeckOutcome& 
                                       verdict.passed,
                                       verdict.passed ? "" : sequence.phases()[verdict.firstFailingPhase].name,
                                       verdict.worstMargin});
+        results.energies.push_back({plan.cells[bench], plan.corners[supply], point.voltage, sample.sample,
+                                    sample.seed,
+                                    operationEnergy(charges.at({sample.sample, supply, bench}), point.voltage,
+                                                    point.phaseTime, sequence.operations())});
       }
     }
     results.probes.push_back({sample.sample, currents});
@@ -265,6 +333,7 @@ FailurePassOutcome runFailurePass(const fs::path& root, const RunConfig& config,
     auto& into = results[layout[job].first];
     into.verdicts.insert(into.verdicts.end(), judged.verdicts.begin(), judged.verdicts.end());
     into.phases.insert(into.phases.end(), judged.phases.begin(), judged.phases.end());
+    into.energies.insert(into.energies.end(), judged.energies.begin(), judged.energies.end());
     into.probes.insert(into.probes.end(), judged.probes.begin(), judged.probes.end());
   }
 
@@ -315,6 +384,27 @@ FailurePassOutcome runFailurePass(const fs::path& root, const RunConfig& config,
       library.counts.push_back(count);
     }
 
+    // Energy per operation of each sample, then per cell and supply
+    std::string seeds = std::to_string(request.seed) + " to " + std::to_string(request.seed + request.samples - 1);
+    CheckCsv sampleEnergies({"cell", "corner", "supply_v", "temperature_c", "sample", "seed", "energy_j", "dynamic_j",
+                             "leakage_j"});
+    for (const auto& entry : library.results.energies)
+      sampleEnergies.addRow({entry.cell, entry.corner, number(entry.voltage), number(request.temperature),
+                             std::to_string(entry.sample), std::to_string(entry.seed), number(entry.energy.total),
+                             number(entry.energy.dynamic), number(entry.energy.leakage)});
+    library.energies = summarizeEnergies(plan, library.results.energies);
+    std::map<std::string, std::vector<variation::SupplyEnergy>> grids;
+    for (const auto& summary : library.energies)
+      grids[summary.cell].push_back({summary.voltage, summary.energy});
+    CheckCsv energyTable({"cell", "corner", "supply_v", "temperature_c", "samples", "operations", "energy_j",
+                          "standard_error_j", "dynamic_j", "leakage_j", "seeds", "minimum_energy_supply"});
+    for (const auto& summary : library.energies)
+      energyTable.addRow({summary.cell, summary.corner, number(summary.voltage), number(request.temperature),
+                          std::to_string(summary.samples), std::to_string(summary.operations),
+                          number(summary.energy), number(summary.standardError), number(summary.dynamic),
+                          number(summary.leakage), seeds,
+                          variation::MinimumEnergySupply(grids.at(summary.cell)).text()});
+
     // The chain pass's probe current of each sample and supply
     auto cycleTable = CsvTable::read(cycleTablePath(root, config, plan.library));
     std::map<std::pair<std::string, int>, double> chainProbe;
@@ -341,6 +431,8 @@ FailurePassOutcome runFailurePass(const fs::path& root, const RunConfig& config,
     writePhaseRecords(library.results.phases, request.temperature,
                       runFolder / "failures" / ("phases_" + plan.library + ".csv"));
     probeTable.write(runFolder / "failures" / ("probe_" + plan.library + ".csv"));
+    energyTable.write(runFolder / "tables" / ("energy_" + plan.library + ".csv"));
+    sampleEnergies.write(runFolder / "failures" / ("energy_" + plan.library + ".csv"));
     outcome.libraries.push_back(std::move(library));
   }
   return outcome;
@@ -379,6 +471,58 @@ std::string failurePassReportSection(const FailurePassOutcome& outcome, int numb
               std::to_string(count.rate.failures()) + " of " + std::to_string(count.rate.samples()) + " | " +
               count.rate.text() + " | " + formatted(count.rate.resolution(), "%.4g") + " | " + next + " |\n";
     }
+  }
+
+  // Energy per operation per library
+  text += "\nThe energy per operation is the charge that each cell's own supply source delivers over its energy "
+          "phases, times the supply, over the number of operations. A combinational cell's operation is one output "
+          "rise and fall driven by its first input over two phases, and a latch's four scored phases are four "
+          "operations. The leakage part is the supply current at each energy phase's end times the supply and the "
+          "phase time, and the dynamic part is the rest. Each value is a mean over the samples, the energy with "
+          "its standard error.\n";
+  for (const auto& library : outcome.libraries) {
+    text += "\nThe energy per operation of " + library.library + " is given below.\n\n";
+    text += "| Cell | Corner | Energy (fJ) | Standard error (fJ) | Dynamic (fJ) | Leakage (fJ) | Samples |\n";
+    text += "|---|---|---|---|---|---|---|\n";
+    for (const auto& energy : library.energies)
+      text += "| " + energy.cell + " | " + energy.corner + " | " + formatted(1e15 * energy.energy, "%.4g") + " | " +
+              formatted(1e15 * energy.standardError, "%.2g") + " | " + formatted(1e15 * energy.dynamic, "%.4g") +
+              " | " + formatted(1e15 * energy.leakage, "%.4g") + " | " + std::to_string(energy.samples) + " |\n";
+  }
+
+  // Minimum-energy supply per cell, the libraries side by side
+  std::vector<std::string> cells;
+  for (const auto& library : outcome.libraries)
+    for (const auto& energy : library.energies)
+      if (std::find(cells.begin(), cells.end(), energy.cell) == cells.end())
+        cells.push_back(energy.cell);
+  text += "\nThe minimum-energy supply of each cell is the grid supply of least mean energy, refined by the vertex "
+          "of the parabola through it and its two neighbours. A least energy at the lowest or highest supply only "
+          "bounds the minimum. The supplies are given below with the least mean energy on the grid. A dash marks "
+          "a cell that the library does not run.\n\n";
+  text += "| Cell |";
+  std::string rule = "|---|";
+  for (const auto& library : outcome.libraries) {
+    text += " " + library.library + " |";
+    rule += "---|";
+  }
+  text += "\n" + rule + "\n";
+  for (const auto& cell : cells) {
+    text += "| " + cell + " |";
+    for (const auto& library : outcome.libraries) {
+      std::vector<variation::SupplyEnergy> grid;
+      for (const auto& energy : library.energies)
+        if (energy.cell == cell)
+          grid.push_back({energy.voltage, energy.energy});
+      if (grid.empty()) {
+        text += " - |";
+        continue;
+      }
+      variation::MinimumEnergySupply minimum(grid);
+      text += " " + minimum.text() + ", " + formatted(1e15 * minimum.least().energy, "%.4g") + " fJ at " +
+              formatted(minimum.least().supply, "%.3f") + " V |";
+    }
+    text += "\n";
   }
 
   // Whether sample k's draws match between the passes

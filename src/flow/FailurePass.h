@@ -70,10 +70,58 @@ struct ProbeMatch {
   bool same() const;          // equal within a part in a million
 };
 
-// What the decks of some samples gave: verdicts, phases and probe currents in sample order
+// Charge through a cell's own supply source over one energy phase and its current at the phase's end,
+// as echoed: both negative while the source delivers
+struct PhaseCharge {
+  double charge = 0;      // C
+  double endCurrent = 0;  // A
+};
+
+// Energy per operation and its parts, dynamic plus leakage
+struct OperationEnergy {
+  double total = 0;    // J
+  double dynamic = 0;  // J
+  double leakage = 0;  // J
+};
+
+// Energy per operation from the energy phases of one sample: -VDD times the summed charge over the
+// operations, and as leakage VDD times the end current drawn over each phase's time. Throws on no phase,
+// fewer than one operation or a phase time that is not positive.
+OperationEnergy operationEnergy(const std::vector<PhaseCharge>& phases, double voltage, double phaseTime,
+                                int operations);
+
+// One sample's energy per operation of one cell at one supply
+struct SampleEnergy {
+  std::string cell;
+  std::string corner;
+  double voltage = 0;
+  int sample = 0;
+  int seed = 0;
+  OperationEnergy energy;
+};
+
+// Means over the samples of one cell at one supply, with the standard error of the total
+struct EnergySummary {
+  std::string cell;
+  std::string corner;
+  double voltage = 0;
+  int samples = 0;
+  int operations = 0;
+  double energy = 0;         // J
+  double standardError = 0;  // J, sample standard deviation over the root of the count
+  double dynamic = 0;        // J
+  double leakage = 0;        // J
+};
+
+// Summaries per cell and supply, in the plan's cell and supply order. Throws on a cell and supply with
+// fewer than two samples, or a sample energy of a cell or corner that the plan lacks.
+std::vector<EnergySummary> summarizeEnergies(const FailurePassPlan& plan, const std::vector<SampleEnergy>& energies);
+
+// What the decks of some samples gave: verdicts, phases, energies and probe currents in sample order
 struct SampleResults {
   std::vector<SampleVerdict> verdicts;
   std::vector<PhaseRecord> phases;
+  std::vector<SampleEnergy> energies;
   std::vector<std::pair<int, std::vector<double>>> probes;  // sample, current per supply
 };
 
@@ -91,6 +139,7 @@ struct LibraryPass {
   std::vector<std::string> corners;
   SampleResults results;
   std::vector<FailureCount> counts;
+  std::vector<EnergySummary> energies;
   std::vector<ProbeMatch> probes;
 };
 
@@ -113,13 +162,15 @@ std::vector<FailurePassPlan> planFailurePass(const std::filesystem::path& root, 
 // The cycle time of one corner from a cycle table, which must hold it
 double cycleTimeOf(const std::filesystem::path& table, const std::string& corner);
 
-// Verdicts and phases of one deck's samples, judged against the plan's levels. Every echoed point must
-// name the sample and seed that the deck ran at its place.
+// Verdicts, phases and energies of one deck's samples, judged against the plan's levels. Every echoed
+// point must name the sample and seed that the deck ran at its place, and every energy phase must echo
+// its charge and supply current.
 SampleResults judgeSamples(const FailurePassPlan& plan, const run::DeckOutcome& deck,
                            const std::vector<variation::ChainSample>& samples);
 
-// Runs the failure pass and writes tables/failures_LIBRARY.csv, failures/samples_LIBRARY.csv,
-// failures/phases_LIBRARY.csv and failures/probe_LIBRARY.csv
+// Runs the failure pass and writes tables/failures_LIBRARY.csv, tables/energy_LIBRARY.csv,
+// failures/samples_LIBRARY.csv, failures/phases_LIBRARY.csv, failures/energy_LIBRARY.csv and
+// failures/probe_LIBRARY.csv
 FailurePassOutcome runFailurePass(const std::filesystem::path& root, const RunConfig& config,
                                   run::SpiceRunner& runner);
 
@@ -129,7 +180,8 @@ void writePhaseRecords(const std::vector<PhaseRecord>& phases, double temperatur
 const std::vector<std::string>& sampleVerdictColumns();
 const std::vector<std::string>& phaseRecordColumns();
 
-// Report section NUMBER: failure rates per library with their resolutions, and the probe comparison
+// Report section NUMBER: failure rates per library with their resolutions, energy per operation per
+// library, the minimum-energy supply of each cell in every library, and the probe comparison
 std::string failurePassReportSection(const FailurePassOutcome& outcome, int number);
 
 }  // namespace tavlo

@@ -129,6 +129,7 @@ std::string FailureBench::phaseMeasures(const BenchPoint& point, int firstNumber
   std::string outputNode = node(deck::lowerName(output_));
   std::ostringstream control;
   for (size_t index = 0; index < phases.size(); ++index) {
+    double start = double(index) * point.phaseTime;
     double end = double(index + 1) * point.phaseTime;
     std::string suffix = "_" + std::to_string(index);
     std::string output = node("output") + suffix;
@@ -140,6 +141,16 @@ std::string FailureBench::phaseMeasures(const BenchPoint& point, int firstNumber
       std::string vector = node("in_" + deck::lowerName(pin)) + suffix;
       control << "meas tran " << vector << " find v(" << pinNode << ") at=" << deck::deckNumber(end) << "\n";
       echo += " in_" + deck::lowerName(pin) + "=$&" + vector;
+    }
+
+    // Charge from the cell's own supply over the phase, and its current at the end
+    if (phases[index].energy) {
+      std::string charge = node("charge") + suffix;
+      std::string current = node("supply_current") + suffix;
+      control << "meas tran " << charge << " integ i(" << supplySource() << ") from=" << deck::deckNumber(start)
+              << " to=" << deck::deckNumber(end) << "\n";
+      control << "meas tran " << current << " find i(" << supplySource() << ") at=" << deck::deckNumber(end) << "\n";
+      echo += " charge=$&" + charge + " supply_current=$&" + current;
     }
     control << echo << "\"\n";
   }

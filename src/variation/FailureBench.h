@@ -35,7 +35,9 @@ struct BenchCircuit {
 
 // The cell has its own supply source, its inputs are driven at VOL and VOH, and its output drives four
 // copies of the load cell on the supply vpwr. Each phase echoes the output and every input pin sampled at
-// the phase's end, as output=V and in_PIN=V. A bench with a prefix names its nodes, sources and instances
+// the phase's end, as output=V and in_PIN=V. An energy phase also echoes the charge through the cell's
+// supply source over the phase and that source's current at its end, as charge=C and supply_current=A,
+// both negative while the source delivers. A bench with a prefix names its nodes, sources and instances
 // after it, so that several benches share one deck; without one it is the deck's only bench.
 class FailureBench {
 public:

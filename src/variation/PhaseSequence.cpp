@@ -50,6 +50,43 @@ PhaseSequence PhaseSequence::combinational(const std::vector<std::string>& input
       phase.check = phase.outputHigh ? kOutputHigh : kOutputLow;
     sequence.phases_.push_back(phase);
   }
+
+  // Lowest side vector at which the first input changes the output, the second input most significant
+  const std::string& first = inputs.front();
+  size_t sides = inputs.size() - 1;
+  std::map<std::string, bool> side;
+  bool sensitising = false;
+  for (size_t code = 0; code < (size_t(1) << sides) && !sensitising; ++code) {
+    for (size_t bit = 0; bit < sides; ++bit)
+      side[inputs[bit + 1]] = (code >> (sides - 1 - bit)) & 1;
+    auto low = side;
+    auto high = side;
+    low[first] = false;
+    high[first] = true;
+    sensitising = function.evaluate(low) != function.evaluate(high);
+  }
+  if (!sensitising)
+    throw Error("function " + function.text() + ": input " + first +
+                " never changes the output, so the bench has no operation to count");
+
+  // Side inputs set, then the first input toggled and back
+  auto add = [&](bool firstLevel, bool energy, const std::string& label) {
+    Phase phase;
+    phase.levels = side;
+    phase.levels[first] = firstLevel;
+    phase.name = vectorName(inputs, phase.levels) + ", " + label;
+    phase.outputHigh = function.evaluate(phase.levels);
+    phase.energy = energy;
+    sequence.phases_.push_back(phase);
+  };
+  bool rest = sequence.phases_.back().levels.at(first);
+  auto start = side;
+  start[first] = rest;
+  if (sequence.phases_.back().levels != start)
+    add(rest, false, "setup");
+  add(!rest, true, "energy");
+  add(rest, true, "energy");
+  sequence.operations_ = 1;
   return sequence;
 }
 
@@ -69,6 +106,7 @@ PhaseSequence PhaseSequence::latch(const std::string& data, const std::string& e
     if (halfData >= 0)
       phase.halfLevels = {{data, halfData == 1}};
     phase.scored = !check.empty();
+    phase.energy = phase.scored;
     phase.check = std::move(check);
     phase.outputHigh = outputHigh;
     sequence.phases_.push_back(phase);
@@ -83,6 +121,7 @@ PhaseSequence PhaseSequence::latch(const std::string& data, const std::string& e
   add("hold high", closed, true, 0, "hold high", true);
   add("write low", open, false, -1, "write low", false);
   add("hold low", closed, false, 1, "hold low", false);
+  sequence.operations_ = 4;
   return sequence;
 }
 

@@ -39,7 +39,8 @@ std::vector<std::string> phaseNames(const PhaseSequence& sequence) {
 
 TEST(PhaseSequence, InverterReturnsToItsFirstVectorAndScoresIt) {
   auto sequence = PhaseSequence::combinational({"A"}, measure::LogicFunction("!A"));
-  EXPECT_EQ(phaseNames(sequence), (std::vector<std::string>{"A=0", "A=1", "A=0"}));
+  EXPECT_EQ(phaseNames(sequence),
+            (std::vector<std::string>{"A=0", "A=1", "A=0", "A=1, energy", "A=0, energy"}));
   const auto& phases = sequence.phases();
   EXPECT_FALSE(phases[0].scored);
   EXPECT_EQ(phases[1].check, "output low");
@@ -50,13 +51,84 @@ TEST(PhaseSequence, InverterReturnsToItsFirstVectorAndScoresIt) {
 
 TEST(PhaseSequence, NandTakesGrayOrder) {
   auto sequence = PhaseSequence::combinational({"A", "B"}, measure::LogicFunction("!(A&B)"));
-  EXPECT_EQ(phaseNames(sequence), (std::vector<std::string>{"A=0 B=0", "A=0 B=1", "A=1 B=1", "A=1 B=0", "A=0 B=0"}));
+  EXPECT_EQ(phaseNames(sequence),
+            (std::vector<std::string>{"A=0 B=0", "A=0 B=1", "A=1 B=1", "A=1 B=0", "A=0 B=0", "A=0 B=1, setup",
+                                      "A=1 B=1, energy", "A=0 B=1, energy"}));
   std::vector<bool> high;
   for (const auto& phase : sequence.phases())
     high.push_back(phase.outputHigh);
-  EXPECT_EQ(high, (std::vector<bool>{true, true, false, true, true}));
+  EXPECT_EQ(high, (std::vector<bool>{true, true, false, true, true, true, false, true}));
   EXPECT_THROW(PhaseSequence::combinational({"A"}, measure::LogicFunction("!(A&B)")), Error);
   EXPECT_THROW(PhaseSequence::combinational({}, measure::LogicFunction("1")), Error);
+}
+
+// The inverter toggles A after its Gray phases, an output rise and fall, with no setup phase
+TEST(PhaseSequence, InverterEnergyPhasesNeedNoSetup) {
+  auto sequence = PhaseSequence::combinational({"A"}, measure::LogicFunction("!A"));
+  const auto& phases = sequence.phases();
+  ASSERT_EQ(phases.size(), 5u);
+  for (size_t index = 0; index < 3; ++index)
+    EXPECT_FALSE(phases[index].energy) << index;
+  EXPECT_TRUE(phases[3].energy);
+  EXPECT_TRUE(phases[4].energy);
+  EXPECT_FALSE(phases[3].scored);
+  EXPECT_FALSE(phases[4].scored);
+  EXPECT_TRUE(phases[3].levels.at("A"));
+  EXPECT_FALSE(phases[4].levels.at("A"));
+  EXPECT_FALSE(phases[3].outputHigh);
+  EXPECT_TRUE(phases[4].outputHigh);
+  EXPECT_EQ(sequence.operations(), 1);
+}
+
+// The nand2 ends its Gray phases at B=0, where A cannot switch the output, so a setup phase sets B=1 first
+TEST(PhaseSequence, NandSetsItsSideInputBeforeTheEnergyPhases) {
+  auto sequence = PhaseSequence::combinational({"A", "B"}, measure::LogicFunction("!(A&B)"));
+  const auto& phases = sequence.phases();
+  ASSERT_EQ(phases.size(), 8u);
+  EXPECT_FALSE(phases[5].energy);
+  EXPECT_FALSE(phases[5].scored);
+  EXPECT_FALSE(phases[5].levels.at("A"));
+  EXPECT_TRUE(phases[5].levels.at("B"));
+  EXPECT_TRUE(phases[6].energy);
+  EXPECT_TRUE(phases[7].energy);
+  EXPECT_TRUE(phases[6].levels.at("A"));
+  EXPECT_TRUE(phases[6].levels.at("B"));
+  EXPECT_FALSE(phases[7].levels.at("A"));
+  EXPECT_TRUE(phases[7].levels.at("B"));
+  EXPECT_NE(phases[6].outputHigh, phases[7].outputHigh);
+  EXPECT_EQ(sequence.operations(), 1);
+
+  // Energy phases are never scored, so the checks and their phases stay those of the Gray order
+  EXPECT_EQ(sequence.checks(), (std::vector<std::string>{"output high", "output low"}));
+  for (const auto& phase : phases)
+    EXPECT_FALSE(phase.energy && phase.scored) << phase.name;
+}
+
+// The side vector is the lowest that sensitises: nor2 needs none past B=0, and a 3-input and only the last, B=C=1
+TEST(PhaseSequence, SetupTakesTheLowestSensitisingSideVector) {
+  auto nor = PhaseSequence::combinational({"A", "B"}, measure::LogicFunction("!(A|B)"));
+  EXPECT_EQ(nor.phases().size(), 7u);
+  EXPECT_EQ(nor.phases()[5].name, "A=1 B=0, energy");
+
+  auto and3 = PhaseSequence::combinational({"A", "B", "C"}, measure::LogicFunction("A&B&C"));
+  const auto& phases = and3.phases();
+  ASSERT_EQ(phases.size(), 9u + 3u);
+  EXPECT_EQ(phases[9].name, "A=0 B=1 C=1, setup");
+  EXPECT_EQ(phases[10].name, "A=1 B=1 C=1, energy");
+  EXPECT_EQ(phases[11].name, "A=0 B=1 C=1, energy");
+  EXPECT_TRUE(phases[10].outputHigh);
+  EXPECT_FALSE(phases[11].outputHigh);
+
+  // B=1 C=0 sensitises A as well, and is lower than B=1 C=1
+  auto mixed = PhaseSequence::combinational({"A", "B", "C"}, measure::LogicFunction("A&B | C&!C"));
+  EXPECT_EQ(mixed.phases()[9].name, "A=0 B=1 C=0, setup");
+}
+
+TEST(PhaseSequence, FirstInputThatNeverSensitisesIsTurnedDown) {
+  EXPECT_THROW(PhaseSequence::combinational({"A", "B"}, measure::LogicFunction("!B")), Error);
+  EXPECT_THROW(PhaseSequence::combinational({"A", "B"}, measure::LogicFunction("A&B | !A&B")), Error);
+  EXPECT_THROW(PhaseSequence::combinational({"A"}, measure::LogicFunction("A | !A")), Error);
+  EXPECT_NO_THROW(PhaseSequence::combinational({"A", "B"}, measure::LogicFunction("!A&B")));
 }
 
 TEST(PhaseSequence, LatchWritesZeroFirstAndHoldsChangeDataLater) {
@@ -74,6 +146,16 @@ TEST(PhaseSequence, LatchWritesZeroFirstAndHoldsChangeDataLater) {
   EXPECT_TRUE(phases[2].halfLevels.empty());
   EXPECT_EQ(sequence.checks(), (std::vector<std::string>{"write high", "hold high", "write low", "hold low"}));
   EXPECT_THROW(PhaseSequence::latch("D", "D", true), Error);
+}
+
+// The four scored phases hold the latch's energy, the enable's switching with them; the start is left out
+TEST(PhaseSequence, LatchCountsItsFourScoredPhases) {
+  auto sequence = PhaseSequence::latch("D", "GATE", true);
+  std::vector<bool> energy;
+  for (const auto& phase : sequence.phases())
+    energy.push_back(phase.energy);
+  EXPECT_EQ(energy, (std::vector<bool>{false, false, true, true, true, true}));
+  EXPECT_EQ(sequence.operations(), 4);
 }
 
 // Failure judge
@@ -164,8 +246,17 @@ TEST(FailureBench, DeckSamplesEveryPhaseAndInput) {
                                                  {1, 0.6, 0.0147, 0.5854, 1e-5, 1e-7, 1e-8}});
   EXPECT_NE(text.find("xdut a vgnd vgnd vdut vdut y inv"), std::string::npos);
   EXPECT_NE(text.find("xload4 y vgnd vgnd vpwr vpwr load4 inv"), std::string::npos);
-  EXPECT_NE(text.find("point=5 output=$&output_2 in_a=$&in_a_2"), std::string::npos);
+  EXPECT_NE(text.find("point=7 output=$&output_2 in_a=$&in_a_2\""), std::string::npos);
   EXPECT_NE(text.find("meas tran output_2 find v(y) at=3e-05"), std::string::npos);
+
+  // Energy phases 3 and 4 add the supply's charge over the phase and its current at the end
+  EXPECT_NE(text.find("meas tran charge_3 integ i(vdut) from=3e-05 to=4e-05\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("meas tran supply_current_4 find i(vdut) at=5e-05\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("point=8 output=$&output_3 in_a=$&in_a_3 charge=$&charge_3 "
+                      "supply_current=$&supply_current_3\""),
+            std::string::npos)
+      << text;
+  EXPECT_EQ(text.find("charge_2"), std::string::npos);
   EXPECT_EQ(text.find(".include \"inv.spice\"\n.include"), std::string::npos);
   EXPECT_THROW(variation::FailureBench("bench", "inv", inverterPorts, "Z", "inv", inverterPorts, sequence), Error);
 }

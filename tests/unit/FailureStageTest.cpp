@@ -84,19 +84,20 @@ InverterSetup inverterSetup(const std::string& name) {
   return setup;
 }
 
-// An inverter driven at VOH into four inverters, its output low at point 0 and high at point 1, with the given
-// lines added to the netlist and to point 0's echo
+// An inverter on its own supply, driven at VOH into four inverters, its output low at point 0 and high at point
+// 1 with the current of its supply, and the given lines added to the netlist and to point 0's echo
 std::string handWrittenBench(const InverterSetup& setup, const std::string& netlist, const std::string& echo) {
   std::string text = "* hand-written inverter into four inverters\n";
   text += ".lib \"" + setup.location.modelLibrary().string() + "\" tt\n";
   text += ".include \"" + setup.netlist.string() + "\"\n";
-  text += ".option gmin=1e-15\n.temp 25\nvdd vdd 0 0.6\nva a 0 0.5853\n";
-  text += "xd a 0 0 vdd vdd y " + setup.cell + "\n";
+  text += ".option gmin=1e-15\n.temp 25\nvdd vdd 0 0.6\nvown own 0 0.6\nva a 0 0.5853\n";
+  text += "xd a 0 0 own own y " + setup.cell + "\n";
   for (int copy = 1; copy <= 4; ++copy)
     text += "xl" + std::to_string(copy) + " y 0 0 vdd vdd z" + std::to_string(copy) + " " + setup.cell + "\n";
   text += netlist;
-  text += ".control\nop\necho \"@ point=0 low=$&v(y)" + echo + "\"\ndestroy all\n";
-  text += "alter va dc = 0.0147234\nop\necho \"@ point=1 high=$&v(y)\"\ndestroy all\nquit\n.endc\n.end\n";
+  text += ".control\nop\necho \"@ point=0 low=$&v(y) own=$&i(vown)" + echo + "\"\ndestroy all\n";
+  text += "alter va dc = 0.0147234\nop\necho \"@ point=1 high=$&v(y) own=$&i(vown)\"\ndestroy all\nquit\n"
+          ".endc\n.end\n";
   return text;
 }
 
@@ -195,7 +196,7 @@ TEST(FailureStage, BenchLevelSecondSimulationAt0v60) {
 
   std::string text = handWrittenBench(setup, "", "");
 
-  auto outcomes = runner.run({{"bench_test", bench.text(deckTemplate, circuit, {point}), 3},
+  auto outcomes = runner.run({{"bench_test", bench.text(deckTemplate, circuit, {point}), 5},
                               {"bench_by_hand", text, 2}},
                              "test");
   ASSERT_FALSE(outcomes[0].result.failed) << outcomes[0].output;
@@ -228,7 +229,7 @@ TEST(FailurePassSimulation, TtSampleAgainstHandWrittenOperatingPoints) {
   std::string text =
       handWrittenBench(setup, "vn vdd n 0\nxn n n 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n", " probe=$&i(vn)");
 
-  auto outcomes = runner.run({{"pass_test", deck.text(deckTemplate, circuit, {point}, {{0, 20261}}), 3},
+  auto outcomes = runner.run({{"pass_test", deck.text(deckTemplate, circuit, {point}, {{0, 20261}}), 5},
                               {"pass_by_hand", text, 2}},
                              "test");
   ASSERT_FALSE(outcomes[0].result.failed) << outcomes[0].output;
@@ -241,5 +242,18 @@ TEST(FailurePassSimulation, TtSampleAgainstHandWrittenOperatingPoints) {
   EXPECT_NEAR(std::fabs(outcomes[0].result.points.at(0).value("probe_current")), probe, 1e-3 * probe);
   EXPECT_EQ(outcomes[0].result.points.at(2).value("sample"), 0);
   EXPECT_EQ(outcomes[0].result.points.at(2).value("seed"), 20261);
+
+  // The supply current at the end of each energy phase is the static current of its input level: A=1 at phase 3
+  // and A=0 at phase 4. The two differ by far more than the tolerance, so an exchange fails.
+  double lowCurrent = outcomes[1].result.points.at(0).value("own");
+  double highCurrent = outcomes[1].result.points.at(1).value("own");
+  EXPECT_LT(lowCurrent, 0);
+  EXPECT_LT(highCurrent, 0);
+  EXPECT_NEAR(outcomes[0].result.points.at(3).value("supply_current"), lowCurrent, 1e-2 * std::fabs(lowCurrent));
+  EXPECT_NEAR(outcomes[0].result.points.at(4).value("supply_current"), highCurrent, 1e-2 * std::fabs(highCurrent));
+  EXPECT_GT(std::fabs(lowCurrent - highCurrent), 0.1 * std::fabs(lowCurrent));
+  // The output's rise draws its charge from the cell's supply
+  EXPECT_LT(outcomes[0].result.points.at(4).value("charge"), 0);
+  EXPECT_LT(outcomes[0].result.points.at(3).value("charge") + outcomes[0].result.points.at(4).value("charge"), 0);
   std::filesystem::remove_all(setup.folder);
 }
