@@ -135,6 +135,10 @@ std::string NldmDeck::controlBlock(const Thresholds& thresholds, const std::vect
     auto edge = point.waveform.edge(point.slew, thresholds, point.inputRises);
     if (!(point.stop > point.start + edge.duration) || !(point.maxStep > 0))
       throw Error(name_ + ": point " + std::to_string(point.id) + " ends before its input edge does");
+    if (withLoadCapacitor && (!(point.start > 0) || !(point.stop - point.maxStep > point.start + edge.duration)))
+      throw Error(name_ + ": point " + std::to_string(point.id) + " leaves no static time before or after its edge");
+    if (point.outputHeld && !withLoadCapacitor)
+      throw Error(name_ + ": a fanout point always switches its output");
     double volts = point.voltage;
     double from = point.inputRises ? 0 : volts;
     double to = point.inputRises ? volts : 0;
@@ -159,19 +163,34 @@ std::string NldmDeck::controlBlock(const Thresholds& thresholds, const std::vect
 
     // Delay and output slew
     double inputThreshold = point.inputRises ? thresholds.inputRise : thresholds.inputFall;
-    double outputThreshold = point.outputRises ? thresholds.outputRise : thresholds.outputFall;
     std::string inputEdge = point.inputRises ? "rise=1" : "fall=1";
-    std::string outputEdge = point.outputRises ? "rise=1" : "fall=1";
-    double lowerLevel = (point.outputRises ? thresholds.slewLowerRise : thresholds.slewLowerFall) * volts;
-    double upperLevel = (point.outputRises ? thresholds.slewUpperRise : thresholds.slewUpperFall) * volts;
-    double firstLevel = point.outputRises ? lowerLevel : upperLevel;
-    double secondLevel = point.outputRises ? upperLevel : lowerLevel;
-    text << "meas tran tdelay trig v(" << input << ") val=" << deckNumber(inputThreshold * volts) << " " << inputEdge
-         << " targ v(" << outputNode << ") val=" << deckNumber(outputThreshold * volts) << " " << outputEdge << "\n";
-    text << "meas tran tslew trig v(" << outputNode << ") val=" << deckNumber(firstLevel) << " " << outputEdge
-         << " targ v(" << outputNode << ") val=" << deckNumber(secondLevel) << " " << outputEdge << "\n";
-    std::string echo = "echo \"@ deck=" + name_ + " point=" + std::to_string(point.id) + " delay=$&tdelay" +
-                       " transition=$&tslew";
+    std::string echo = "echo \"@ deck=" + name_ + " point=" + std::to_string(point.id);
+    if (!point.outputHeld) {
+      double outputThreshold = point.outputRises ? thresholds.outputRise : thresholds.outputFall;
+      std::string outputEdge = point.outputRises ? "rise=1" : "fall=1";
+      double lowerLevel = (point.outputRises ? thresholds.slewLowerRise : thresholds.slewLowerFall) * volts;
+      double upperLevel = (point.outputRises ? thresholds.slewUpperRise : thresholds.slewUpperFall) * volts;
+      double firstLevel = point.outputRises ? lowerLevel : upperLevel;
+      double secondLevel = point.outputRises ? upperLevel : lowerLevel;
+      text << "meas tran tdelay trig v(" << input << ") val=" << deckNumber(inputThreshold * volts) << " " << inputEdge
+           << " targ v(" << outputNode << ") val=" << deckNumber(outputThreshold * volts) << " " << outputEdge << "\n";
+      text << "meas tran tslew trig v(" << outputNode << ") val=" << deckNumber(firstLevel) << " " << outputEdge
+           << " targ v(" << outputNode << ") val=" << deckNumber(secondLevel) << " " << outputEdge << "\n";
+      echo += " delay=$&tdelay transition=$&tslew";
+    }
+
+    // Supply charge, static currents before the edge and at the end, and the input's 50% point. ngspice's
+    // find fails at the very end of a transient, so the end current is read one largest step before it.
+    if (withLoadCapacitor) {
+      std::string stop = deckNumber(point.stop);
+      text << "meas tran tinput when v(" << input << ")=" << deckNumber(0.5 * volts) << " " << inputEdge << "\n";
+      text << "meas tran qsupply integ i(vvpwr) from=0 to=" << stop << "\n";
+      text << "meas tran qtail integ i(vvpwr) from=" << deckNumber((1 - kSettleShare) * point.stop) << " to=" << stop
+           << "\n";
+      text << "meas tran istart find i(vvpwr) at=" << deckNumber(0.5 * point.start) << "\n";
+      text << "meas tran iend find i(vvpwr) at=" << deckNumber(point.stop - point.maxStep) << "\n";
+      echo += " input_half=$&tinput charge=$&qsupply tail_charge=$&qtail start_current=$&istart end_current=$&iend";
+    }
     text << echo << "\"\n";
     text << "destroy all\n";
   }

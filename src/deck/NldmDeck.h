@@ -28,7 +28,10 @@ public:
   NldmDeck(std::string name, std::string cell, std::vector<std::string> ports, std::vector<std::string> inputs,
            std::string relatedPin, std::string outputPin);
 
-  // One session sweeping every point, each ending in one result line and destroy all
+  // One session sweeping every point, each ending in one result line and destroy all. Besides delay and
+  // transition, a line holds input_half (the input's 50% crossing), charge and tail_charge (i(vvpwr) integrated
+  // over the window and over its last kSettleShare), start_current (before the edge) and end_current (at the
+  // end). A point whose output is held has no delay or transition.
   std::string arcText(const DeckTemplate& deckTemplate, const CircuitSetting& circuit,
                       const Thresholds& thresholds, const std::vector<StimulusPoint>& points) const;
 

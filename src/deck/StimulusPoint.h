@@ -28,6 +28,9 @@ struct Thresholds {
   double slewDerate = 0;
 };
 
+// Last share of an NLDM window over which the supply current must be static again
+constexpr double kSettleShare = 0.1;
+
 struct StimulusPoint {
   int id = 0;
   double voltage = 0;        // V
@@ -35,6 +38,7 @@ struct StimulusPoint {
   double load = 0;           // F
   bool inputRises = true;
   bool outputRises = false;
+  bool outputHeld = false;   // the side levels hold the output, so only energy is measured
   std::map<std::string, bool> sideLevels;  // every other input
   double start = 0;          // start of the input ramp, s
   double stop = 0;           // end of the transient, s

@@ -96,6 +96,25 @@ liberty::Table writtenTable(const measure::ArcResult& arc, size_t table) {
   return {arc.slews, arc.loads, arc.tables[table]};
 }
 
+const char* kPowerSlewVariable = "input_transition_time";
+
+// The kit's power_lut_template of one or two variables, of which the header must hold exactly one
+const kit::TableTemplate& kitPowerTemplate(const kit::LibertyHeader& header, size_t variables) {
+  const kit::TableTemplate* found = nullptr;
+  for (const auto& table : header.tableTemplates()) {
+    if (table.kind != "power_lut_template" || table.variables.size() != variables ||
+        table.variables[0] != kPowerSlewVariable || (variables == 2 && table.variables[1] != kLoadVariable))
+      continue;
+    if (found)
+      throw Error("the kit's header has more than one power_lut_template of " + std::to_string(variables) +
+                  " variables: " + found->name + " and " + table.name);
+    found = &table;
+  }
+  if (!found)
+    throw Error("the kit's header has no power_lut_template of " + std::to_string(variables) + " variables");
+  return *found;
+}
+
 }  // namespace
 
 LibraryRun::LibraryRun(std::filesystem::path root, std::string runName, LibraryRequest request,
@@ -115,6 +134,8 @@ LibraryOutcome LibraryRun::execute() {
   auto header = kit::LibertyHeader::read(*kitLibrary);
   const auto& kitThresholds = header.thresholds();
   auto thresholds = deck::kitThresholds(header);
+  const auto& inputPowerTemplate = kitPowerTemplate(header, 1);
+  const auto& outputPowerTemplate = kitPowerTemplate(header, 2);
 
   // Netlists cut from the kit, or given files included as they are
   netlist::SpiceLibrary spice(location.netlistFile(), location.netlistForm());
@@ -169,6 +190,8 @@ LibraryOutcome LibraryRun::execute() {
 
   std::vector<std::vector<measure::CellResult>> results(setups.size(),
                                                         std::vector<measure::CellResult>(corners.size()));
+  std::vector<std::vector<measure::CellLeakage>> leakages(setups.size(),
+                                                          std::vector<measure::CellLeakage>(corners.size()));
   std::string inverter = location.cellName("inv_1");
   auto [inverterPorts, inverterNetlist] = cellNetlist(inverter);
   auto inverterCell = kit::KitCell::readCell(*kitLibrary, inverter, header);
@@ -241,6 +264,17 @@ LibraryOutcome LibraryRun::execute() {
       for (size_t member = 0; member < members.size(); ++member)
         results[cell][members[member]] = found[cell][member];
 
+    // Static current of every input vector
+    std::vector<measure::Corner> memberCorners;
+    for (size_t index : members)
+      memberCorners.push_back(corners[index]);
+    measure::LeakageMeter leakageMeter(runner_, root_ / "templates", circuit, request_.label);
+    auto measuredLeakage = leakageMeter.measure(setups, memberCorners);
+    for (size_t cell = 0; cell < setups.size(); ++cell)
+      for (size_t member = 0; member < members.size(); ++member)
+        leakages[cell][members[member]] = measuredLeakage[cell][member];
+    outcome.leakageDecks += leakageMeter.decks();
+
     // Pin capacitance, driven by the library's inverter
     measure::PinCapacitanceMeter meter(runner_, root_ / "templates", circuit, thresholds,
                                        {inverter, inverterPorts, inverterNetlist}, request_.label);
@@ -260,7 +294,9 @@ LibraryOutcome LibraryRun::execute() {
     outcome.counts.cachedDecks += counts.cachedDecks;
     outcome.counts.points += counts.points;
     outcome.counts.retriedPoints += counts.retriedPoints;
+    outcome.counts.unsettledPoints += counts.unsettledPoints;
     outcome.counts.failedPoints += counts.failedPoints;
+    outcome.counts.heldPoints += counts.heldPoints;
     outcome.counts.rounds += counts.rounds;
   }
 
@@ -274,10 +310,19 @@ LibraryOutcome LibraryRun::execute() {
     library.temperature = corner.temperature;
     library.process = 1.0;
     const auto& units = header.units();
-    library.units = {units.time,       units.timeScale,         units.voltage,
-                     units.current,    units.leakagePower,      units.leakagePowerScale,
-                     units.pullingResistance, units.capacitiveLoadValue, units.capacitiveLoadName,
-                     units.capacitanceScale};
+    library.units.time = units.time;
+    library.units.timeScale = units.timeScale;
+    library.units.voltage = units.voltage;
+    library.units.voltageScale = units.voltageScale;
+    library.units.current = units.current;
+    library.units.leakagePower = units.leakagePower;
+    library.units.leakagePowerScale = units.leakagePowerScale;
+    library.units.pullingResistance = units.pullingResistance;
+    library.units.capacitiveLoadValue = units.capacitiveLoadValue;
+    library.units.capacitiveLoadName = units.capacitiveLoadName;
+    library.units.capacitanceScale = units.capacitanceScale;
+    for (const auto* kitTemplate : {&inputPowerTemplate, &outputPowerTemplate})
+      library.powerTemplates.push_back({kitTemplate->name, kitTemplate->variables, kitTemplate->indices});
     library.thresholds = {kitThresholds.inputRise,     kitThresholds.inputFall,     kitThresholds.outputRise,
                           kitThresholds.outputFall,    kitThresholds.slewLowerRise, kitThresholds.slewLowerFall,
                           kitThresholds.slewUpperRise, kitThresholds.slewUpperFall};
@@ -344,18 +389,25 @@ LibraryOutcome LibraryRun::execute() {
       const auto& setup = setups[cell];
       const auto& kitCell = kitCells[cell];
       const auto& result = results[cell][index];
+      const auto& leakage = leakages[cell][index];
       for (size_t arc = 0; arc < setup.arcs.size(); ++arc)
         outcome.arcs.push_back({setup.name, setup.arcs[arc].relatedPin + " to " + setup.output +
                                                 (setup.arcs[arc].when.empty() ? "" : " when " + setup.arcs[arc].when),
                                 corner.name, result.arcs[arc]});
+      for (const auto& power : result.inputPowers)
+        outcome.inputPowers.push_back({setup.name, corner.name, power});
+      outcome.leakages.push_back({setup.name, corner.name, corner.voltage, leakage});
       std::string capacitanceFailure;
       for (const auto& pin : setup.inputs) {
         const auto& summary = outcome.capacitances.at(corner.name).at(setup.name + "." + pin);
         if (!summary.charge.complete && capacitanceFailure.empty())
           capacitanceFailure = pin + " capacitance: " + summary.charge.failure;
       }
-      if (!result.complete() || !capacitanceFailure.empty()) {
-        written.cellsLeftOut.push_back({setup.name, result.complete() ? capacitanceFailure : result.failure()});
+      if (!result.complete() || !capacitanceFailure.empty() || !leakage.complete) {
+        std::string reason = !result.complete() ? result.failure()
+                             : !capacitanceFailure.empty() ? capacitanceFailure
+                                                           : leakage.failure;
+        written.cellsLeftOut.push_back({setup.name, reason});
         continue;
       }
 
@@ -365,6 +417,8 @@ LibraryOutcome LibraryRun::execute() {
       model.footprint = kitCell.footprint();
       model.driverWaveformRise = riseWaveform;
       model.driverWaveformFall = fallWaveform;
+      for (const auto& state : leakage.states)
+        model.leakagePowers.push_back({state.when, state.current * corner.voltage});
       for (const auto& powerPin : kitCell.powerPins()) {
         model.powerPins.push_back({powerPin.name, powerPin.pgType, powerPin.voltageName, powerPin.relatedBiasPin,
                                    powerPin.physicalConnection});
@@ -381,6 +435,11 @@ LibraryOutcome LibraryRun::execute() {
         input.fallCapacitance = summary.halfSwing ? summary.charge.fallHalf : summary.charge.fallFull;
         input.relatedPowerPin = kitPin.relatedPowerPin;
         input.relatedGroundPin = kitPin.relatedGroundPin;
+        for (const auto& power : result.inputPowers)
+          if (power.pin == pin && power.heldStates > 0)
+            input.internalPowers.push_back({"",
+                                            {inputPowerTemplate.name, power.slews, {}, power.power[0]},
+                                            {inputPowerTemplate.name, power.slews, {}, power.power[1]}});
         model.pins.push_back(input);
       }
       const auto& kitOutput = kitCell.requirePin(setup.output);
@@ -390,6 +449,22 @@ LibraryOutcome LibraryRun::execute() {
       output.function = setup.function;
       output.relatedPowerPin = kitOutput.relatedPowerPin;
       output.relatedGroundPin = kitOutput.relatedGroundPin;
+
+      // One internal_power group per related pin, in input order
+      for (const auto& pin : setup.inputs) {
+        std::vector<const measure::ArcResult*> related;
+        for (size_t arc = 0; arc < setup.arcs.size(); ++arc)
+          if (setup.arcs[arc].relatedPin == pin)
+            related.push_back(&result.arcs[arc]);
+        if (related.empty())
+          continue;
+        auto power = measure::combineRelatedArcs(related);
+        if (power.interpolated)
+          outcome.interpolatedPowers.push_back(setup.name + " " + pin + " at " + corner.name);
+        output.internalPowers.push_back({pin,
+                                         {outputPowerTemplate.name, power.slews, power.loads, power.power[0]},
+                                         {outputPowerTemplate.name, power.slews, power.loads, power.power[1]}});
+      }
       for (size_t arc = 0; arc < setup.arcs.size(); ++arc) {
         const auto& spec = setup.arcs[arc];
         const auto& tables = result.arcs[arc];

@@ -12,6 +12,7 @@
 #include "flow/RunConfig.h"
 #include "measure/Characteriser.h"
 #include "measure/DriverShapeTable.h"
+#include "measure/LeakageMeter.h"
 #include "measure/PinCapacitanceMeter.h"
 #include "measure/SlewPilot.h"
 
@@ -26,6 +27,20 @@ struct ArcSummary {
   std::string arc;     // A to Y
   std::string corner;
   measure::ArcResult result;
+};
+
+// An input pin's internal power at one corner, or the lack of a state that holds the output
+struct InputPowerSummary {
+  std::string cell;
+  std::string corner;
+  measure::InputPower power;
+};
+
+struct LeakageSummary {
+  std::string cell;
+  std::string corner;
+  double voltage = 0;  // V
+  measure::CellLeakage leakage;
 };
 
 struct CornerOutcome {
@@ -52,6 +67,10 @@ struct LibraryOutcome {
   int capacitanceDecks = 0;
   int capacitancePoints = 0;
   int capacitanceRetries = 0;
+  std::vector<InputPowerSummary> inputPowers;
+  std::vector<LeakageSummary> leakages;
+  int leakageDecks = 0;
+  std::vector<std::string> interpolatedPowers;  // cell, related pin and corner whose arcs lie on different grids
   std::map<std::string, measure::PilotSlews> pilotSlews;  // by condition and supply
   std::map<std::string, double> slewScales;               // by corner
   measure::RunCounts counts;

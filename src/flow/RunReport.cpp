@@ -41,8 +41,11 @@ std::string writeRunReport(const std::string& runName, const std::vector<Library
     const auto& counts = library.counts;
     text << "The run used " << counts.decks << " decks (" << counts.cachedDecks << " from the cache) in "
          << counts.rounds << " rounds, with " << counts.points << " transients. " << counts.retriedPoints
-         << " points were retried with a window four times longer, and " << counts.failedPoints
-         << " failed after that.\n\n";
+         << " points were retried with a window four times longer, " << counts.unsettledPoints
+         << " of these runs because the supply current was not yet static over the window's last tenth, and "
+         << counts.failedPoints << " points failed after that. " << counts.heldPoints
+         << " of the transients toggled an input with the output held, for input-pin internal power. Leakage took "
+         << library.leakageDecks << " decks, one per cell and corner.\n\n";
 
     text << "The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis "
          << "scales are given in the following table.\n\n";
@@ -64,6 +67,64 @@ std::string writeRunReport(const std::string& runName, const std::vector<Library
       text << "| " << arc.cell << " | " << arc.arc << " | " << arc.corner << " | " << result.slews.size() << " x "
            << result.loads.size() << " | " << result.addedSlews << " | " << result.addedLoads << " | "
            << fixed(result.worstCentreRatio, 2) << " | " << result.worstCentre << " | " << outcome << " |\n";
+    }
+
+    text << "\nEach arc's rise_power and fall_power hold the internal energy, which is the energy from the supply "
+         << "less the leakage over the window and less C VDD^2 of the load capacitor on a rising output, taken as the "
+         << "mean over the arc's sensitising side states. The following table gives how far the states differ, as the "
+         << "largest ratio of the largest to the smallest state at one point and edge and as the largest "
+         << "difference.\n\n";
+    text << "| Cell | Arc | Corner | States | Largest ratio | Largest difference | Where |\n";
+    text << "|---|---|---|---|---|---|---|\n";
+    for (const auto& arc : library.arcs) {
+      const auto& spread = arc.result.spread;
+      if (!arc.result.complete) {
+        text << "| " << arc.cell << " | " << arc.arc << " | " << arc.corner << " | " << spread.states
+             << " | none | none | the arc failed |\n";
+        continue;
+      }
+      std::string ratio = spread.states == 1        ? "one state"
+                          : spread.ratioEverywhere ? fixed(spread.ratio, 3)
+                                                   : fixed(spread.ratio, 3) + " (where every state is positive)";
+      text << "| " << arc.cell << " | " << arc.arc << " | " << arc.corner << " | " << spread.states << " | " << ratio
+           << " | " << engineering(spread.difference * 1e15, "fJ") << " | "
+           << (spread.where.empty() ? "none" : spread.where) << " |\n";
+    }
+    if (!library.interpolatedPowers.empty()) {
+      std::string names;
+      for (const auto& name : library.interpolatedPowers)
+        names += (names.empty() ? "" : ", ") + name;
+      text << "\nThe arcs of some related pins lie on different grids, so their internal_power takes the first arc's "
+           << "grid and the other arcs by bilinear lookup. They are " << names << ".\n";
+    }
+
+    text << "\nAn input pin has internal_power of its own when some state of the other inputs holds the output while "
+         << "the pin toggles. Its tables hold the energy from the supply less leakage, with no load term, as the mean "
+         << "over those states, over the corner's slew axis. The pins are given in the following table.\n\n";
+    text << "| Cell | Pin | Corner | Held states | Input-pin group |\n|---|---|---|---|---|\n";
+    for (const auto& summary : library.inputPowers) {
+      const auto& power = summary.power;
+      std::string written = power.heldStates == 0 ? "none, no state holds the output"
+                            : power.complete       ? "rise_power and fall_power over " +
+                                                         std::to_string(power.slews.size()) + " slews"
+                                                   : "failed (" + power.failure + ")";
+      text << "| " << summary.cell << " | " << power.pin << " | " << summary.corner << " | " << power.heldStates
+           << " | " << written << " |\n";
+    }
+
+    text << "\nLeakage is the static current of the supply in an operating point per input vector, times the "
+         << "supply. cell_leakage_power is the mean over the vectors. The values are given in the following table.\n\n";
+    text << "| Cell | Corner | Per input vector | Mean |\n|---|---|---|---|\n";
+    for (const auto& summary : library.leakages) {
+      const auto& leakage = summary.leakage;
+      std::string states;
+      for (const auto& state : leakage.states)
+        states += (states.empty() ? "" : ", ") + state.when + " " +
+                  engineering(state.current * summary.voltage * 1e12, "pW");
+      std::string mean = leakage.complete ? engineering(leakage.meanCurrent() * summary.voltage * 1e12, "pW")
+                                          : "failed (" + leakage.failure + ")";
+      text << "| " << summary.cell << " | " << summary.corner << " | " << (states.empty() ? "none" : states) << " | "
+           << mean << " |\n";
     }
 
     if (!library.drivers.empty()) {

@@ -102,6 +102,23 @@ double timeUnitScale(const std::string& unit) {
   throw Error("time_unit " + unit + " has an unknown unit");
 }
 
+// Scale of a unit such as 1nW or 1V: a multiplier of 1, 10 or 100 and a prefixed base symbol
+double prefixedUnitScale(const std::string& unit, const std::string& base, const std::string& what) {
+  size_t digits = 0;
+  while (digits < unit.size() && unit[digits] >= '0' && unit[digits] <= '9')
+    ++digits;
+  const std::string multiplier = unit.substr(0, digits);
+  const std::string suffix = unit.substr(digits);
+  if (multiplier != "1" && multiplier != "10" && multiplier != "100")
+    throw Error(what + " " + unit + " is not 1, 10 or 100 of a unit");
+  const std::vector<std::pair<std::string, double>> prefixes = {{"", 1.0},    {"m", 1e-3},  {"u", 1e-6},
+                                                                {"n", 1e-9},  {"p", 1e-12}, {"f", 1e-15}};
+  for (const auto& [prefix, scale] : prefixes)
+    if (suffix == prefix + base)
+      return std::stod(multiplier) * scale;
+  throw Error(what + " " + unit + " has an unknown unit");
+}
+
 double capacitanceUnitScale(const std::string& name) {
   if (name == "pf")
     return 1e-12;
@@ -128,7 +145,11 @@ void checkUnits(const Units& units) {
   checkPositive(units.capacitiveLoadValue, "capacitive_load_unit value");
   checkPositive(units.capacitanceScale, "capacitance scale");
   checkPositive(units.leakagePowerScale, "leakage power scale");
+  checkPositive(units.voltageScale, "voltage scale");
   checkScaleMatches(units.timeScale, timeUnitScale(units.time), "time");
+  checkScaleMatches(units.voltageScale, prefixedUnitScale(units.voltage, "V", "voltage_unit"), "voltage");
+  checkScaleMatches(units.leakagePowerScale, prefixedUnitScale(units.leakagePower, "W", "leakage_power_unit"),
+                    "leakage power");
   checkScaleMatches(units.capacitanceScale,
                     units.capacitiveLoadValue * capacitanceUnitScale(units.capacitiveLoadName),
                     "capacitance");
@@ -201,6 +222,60 @@ void checkDriverWaveform(const DriverWaveformGroup& group, double timeScale) {
                   " are equal as written");
 }
 
+// Variables of the kit's power templates, in order
+const char* const powerVariables[] = {"input_transition_time", "total_output_net_capacitance"};
+
+void checkPowerTemplate(const PowerTemplate& powerTemplate) {
+  const std::string what = "power_lut_template " + powerTemplate.name;
+  const size_t axes = powerTemplate.variables.size();
+  if (axes != 1 && axes != 2)
+    throw Error(what + " has " + std::to_string(axes) + " variables, not 1 or 2");
+  for (size_t axis = 0; axis < axes; ++axis)
+    if (powerTemplate.variables[axis] != powerVariables[axis])
+      throw Error(what + " variable_" + std::to_string(axis + 1) + " is '" + powerTemplate.variables[axis] +
+                  "', not " + powerVariables[axis]);
+  if (powerTemplate.indices.size() != axes)
+    throw Error(what + " has " + std::to_string(powerTemplate.indices.size()) + " indices for " +
+                std::to_string(axes) + " variables");
+  for (size_t axis = 0; axis < axes; ++axis)
+    checkIndex(powerTemplate.indices[axis], what + " index_" + std::to_string(axis + 1));
+}
+
+const PowerTemplate* findPowerTemplate(const std::vector<PowerTemplate>& templates, const std::string& name) {
+  for (const PowerTemplate& powerTemplate : templates)
+    if (powerTemplate.name == name)
+      return &powerTemplate;
+  return nullptr;
+}
+
+// A one-axis table on an input pin, a two-axis table on an output pin
+void checkPowerTable(const PowerTable& table, size_t axes, const std::vector<PowerTemplate>& templates,
+                     const std::string& what) {
+  const PowerTemplate* powerTemplate = findPowerTemplate(templates, table.templateName);
+  if (!powerTemplate)
+    throw Error(what + " names '" + table.templateName + "', which is not a power_lut_template of the library");
+  if (powerTemplate->variables.size() != axes)
+    throw Error(what + " needs a template of " + std::to_string(axes) + " variables, and " + table.templateName +
+                " has " + std::to_string(powerTemplate->variables.size()));
+  checkIndex(table.index1, what + " index_1");
+  if (table.index1.front() <= 0)
+    throw Error(what + " index_1 holds a slew that is not positive: " + formatNumber(table.index1.front()));
+  size_t columns = 1;
+  if (axes == 2) {
+    checkIndex(table.index2, what + " index_2");
+    if (table.index2.front() < 0)
+      throw Error(what + " index_2 holds a negative load: " + formatNumber(table.index2.front()));
+    columns = table.index2.size();
+  } else if (!table.index2.empty()) {
+    throw Error(what + " on an input pin has an index_2");
+  }
+  if (table.values.size() != table.index1.size() * columns)
+    throw Error(what + " holds " + std::to_string(table.values.size()) + " values, not " +
+                std::to_string(table.index1.size()) + " x " + std::to_string(columns));
+  for (size_t i = 0; i < table.values.size(); ++i)
+    checkFinite(table.values[i], what + " value " + std::to_string(i));
+}
+
 const Pin* findPin(const Cell& cell, const std::string& name) {
   for (const Pin& pin : cell.pins)
     if (pin.name == name)
@@ -235,7 +310,32 @@ void checkTiming(const Cell& cell, const TimingGroup& timing, const std::string&
                     " is not positive: " + formatNumber(table->values[i]));
 }
 
-void checkPin(const Cell& cell, const Pin& pin) {
+void checkInternalPowers(const Cell& cell, const Pin& pin, const std::vector<PowerTemplate>& templates,
+                         const std::string& what) {
+  const bool input = pin.direction == "input";
+  if (input && pin.internalPowers.size() > 1)
+    throw Error(what + " has " + std::to_string(pin.internalPowers.size()) +
+                " internal_power groups, and an input pin takes one");
+  std::set<std::string> related;
+  for (const InternalPower& power : pin.internalPowers) {
+    std::string group = what + " internal_power";
+    if (input) {
+      if (!power.relatedPin.empty())
+        throw Error(group + " of an input pin names related_pin " + power.relatedPin);
+    } else {
+      group += " from " + power.relatedPin;
+      const Pin* relatedPin = findPin(cell, power.relatedPin);
+      if (!relatedPin || relatedPin->direction != "input")
+        throw Error(group + ": related_pin is not an input pin of the cell");
+      if (!related.insert(power.relatedPin).second)
+        throw Error(group + " is repeated");
+    }
+    checkPowerTable(power.risePower, input ? 1 : 2, templates, group + " rise_power");
+    checkPowerTable(power.fallPower, input ? 1 : 2, templates, group + " fall_power");
+  }
+}
+
+void checkPin(const Cell& cell, const Pin& pin, const std::vector<PowerTemplate>& templates) {
   const std::string what = "cell " + cell.name + " pin " + pin.name;
   if (pin.name.empty())
     throw Error("cell " + cell.name + " has a pin without a name");
@@ -248,10 +348,12 @@ void checkPin(const Cell& cell, const Pin& pin) {
     checkPositive(pin.fallCapacitance, what + " fall_capacitance");
     if (!pin.timings.empty())
       throw Error(what + ": an input pin holds timing groups");
+    checkInternalPowers(cell, pin, templates, what);
     return;
   }
   if (pin.direction != "output")
     throw Error(what + ": unknown direction '" + pin.direction + "'");
+  checkInternalPowers(cell, pin, templates, what);
   if (pin.function.empty())
     throw Error(what + ": output pin has no function");
   checkPositive(pin.maxCapacitance, what + " max_capacitance");
@@ -261,8 +363,28 @@ void checkPin(const Cell& cell, const Pin& pin) {
     checkTiming(cell, timing, what);
 }
 
+// Every input vector once, each with a positive value
+void checkLeakage(const Cell& cell) {
+  const std::string what = "cell " + cell.name;
+  if (cell.leakagePowers.empty())
+    return;
+  size_t inputs = 0;
+  for (const Pin& pin : cell.pins)
+    inputs += pin.direction == "input" ? 1 : 0;
+  const size_t vectors = inputs < 31 ? size_t{1} << inputs : 0;
+  if (cell.leakagePowers.size() != vectors)
+    throw Error(what + " has " + std::to_string(cell.leakagePowers.size()) + " leakage_power groups for " +
+                std::to_string(inputs) + " inputs, not one per input vector");
+  std::set<std::string> conditions;
+  for (const LeakagePower& leakage : cell.leakagePowers) {
+    if (leakage.when.empty() || !conditions.insert(leakage.when).second)
+      throw Error(what + " leakage_power when '" + leakage.when + "' is empty or repeated");
+    checkPositive(leakage.value, what + " leakage_power when " + leakage.when);
+  }
+}
+
 void checkCell(const Cell& cell, const std::vector<std::pair<std::string, double>>& voltageMap,
-               const std::set<std::string>& waveformNames) {
+               const std::set<std::string>& waveformNames, const std::vector<PowerTemplate>& templates) {
   if (cell.name.empty())
     throw Error("a cell has no name");
   const std::string what = "cell " + cell.name;
@@ -303,7 +425,8 @@ void checkCell(const Cell& cell, const std::vector<std::pair<std::string, double
     if (!names.insert(pin.name).second)
       throw Error(what + ": pin name '" + pin.name + "' is repeated");
   for (const Pin& pin : cell.pins)
-    checkPin(cell, pin);
+    checkPin(cell, pin, templates);
+  checkLeakage(cell);
 
   // Every input needs a table for its max_transition
   for (const Pin& pin : cell.pins) {
@@ -352,13 +475,20 @@ void checkLibrary(const Library& library) {
     checkDriverWaveform(group, library.units.timeScale);
   }
 
+  std::set<std::string> templateNames;
+  for (const PowerTemplate& powerTemplate : library.powerTemplates) {
+    if (powerTemplate.name.empty() || !templateNames.insert(powerTemplate.name).second)
+      throw Error("power_lut_template name '" + powerTemplate.name + "' is empty or repeated");
+    checkPowerTemplate(powerTemplate);
+  }
+
   if (library.cells.empty())
     throw Error("library " + library.name + " has no cells");
   std::set<std::string> cellNames;
   for (const Cell& cell : library.cells) {
     if (!cellNames.insert(cell.name).second)
       throw Error("cell " + cell.name + " is repeated");
-    checkCell(cell, library.voltageMap, waveformNames);
+    checkCell(cell, library.voltageMap, waveformNames, library.powerTemplates);
   }
 }
 
@@ -404,6 +534,34 @@ void writeTable(Text& text, int depth, const std::string& name, const Table& tab
   text.line(depth, "}");
 }
 
+// Energy in the voltage unit times the capacitive load unit
+double energyScale(const Units& units) { return units.voltageScale * units.capacitanceScale; }
+
+void writePowerTable(Text& text, int depth, const std::string& name, const PowerTable& table, const Units& units) {
+  const size_t slewPoints = table.index1.size();
+  const size_t loadPoints = table.index2.size();
+  text.line(depth, name + " (" + quoted(table.templateName, "power template name") + ") {");
+  text.line(depth + 1, "index_1(\"" + joinValues(table.index1, 0, slewPoints, units.timeScale) + "\");");
+  if (loadPoints > 0) {
+    text.line(depth + 1,
+              "index_2(\"" + joinValues(table.index2, 0, loadPoints, units.capacitanceScale) + "\");");
+    writeRows(text, depth + 1, table.values, slewPoints, loadPoints, energyScale(units));
+  } else {
+    writeRows(text, depth + 1, table.values, 1, slewPoints, energyScale(units));
+  }
+  text.line(depth, "}");
+}
+
+// The kit's order: fall_power, related_pin, rise_power
+void writeInternalPower(Text& text, int depth, const InternalPower& power, const Units& units) {
+  text.line(depth, "internal_power () {");
+  writePowerTable(text, depth + 1, "fall_power", power.fallPower, units);
+  if (!power.relatedPin.empty())
+    text.attribute(depth + 1, "related_pin", quoted(power.relatedPin, "related_pin"));
+  writePowerTable(text, depth + 1, "rise_power", power.risePower, units);
+  text.line(depth, "}");
+}
+
 void writeDriverWaveform(Text& text, const DriverWaveformGroup& group, const Units& units) {
   const size_t slewPoints = group.slews.size();
   const size_t levelPoints = group.levels.size();
@@ -437,6 +595,17 @@ void writeHeader(Text& text, const Library& library) {
   text.number(2, "temperature", library.temperature);
   text.attribute(2, "tree_type", "\"balanced_tree\"");
   text.line(1, "}");
+
+  // Power templates as the kit's header has them, ahead of the timing templates as in the kit
+  for (const PowerTemplate& powerTemplate : library.powerTemplates) {
+    text.line(1, "power_lut_template (" + quoted(powerTemplate.name, "power template name") + ") {");
+    for (size_t axis = 0; axis < powerTemplate.variables.size(); ++axis)
+      text.attribute(2, "variable_" + std::to_string(axis + 1), quoted(powerTemplate.variables[axis], "variable"));
+    for (size_t axis = 0; axis < powerTemplate.indices.size(); ++axis)
+      text.line(2, "index_" + std::to_string(axis + 1) + "(\"" +
+                       joinValues(powerTemplate.indices[axis], 0, powerTemplate.indices[axis].size(), 1.0) + "\");");
+    text.line(1, "}");
+  }
 
   // One template per table size, in size order
   std::set<TableSize> sizes;
@@ -498,6 +667,8 @@ void writeInputPin(Text& text, const Cell& cell, const Pin& pin, const Units& un
   text.number(3, "capacitance", (pin.riseCapacitance + pin.fallCapacitance) / 2 / units.capacitanceScale);
   text.number(3, "rise_capacitance", pin.riseCapacitance / units.capacitanceScale);
   text.number(3, "fall_capacitance", pin.fallCapacitance / units.capacitanceScale);
+  for (const InternalPower& power : pin.internalPowers)
+    writeInternalPower(text, 3, power, units);
   text.number(3, "max_transition", maxSlew / units.timeScale);
   text.attribute(3, "related_power_pin", quoted(pin.relatedPowerPin, "related_power_pin"));
   text.attribute(3, "related_ground_pin", quoted(pin.relatedGroundPin, "related_ground_pin"));
@@ -514,6 +685,8 @@ void writeOutputPin(Text& text, const Pin& pin, const Units& units) {
   text.line(2, "pin (" + quoted(pin.name, "pin name") + ") {");
   text.attribute(3, "direction", "\"output\"");
   text.attribute(3, "function", quoted(pin.function, "function"));
+  for (const InternalPower& power : pin.internalPowers)
+    writeInternalPower(text, 3, power, units);
   text.number(3, "max_capacitance", pin.maxCapacitance / units.capacitanceScale);
   text.number(3, "max_transition", maxSlew / units.timeScale);
   text.attribute(3, "related_power_pin", quoted(pin.relatedPowerPin, "related_power_pin"));
@@ -535,9 +708,21 @@ void writeOutputPin(Text& text, const Pin& pin, const Units& units) {
 void writeCell(Text& text, const Cell& cell, const Units& units) {
   text.line(0, "");
   text.line(1, "cell (" + quoted(cell.name, "cell name") + ") {");
+
+  // Leakage first, as in the kit, and their mean after the footprint
+  double leakageSum = 0;
+  for (const LeakagePower& leakage : cell.leakagePowers) {
+    text.line(2, "leakage_power () {");
+    text.number(3, "value", leakage.value / units.leakagePowerScale);
+    text.attribute(3, "when", quoted(leakage.when, "when"));
+    text.line(2, "}");
+    leakageSum += leakage.value;
+  }
   text.number(2, "area", cell.area);
   if (!cell.footprint.empty())
     text.attribute(2, "cell_footprint", quoted(cell.footprint, "cell_footprint"));
+  if (!cell.leakagePowers.empty())
+    text.number(2, "cell_leakage_power", leakageSum / double(cell.leakagePowers.size()) / units.leakagePowerScale);
   if (!cell.driverWaveformFall.empty())
     text.attribute(2, "driver_waveform_fall", quoted(cell.driverWaveformFall, "driver_waveform_fall"));
   if (!cell.driverWaveformRise.empty())

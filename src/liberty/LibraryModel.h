@@ -15,6 +15,7 @@ struct Units {
   std::string time = "1ns";
   double timeScale = 1e-9;
   std::string voltage = "1V";
+  double voltageScale = 1.0;
   std::string current = "1mA";
   std::string leakagePower = "1nW";
   double leakagePowerScale = 1e-9;
@@ -52,6 +53,35 @@ struct DriverWaveformGroup {
   std::vector<double> times;    // s, slews.size() rows of levels.size() entries, each row from 0
 };
 
+// power_lut_template as the kit's header gives it: variables and index values as written
+struct PowerTemplate {
+  std::string name;                          // power_inputs_1, power_outputs_1
+  std::vector<std::string> variables;        // input_transition_time, then total_output_net_capacitance
+  std::vector<std::vector<double>> indices;  // one per variable
+};
+
+// Internal energy table in SI units, on a power_lut_template of the library. values holds index1.size() rows of
+// index2.size() entries, or one row where index2 is empty.
+struct PowerTable {
+  std::string templateName;
+  std::vector<double> index1;  // input_transition_time (s)
+  std::vector<double> index2;  // total_output_net_capacitance (F), empty on an input pin
+  std::vector<double> values;  // J
+};
+
+// internal_power: on an output pin one per related pin, on an input pin one without a related pin
+struct InternalPower {
+  std::string relatedPin;  // empty on an input pin
+  PowerTable risePower;
+  PowerTable fallPower;
+};
+
+// leakage_power of one input vector
+struct LeakagePower {
+  std::string when;  // "!A&B"
+  double value = 0;  // W
+};
+
 struct TimingGroup {
   std::string relatedPin;
   std::string timingSense;  // positive_unate, negative_unate, non_unate
@@ -72,6 +102,7 @@ struct Pin {
   double maxCapacitance = 0;   // F, outputs only
   std::string relatedPowerPin = "VPWR";
   std::string relatedGroundPin = "VGND";
+  std::vector<InternalPower> internalPowers;
   std::vector<TimingGroup> timings;
 };
 
@@ -91,6 +122,7 @@ struct Cell {
   std::string driverWaveformFall;
   std::vector<PowerPin> powerPins;
   std::vector<Pin> pins;
+  std::vector<LeakagePower> leakagePowers;  // every input vector once; cell_leakage_power is their mean
 };
 
 struct Library {
@@ -105,6 +137,7 @@ struct Library {
   std::vector<std::pair<std::string, double>> voltageMap;
   std::vector<std::string> comments;  // written at the top, one line each
   std::vector<DriverWaveformGroup> driverWaveforms;  // when any, every cell names a rising and a falling one
+  std::vector<PowerTemplate> powerTemplates;          // every power table names one
   std::vector<Cell> cells;
 };
 

@@ -44,6 +44,9 @@ bool CellResult::complete() const {
   for (const auto& arc : arcs)
     if (!arc.complete)
       return false;
+  for (const auto& input : inputPowers)
+    if (input.heldStates > 0 && !input.complete)
+      return false;
   return true;
 }
 
@@ -51,6 +54,9 @@ std::string CellResult::failure() const {
   for (const auto& arc : arcs)
     if (!arc.complete)
       return arc.failure;
+  for (const auto& input : inputPowers)
+    if (input.heldStates > 0 && !input.complete)
+      return input.failure;
   return "";
 }
 
@@ -79,9 +85,47 @@ PointWindow placeWindow(const TableModel& delayTable, const TableModel& transiti
   return window;
 }
 
+RelatedPinPower combineRelatedArcs(const std::vector<const ArcResult*>& arcs) {
+  if (arcs.empty())
+    throw Error("no arc to take a related pin's energy from");
+  for (const ArcResult* arc : arcs)
+    if (!arc->complete || arc->spread.states == 0)
+      throw Error("a related pin's energy needs complete arcs");
+
+  RelatedPinPower combined;
+  combined.slews = arcs.front()->slews;
+  combined.loads = arcs.front()->loads;
+  size_t states = 0;
+  for (const ArcResult* arc : arcs)
+    states += arc->spread.states;
+  for (size_t edge = 0; edge < 2; ++edge) {
+    combined.power[edge].assign(combined.slews.size() * combined.loads.size(), 0.0);
+    for (const ArcResult* arc : arcs) {
+      double weight = double(arc->spread.states) / double(states);
+      bool sameGrid = arc->slews == combined.slews && arc->loads == combined.loads;
+      combined.interpolated = combined.interpolated || !sameGrid;
+      TableModel table(TableAxis("input_net_transition", arc->slews),
+                       TableAxis("total_output_net_capacitance", arc->loads), arc->power[edge]);
+      for (size_t row = 0; row < combined.slews.size(); ++row)
+        for (size_t column = 0; column < combined.loads.size(); ++column) {
+          size_t index = row * combined.loads.size() + column;
+          double value =
+              sameGrid ? arc->power[edge][index] : table.findValue(combined.slews[row], combined.loads[column]);
+          combined.power[edge][index] += weight * value;
+        }
+    }
+  }
+  return combined;
+}
+
 bool Characteriser::SampleKey::operator<(const SampleKey& other) const {
   return std::tie(cell, arc, corner, state, outputRises, location) <
          std::tie(other.cell, other.arc, other.corner, other.state, other.outputRises, other.location);
+}
+
+bool Characteriser::HeldKey::operator<(const HeldKey& other) const {
+  return std::tie(cell, input, corner, state, inputRises, slew) <
+         std::tie(other.cell, other.input, other.corner, other.state, other.inputRises, other.slew);
 }
 
 Characteriser::Characteriser(run::SpiceRunner& runner, const std::filesystem::path& templates,
@@ -143,24 +187,61 @@ deck::StimulusPoint Characteriser::stimulus(const Request& request, double windo
   return point;
 }
 
+deck::StimulusPoint Characteriser::heldStimulus(const HeldKey& key, double windowFactor) const {
+  deck::StimulusPoint point;
+  const auto& setup = (*cells_)[key.cell];
+  const auto& setting = (*corners_)[key.corner];
+  const std::string& pin = setup.inputs[key.input];
+  auto arc = std::find_if(setup.arcs.begin(), setup.arcs.end(),
+                          [&](const ArcSpec& spec) { return spec.relatedPin == pin; });
+  if (arc == setup.arcs.end())
+    throw Error(setup.name + ": input " + pin + " has no arc to place its window");
+  const auto& kit = setup.kitArcs[size_t(arc - setup.arcs.begin())];
+
+  // Edge and held levels, the output on the kit's least load
+  point.voltage = setting.corner.voltage;
+  point.inputRises = key.inputRises;
+  point.outputRises = false;
+  point.outputHeld = true;
+  point.slew = key.slew;
+  point.load = kit.loads.front();
+  point.sideLevels = heldStates_[key.cell][key.input].at(key.state).levels;
+  point.waveform = setting.waveform;
+
+  // The window that the pin's arc would need for either output edge
+  double edge = point.waveform.edge(point.slew, thresholds_, point.inputRises).duration;
+  auto rising = placeWindow(kit.tables[0], kit.tables[2], point.slew, point.load, setting.slewScale,
+                            setting.riseScale, edge, windowFactor);
+  auto falling = placeWindow(kit.tables[1], kit.tables[3], point.slew, point.load, setting.slewScale,
+                             setting.fallScale, edge, windowFactor);
+  point.start = std::max(rising.start, falling.start);
+  point.stop = std::max(rising.stop, falling.stop);
+  point.maxStep = std::min(rising.maxStep, falling.maxStep);
+  return point;
+}
+
 void Characteriser::runRequests(const std::vector<Request>& requests, const std::string& stem, double windowFactor,
                                 std::vector<Request>& failed) {
   // One deck per cell and related pin, covering every corner
   std::map<std::pair<size_t, std::string>, std::vector<const Request*>> groups;
   for (const auto& request : requests) {
-    size_t cell = request.sample.cell;
-    std::string pin = (*cells_)[cell].arcs[request.sample.arc].relatedPin;
+    size_t cell = request.held ? request.heldKey.cell : request.sample.cell;
+    const auto& setup = (*cells_)[cell];
+    std::string pin =
+        request.held ? setup.inputs[request.heldKey.input] : setup.arcs[request.sample.arc].relatedPin;
     groups[{cell, pin}].push_back(&request);
   }
 
   std::vector<run::DeckJob> jobs;
   std::vector<std::vector<const Request*>> members;
+  std::vector<std::vector<deck::StimulusPoint>> deckPoints;
   for (const auto& [key, group] : groups) {
     const auto& setup = (*cells_)[key.first];
     std::string name = deckPrefix_ + "_" + shortName(setup.name) + "_" + key.second + "_" + conditionName((*corners_)[0].corner) + "_" + stem;
     std::vector<deck::StimulusPoint> points;
     for (const Request* request : group) {
-      points.push_back(stimulus(*request, windowFactor));
+      points.push_back(request->held ? heldStimulus(request->heldKey, windowFactor)
+                                     : stimulus(*request, windowFactor));
       points.back().id = int(points.size()) - 1;
     }
     deck::NldmDeck deck(name, setup.name, setup.ports, setup.inputs, key.second, setup.output);
@@ -168,6 +249,7 @@ void Characteriser::runRequests(const std::vector<Request>& requests, const std:
     circuit.netlist = setup.netlist;
     jobs.push_back({name, deck.arcText(nldmTemplate_, circuit, thresholds_, points), int(points.size())});
     members.push_back(group);
+    deckPoints.push_back(points);
   }
 
   auto outcomes = runner_.run(jobs, "nldm " + stem);
@@ -183,17 +265,133 @@ void Characteriser::runRequests(const std::vector<Request>& requests, const std:
     }
     for (size_t point = 0; point < members[index].size(); ++point) {
       const Request& request = *members[index][point];
+      const deck::StimulusPoint& stimulusPoint = deckPoints[index][point];
       counts_.points++;
+      counts_.heldPoints += request.held ? 1 : 0;
       auto found = outcome.result.points.find(int(point));
       if (found == outcome.result.points.end() || found->second.failed) {
         failed.push_back(request);
         continue;
       }
       const auto& result = found->second;
+
+      // Energy fields that are all there and a supply current that is static again
+      std::optional<PointEnergy> energy;
+      try {
+        energy = computeEnergy(readEnergy(result, stimulusPoint.stop),
+                               {stimulusPoint.voltage, stimulusPoint.load,
+                                stimulusPoint.outputRises && !stimulusPoint.outputHeld, stimulusPoint.stop});
+      } catch (const Error&) {
+        energy.reset();
+      }
+      if (!energy || !energy->settled) {
+        counts_.unsettledPoints += energy ? 1 : 0;
+        failed.push_back(request);
+        continue;
+      }
+
+      if (request.held) {
+        heldEnergies_[request.heldKey] = energy->internal;
+        continue;
+      }
       Sample sample{result.value("delay"), result.value("transition") / thresholds_.slewDerate};
       samples_[request.sample] = sample;
+      energies_[request.sample] = energy->internal;
     }
   }
+}
+
+StateEnergies Characteriser::energyAt(size_t cell, size_t arc, size_t corner, const Location& location,
+                                      bool outputRises) const {
+  std::vector<double> energies;
+  const auto& spec = (*cells_)[cell].arcs[arc];
+  for (size_t state = 0; state < spec.sideStates.size(); ++state) {
+    auto found = energies_.find({cell, arc, corner, state, outputRises, location});
+    if (found == energies_.end())
+      throw Error("a grid point of a finished table has no energy");
+    energies.push_back(found->second);
+  }
+  return combineStates(energies);
+}
+
+void Characteriser::measureInputPowers(std::vector<std::vector<CellResult>>& results) {
+  const auto& cells = *cells_;
+  const auto& corners = *corners_;
+
+  // Every held state of every input, on the corner's starting slew axis of the pin's arc
+  std::vector<Request> requests;
+  std::map<std::tuple<size_t, size_t, size_t>, std::vector<double>> slewAxes;
+  for (size_t cell = 0; cell < cells.size(); ++cell)
+    for (size_t input = 0; input < cells[cell].inputs.size(); ++input) {
+      if (heldStates_[cell][input].empty())
+        continue;
+      const auto& pin = cells[cell].inputs[input];
+      auto arc = std::find_if(cells[cell].arcs.begin(), cells[cell].arcs.end(),
+                              [&](const ArcSpec& spec) { return spec.relatedPin == pin; });
+      if (arc == cells[cell].arcs.end())
+        throw Error(cells[cell].name + ": input " + pin + " has no arc to take its slew axis from");
+      const auto& kit = cells[cell].kitArcs[size_t(arc - cells[cell].arcs.begin())];
+      for (size_t corner = 0; corner < corners.size(); ++corner) {
+        auto slews = startingSlews(kit.slews, corners[corner].slewScale, corners[corner].corner.voltage);
+        slewAxes[{cell, input, corner}] = slews;
+        for (size_t state = 0; state < heldStates_[cell][input].size(); ++state)
+          for (bool inputRises : {true, false})
+            for (double slew : slews) {
+              Request request;
+              request.held = true;
+              request.heldKey = {cell, input, corner, state, inputRises, slew};
+              requests.push_back(request);
+            }
+      }
+    }
+
+  // First run, then one retry with a longer window
+  std::vector<Request> failed, failedAgain;
+  if (!requests.empty())
+    runRequests(requests, "held", 1, failed);
+  if (!failed.empty()) {
+    counts_.retriedPoints += int(failed.size());
+    runRequests(failed, "held_retry", kRetryWindowFactor, failedAgain);
+  }
+  for (const auto& request : failedAgain) {
+    counts_.failedPoints++;
+    heldEnergies_[request.heldKey] = std::nullopt;
+  }
+
+  // Mean over held states per slew and edge
+  for (size_t cell = 0; cell < cells.size(); ++cell)
+    for (size_t corner = 0; corner < corners.size(); ++corner) {
+      auto& inputPowers = results[cell][corner].inputPowers;
+      inputPowers.clear();
+      for (size_t input = 0; input < cells[cell].inputs.size(); ++input) {
+        InputPower power;
+        power.pin = cells[cell].inputs[input];
+        power.heldStates = heldStates_[cell][input].size();
+        if (power.heldStates == 0) {
+          inputPowers.push_back(power);
+          continue;
+        }
+        power.slews = slewAxes.at({cell, input, corner});
+        for (bool inputRises : {true, false})
+          for (double slew : power.slews) {
+            std::vector<double> energies;
+            for (size_t state = 0; state < power.heldStates; ++state) {
+              auto found = heldEnergies_.find({cell, input, corner, state, inputRises, slew});
+              if (found == heldEnergies_.end() || !found->second) {
+                if (power.failure.empty())
+                  power.failure = power.pin + " held, " + (inputRises ? "rising" : "falling") + " at slew " +
+                                  formatNumber(slew) + " s, " + corners[corner].corner.name + ": no static energy";
+                continue;
+              }
+              energies.push_back(*found->second);
+            }
+            if (energies.size() == power.heldStates)
+              power.power[inputRises ? 0 : 1].push_back(combineStates(energies).mean);
+          }
+        power.complete = power.failure.empty();
+        inputPowers.push_back(power);
+      }
+    }
 }
 
 std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vector<CellSetup>& cells,
@@ -201,6 +399,8 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
   cells_ = &cells;
   corners_ = &corners;
   tracks_.clear();
+  energies_.clear();
+  heldEnergies_.clear();
   if (corners.empty())
     throw Error("no corner to characterise");
   for (const auto& setting : corners) {
@@ -208,6 +408,14 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
       throw Error("corners of one characterisation share process and temperature");
     if (!(setting.slewScale > 0) || !(setting.riseScale > 0) || !(setting.fallScale > 0))
       throw Error(setting.corner.name + ": every slew scale must be positive");
+  }
+
+  // States that hold the output, per input
+  heldStates_.clear();
+  for (const auto& setup : cells) {
+    heldStates_.emplace_back();
+    for (const auto& pin : setup.inputs)
+      heldStates_.back().push_back(findHeldStates(LogicFunction(setup.function), setup.inputs, pin));
   }
 
   // One grid planner per arc and corner
@@ -288,6 +496,7 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
     arc.worstCentreRatio = planner.worstCentreRatio();
     arc.worstCentre = planner.worstCentre();
     arc.capped = planner.capped();
+    arc.spread.states = cells[track.cell].arcs[track.arc].sideStates.size();
     if (planner.failed()) {
       arc.failure = cells[track.cell].arcs[track.arc].relatedPin + " to " + cells[track.cell].output + " at " +
                     corners[track.corner].corner.name + ": " + planner.failure();
@@ -300,9 +509,27 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
           throw Error("a grid point of a finished table has no value");
         for (size_t table = 0; table < kTableCount; ++table)
           arc.tables[table].push_back(values.values[table]);
+
+        // Mean energy over the side states, and how far they differ
+        for (bool outputRises : {true, false}) {
+          auto energies = energyAt(track.cell, track.arc, track.corner, {slew, load}, outputRises);
+          arc.power[outputRises ? 0 : 1].push_back(energies.mean);
+          if (energies.smallest > 0)
+            arc.spread.ratio = std::max(arc.spread.ratio, energies.largest / energies.smallest);
+          else
+            arc.spread.ratioEverywhere = false;
+          if (energies.largest - energies.smallest > arc.spread.difference) {
+            arc.spread.difference = energies.largest - energies.smallest;
+            arc.spread.where = std::string(outputRises ? "rise_power" : "fall_power") + " at slew " +
+                               formatNumber(slew) + " s, load " + formatNumber(load) + " F";
+          }
+        }
       }
     arc.complete = true;
   }
+
+  // Input pins whose output some state holds
+  measureInputPowers(results);
   return results;
 }
 

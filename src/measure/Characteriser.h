@@ -17,6 +17,8 @@
 #include "measure/ArcFinder.h"
 #include "measure/Corner.h"
 #include "measure/GridPlanner.h"
+#include "measure/HeldState.h"
+#include "measure/PointEnergy.h"
 #include "measure/SideStateChoice.h"
 #include "measure/TableModel.h"
 
@@ -66,12 +68,23 @@ struct CornerSetting {
   deck::DriverWaveform waveform = deck::DriverWaveform::ramp();  // every input edge of the corner
 };
 
+// How far an arc's side states differ in internal energy over its final grid and both output edges
+struct EnergySpread {
+  size_t states = 0;
+  double ratio = 1;             // largest over smallest, over the points where every state's energy is positive
+  bool ratioEverywhere = true;  // false when some point had a state at or below zero, which no ratio covers
+  double difference = 0;        // J, largest minus smallest
+  std::string where;            // the point of the largest difference
+};
+
 struct ArcResult {
   bool complete = false;
   std::string failure;
   std::vector<double> slews;
   std::vector<double> loads;
   std::array<std::vector<double>, kTableCount> tables;  // slews.size() rows of loads.size()
+  std::array<std::vector<double>, 2> power;  // rise_power and fall_power, J, the mean over the side states
+  EnergySpread spread;
   int addedSlews = 0;
   int addedLoads = 0;
   double worstCentreRatio = 0;
@@ -79,8 +92,32 @@ struct ArcResult {
   bool capped = false;
 };
 
+// Internal energy of one related pin for the output pin's internal_power group
+struct RelatedPinPower {
+  std::vector<double> slews;                 // s
+  std::vector<double> loads;                 // F
+  std::array<std::vector<double>, 2> power;  // rise_power and fall_power, J
+  bool interpolated = false;                 // an arc on another grid entered through bilinear lookup
+};
+
+// The arcs of one related pin, each complete, as one table on the first arc's grid: the mean over all their
+// side states, each arc weighing by its number of states. A pin with two senses has one arc per sense. Throws
+// when no arc is given or one is not complete.
+RelatedPinPower combineRelatedArcs(const std::vector<const ArcResult*>& arcs);
+
+// Internal energy of one input pin over the corner's slew axis, the mean over the states that hold the output
+struct InputPower {
+  std::string pin;
+  size_t heldStates = 0;  // none: no state holds the output, and the pin has no table
+  bool complete = false;
+  std::string failure;
+  std::vector<double> slews;                 // s
+  std::array<std::vector<double>, 2> power;  // J, for a rising and a falling input
+};
+
 struct CellResult {
-  std::vector<ArcResult> arcs;  // one per arc of the setup
+  std::vector<ArcResult> arcs;          // one per arc of the setup
+  std::vector<InputPower> inputPowers;  // one per input of the setup
   bool complete() const;
   std::string failure() const;
 };
@@ -90,7 +127,9 @@ struct RunCounts {
   int cachedDecks = 0;
   int points = 0;
   int retriedPoints = 0;
+  int unsettledPoints = 0;  // runs of a point whose supply current was not static at the end, retries included
   int failedPoints = 0;
+  int heldPoints = 0;       // transients of input pins whose output is held, within points
   int rounds = 0;
 };
 
@@ -100,7 +139,9 @@ public:
   Characteriser(run::SpiceRunner& runner, const std::filesystem::path& templates, deck::CircuitSetting circuit,
                 deck::Thresholds thresholds, ErrorBound bound, int maxAddedPerAxis, std::string deckPrefix);
 
-  // Results indexed by cell, then corner. Every corner shares the circuit's process and temperature.
+  // Results indexed by cell, then corner. Every corner shares the circuit's process and temperature. A point
+  // fails, and takes the retry, when its energy fields are missing or garbled or its supply current is not
+  // static over the window's last share.
   std::vector<std::vector<CellResult>> characterise(const std::vector<CellSetup>& cells,
                                                     const std::vector<CornerSetting>& corners);
 
@@ -113,8 +154,17 @@ private:
     Location location;
     bool operator<(const SampleKey& other) const;
   };
+  // An input pin's energy point with the output held
+  struct HeldKey {
+    size_t cell, input, corner, state;
+    bool inputRises;
+    double slew;
+    bool operator<(const HeldKey& other) const;
+  };
   struct Request {
     SampleKey sample;
+    bool held = false;  // held stands in for sample
+    HeldKey heldKey{};
   };
   struct Track {
     size_t cell, arc, corner;
@@ -124,7 +174,10 @@ private:
   void runRequests(const std::vector<Request>& requests, const std::string& stem, double windowFactor,
                    std::vector<Request>& failed);
   deck::StimulusPoint stimulus(const Request& request, double windowFactor) const;
+  deck::StimulusPoint heldStimulus(const HeldKey& key, double windowFactor) const;
   LookupResult lookup(size_t cell, size_t arc, size_t corner, const Location& location) const;
+  StateEnergies energyAt(size_t cell, size_t arc, size_t corner, const Location& location, bool outputRises) const;
+  void measureInputPowers(std::vector<std::vector<CellResult>>& results);
 
   run::SpiceRunner& runner_;
   deck::CircuitSetting circuit_;
@@ -137,6 +190,9 @@ private:
   const std::vector<CornerSetting>* corners_ = nullptr;
   std::vector<Track> tracks_;
   std::map<SampleKey, std::optional<Sample>> samples_;
+  std::map<SampleKey, double> energies_;                         // J, internal energy of each known sample
+  std::vector<std::vector<std::vector<HeldState>>> heldStates_;  // by cell and input
+  std::map<HeldKey, std::optional<double>> heldEnergies_;        // J
   RunCounts counts_;
 };
 

@@ -73,10 +73,51 @@ TEST(NldmDeck, ControlBlockOfOnePoint) {
   EXPECT_NE(text.find("alter cload = 2e-15"), std::string::npos);
   EXPECT_NE(text.find("meas tran tdelay trig v(a) val=0.2 rise=1 targ v(y) val=0.2 fall=1"), std::string::npos);
   EXPECT_NE(text.find("meas tran tslew trig v(y) val=0.32 fall=1 targ v(y) val=0.08 fall=1"), std::string::npos);
-  EXPECT_NE(text.find("echo \"@ deck=nand2_1_A_test point=0 delay=$&tdelay transition=$&tslew\""), std::string::npos);
+  EXPECT_NE(text.find("echo \"@ deck=nand2_1_A_test point=0 delay=$&tdelay transition=$&tslew input_half=$&tinput "
+                      "charge=$&qsupply tail_charge=$&qtail start_current=$&istart end_current=$&iend\""),
+            std::string::npos);
   EXPECT_NE(text.find("destroy all"), std::string::npos);
   EXPECT_NE(text.find("xdut a b vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__nand2_1"), std::string::npos);
   EXPECT_EQ(text.find("{{"), std::string::npos);
+}
+
+// Energy over the whole window and its last tenth, the current halfway to the edge and one step before the end
+TEST(NldmDeck, EnergyMeasuresOfOnePoint) {
+  std::string text = nand2Deck({fallingOutput()});
+  EXPECT_NE(text.find("meas tran tinput when v(a)=0.2 rise=1\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("meas tran qsupply integ i(vvpwr) from=0 to=2e-05\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("meas tran qtail integ i(vvpwr) from=1.8e-05 to=2e-05\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("meas tran istart find i(vvpwr) at=5e-08\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("meas tran iend find i(vvpwr) at=1.999e-05\n"), std::string::npos) << text;
+
+  // The timing measures come first, as before
+  EXPECT_LT(text.find("meas tran tslew"), text.find("meas tran tinput"));
+}
+
+// An input that toggles with the output held measures its energy alone
+TEST(NldmDeck, HeldOutputMeasuresEnergyOnly) {
+  StimulusPoint point = fallingOutput();
+  point.outputHeld = true;
+  point.sideLevels = {{"B", false}};
+  std::string text = nand2Deck({point});
+  EXPECT_EQ(text.find("tdelay"), std::string::npos) << text;
+  EXPECT_EQ(text.find("tslew"), std::string::npos) << text;
+  EXPECT_NE(text.find("alter @vin_b[pwl] = [ 0 0 1 0 ]"), std::string::npos) << text;
+  EXPECT_NE(text.find("echo \"@ deck=nand2_1_A_test point=0 input_half=$&tinput charge=$&qsupply"), std::string::npos)
+      << text;
+}
+
+// The end current is read one step before the end, which must lie after the edge
+TEST(NldmDeck, RefusesPointWithoutStaticTime) {
+  StimulusPoint point = fallingOutput();
+  point.start = 0;
+  point.stop = 2e-5;
+  EXPECT_THROW(nand2Deck({point}), tavlo::Error);
+  point = fallingOutput();
+  point.maxStep = point.stop - point.start - 1e-6 + 1e-9;
+  EXPECT_THROW(nand2Deck({point}), tavlo::Error);
+  point.maxStep = point.stop - point.start - 1e-6 - 1e-9;
+  EXPECT_NO_THROW(nand2Deck({point}));
 }
 
 TEST(NldmDeck, RisingOutputSlewFromLowerToUpper) {

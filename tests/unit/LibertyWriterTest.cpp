@@ -1095,5 +1095,374 @@ TEST_F(LibertyWriterTest, DriverWaveformChecksAcceptLimits) {
   }
 }
 
+// Power
+
+// The kit's power templates as the sky130 headers give them
+std::vector<PowerTemplate> kitPowerTemplates() {
+  const std::vector<double> placeholder = {1, 2, 3, 4, 5, 6, 7};
+  return {{"power_inputs_1", {"input_transition_time"}, {placeholder}},
+          {"power_outputs_1", {"input_transition_time", "total_output_net_capacitance"}, {placeholder, placeholder}}};
+}
+
+// Every value distinct, in joules, the first ones negative as the kit's fall_power often is
+PowerTable makePowerTable(const std::string& name, const std::vector<double>& slews,
+                          const std::vector<double>& loads, double& next) {
+  PowerTable table;
+  table.templateName = name;
+  table.index1 = slews;
+  table.index2 = loads;
+  const size_t count = slews.size() * (loads.empty() ? 1 : loads.size());
+  for (size_t i = 0; i < count; ++i) {
+    table.values.push_back(next);
+    next += 1.1e-16;
+  }
+  return table;
+}
+
+InternalPower makeOutputPower(const std::string& relatedPin, const TimingGroup& timing, double& next) {
+  const Table& grid = timing.cellRise;
+  return {relatedPin, makePowerTable("power_outputs_1", grid.index1, grid.index2, next),
+          makePowerTable("power_outputs_1", grid.index1, grid.index2, next)};
+}
+
+InternalPower makeInputPower(const std::vector<double>& slews, double& next) {
+  return {"", makePowerTable("power_inputs_1", slews, {}, next), makePowerTable("power_inputs_1", slews, {}, next)};
+}
+
+// The test library with internal power on every output arc and on the nand2's inputs, and the leakage of every
+// input vector
+Library makePowerLibrary() {
+  Library library = makeLibrary();
+  library.powerTemplates = kitPowerTemplates();
+  double next = -3.3e-16;
+  Cell& inverter = library.cells[0];
+  Pin& inverterOutput = inverter.pins[0];
+  inverterOutput.internalPowers.push_back(makeOutputPower("A", inverterOutput.timings[0], next));
+  inverter.leakagePowers = {{"!A", 1.2e-11}, {"A", 3.4e-11}};
+
+  Cell& nand = library.cells[1];
+  Pin& nandOutput = nand.pins[2];
+  nandOutput.internalPowers.push_back(makeOutputPower("A", nandOutput.timings[0], next));
+  nandOutput.internalPowers.push_back(makeOutputPower("B", nandOutput.timings[1], next));
+  nand.pins[0].internalPowers.push_back(makeInputPower({2.0e-11, 6.0e-11, 1.2e-10}, next));
+  nand.pins[1].internalPowers.push_back(makeInputPower({3.0e-11, 1.8e-10}, next));
+  nand.leakagePowers = {{"!A&!B", 1e-11}, {"!A&B", 2e-11}, {"A&!B", 4e-11}, {"A&B", 8e-11}};
+  return library;
+}
+
+TEST_F(LibertyWriterTest, OpenStaReadsPowerWithoutWarning) {
+  const fs::path library = folder_ / "power.lib";
+  LibertyWriter::writeFile(makePowerLibrary(), library);
+  const fs::path script = folder_ / "read.tcl";
+  writeTextFile(script,
+                "read_liberty " + library.string() + "\nputs \"lib cells: [llength [get_lib_cells */*]]\"\n");
+
+  const CommandResult result = runCommand("sta -no_init -no_splash -exit '" + script.string() + "'");
+  EXPECT_EQ(result.status, 0) << result.output;
+  EXPECT_TRUE(linesStartingWith(result.output, {"Warning", "Error"}).empty()) << result.output;
+  EXPECT_EQ(linesStartingWith(result.output, {"lib cells: 2"}).size(), 1u) << result.output;
+}
+
+TEST_F(LibertyWriterTest, YosysReadsPowerWithoutWarning) {
+  const fs::path library = folder_ / "power.lib";
+  LibertyWriter::writeFile(makePowerLibrary(), library);
+
+  const CommandResult result = runCommand("yosys -q -p 'read_liberty -lib " + library.string() + "'");
+  EXPECT_EQ(result.status, 0) << result.output;
+  EXPECT_TRUE(linesStartingWith(result.output, {"Warning", "WARNING", "Error", "ERROR"}).empty())
+      << result.output;
+  EXPECT_EQ(result.output.find("arning"), std::string::npos) << result.output;
+
+  const CommandResult listed = runCommand("yosys -p 'read_liberty -lib " + library.string() + "'");
+  EXPECT_EQ(listed.status, 0) << listed.output;
+  EXPECT_NE(listed.output.find("Imported 2 cell types from liberty file."), std::string::npos)
+      << listed.output;
+}
+
+// As in the kit's header: both power templates ahead of the timing templates
+TEST_F(LibertyWriterTest, PowerTemplatesAsTheKitWritesThem) {
+  const std::string text = LibertyWriter::write(makePowerLibrary());
+  EXPECT_NE(text.find("    power_lut_template (\"power_inputs_1\") {\n"
+                      "        variable_1 : \"input_transition_time\";\n"
+                      "        index_1(\"1, 2, 3, 4, 5, 6, 7\");\n"
+                      "    }\n"
+                      "    power_lut_template (\"power_outputs_1\") {\n"
+                      "        variable_1 : \"input_transition_time\";\n"
+                      "        variable_2 : \"total_output_net_capacitance\";\n"
+                      "        index_1(\"1, 2, 3, 4, 5, 6, 7\");\n"
+                      "        index_2(\"1, 2, 3, 4, 5, 6, 7\");\n"
+                      "    }\n"
+                      "    lu_table_template (\"del_1_2_2\") {\n"),
+            std::string::npos)
+      << text.substr(0, 1500);
+
+  // The kit's reader takes them back
+  const auto header = kit::LibertyHeader::read(*kit::LibertyReader::readText(text, "written.lib"));
+  const auto& outputs = header.findTableTemplate("power_outputs_1");
+  EXPECT_EQ(outputs.kind, "power_lut_template");
+  EXPECT_EQ(outputs.variables, kitPowerTemplates()[1].variables);
+  EXPECT_EQ(outputs.indices, kitPowerTemplates()[1].indices);
+  EXPECT_EQ(header.findTableTemplate("power_inputs_1").indices, kitPowerTemplates()[0].indices);
+}
+
+// leakage_power groups open the cell, and their mean follows the footprint, as in the kit
+TEST_F(LibertyWriterTest, LeakageGroupsAndTheirMean) {
+  const std::string text = LibertyWriter::write(makePowerLibrary());
+  EXPECT_EQ(cellText(text, "tavlo_test__inv")
+                .rfind("cell (\"tavlo_test__inv\") {\n"
+                       "        leakage_power () {\n"
+                       "            value : 0.012;\n"
+                       "            when : \"!A\";\n"
+                       "        }\n"
+                       "        leakage_power () {\n"
+                       "            value : 0.034;\n"
+                       "            when : \"A\";\n"
+                       "        }\n"
+                       "        area : 3.75;\n"
+                       "        cell_footprint : \"tavlo_test__inv\";\n"
+                       "        cell_leakage_power : 0.023;\n"
+                       "        pg_pin (\"VGND\") {\n",
+                       0),
+            0u)
+      << cellText(text, "tavlo_test__inv");
+
+  // Four vectors of the nand2, their mean 3.75e-11 W, before the driver waveforms where the cell names them
+  const std::string nand = cellText(text, "tavlo_test__nand2");
+  size_t groups = 0;
+  for (size_t at = nand.find("leakage_power ()"); at != std::string::npos; at = nand.find("leakage_power ()", at + 1))
+    ++groups;
+  EXPECT_EQ(groups, 4u);
+  EXPECT_EQ(simpleAttribute(nand, "cell_leakage_power"), "0.0375");
+  EXPECT_NE(nand.find("            value : 0.08;\n            when : \"A&B\";\n"), std::string::npos) << nand;
+  Library shaped = makePowerLibrary();
+  for (Cell& cell : shaped.cells)
+    cell.driverWaveformRise = cell.driverWaveformFall = "ramp";
+  deck::Thresholds thresholds;
+  thresholds.slewLowerRise = thresholds.slewLowerFall = 0.2;
+  thresholds.slewUpperRise = thresholds.slewUpperFall = 0.8;
+  thresholds.slewDerate = 1;
+  shaped.driverWaveforms = {measure::DriverWaveformGroups::ramp("ramp", waveformSlews, thresholds)};
+  EXPECT_NE(cellText(LibertyWriter::write(shaped), "tavlo_test__nand2")
+                .find("        area : 5;\n"
+                      "        cell_leakage_power : 0.0375;\n"
+                      "        driver_waveform_fall : \"ramp\";\n"),
+            std::string::npos);
+}
+
+// On an output pin one group per related pin after the function, each fall_power, related_pin, rise_power
+TEST_F(LibertyWriterTest, OutputInternalPowerAsTheKitWritesIt) {
+  const Library library = makePowerLibrary();
+  const std::string text = LibertyWriter::write(library);
+  const std::string output = pinText(cellText(text, "tavlo_test__nand2"), "Y");
+  EXPECT_EQ(output.rfind("pin (\"Y\") {\n"
+                         "            direction : \"output\";\n"
+                         "            function : \"(!A) | (!B)\";\n"
+                         "            internal_power () {\n"
+                         "                fall_power (\"power_outputs_1\") {\n"
+                         "                    index_1(\"0.02, 0.12\");\n"
+                         "                    index_2(\"0.0004, 0.0022\");\n"
+                         "                    values(\"",
+                         0),
+            0u)
+      << output;
+  const size_t first = output.find("internal_power () {");
+  const size_t second = output.find("internal_power () {", first + 1);
+  ASSERT_NE(second, std::string::npos);
+  EXPECT_EQ(output.find("internal_power () {", second + 1), std::string::npos);
+  const std::string fromA = groupText(output, "internal_power () {", first);
+  const std::string fromB = groupText(output, "internal_power () {", second);
+  EXPECT_LT(fromA.find("fall_power ("), fromA.find("related_pin : \"A\";"));
+  EXPECT_LT(fromA.find("related_pin : \"A\";"), fromA.find("rise_power ("));
+  EXPECT_NE(fromB.find("related_pin : \"B\";"), std::string::npos);
+  EXPECT_LT(second, output.find("max_capacitance"));
+  EXPECT_LT(output.find("max_capacitance"), output.find("timing ()"));
+
+  // Values in the voltage unit times the capacitive load unit, 1 pJ, one row per slew
+  const auto& model = library.cells[1].pins[2].internalPowers[1];
+  const auto rise = complexAttribute(groupText(fromB, "rise_power ("), "values");
+  ASSERT_EQ(rise.size(), 2u);
+  for (size_t row = 0; row < 2; ++row) {
+    ASSERT_EQ(rise[row].size(), 2u);
+    for (size_t column = 0; column < 2; ++column)
+      EXPECT_NEAR(rise[row][column], model.risePower.values[row * 2 + column] / 1e-12,
+                  1e-9 * std::fabs(rise[row][column]));
+  }
+  const auto fall = complexAttribute(groupText(fromB, "fall_power ("), "values");
+  ASSERT_EQ(fall.size(), 2u);
+  EXPECT_NEAR(fall[1][0], model.fallPower.values[2] / 1e-12, 1e-9 * std::fabs(fall[1][0]));
+}
+
+// On an input pin one group without related_pin, one-axis tables, between fall_capacitance and max_transition
+TEST_F(LibertyWriterTest, InputInternalPowerAsTheKitWritesIt) {
+  const Library library = makePowerLibrary();
+  const std::string text = LibertyWriter::write(library);
+  const std::string input = pinText(cellText(text, "tavlo_test__nand2"), "B");
+  const auto& model = library.cells[1].pins[1].internalPowers[0];
+  auto written = [](double joules) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.10g", joules / 1e-12 + 0.0);
+    return std::string(buffer);
+  };
+  char expected[2048];
+  std::snprintf(expected, sizeof expected,
+                "            fall_capacitance : 0.0018;\n"
+                "            internal_power () {\n"
+                "                fall_power (\"power_inputs_1\") {\n"
+                "                    index_1(\"0.03, 0.18\");\n"
+                "                    values(\"%s, %s\");\n"
+                "                }\n"
+                "                rise_power (\"power_inputs_1\") {\n"
+                "                    index_1(\"0.03, 0.18\");\n"
+                "                    values(\"%s, %s\");\n"
+                "                }\n"
+                "            }\n"
+                "            max_transition : 0.18;\n",
+                written(model.fallPower.values[0]).c_str(), written(model.fallPower.values[1]).c_str(),
+                written(model.risePower.values[0]).c_str(), written(model.risePower.values[1]).c_str());
+  EXPECT_NE(input.find(expected), std::string::npos) << input << "\n" << expected;
+  EXPECT_EQ(input.find("related_pin"), std::string::npos);
+
+  // The inverter's input has none
+  EXPECT_EQ(pinText(cellText(text, "tavlo_test__inv"), "A").find("internal_power"), std::string::npos);
+}
+
+// Femtofarads make the energy unit 1 fJ, and millivolts 1 fJ with picofarads
+TEST_F(LibertyWriterTest, EnergyUnitFollowsVoltageAndCapacitance) {
+  Library library = makePowerLibrary();
+  library.units.capacitiveLoadName = "ff";
+  library.units.capacitanceScale = 1e-15;
+  const double value = library.cells[1].pins[1].internalPowers[0].risePower.values[0];
+  auto firstRise = [](const std::string& text) {
+    return complexAttribute(groupText(pinText(cellText(text, "tavlo_test__nand2"), "B"), "rise_power ("),
+                            "values")[0][0];
+  };
+  EXPECT_NEAR(firstRise(LibertyWriter::write(library)), value / 1e-15, 1e-9 * std::fabs(value / 1e-15));
+
+  library = makePowerLibrary();
+  library.units.voltage = "1mV";
+  library.units.voltageScale = 1e-3;
+  EXPECT_NEAR(firstRise(LibertyWriter::write(library)), value / 1e-15, 1e-9 * std::fabs(value / 1e-15));
+
+  // Leakage in the library's own unit
+  library = makePowerLibrary();
+  library.units.leakagePower = "1pW";
+  library.units.leakagePowerScale = 1e-12;
+  EXPECT_EQ(simpleAttribute(cellText(LibertyWriter::write(library), "tavlo_test__inv"), "cell_leakage_power"), "23");
+}
+
+TEST_F(LibertyWriterTest, NoPowerNoPowerText) {
+  const std::string text = LibertyWriter::write(makeLibrary());
+  for (const char* word :
+       {"power_lut_template", "internal_power", "leakage_power (", "cell_leakage_power", "rise_power", "fall_power"})
+    EXPECT_EQ(text.find(word), std::string::npos) << word;
+}
+
+InternalPower& nandInputPower(Library& library) { return library.cells[1].pins[0].internalPowers[0]; }
+InternalPower& nandOutputPower(Library& library) { return library.cells[1].pins[2].internalPowers[1]; }
+
+TEST_F(LibertyWriterTest, PowerChecksThrow) {
+  const std::vector<BadModel> cases = {
+      {"unknown template", [](Library& l) { nandOutputPower(l).risePower.templateName = "power_outputs_2"; },
+       "names 'power_outputs_2', which is not a power_lut_template"},
+      {"input table on the output template",
+       [](Library& l) { nandInputPower(l).fallPower.templateName = "power_outputs_1"; },
+       "needs a template of 1 variables"},
+      {"output table on the input template",
+       [](Library& l) { nandOutputPower(l).fallPower.templateName = "power_inputs_1"; },
+       "needs a template of 2 variables"},
+      {"one value short", [](Library& l) { nandOutputPower(l).risePower.values.pop_back(); },
+       "holds 3 values, not 2 x 2"},
+      {"input table one value over", [](Library& l) { nandInputPower(l).risePower.values.push_back(1e-16); },
+       "holds 4 values, not 3 x 1"},
+      {"input table with loads", [](Library& l) { nandInputPower(l).risePower.index2 = {1e-15}; },
+       "on an input pin has an index_2"},
+      {"output table without loads",
+       [](Library& l) {
+         nandOutputPower(l).fallPower.index2.clear();
+         nandOutputPower(l).fallPower.values.resize(2);
+       },
+       "index_2 is empty"},
+      {"NaN energy", [](Library& l) { nandOutputPower(l).fallPower.values[1] = notANumber; },
+       "fall_power value 1 is not finite"},
+      {"decreasing slew", [](Library& l) { nandInputPower(l).fallPower.index1[1] = 1e-11; },
+       "index_1 is not strictly increasing"},
+      {"zero slew", [](Library& l) { nandInputPower(l).fallPower.index1[0] = 0; }, "slew that is not positive"},
+      {"negative load", [](Library& l) { nandOutputPower(l).risePower.index2[0] = -1e-18; }, "negative load"},
+      {"repeated related pin", [](Library& l) { nandOutputPower(l).relatedPin = "A"; }, "from A is repeated"},
+      {"related pin not an input", [](Library& l) { nandOutputPower(l).relatedPin = "Y"; },
+       "related_pin is not an input pin"},
+      {"input group with a related pin", [](Library& l) { nandInputPower(l).relatedPin = "B"; },
+       "of an input pin names related_pin B"},
+      {"two input groups",
+       [](Library& l) { l.cells[1].pins[0].internalPowers.push_back(nandInputPower(l)); },
+       "an input pin takes one"},
+      {"template with three variables",
+       [](Library& l) {
+         l.powerTemplates[1].variables.push_back("input_net_transition");
+         l.powerTemplates[1].indices.push_back({1});
+       },
+       "has 3 variables"},
+      {"template axes exchanged",
+       [](Library& l) { std::swap(l.powerTemplates[1].variables[0], l.powerTemplates[1].variables[1]); },
+       "variable_1 is 'total_output_net_capacitance'"},
+      {"template index missing", [](Library& l) { l.powerTemplates[0].indices.clear(); },
+       "has 0 indices for 1 variables"},
+      {"repeated template", [](Library& l) { l.powerTemplates[1].name = "power_inputs_1"; },
+       "power_lut_template name 'power_inputs_1' is empty or repeated"},
+      {"a vector missing", [](Library& l) { l.cells[1].leakagePowers.pop_back(); },
+       "has 3 leakage_power groups for 2 inputs"},
+      {"a vector repeated", [](Library& l) { l.cells[1].leakagePowers[3].when = "!A&B"; },
+       "when '!A&B' is empty or repeated"},
+      {"empty when", [](Library& l) { l.cells[0].leakagePowers[0].when.clear(); }, "is empty or repeated"},
+      {"zero leakage", [](Library& l) { l.cells[0].leakagePowers[1].value = 0; },
+       "leakage_power when A must be positive"},
+      {"NaN leakage", [](Library& l) { l.cells[1].leakagePowers[2].value = notANumber; },
+       "leakage_power when A&!B is not finite"},
+      {"voltage scale off its unit", [](Library& l) { l.units.voltageScale = 1e-3; }, "voltage scale"},
+      {"unknown voltage unit", [](Library& l) { l.units.voltage = "1kV"; }, "voltage_unit 1kV has an unknown unit"},
+      {"leakage scale off its unit", [](Library& l) { l.units.leakagePowerScale = 1e-12; },
+       "leakage power scale"},
+      {"unknown leakage unit", [](Library& l) { l.units.leakagePower = "1nJ"; }, "has an unknown unit"},
+  };
+
+  for (const BadModel& bad : cases) {
+    SCOPED_TRACE(bad.name);
+    Library library = makePowerLibrary();
+    bad.change(library);
+    try {
+      LibertyWriter::write(library);
+      ADD_FAILURE() << "no throw";
+    } catch (const Error& error) {
+      EXPECT_NE(std::string(error.what()).find(bad.message), std::string::npos) << error.what();
+    }
+  }
+}
+
+TEST_F(LibertyWriterTest, PowerChecksAcceptLimits) {
+  const std::vector<std::pair<std::string, std::function<void(Library&)>>> cases = {
+      {"negative energy", [](Library& l) { nandOutputPower(l).risePower.values[0] = -1e-15; }},
+      {"zero energy", [](Library& l) { nandInputPower(l).fallPower.values[2] = 0; }},
+      {"smallest positive leakage", [](Library& l) { l.cells[0].leakagePowers[0].value = 1e-300; }},
+      {"a cell without leakage", [](Library& l) { l.cells[1].leakagePowers.clear(); }},
+      {"an output without internal power", [](Library& l) { l.cells[0].pins[0].internalPowers.clear(); }},
+      {"a one-point input table",
+       [](Library& l) {
+         nandInputPower(l).risePower.index1.resize(1);
+         nandInputPower(l).risePower.values.resize(1);
+       }},
+      {"voltage in millivolts",
+       [](Library& l) {
+         l.units.voltage = "1mV";
+         l.units.voltageScale = 1e-3;
+       }},
+  };
+  for (const auto& [name, change] : cases) {
+    SCOPED_TRACE(name);
+    Library library = makePowerLibrary();
+    change(library);
+    EXPECT_NO_THROW(LibertyWriter::write(library));
+  }
+}
+
 }  // namespace
 }  // namespace tavlo::liberty
