@@ -44,7 +44,9 @@ checks: $(SAMPLE)
 	$(BUILD)/tavlo check levels $(RUN) || status=1; \
 	$(BUILD)/tavlo check chain $(RUN) || status=1; \
 	$(BUILD)/tavlo check capacitance $(RUN) || status=1; \
+	$(BUILD)/tavlo check energy $(RUN) || status=1; \
 	$(BUILD)/tavlo check models $(RUN) || status=1; \
+	$(BUILD)/tavlo check power $(RUN) || status=1; \
 	$(BUILD)/tavlo check step $(RUN) || status=1; \
 	$(BUILD)/tavlo check remcirc $(RUN) || status=1; \
 	$(BUILD)/tavlo check cycle $(RUN) || status=1; \

@@ -120,7 +120,9 @@ and stands on signoff/pending until then.
        leaves out.
      - medium
      - Latch energy is taken over the write and hold sequence of the failure bench, divided by its operations.
-     - Not built yet (step 4, energy): a hand calculation at one point.
+     - PhaseSequence.LatchCountsItsFourScoredPhases (FailureBenchTest): the four scored phases, with the
+       enable's own edges, are the energy phases of four operations. The energy table of the sample run holds
+       hd dlxtp_1 and dlxtn_1 and hdll dlxtn_1 at 0.40 V.
    * - R15
      - dlxtp_1 starts its sequence with GATE=1 and D=1, so the operating point already holds Q high (0.39999 V at
        0.40 V in a probe), write high writes nothing, and no phase ever overwrites a stored 0. The energy
@@ -129,7 +131,9 @@ and stands on signoff/pending until then.
      - Unscored phases write 0, disable and set D=1 before the scored latch phases, and the energy integral starts
        after them. A combinational sequence returns to its first vector and scores it there.
      - Failure checker: PhaseSequence.InverterReturnsToItsFirstVectorAndScoresIt and
-       PhaseSequence.LatchWritesZeroFirstAndHoldsChangeDataLater (FailureBenchTest). Energy: not built yet (step 4).
+       PhaseSequence.LatchWritesZeroFirstAndHoldsChangeDataLater (FailureBenchTest). Energy: the energy phases
+       follow the unscored ones (PhaseSequence tests in FailureBenchTest), and a combinational cell's two energy
+       phases make one output rise and one fall.
    * - R16
      - dlxtp_1 setup: an offset near the critical value leaves the loop near balance, Q settles ever later, and a
        bisection that only asks for Q at 90% within the window converges there. Sign-off compares constraints
@@ -145,7 +149,11 @@ and stands on signoff/pending until then.
      - high
      - The window ends after the input ramp and once the supply current has returned to its static value. The
        energy check's direct runs take their own, much longer window.
-     - Not built yet (internal power, step 5; energy check).
+     - PointEnergy tests (the static test just inside and past its bound, the 1/t tail test likewise, a tail run
+       joined to its window) and the energy check in CI (``tavlo check energy``), whose direct runs start at four
+       times the characteriser's retry window with a quarter of its step. A stack node of nand2_1 that charges in
+       subthreshold keeps the supply current falling as 1/t for 10^4 windows and more, so both the tables and the
+       direct runs follow a falling current with tail runs until it is steady (method section 17).
    * - R18
      - hdll dlxtn_1 hold at 1.80 V is about -0.109 ns, so moving it 5% up puts D on the unsafe side, and near zero
        5% is below the bisection's resolution.
@@ -167,13 +175,18 @@ and stands on signoff/pending until then.
      - A chain's total energy is the same with rise and fall power exchanged.
      - high
      - Odd and even stages take their own supplies, each compared with its own stages' sum.
-     - Not built yet (step 4): the internal-power second calculation.
+     - The power check's internal-power part (``tavlo check power``, PowerCheckTest): a 10-stage inv_1 chain at
+       0.60 V, each source within 5% of its stages' written sum, and the written tables with rise_power and
+       fall_power exchanged miss on every source (rising sources about -25%, falling ones change sign).
    * - R21
      - At 0.625 V the leakage over an operation is 0.03% of its energy, so a hand calculation there cannot see
        a factor of 2 in leakage, and CI writes no 0.625 V corner.
      - medium
      - The hand calculation runs at 0.40 V over two cycle times, and the leakage part is checked on its own.
-     - Not built yet (step 4): the energy-per-operation second calculation.
+     - The power check's energy-per-operation part: inv_1 at 0.40 V of both libraries within 5% of the hand
+       calculation, and the leakage part against the nominal bench's static current within -5% to +80%, a
+       bound from 300 Monte Carlo samples whose mean over nominal was 1.34 (hd) and 1.19 (hdll), so that a
+       factor of 2 either way fails.
    * - R22
      - CI loops 50 samples per library and replays 10, so a check that fails on a missing sample always fails.
      - medium

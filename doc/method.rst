@@ -171,8 +171,8 @@ folder reuses the cache. Only runs that exit with status 0 are stored.
 9. The project's own checks
 ===========================
 
-Six checks judge what a run wrote here. Four judge the written models as designs use them (mapping, paths, chain and
-capacitance), and two judge the margins and the failure benches of sections 10 and 11. Three more stand behind the
+Eight checks judge what a run wrote here. Six judge the written models as designs use them (mapping, paths, chain,
+capacitance, energy and power), and two judge the margins and the failure benches of sections 10 and 11. Three more stand behind the
 Monte Carlo chain pass (section 12). Each runs on what a run wrote, with
 ``tavlo check NAME runs/RUN.toml``, writes its compared points to build/RUN/checks/NAME.csv, and exits non-zero when it
 fails or cannot run. A missing or unreadable Liberty file, a tool that cannot start or exits non-zero, and an output
@@ -215,6 +215,31 @@ supply in 360 steps, runs a 1 kHz AC analysis at each step with the other inputs
 four inv_1 (templates/pin_quasistatic.sp), and integrates the small-signal capacitance over the sweep by the
 trapezoid rule. That quasi-static charge over swing must lie within 10% of both rise_capacitance and
 fall_capacitance. A secant that does not match within six runs, or a pin that does not settle, cannot run and fails.
+
+The energy check (``tavlo check energy``) judges the written internal power at points off the written grid in both
+axes, per table the centre of a middle cell and of the last cell (for an input pin's one-axis table the centres of a
+middle and of the last slew interval), at every library and corner of the run. Each point is simulated directly with
+the arc's NLDM deck, the corner's driver waveform and load capacitor, in a window four times the characteriser's
+retry window (sixteen times its first) and a quarter of its step, with tail runs where the current still falls, and
+the internal energy is taken as in section 17, the mean over the sensitising side states. The written table,
+interpolated bilinearly, must lie within the larger of 3% and 0.02 fJ of the direct value at every point. A missing
+Liberty file or table, a garbled table and a direct run that fails cannot run and fail the check.
+
+The power check (``tavlo check power``) makes three second calculations of the written power figures, each tight
+enough to catch a factor of 2 or an exchange. Leakage: the written leakage_power of inv_1 at 0.40 V for A low and A
+high against the off-current of the single nfet and the single pfet of the run's inv_1 netlist, each simulated alone
+at the same bias, times the supply, within 5%. Internal power (R20): a 10-stage inv_1 chain at 0.60 V
+(templates/power_chain.sp), each node loaded by 3 fF and the next stage, the input at the corner's FO4 slew, odd and
+even stages on two supplies so that one feeds only falling outputs and the other only rising ones. Each source's
+energy less its leakage must lie within 5% of the sum over its stages of the written rise_power or fall_power,
+looked up at the stage's measured input slew and its load (3 fF plus the Liberty pin capacitance), plus C VDD squared
+on each rising net with C the 3 fF and the next pin's full-swing charge over swing. Energy per operation (R21):
+inv_1 at 0.40 V from tables/energy_LIBRARY.csv against (four loads' full-swing capacitance plus the output's own)
+times VDD squared plus the leakage over two cycle times, within 5%. The output's own capacitance is the written
+rise_power plus fall_power at the bench's ramp and load over VDD squared. The leakage part is checked on its own
+against the nominal bench's static current at A low and A high times VDD and one cycle time each, within -5% to
++80%: a Monte Carlo mean of leakage lies above its nominal value, and 300 samples of the bench gave 1.34 times the
+nominal in hd and 1.19 in hdll.
 
 Two second calculations stand behind the checks. OpenSTA's delay of a one-stage inverter path equals the table
 value of a hand-written Liberty file at a grid point within 0.1%, and the path deck's delay of one hd inv_1 at
@@ -726,3 +751,90 @@ at 0.40 V (each rate < 1/50), the least margin being 14.24 mV (hd nand2_1, outpu
 check reproduced all 200 verdicts of samples 0 to 9 of hd and hdll with no margin difference above 0.0001 mV.
 Adding the probe device moved the sampled hd chain delays by at most 0.0017% and the nominal hd chain delay at 0.60 V
 by 0.036% against the CI run of 9403f1c. The probe draws after every chain device, so these changes are numerical.
+
+16. Energy per operation
+========================
+
+The failure pass of section 15 also measures the energy per operation of every failure cell on every sample, inside
+the sample's one parse. Each bench's cell has its own supply source, so the charge that this source delivers is the
+cell's own and holds neither its inputs, which ideal sources drive at VOL and VOH, nor its four loads' own supply.
+
+Operations. A combinational bench ends its Gray sequence (section 11) with unscored phases. When the last vector's
+side inputs do not yet make the first input sensitive, a setup phase sets them to the lowest side vector at which the
+first input changes the output, the first input unchanged. Two energy phases then toggle the first input and toggle
+it back, so that the output makes one rise and one fall. These two phases are one operation, over two cycle times.
+nand2_1 takes a setup phase to B=1, and inv_1, which has no side input, takes none. A latch's four scored phases
+(write high, hold high, write low and hold low) are its energy phases and four operations. They follow the
+unscored write 0 and disable phases (R15), so the enable's own edges are counted (R14). A function whose first input
+never changes the output is turned down.
+
+Measures. At the end of each energy phase the deck echoes the integral of the source's current over the phase and
+the source's current at the phase's end. The energy per operation is minus the supply times the summed charge over
+the number of operations. The leakage part is the supply times each energy phase's end current (static by then,
+since a phase lasts a cycle time) times the phase time, summed and divided by the operations, and the dynamic part
+is the rest. tables/energy_LIBRARY.csv gives per cell and supply the mean over the samples of the energy with its
+standard error (the sample sigma with N - 1 over the square root of N), the means of the dynamic and leakage parts,
+the sample count, the operations, the seeds and the cell's minimum-energy supply. failures/energy_LIBRARY.csv holds
+every sample's values. A missing or unparsed charge or current fails the pass.
+
+Minimum-energy supply. Per cell and library it is the grid supply of least mean energy, refined by the vertex of the
+parabola through it and its two neighbours. A least energy at the lowest or the highest supply of the grid is only a
+bound and is written "at or below 0.400 V" or "at or above 0.625 V", and a grid of one supply, as in CI, has none
+("one supply only"). The supplies are sorted before the search, so their order in the run configuration does not
+matter. scripts/energy_supply.py draws the mean energy per operation against supply per cell and library from
+tables/energy_*.csv, and ``make checks`` draws it for the sample into build/sample/plots/energy_supply.png.
+
+17. Internal power and leakage
+==============================
+
+Internal power. Every NLDM point (section 4) also echoes the integral of the current of vvpwr over its whole window,
+the current before the input edge starts, the current at the window's end, the integral over the window's last
+tenth, and the input's 50% crossing. The internal energy of a point is the supply's energy over the window, less the
+leakage over it (the start current until the input's 50% crossing and the end current after it, each times the
+supply), less C VDD squared on a rising output, C being the point's load capacitor (R17). The window must end with
+the supply current static again: the energy over its last tenth, less the end current's leakage over that tenth, must
+lie below the larger of 0.1% of the internal energy and 1e-19 J. A point that misses this takes the retry of
+section 4 with a window four times longer, and is a failed point after that.
+
+Tail runs. In nand2_1 the node between the two nfets charges through an nfet in subthreshold once the output has
+switched, and the supply current then falls as 1/t for ten thousand windows and more: at 1.80 V, A rising with B low
+and 0.5 fF on the output, the charge that the supply took back over 20 ns, 2 us, 200 us and 2 ms, less the leakage
+read at 2 ms, was 1.752, 1.705, 1.661 and 1.666 fC (probe decks on the sample's model library and netlist). Such a current passes the static test above, since its last tenth draws only 0.5% more
+than the end current, but it adds V k of energy per e-fold of window length, k being the current times the time.
+Each point therefore also reads the current at three quarters of its window, and k = (late - end current) /
+(1 / late - 1 / end time). Where V k exceeds the larger of 0.5% of the internal energy and 2e-19 J, the point's
+timing stands, and its energy takes tail runs: the same point over 16, 256 and up to 16^6 times the window, each in
+1000 steps, whose charge from the first window's end onwards is added to the first window's, with the leakage after
+the input's 50% point taken at the tail run's end. The first window's fine step has resolved the edge, and a tail
+run adds only the slow rest. A point still falling after six tail runs leaves its arc without power, and the run
+reports it. The energy check's direct runs follow a falling current the same way from their own longer windows.
+
+Own judgement. The timing grid of section 5 simulates the centre of every cell of every table, and each centre's
+energy is compared with the bilinear interpolation of the power tables there, and each slew interval's centre of an
+input pin's table likewise. Where one misses by more than half the energy check's bound (1.5% or 0.01 fJ, whichever
+is larger), the internal_power group of that related pin or input pin is left out of the written library, the run
+reports it with the centre that missed in tables/power_left_out_LIBRARY.csv, which the energy check reads, and
+signoff/pending lists it by name. The grid itself is refined for timing
+only: refining it for energy as well, with at most six points added per axis, left most of these groups short of the
+bound at about twice the simulation time in a probe run of the sample. Each arc's rise_power and fall_power
+are tables on its final delay grid, each entry the mean over the arc's sensitising side states, while the timing
+tables keep the slowest state (section 6). The largest and least state energies go to the report per cell, arc and
+corner.
+
+Input pins. For an input pin that has a state of the other inputs in which toggling it leaves the output unchanged,
+the run measures rise_power and fall_power over the corner's starting slew axis of its arc: the energy from vvpwr
+less leakage, the output held on the kit's least load, the mean over those held states. inv_1 A and buf_1 A have no
+such state. Each held point starts from the operating point of its state, so a node that floats in that state, as
+between the nfets of nand2_1, starts at its leakage level and not where a toggling sequence leaves it. These
+energies disagreed with sign-off's toggling runs by up to 2.5 times and in sign at 1.80 V (nand2_1 B) and with the
+energy check's longer windows by 7% at 0.60 V (hdll nand2_1 B), so the report gives them and the written library
+leaves them out, each listed in tables/power_left_out_LIBRARY.csv, and signoff/pending carries the open item.
+
+Leakage. One deck per cell and corner (templates/leakage.sp) runs an operating point per input vector, every vector
+once, and gives the static current of vvpwr. Each vector's leakage_power is that current times the supply, with its
+``when`` written as the kit writes it (for example !A&B), and cell_leakage_power is their mean. A current that is
+missing or not positive leaves the cell's leakage out at that corner, and the run reports it.
+
+Units and groups. Energies are written in the kit's voltage unit times its capacitive load unit (1 V times 1 pF,
+pJ) and leakage in its leakage_power_unit (1nW). The header carries the kit's power_lut_template groups, the output
+pin one internal_power group per related pin and each qualifying input pin one group, as in the kit's Liberty.

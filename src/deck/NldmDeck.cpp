@@ -165,7 +165,7 @@ std::string NldmDeck::controlBlock(const Thresholds& thresholds, const std::vect
     double inputThreshold = point.inputRises ? thresholds.inputRise : thresholds.inputFall;
     std::string inputEdge = point.inputRises ? "rise=1" : "fall=1";
     std::string echo = "echo \"@ deck=" + name_ + " point=" + std::to_string(point.id);
-    if (!point.outputHeld) {
+    if (!point.outputHeld && !(point.tailFrom > 0)) {
       double outputThreshold = point.outputRises ? thresholds.outputRise : thresholds.outputFall;
       std::string outputEdge = point.outputRises ? "rise=1" : "fall=1";
       double lowerLevel = (point.outputRises ? thresholds.slewLowerRise : thresholds.slewLowerFall) * volts;
@@ -179,17 +179,27 @@ std::string NldmDeck::controlBlock(const Thresholds& thresholds, const std::vect
       echo += " delay=$&tdelay transition=$&tslew";
     }
 
-    // Supply charge, static currents before the edge and at the end, and the input's 50% point. ngspice's
-    // find fails at the very end of a transient, so the end current is read one largest step before it.
+    // Supply charge, the currents before the edge, late in the window and at its end, and the input's 50%
+    // point. A tail point takes only the charge from its tail start on. ngspice's find fails at the very end
+    // of a transient, so the end current is read one largest step before it.
     if (withLoadCapacitor) {
       std::string stop = deckNumber(point.stop);
-      text << "meas tran tinput when v(" << input << ")=" << deckNumber(0.5 * volts) << " " << inputEdge << "\n";
-      text << "meas tran qsupply integ i(vvpwr) from=0 to=" << stop << "\n";
+      if (point.tailFrom > 0) {
+        if (!(point.tailFrom < (1 - kSettleShare) * point.stop))
+          throw Error(name_ + ": point " + std::to_string(point.id) + " starts its tail too late in its window");
+        text << "meas tran qrest integ i(vvpwr) from=" << deckNumber(point.tailFrom) << " to=" << stop << "\n";
+        echo += " rest_charge=$&qrest";
+      } else {
+        text << "meas tran tinput when v(" << input << ")=" << deckNumber(0.5 * volts) << " " << inputEdge << "\n";
+        text << "meas tran qsupply integ i(vvpwr) from=0 to=" << stop << "\n";
+        text << "meas tran istart find i(vvpwr) at=" << deckNumber(0.5 * point.start) << "\n";
+        echo += " input_half=$&tinput charge=$&qsupply start_current=$&istart";
+      }
       text << "meas tran qtail integ i(vvpwr) from=" << deckNumber((1 - kSettleShare) * point.stop) << " to=" << stop
            << "\n";
-      text << "meas tran istart find i(vvpwr) at=" << deckNumber(0.5 * point.start) << "\n";
+      text << "meas tran ilate find i(vvpwr) at=" << deckNumber(kLateShare * point.stop) << "\n";
       text << "meas tran iend find i(vvpwr) at=" << deckNumber(point.stop - point.maxStep) << "\n";
-      echo += " input_half=$&tinput charge=$&qsupply tail_charge=$&qtail start_current=$&istart end_current=$&iend";
+      echo += " tail_charge=$&qtail late_current=$&ilate end_current=$&iend";
     }
     text << echo << "\"\n";
     text << "destroy all\n";

@@ -31,6 +31,9 @@ struct Thresholds {
 // Last share of an NLDM window over which the supply current must be static again
 constexpr double kSettleShare = 0.1;
 
+// Share of an NLDM window at which the late supply current is read, to see a tail that is still falling
+constexpr double kLateShare = 0.75;
+
 struct StimulusPoint {
   int id = 0;
   double voltage = 0;        // V
@@ -39,6 +42,7 @@ struct StimulusPoint {
   bool inputRises = true;
   bool outputRises = false;
   bool outputHeld = false;   // the side levels hold the output, so only energy is measured
+  double tailFrom = 0;       // s; when positive, only the supply charge from here to the end is measured
   std::map<std::string, bool> sideLevels;  // every other input
   double start = 0;          // start of the input ramp, s
   double stop = 0;           // end of the transient, s

@@ -435,11 +435,18 @@ LibraryOutcome LibraryRun::execute() {
         input.fallCapacitance = summary.halfSwing ? summary.charge.fallHalf : summary.charge.fallFull;
         input.relatedPowerPin = kitPin.relatedPowerPin;
         input.relatedGroundPin = kitPin.relatedGroundPin;
-        for (const auto& power : result.inputPowers)
-          if (power.pin == pin && power.heldStates > 0)
-            input.internalPowers.push_back({"",
-                                            {inputPowerTemplate.name, power.slews, {}, power.power[0]},
-                                            {inputPowerTemplate.name, power.slews, {}, power.power[1]}});
+        for (const auto& power : result.inputPowers) {
+          if (power.pin != pin || power.heldStates == 0)
+            continue;
+          // Held-input energies start from the state's operating point, where a floating stack node sits at
+          // its leakage level, and disagree with sign-off's toggling runs (up to 2.5 times and in sign at 1.80 V)
+          // and with the energy check's longer windows (7% at 0.60 V). They are measured and reported, and left
+          // out of the written library.
+          std::string reason = power.powerMiss.empty() ? "held-input energy from the operating point, not written"
+                                                       : power.powerMiss;
+          outcome.leftOutPowers.push_back(setup.name + " " + pin + " input pin at " + corner.name + ": " + reason);
+          outcome.leftOutRows.push_back({corner.name, setup.name, pin, "", reason});
+        }
         model.pins.push_back(input);
       }
       const auto& kitOutput = kitCell.requirePin(setup.output);
@@ -458,6 +465,14 @@ LibraryOutcome LibraryRun::execute() {
             related.push_back(&result.arcs[arc]);
         if (related.empty())
           continue;
+        auto missed = std::find_if(related.begin(), related.end(),
+                                   [](const measure::ArcResult* arc) { return !arc->powerMiss.empty(); });
+        if (missed != related.end()) {
+          outcome.leftOutPowers.push_back(setup.name + " " + setup.output + " from " + pin + " at " + corner.name +
+                                          ": " + (*missed)->powerMiss);
+          outcome.leftOutRows.push_back({corner.name, setup.name, setup.output, pin, (*missed)->powerMiss});
+          continue;
+        }
         auto power = measure::combineRelatedArcs(related);
         if (power.interpolated)
           outcome.interpolatedPowers.push_back(setup.name + " " + pin + " at " + corner.name);
@@ -517,6 +532,12 @@ LibraryOutcome LibraryRun::execute() {
       }
     }
   capacitanceTable.write(tables / ("capacitance_" + request_.label + ".csv"));
+
+  // internal_power groups left out by the run's own judgement, which the energy check skips
+  CheckCsv leftOut({"corner", "cell", "pin", "related_pin", "reason"});
+  for (const auto& row : outcome.leftOutRows)
+    leftOut.addRow(row);
+  leftOut.write(tables / ("power_left_out_" + request_.label + ".csv"));
   return outcome;
 }
 

@@ -71,6 +71,8 @@ struct LibraryOutcome {
   std::vector<LeakageSummary> leakages;
   int leakageDecks = 0;
   std::vector<std::string> interpolatedPowers;  // cell, related pin and corner whose arcs lie on different grids
+  std::vector<std::string> leftOutPowers;       // internal_power groups left out, with the centre that missed
+  std::vector<std::vector<std::string>> leftOutRows;  // the same as rows of tables/power_left_out_LABEL.csv
   std::map<std::string, measure::PilotSlews> pilotSlews;  // by condition and supply
   std::map<std::string, double> slewScales;               // by corner
   measure::RunCounts counts;

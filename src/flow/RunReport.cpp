@@ -97,6 +97,17 @@ std::string writeRunReport(const std::string& runName, const std::vector<Library
       text << "\nThe arcs of some related pins lie on different grids, so their internal_power takes the first arc's "
            << "grid and the other arcs by bilinear lookup. They are " << names << ".\n";
     }
+    text << "\nEach cell centre of a power table, and each slew interval's centre of an input pin's, is simulated "
+         << "and compared with the table's interpolation there. Where one misses by more than 1.5% or 0.01 fJ, "
+         << "whichever is larger, half the energy check's bound, that internal_power group is left out of the "
+         << "written library. ";
+    if (library.leftOutPowers.empty()) {
+      text << "None was left out.\n";
+    } else {
+      text << "The groups left out are given below with the centre that missed.\n\n";
+      for (const auto& name : library.leftOutPowers)
+        text << "- " << name << "\n";
+    }
 
     text << "\nAn input pin has internal_power of its own when some state of the other inputs holds the output while "
          << "the pin toggles. Its tables hold the energy from the supply less leakage, with no load term, as the mean "

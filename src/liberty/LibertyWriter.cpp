@@ -537,10 +537,19 @@ void writeTable(Text& text, int depth, const std::string& name, const Table& tab
 // Energy in the voltage unit times the capacitive load unit
 double energyScale(const Units& units) { return units.voltageScale * units.capacitanceScale; }
 
+// The kit's template name with the table's size. Every index of a template must be as long as the table's, or
+// abc's Liberty reader stops on an assertion.
+std::string sizedPowerTemplate(const PowerTable& table) {
+  std::string name = table.templateName + "_" + std::to_string(table.index1.size());
+  if (!table.index2.empty())
+    name += "_" + std::to_string(table.index2.size());
+  return name;
+}
+
 void writePowerTable(Text& text, int depth, const std::string& name, const PowerTable& table, const Units& units) {
   const size_t slewPoints = table.index1.size();
   const size_t loadPoints = table.index2.size();
-  text.line(depth, name + " (" + quoted(table.templateName, "power template name") + ") {");
+  text.line(depth, name + " (" + quoted(sizedPowerTemplate(table), "power template name") + ") {");
   text.line(depth + 1, "index_1(\"" + joinValues(table.index1, 0, slewPoints, units.timeScale) + "\");");
   if (loadPoints > 0) {
     text.line(depth + 1,
@@ -596,15 +605,26 @@ void writeHeader(Text& text, const Library& library) {
   text.attribute(2, "tree_type", "\"balanced_tree\"");
   text.line(1, "}");
 
-  // Power templates as the kit's header has them, ahead of the timing templates as in the kit
+  // Power templates on the kit's variables, one per table size, ahead of the timing templates as in the kit
   for (const PowerTemplate& powerTemplate : library.powerTemplates) {
-    text.line(1, "power_lut_template (" + quoted(powerTemplate.name, "power template name") + ") {");
-    for (size_t axis = 0; axis < powerTemplate.variables.size(); ++axis)
-      text.attribute(2, "variable_" + std::to_string(axis + 1), quoted(powerTemplate.variables[axis], "variable"));
-    for (size_t axis = 0; axis < powerTemplate.indices.size(); ++axis)
-      text.line(2, "index_" + std::to_string(axis + 1) + "(\"" +
-                       joinValues(powerTemplate.indices[axis], 0, powerTemplate.indices[axis].size(), 1.0) + "\");");
-    text.line(1, "}");
+    std::set<TableSize> powerSizes;
+    for (const Cell& cell : library.cells)
+      for (const Pin& pin : cell.pins)
+        for (const InternalPower& power : pin.internalPowers)
+          for (const PowerTable* table : {&power.risePower, &power.fallPower})
+            if (table->templateName == powerTemplate.name)
+              powerSizes.insert({table->index1.size(), table->index2.size()});
+    for (const TableSize& size : powerSizes) {
+      std::string name = powerTemplate.name + "_" + std::to_string(size.first) +
+                         (size.second > 0 ? "_" + std::to_string(size.second) : "");
+      text.line(1, "power_lut_template (" + quoted(name, "power template name") + ") {");
+      for (size_t axis = 0; axis < powerTemplate.variables.size(); ++axis)
+        text.attribute(2, "variable_" + std::to_string(axis + 1), quoted(powerTemplate.variables[axis], "variable"));
+      text.line(2, "index_1(\"" + placeholderIndex(size.first) + "\");");
+      if (size.second > 0)
+        text.line(2, "index_2(\"" + placeholderIndex(size.second) + "\");");
+      text.line(1, "}");
+    }
   }
 
   // One template per table size, in size order

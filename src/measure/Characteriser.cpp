@@ -11,6 +11,8 @@
 
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "measure/TableAxis.h"
+#include "measure/TableModel.h"
 #include "run/SpiceRunner.h"
 
 namespace tavlo::measure {
@@ -21,6 +23,12 @@ namespace {
 constexpr int kMostRounds = 40;
 constexpr double kRetryWindowFactor = 4;
 constexpr double kStepsPerTransition = 50;
+
+// Tail runs: each window this many times the last, at most this many, each in this many steps
+constexpr double kTailGrowth = 16;
+constexpr int kMostTailRuns = 6;
+constexpr size_t kTailPointsPerDeck = 12;
+constexpr double kTailSteps = 1000;
 
 std::string shortName(const std::string& cell) {
   auto split = cell.rfind("__");
@@ -39,6 +47,10 @@ bool sensePositive(const ArcSpec& arc) {
 }
 
 }  // namespace
+
+bool PowerMiss::missed() const {
+  return std::fabs(interpolated - direct) > std::max(kPowerShare * std::fabs(direct), kPowerFloor);
+}
 
 bool CellResult::complete() const {
   for (const auto& arc : arcs)
@@ -290,15 +302,125 @@ void Characteriser::runRequests(const std::vector<Request>& requests, const std:
         continue;
       }
 
-      if (request.held) {
-        heldEnergies_[request.heldKey] = energy->internal;
-        continue;
+      // A current that still falls waits for tail runs, the timing being known
+      if (!energy->steady) {
+        counts_.tailPoints++;
+        tails_.push_back({request, stimulusPoint,
+                          readEnergy(result, stimulusPoint.stop),
+                          {stimulusPoint.voltage, stimulusPoint.load,
+                           stimulusPoint.outputRises && !stimulusPoint.outputHeld, stimulusPoint.stop}});
       }
-      Sample sample{result.value("delay"), result.value("transition") / thresholds_.slewDerate};
-      samples_[request.sample] = sample;
-      energies_[request.sample] = energy->internal;
+      if (!request.held) {
+        Sample sample{result.value("delay"), result.value("transition") / thresholds_.slewDerate};
+        samples_[request.sample] = sample;
+      }
+      if (energy->steady)
+        storeEnergy(request, energy->internal);
     }
   }
+}
+
+void Characteriser::storeEnergy(const Request& request, std::optional<double> energy) {
+  if (request.held)
+    heldEnergies_[request.heldKey] = energy;
+  else if (energy)
+    energies_[request.sample] = *energy;
+  else
+    energies_.erase(request.sample);
+}
+
+// Each tail run continues the point's window to kTailGrowth times the last end, with a step of a
+// kTailSteps-th of its length. The first window's fine step has resolved the edge, and a tail run only adds
+// the charge after it, which changes slowly. A point still falling after kMostTailRuns runs has no energy.
+void Characteriser::runTails(const std::string& stem) {
+  for (int run = 1; run <= kMostTailRuns && !tails_.empty(); ++run) {
+    counts_.tailRuns++;
+    double growth = std::pow(kTailGrowth, run);
+
+    // One deck per cell and pin, as the first runs
+    std::map<std::pair<size_t, std::string>, std::vector<size_t>> groups;
+    for (size_t index = 0; index < tails_.size(); ++index) {
+      const auto& request = tails_[index].request;
+      size_t cell = request.held ? request.heldKey.cell : request.sample.cell;
+      const auto& setup = (*cells_)[cell];
+      std::string pin =
+          request.held ? setup.inputs[request.heldKey.input] : setup.arcs[request.sample.arc].relatedPin;
+      groups[{cell, pin}].push_back(index);
+    }
+
+    // Decks of at most kTailPointsPerDeck points, so that the workers share them
+    std::vector<std::pair<std::pair<size_t, std::string>, std::vector<size_t>>> chunks;
+    for (const auto& [key, group] : groups)
+      for (size_t first = 0; first < group.size(); first += kTailPointsPerDeck)
+        chunks.push_back({key, std::vector<size_t>(group.begin() + long(first),
+                                                   group.begin() + long(std::min(group.size(), first + kTailPointsPerDeck)))});
+    std::vector<run::DeckJob> jobs;
+    std::vector<std::vector<size_t>> members;
+    for (size_t chunk = 0; chunk < chunks.size(); ++chunk) {
+      const auto& [key, group] = chunks[chunk];
+      const auto& setup = (*cells_)[key.first];
+      std::string name = deckPrefix_ + "_" + shortName(setup.name) + "_" + key.second + "_" +
+                         conditionName((*corners_)[0].corner) + "_" + stem + "_tail" + std::to_string(run) + "_" +
+                         std::to_string(chunk);
+      std::vector<deck::StimulusPoint> points;
+      for (size_t index : group) {
+        auto point = tails_[index].point;
+        point.tailFrom = point.stop;
+        point.stop = growth * tails_[index].window.stop;
+        point.maxStep = point.stop / kTailSteps;
+        point.id = int(points.size());
+        points.push_back(point);
+      }
+      deck::NldmDeck deck(name, setup.name, setup.ports, setup.inputs, key.second, setup.output);
+      deck::CircuitSetting circuit = circuit_;
+      circuit.netlist = setup.netlist;
+      jobs.push_back({name, deck.arcText(nldmTemplate_, circuit, thresholds_, points), int(points.size())});
+      members.push_back(group);
+    }
+    auto outcomes = runner_.run(jobs, "nldm " + stem + " tail " + std::to_string(run));
+
+    // Energy of the joined windows, or another run
+    std::vector<Tail> next;
+    for (size_t index = 0; index < outcomes.size(); ++index) {
+      const auto& outcome = outcomes[index];
+      counts_.decks++;
+      counts_.cachedDecks += outcome.fromCache ? 1 : 0;
+      if (outcome.result.failed)
+        throw Error(run::describeFailure(outcome));
+      for (size_t point = 0; point < members[index].size(); ++point) {
+        Tail& tail = tails_[members[index][point]];
+        auto found = outcome.result.points.find(int(point));
+        std::optional<PointEnergy> energy;
+        if (found != outcome.result.points.end() && !found->second.failed) {
+          try {
+            energy = computeEnergy(tail.readings, tail.window, readTail(found->second), growth * tail.window.stop);
+          } catch (const Error&) {
+            energy.reset();
+          }
+        }
+        if (energy && energy->settled && energy->steady) {
+          storeEnergy(tail.request, energy->internal);
+          continue;
+        }
+        if (run == kMostTailRuns) {
+          counts_.unsteadyPoints++;
+          storeEnergy(tail.request, std::nullopt);
+          continue;
+        }
+        next.push_back(tail);
+      }
+    }
+    tails_ = std::move(next);
+  }
+}
+
+bool Characteriser::hasEnergy(size_t cell, size_t arc, size_t corner, const Location& location,
+                              bool outputRises) const {
+  const auto& spec = (*cells_)[cell].arcs[arc];
+  for (size_t state = 0; state < spec.sideStates.size(); ++state)
+    if (!energies_.count({cell, arc, corner, state, outputRises, location}))
+      return false;
+  return true;
 }
 
 StateEnergies Characteriser::energyAt(size_t cell, size_t arc, size_t corner, const Location& location,
@@ -334,9 +456,12 @@ void Characteriser::measureInputPowers(std::vector<std::vector<CellResult>>& res
       for (size_t corner = 0; corner < corners.size(); ++corner) {
         auto slews = startingSlews(kit.slews, corners[corner].slewScale, corners[corner].corner.voltage);
         slewAxes[{cell, input, corner}] = slews;
+        std::vector<double> simulated = slews;
+        for (size_t index = 0; index + 1 < slews.size(); ++index)
+          simulated.push_back((slews[index] + slews[index + 1]) / 2);
         for (size_t state = 0; state < heldStates_[cell][input].size(); ++state)
           for (bool inputRises : {true, false})
-            for (double slew : slews) {
+            for (double slew : simulated) {
               Request request;
               request.held = true;
               request.heldKey = {cell, input, corner, state, inputRises, slew};
@@ -353,6 +478,7 @@ void Characteriser::measureInputPowers(std::vector<std::vector<CellResult>>& res
     counts_.retriedPoints += int(failed.size());
     runRequests(failed, "held_retry", kRetryWindowFactor, failedAgain);
   }
+  runTails("held");
   for (const auto& request : failedAgain) {
     counts_.failedPoints++;
     heldEnergies_[request.heldKey] = std::nullopt;
@@ -389,6 +515,26 @@ void Characteriser::measureInputPowers(std::vector<std::vector<CellResult>>& res
               power.power[inputRises ? 0 : 1].push_back(combineStates(energies).mean);
           }
         power.complete = power.failure.empty();
+
+        // Each interval's centre against the table's interpolation there
+        for (bool inputRises : {true, false})
+          for (size_t index = 0; power.complete && power.powerMiss.empty() && index + 1 < power.slews.size(); ++index) {
+            double centre = (power.slews[index] + power.slews[index + 1]) / 2;
+            std::vector<double> energies;
+            for (size_t state = 0; state < power.heldStates; ++state) {
+              auto found = heldEnergies_.find({cell, input, corner, state, inputRises, centre});
+              if (found != heldEnergies_.end() && found->second)
+                energies.push_back(*found->second);
+            }
+            if (energies.size() != power.heldStates)
+              continue;
+            const auto& values = power.power[inputRises ? 0 : 1];
+            PowerMiss miss{(values[index] + values[index + 1]) / 2, combineStates(energies).mean};
+            if (miss.missed())
+              power.powerMiss = std::string(inputRises ? "rise_power" : "fall_power") + " at slew " +
+                                formatNumber(centre) + " s: table " + formatNumber(miss.interpolated) +
+                                " J, simulated " + formatNumber(miss.direct) + " J";
+          }
         inputPowers.push_back(power);
       }
     }
@@ -467,6 +613,7 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
       counts_.retriedPoints += int(failed.size());
       runRequests(failed, "r" + std::to_string(round) + "_retry", kRetryWindowFactor, failedAgain);
     }
+    runTails("r" + std::to_string(round));
     for (const auto& request : failedAgain) {
       counts_.failedPoints++;
       samples_[request.sample] = std::nullopt;
@@ -504,6 +651,8 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
     }
     for (double slew : arc.slews)
       for (double load : arc.loads) {
+        if (!arc.failure.empty())
+          break;
         LookupResult values = lookup(track.cell, track.arc, track.corner, {slew, load});
         if (values.state != LookupResult::State::Known)
           throw Error("a grid point of a finished table has no value");
@@ -512,6 +661,13 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
 
         // Mean energy over the side states, and how far they differ
         for (bool outputRises : {true, false}) {
+          if (!hasEnergy(track.cell, track.arc, track.corner, {slew, load}, outputRises)) {
+            arc.failure = cells[track.cell].arcs[track.arc].relatedPin + " to " + cells[track.cell].output + " at " +
+                          corners[track.corner].corner.name + ": the supply current still fell after " +
+                          std::to_string(kMostTailRuns) + " tail runs at slew " + formatNumber(slew) + " s, load " +
+                          formatNumber(load) + " F";
+            break;
+          }
           auto energies = energyAt(track.cell, track.arc, track.corner, {slew, load}, outputRises);
           arc.power[outputRises ? 0 : 1].push_back(energies.mean);
           if (energies.smallest > 0)
@@ -525,7 +681,27 @@ std::vector<std::vector<CellResult>> Characteriser::characterise(const std::vect
           }
         }
       }
-    arc.complete = true;
+    arc.complete = arc.failure.empty();
+
+    // Every cell centre's energy against the power tables' interpolation
+    if (arc.complete && arc.slews.size() > 1 && arc.loads.size() > 1) {
+      for (bool outputRises : {true, false}) {
+        TableModel table(TableAxis("input_net_transition", arc.slews), TableAxis("total_output_net_capacitance", arc.loads),
+                         arc.power[outputRises ? 0 : 1]);
+        for (size_t row = 0; row + 1 < arc.slews.size() && arc.powerMiss.empty(); ++row)
+          for (size_t column = 0; column + 1 < arc.loads.size() && arc.powerMiss.empty(); ++column) {
+            Location centre{(arc.slews[row] + arc.slews[row + 1]) / 2, (arc.loads[column] + arc.loads[column + 1]) / 2};
+            if (!hasEnergy(track.cell, track.arc, track.corner, centre, outputRises))
+              continue;
+            PowerMiss miss{table.findValue(centre.slew, centre.load),
+                           energyAt(track.cell, track.arc, track.corner, centre, outputRises).mean};
+            if (miss.missed())
+              arc.powerMiss = std::string(outputRises ? "rise_power" : "fall_power") + " at slew " +
+                              formatNumber(centre.slew) + " s, load " + formatNumber(centre.load) + " F: table " +
+                              formatNumber(miss.interpolated) + " J, simulated " + formatNumber(miss.direct) + " J";
+          }
+      }
+    }
   }
 
   // Input pins whose output some state holds

@@ -85,6 +85,7 @@ struct ArcResult {
   std::array<std::vector<double>, kTableCount> tables;  // slews.size() rows of loads.size()
   std::array<std::vector<double>, 2> power;  // rise_power and fall_power, J, the mean over the side states
   EnergySpread spread;
+  std::string powerMiss;  // where a cell centre's energy missed the tables' interpolation; empty when none did
   int addedSlews = 0;
   int addedLoads = 0;
   double worstCentreRatio = 0;
@@ -113,7 +114,19 @@ struct InputPower {
   std::string failure;
   std::vector<double> slews;                 // s
   std::array<std::vector<double>, 2> power;  // J, for a rising and a falling input
+  std::string powerMiss;                     // as ArcResult's, at the centres of the slew intervals
 };
+
+// The characteriser's own judgement of its power tables: a cell centre's energy, simulated, against the table's
+// interpolation there, within half the energy check's bound (1.5% or 0.01 fJ, whichever is larger), as the grid
+// rule of the timing tables takes half of its bound. An arc or pin that misses has its power left out.
+struct PowerMiss {
+  double interpolated = 0;  // J
+  double direct = 0;        // J
+  bool missed() const;
+};
+constexpr double kPowerShare = 0.015;
+constexpr double kPowerFloor = 0.01e-15;  // J
 
 struct CellResult {
   std::vector<ArcResult> arcs;          // one per arc of the setup
@@ -130,6 +143,9 @@ struct RunCounts {
   int unsettledPoints = 0;  // runs of a point whose supply current was not static at the end, retries included
   int failedPoints = 0;
   int heldPoints = 0;       // transients of input pins whose output is held, within points
+  int tailRuns = 0;         // runs that continued a point's energy window, each longer than the last
+  int tailPoints = 0;       // points whose supply current still fell at their window's end
+  int unsteadyPoints = 0;   // points whose current still fell at the longest tail run, left without energy
   int rounds = 0;
 };
 
@@ -170,12 +186,23 @@ private:
     size_t cell, arc, corner;
     GridPlanner planner;
   };
+  // A point whose supply current still falls at its window's end, as the charge of a stack node creeping in
+  // subthreshold does, and what its first window measured
+  struct Tail {
+    Request request;
+    deck::StimulusPoint point;
+    EnergyReadings readings;
+    EnergyWindow window;
+  };
 
   void runRequests(const std::vector<Request>& requests, const std::string& stem, double windowFactor,
                    std::vector<Request>& failed);
+  void runTails(const std::string& stem);
+  void storeEnergy(const Request& request, std::optional<double> energy);
   deck::StimulusPoint stimulus(const Request& request, double windowFactor) const;
   deck::StimulusPoint heldStimulus(const HeldKey& key, double windowFactor) const;
   LookupResult lookup(size_t cell, size_t arc, size_t corner, const Location& location) const;
+  bool hasEnergy(size_t cell, size_t arc, size_t corner, const Location& location, bool outputRises) const;
   StateEnergies energyAt(size_t cell, size_t arc, size_t corner, const Location& location, bool outputRises) const;
   void measureInputPowers(std::vector<std::vector<CellResult>>& results);
 
@@ -193,6 +220,7 @@ private:
   std::map<SampleKey, double> energies_;                         // J, internal energy of each known sample
   std::vector<std::vector<std::vector<HeldState>>> heldStates_;  // by cell and input
   std::map<HeldKey, std::optional<double>> heldEnergies_;        // J
+  std::vector<Tail> tails_;                                      // waiting for their tail runs
   RunCounts counts_;
 };
 

@@ -17,6 +17,22 @@ namespace {
 
 constexpr double kSettledShareOfInternal = 1e-3;
 constexpr double kSettledFloor = 1e-19;  // J
+constexpr double kDriftShareOfInternal = 5e-3;
+constexpr double kDriftFloor = 2e-19;  // J
+
+// Static and steady tests of a window that ends at stop. A current falling as k / t loses V k of energy per
+// e-fold of window length, and its late and end currents differ by k (1 / late - 1 / stop).
+void judgeEnd(PointEnergy& energy, double volts, double stop, double tailCharge, double lateCurrent,
+              double endCurrent) {
+  double tailTime = deck::kSettleShare * stop;
+  energy.tailExcess = -volts * tailCharge + volts * endCurrent * tailTime;
+  energy.tailBound = std::max(kSettledShareOfInternal * std::fabs(energy.internal), kSettledFloor);
+  energy.settled = std::fabs(energy.tailExcess) < energy.tailBound;
+  double late = deck::kLateShare * stop;
+  energy.drift = volts * std::fabs(lateCurrent - endCurrent) / (1 / late - 1 / stop);
+  energy.driftBound = std::max(kDriftShareOfInternal * std::fabs(energy.internal), kDriftFloor);
+  energy.steady = energy.drift < energy.driftBound;
+}
 
 }  // namespace
 
@@ -26,6 +42,7 @@ EnergyReadings readEnergy(const run::PointResult& result, double stop) {
   readings.charge = result.value("charge");
   readings.tailCharge = result.value("tail_charge");
   readings.startCurrent = result.value("start_current");
+  readings.lateCurrent = result.value("late_current");
   readings.endCurrent = result.value("end_current");
   if (!(readings.inputHalfway > 0) || !(readings.inputHalfway < stop))
     throw Error("point " + std::to_string(result.point) + " gives its input's 50% point outside the window");
@@ -47,11 +64,31 @@ PointEnergy computeEnergy(const EnergyReadings& readings, const EnergyWindow& wi
   energy.internal = energy.supply - energy.leakage - energy.loadEnergy;
 
   // Static again at the end
-  double tailTime = deck::kSettleShare * window.stop;
-  energy.tailExcess = -volts * readings.tailCharge + volts * readings.endCurrent * tailTime;
-  energy.tailBound = std::max(kSettledShareOfInternal * std::fabs(energy.internal), kSettledFloor);
-  energy.settled = std::fabs(energy.tailExcess) < energy.tailBound;
+  judgeEnd(energy, volts, window.stop, readings.tailCharge, readings.lateCurrent, readings.endCurrent);
   return energy;
+}
+
+TailReadings readTail(const run::PointResult& result) {
+  TailReadings tail;
+  tail.charge = result.value("rest_charge");
+  tail.tailCharge = result.value("tail_charge");
+  tail.lateCurrent = result.value("late_current");
+  tail.endCurrent = result.value("end_current");
+  return tail;
+}
+
+PointEnergy computeEnergy(const EnergyReadings& readings, const EnergyWindow& window, const TailReadings& tail,
+                          double tailStop) {
+  if (!(tailStop > window.stop))
+    throw Error("a tail run must end after the window that it continues");
+  EnergyWindow longer = window;
+  longer.stop = tailStop;
+  EnergyReadings joined = readings;
+  joined.charge = readings.charge + tail.charge;
+  joined.tailCharge = tail.tailCharge;
+  joined.lateCurrent = tail.lateCurrent;
+  joined.endCurrent = tail.endCurrent;
+  return computeEnergy(joined, longer);
 }
 
 StateEnergies combineStates(const std::vector<double>& energies) {

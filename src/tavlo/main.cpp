@@ -21,11 +21,13 @@
 #include "tavlo/CapacitanceCheckRun.h"
 #include "tavlo/ChainCheckRun.h"
 #include "tavlo/CycleCheckRun.h"
+#include "tavlo/EnergyCheckRun.h"
 #include "tavlo/LevelsCheckRun.h"
 #include "tavlo/MappingCheckRun.h"
 #include "tavlo/MarginCheckRun.h"
 #include "tavlo/ModelsCheckRun.h"
 #include "tavlo/PathCheckRun.h"
+#include "tavlo/PowerCheckRun.h"
 #include "tavlo/RemcircCheckRun.h"
 #include "tavlo/ReplayCheckRun.h"
 #include "tavlo/StepCheckRun.h"
@@ -155,10 +157,11 @@ int main(int argc, char** argv) {
   std::string checkConfigPath;
   auto* check = app.add_subcommand("check", "One of the project's own checks on a run's written libraries");
   check->add_option("name", checkName,
-                    "mapping, paths, margins, levels, cycle, chain, capacitance, models, step, remcirc or replay")
+                    "mapping, paths, margins, levels, cycle, chain, capacitance, energy, models, power, step, "
+                    "remcirc or replay")
       ->required()
-      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels", "cycle", "chain", "capacitance", "models", "step",
-                             "remcirc", "replay"}));
+      ->check(CLI::IsMember({"mapping", "paths", "margins", "levels", "cycle", "chain", "capacitance", "energy",
+                             "models", "power", "step", "remcirc", "replay"}));
   check->add_option("config", checkConfigPath, "Run configuration, runs/NAME.toml")->required();
   check->add_option("--workers", workers, "ngspice workers of the checks that simulate (default: the number of cores)");
 
@@ -240,8 +243,12 @@ int main(int argc, char** argv) {
         return tavlo::runChainCheck(root, config);
       if (checkName == "capacitance")
         return tavlo::runCapacitanceCheck(root, config);
+      if (checkName == "energy")
+        return tavlo::runEnergyCheck(root, config);
       if (checkName == "models")
         return tavlo::runModelsCheck(root, config);
+      if (checkName == "power")
+        return tavlo::runPowerCheck(root, config, workers);
       if (checkName == "replay")
         return tavlo::runReplayCheck(root, config, workers);
       return tavlo::runLevelsCheck(root, config);

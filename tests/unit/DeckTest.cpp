@@ -74,7 +74,8 @@ TEST(NldmDeck, ControlBlockOfOnePoint) {
   EXPECT_NE(text.find("meas tran tdelay trig v(a) val=0.2 rise=1 targ v(y) val=0.2 fall=1"), std::string::npos);
   EXPECT_NE(text.find("meas tran tslew trig v(y) val=0.32 fall=1 targ v(y) val=0.08 fall=1"), std::string::npos);
   EXPECT_NE(text.find("echo \"@ deck=nand2_1_A_test point=0 delay=$&tdelay transition=$&tslew input_half=$&tinput "
-                      "charge=$&qsupply tail_charge=$&qtail start_current=$&istart end_current=$&iend\""),
+                      "charge=$&qsupply start_current=$&istart tail_charge=$&qtail late_current=$&ilate "
+                      "end_current=$&iend\""),
             std::string::npos);
   EXPECT_NE(text.find("destroy all"), std::string::npos);
   EXPECT_NE(text.find("xdut a b vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__nand2_1"), std::string::npos);
@@ -89,9 +90,31 @@ TEST(NldmDeck, EnergyMeasuresOfOnePoint) {
   EXPECT_NE(text.find("meas tran qtail integ i(vvpwr) from=1.8e-05 to=2e-05\n"), std::string::npos) << text;
   EXPECT_NE(text.find("meas tran istart find i(vvpwr) at=5e-08\n"), std::string::npos) << text;
   EXPECT_NE(text.find("meas tran iend find i(vvpwr) at=1.999e-05\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("meas tran ilate find i(vvpwr) at=1.5e-05\n"), std::string::npos) << text;
 
   // The timing measures come first, as before
   EXPECT_LT(text.find("meas tran tslew"), text.find("meas tran tinput"));
+}
+
+// A tail run measures only the charge after its first window, and its own end
+TEST(NldmDeck, TailRunMeasuresTheRestOfItsWindow) {
+  StimulusPoint point = fallingOutput();
+  point.tailFrom = 2e-5;
+  point.stop = 3.2e-4;
+  point.maxStep = 3.2e-7;
+  std::string text = nand2Deck({point});
+  EXPECT_EQ(text.find("tdelay"), std::string::npos) << text;
+  EXPECT_EQ(text.find("qsupply"), std::string::npos) << text;
+  EXPECT_NE(text.find("meas tran qrest integ i(vvpwr) from=2e-05 to=0.00032\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("meas tran ilate find i(vvpwr) at=0.00024\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("echo \"@ deck=nand2_1_A_test point=0 rest_charge=$&qrest tail_charge=$&qtail "
+                      "late_current=$&ilate end_current=$&iend\""),
+            std::string::npos)
+      << text;
+
+  // A tail that starts within the window's last share is refused
+  point.tailFrom = 3e-4;
+  EXPECT_THROW(nand2Deck({point}), tavlo::Error);
 }
 
 // An input that toggles with the output held measures its energy alone

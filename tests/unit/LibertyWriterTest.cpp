@@ -1179,30 +1179,43 @@ TEST_F(LibertyWriterTest, YosysReadsPowerWithoutWarning) {
       << listed.output;
 }
 
-// As in the kit's header: both power templates ahead of the timing templates
+// As in the kit's header, power templates ahead of the timing templates, on the kit's variables. Each takes the
+// kit's name with the size of the tables that use it, and placeholder indices of that length, since abc's Liberty
+// reader stops on a table whose index is longer than its template's.
 TEST_F(LibertyWriterTest, PowerTemplatesAsTheKitWritesThem) {
   const std::string text = LibertyWriter::write(makePowerLibrary());
-  EXPECT_NE(text.find("    power_lut_template (\"power_inputs_1\") {\n"
+  EXPECT_NE(text.find("    power_lut_template (\"power_inputs_1_2\") {\n"
                       "        variable_1 : \"input_transition_time\";\n"
-                      "        index_1(\"1, 2, 3, 4, 5, 6, 7\");\n"
+                      "        index_1(\"1, 2\");\n"
                       "    }\n"
-                      "    power_lut_template (\"power_outputs_1\") {\n"
+                      "    power_lut_template (\"power_inputs_1_3\") {\n"
+                      "        variable_1 : \"input_transition_time\";\n"
+                      "        index_1(\"1, 2, 3\");\n"
+                      "    }\n"
+                      "    power_lut_template (\"power_outputs_1_2_2\") {\n"
                       "        variable_1 : \"input_transition_time\";\n"
                       "        variable_2 : \"total_output_net_capacitance\";\n"
-                      "        index_1(\"1, 2, 3, 4, 5, 6, 7\");\n"
-                      "        index_2(\"1, 2, 3, 4, 5, 6, 7\");\n"
+                      "        index_1(\"1, 2\");\n"
+                      "        index_2(\"1, 2\");\n"
+                      "    }\n"
+                      "    power_lut_template (\"power_outputs_1_3_2\") {\n"
+                      "        variable_1 : \"input_transition_time\";\n"
+                      "        variable_2 : \"total_output_net_capacitance\";\n"
+                      "        index_1(\"1, 2, 3\");\n"
+                      "        index_2(\"1, 2\");\n"
                       "    }\n"
                       "    lu_table_template (\"del_1_2_2\") {\n"),
             std::string::npos)
       << text.substr(0, 1500);
+  EXPECT_EQ(text.find("power_lut_template (\"power_outputs_1\")"), std::string::npos);
 
   // The kit's reader takes them back
   const auto header = kit::LibertyHeader::read(*kit::LibertyReader::readText(text, "written.lib"));
-  const auto& outputs = header.findTableTemplate("power_outputs_1");
+  const auto& outputs = header.findTableTemplate("power_outputs_1_2_2");
   EXPECT_EQ(outputs.kind, "power_lut_template");
   EXPECT_EQ(outputs.variables, kitPowerTemplates()[1].variables);
-  EXPECT_EQ(outputs.indices, kitPowerTemplates()[1].indices);
-  EXPECT_EQ(header.findTableTemplate("power_inputs_1").indices, kitPowerTemplates()[0].indices);
+  EXPECT_EQ(outputs.indices, (std::vector<std::vector<double>>{{1, 2}, {1, 2}}));
+  EXPECT_EQ(header.findTableTemplate("power_inputs_1_2").indices, (std::vector<std::vector<double>>{{1, 2}}));
 }
 
 // leakage_power groups open the cell, and their mean follows the footprint, as in the kit
@@ -1258,7 +1271,7 @@ TEST_F(LibertyWriterTest, OutputInternalPowerAsTheKitWritesIt) {
                          "            direction : \"output\";\n"
                          "            function : \"(!A) | (!B)\";\n"
                          "            internal_power () {\n"
-                         "                fall_power (\"power_outputs_1\") {\n"
+                         "                fall_power (\"power_outputs_1_2_2\") {\n"
                          "                    index_1(\"0.02, 0.12\");\n"
                          "                    index_2(\"0.0004, 0.0022\");\n"
                          "                    values(\"",
@@ -1307,11 +1320,11 @@ TEST_F(LibertyWriterTest, InputInternalPowerAsTheKitWritesIt) {
   std::snprintf(expected, sizeof expected,
                 "            fall_capacitance : 0.0018;\n"
                 "            internal_power () {\n"
-                "                fall_power (\"power_inputs_1\") {\n"
+                "                fall_power (\"power_inputs_1_2\") {\n"
                 "                    index_1(\"0.03, 0.18\");\n"
                 "                    values(\"%s, %s\");\n"
                 "                }\n"
-                "                rise_power (\"power_inputs_1\") {\n"
+                "                rise_power (\"power_inputs_1_2\") {\n"
                 "                    index_1(\"0.03, 0.18\");\n"
                 "                    values(\"%s, %s\");\n"
                 "                }\n"

@@ -26,6 +26,7 @@ EnergyReadings handReadings() {
   readings.inputHalfway = 2e-5;
   readings.charge = -5e-15;
   readings.startCurrent = -3e-14;
+  readings.lateCurrent = -1e-14;
   readings.endCurrent = -1e-14;
   readings.tailCharge = -1e-19;  // exactly the end current over the last 10 us
   return readings;
@@ -48,7 +49,7 @@ run::PointResult echoedPoint() {
                    {"delay", "1e-06"},         {"transition", "2e-06"},
                    {"input_half", "2E-05"},    {"charge", "-5E-15"},
                    {"tail_charge", "-1E-19"},  {"start_current", "-3E-14"},
-                   {"end_current", "-1E-14"}};
+                   {"late_current", "-2E-14"}, {"end_current", "-1E-14"}};
   return result;
 }
 
@@ -129,11 +130,13 @@ TEST(PointEnergy, ReadsEchoedFields) {
   EXPECT_DOUBLE_EQ(readings.charge, -5e-15);
   EXPECT_DOUBLE_EQ(readings.tailCharge, -1e-19);
   EXPECT_DOUBLE_EQ(readings.startCurrent, -3e-14);
+  EXPECT_DOUBLE_EQ(readings.lateCurrent, -2e-14);
   EXPECT_DOUBLE_EQ(readings.endCurrent, -1e-14);
 }
 
 TEST(PointEnergy, MissingOrGarbledFieldFails) {
-  for (const std::string field : {"input_half", "charge", "tail_charge", "start_current", "end_current"}) {
+  for (const std::string field :
+       {"input_half", "charge", "tail_charge", "start_current", "late_current", "end_current"}) {
     auto missing = echoedPoint();
     missing.fields.erase(field);
     EXPECT_THROW(readEnergy(missing, 1e-4), Error) << field;
@@ -295,4 +298,88 @@ TEST(HeldStates, RefusesUnknownOrRepeatedPins) {
   EXPECT_THROW(findHeldStates(nand, {"A", "B"}, "C"), Error);
   EXPECT_THROW(findHeldStates(nand, {"A", "A", "B"}, "A"), Error);
   EXPECT_THROW(findHeldStates(nand, {"A"}, "A"), Error);
+}
+
+// A current falling as k / t: the late current at 75 us and the end current at 100 us differ by
+// k (1 / 75 us - 1 / 100 us), and the drift is 0.4 V times k. The bound is the larger of 0.5% of the internal
+// energy and 2e-19 J; here the internal energy is 2 fJ less 0.56 aJ less 0.32 fJ.
+TEST(PointEnergy, FallingTailJustInsideAndJustPastItsBound) {
+  double internal = kSupply - kLeakage - kLoad;
+  double bound = 5e-3 * internal;
+  for (double share : {0.999, 1.001}) {
+    double k = share * bound / 0.4;
+    auto readings = handReadings();
+    readings.lateCurrent = readings.endCurrent - k * (1 / 7.5e-5 - 1 / 1e-4);
+    auto energy = computeEnergy(readings, handWindow(true));
+    EXPECT_NEAR(energy.drift, share * bound, 1e-9 * bound) << share;
+    EXPECT_NEAR(energy.driftBound, bound, 1e-9 * bound) << share;
+    EXPECT_EQ(energy.steady, share < 1) << share;
+  }
+
+  // The floor of 2e-19 J where 0.5% is smaller, and a current rising at the end judged alike
+  auto small = handReadings();
+  small.charge = -(kLeakage + kLoad + 2e-17) / 0.4;
+  for (double share : {0.999, 1.001}) {
+    small.lateCurrent = small.endCurrent + share * 2e-19 / 0.4 * (1 / 7.5e-5 - 1 / 1e-4);
+    auto energy = computeEnergy(small, handWindow(true));
+    EXPECT_NEAR(energy.driftBound, 2e-19, 1e-30);
+    EXPECT_EQ(energy.steady, share < 1) << share;
+  }
+}
+
+// A tail run continues the window to 1 ms: 1 fC more charge, and the leakage after the 50% point now taken at
+// the tail's end current of 5 fA over 980 us. Supply 0.4 V x 6 fC = 2.4 fJ; leakage 0.4 V x (30 fA x 20 us +
+// 5 fA x 980 us) = 2.2 aJ; load 0.32 fJ.
+TEST(PointEnergy, TailRunJoinsTheFirstWindow) {
+  TailReadings tail;
+  tail.charge = -1e-15;
+  tail.lateCurrent = -5e-15;
+  tail.endCurrent = -5e-15;
+  tail.tailCharge = -5e-15 * 1e-4;
+  auto energy = computeEnergy(handReadings(), handWindow(true), tail, 1e-3);
+  EXPECT_NEAR(energy.supply, 2.4e-15, 1e-27);
+  EXPECT_NEAR(energy.leakage, 0.4 * (3e-14 * 2e-5 + 5e-15 * 9.8e-4), 1e-30);
+  EXPECT_NEAR(energy.internal, 2.4e-15 - 0.4 * (3e-14 * 2e-5 + 5e-15 * 9.8e-4) - kLoad, 1e-27);
+  EXPECT_TRUE(energy.settled);
+  EXPECT_TRUE(energy.steady);
+
+  // The tail's own end is judged: a current still falling there is not steady
+  tail.lateCurrent = -5e-12;
+  EXPECT_FALSE(computeEnergy(handReadings(), handWindow(true), tail, 1e-3).steady);
+
+  // A tail that ends before the window does is refused
+  EXPECT_THROW(computeEnergy(handReadings(), handWindow(true), tail, 5e-5), Error);
+}
+
+TEST(PointEnergy, TailRunFieldMissingOrGarbledFails) {
+  run::PointResult result;
+  result.point = 1;
+  result.fields = {{"rest_charge", "-1E-15"}, {"tail_charge", "-5E-19"}, {"late_current", "-5E-15"},
+                   {"end_current", "-5E-15"}};
+  auto tail = readTail(result);
+  EXPECT_DOUBLE_EQ(tail.charge, -1e-15);
+  EXPECT_DOUBLE_EQ(tail.tailCharge, -5e-19);
+  for (const std::string field : {"rest_charge", "tail_charge", "late_current", "end_current"}) {
+    auto missing = result;
+    missing.fields.erase(field);
+    EXPECT_THROW(readTail(missing), Error) << field;
+    auto garbled = result;
+    garbled.fields[field] = "1E-15x";
+    EXPECT_THROW(readTail(garbled), Error) << field;
+  }
+}
+
+// The characteriser's own judgement of a power table at a cell centre: 1.5% of the simulated energy, or 0.01 fJ
+// where that is larger, on either side
+TEST(PowerMiss, JustInsideAndJustPastBothLimits) {
+  for (double sign : {1.0, -1.0}) {
+    EXPECT_FALSE((PowerMiss{1e-15 * (1 + sign * 0.0149), 1e-15}.missed())) << sign;
+    EXPECT_TRUE((PowerMiss{1e-15 * (1 + sign * 0.0151), 1e-15}.missed())) << sign;
+    EXPECT_FALSE((PowerMiss{0.2e-15 + sign * 0.0099e-15, 0.2e-15}.missed())) << sign;
+    EXPECT_TRUE((PowerMiss{0.2e-15 + sign * 0.0101e-15, 0.2e-15}.missed())) << sign;
+  }
+
+  // A negative energy takes its magnitude
+  EXPECT_FALSE((PowerMiss{-3.04e-15, -3e-15}.missed()));
+  EXPECT_TRUE((PowerMiss{-3.05e-15, -3e-15}.missed()));
 }

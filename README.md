@@ -25,8 +25,17 @@ Build order step 3 has begun with the Monte Carlo chain pass. It writes its own 
 mismatch and global variation both on, runs the 50-stage fanout-of-four chain of each library on every sample with
 fixed seeds, and writes the cycle time, the mean plus three sigma of the chain delay, per supply. CI runs 50 samples
 per library at 0.40 V, and runs/montecarlo.toml runs 200 at every supply of the grid. Three checks of its own stand
-behind it: the cycle time recomputed from the samples, the integration step and remcirc. The parts of the specification that are not built yet, or not met, are listed one row each in
-signoff/pending.
+behind it: the cycle time recomputed from the samples, the integration step and remcirc. The failure pass then runs
+every failure bench on every sample at the cycle time, with failure rates printed with their resolution, a
+deck-per-sample replay that must reproduce every verdict, and the energy per operation of every failure cell with its
+minimum-energy supply over the grid (build order step 4).
+
+Each written Liberty file also carries internal power on every output pin per related pin, leakage_power for every
+input state and cell_leakage_power. A power group whose own cell-centre test misses is left out and listed in
+tables/power_left_out_LIBRARY.csv, and input-pin power is measured and reported but not yet written. The energy check judges the internal
+power against direct runs at unseen points, and the power check recomputes leakage, internal power and the energy per
+operation by second calculations. The parts of the specification that are not built yet, or not met, are listed one
+row each in signoff/pending.
 
 ## 1. Fresh machine
 
@@ -39,7 +48,7 @@ runs sign-off on it.
 
 `make sample` first runs `signoff extract` on signoff/sample_hd_extracted.toml, which writes the Magic-extracted hd
 netlists into build/extracted/. `make test` runs the unit tests, the project's mapping, paths, margins, levels,
-chain, capacitance, models, step, remcirc and cycle checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
+chain, capacitance, energy, models, power, step, remcirc, cycle and replay checks on the sample, and `signoff run` on signoff/sample_hd.toml, sample_hdll.toml and sample_hd_extracted.toml. .ci/run installs the
 Debian packages that the build uses, calls `make test` and prints signoff/pending at its end.
 
 ## 2. Tools
@@ -91,7 +100,8 @@ checks on every build.
 `tavlo run runs/NAME.toml [--workers N]` characterises every library of a run configuration into build/NAME/. It
 first writes the run's model library into models/: the kit's combined library with only the model bins that the
 run's devices use, which every deck of the run then loads (`tavlo models runs/NAME.toml` writes it alone). It then
-writes lib/LABEL/CORNER.lib, tables/driver_LABEL.csv (the FO4 driver shapes of the near-threshold corners),
+writes lib/LABEL/CORNER.lib (NLDM timing, pin capacitance, internal_power on output pins, and leakage_power per
+input state with cell_leakage_power), tables/power_left_out_LABEL.csv, tables/driver_LABEL.csv (the FO4 driver shapes of the near-threshold corners),
 tables/capacitance_LABEL.csv (every pin's capacitance to its 50% point and over its full swing), the cut netlists,
 one work folder per ngspice worker, and report.md. `tavlo nldm runs/NAME.toml [--library LABEL]` runs that part
 alone, for every library or for one. A library's label is its
@@ -109,11 +119,14 @@ also writes the variation sections of the run's model library and runs the chain
 and tables/device_spread.csv, after the margins and before the failure benches. It then runs the failure pass, every
 failure cell's bench on every sample with each phase one cycle time, into tables/failures_LIBRARY.csv (failures, rate
 and resolution per cell, check and supply), failures/samples_LIBRARY.csv and failures/phases_LIBRARY.csv (each
-sample's verdicts and judged phases) and failures/probe_LIBRARY.csv. `tavlo cycle runs/NAME.toml` and
+sample's verdicts and judged phases), failures/probe_LIBRARY.csv, and the energy per operation of every failure cell
+into tables/energy_LIBRARY.csv (mean, standard error, dynamic and leakage parts per cell and supply, and the
+minimum-energy supply) with each sample's values in failures/energy_LIBRARY.csv. `tavlo cycle runs/NAME.toml` and
 `tavlo failure-pass runs/NAME.toml` run one pass alone. `tavlo replay runs/NAME.toml` runs the first replayed samples
 again, one deck and one ngspice process each, into build/NAME/replay/, and then runs the replay check.
 
-`tavlo check mapping`, `paths`, `chain`, `capacitance`, `models`, `margins`, `levels`, `step`, `remcirc`, `cycle` and
-`replay`, each
+`tavlo check mapping`, `paths`, `chain`, `capacitance`, `energy`, `models`, `power`, `margins`, `levels`, `step`,
+`remcirc`, `cycle` and `replay`, each
 followed by runs/NAME.toml, run the project's own checks on what the run wrote. Each writes its compared points to
-build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot run. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors.
+build/NAME/checks/CHECK.csv and exits non-zero when it fails or cannot run. `scripts/error_histogram.py CSV --out PNG` draws a histogram of a check's errors, and
+`scripts/energy_supply.py build/NAME --out PNG` the energy per operation against supply of every failure cell.
