@@ -4,7 +4,7 @@
 # Markdown tables of the project's checks of one run
 # ----------------------------------------------------------------------------
 # Reads build/RUN/checks/paths.csv, mapping.csv, margins.csv, levels.csv, chain.csv, capacitance.csv, models.csv,
-# step.csv, remcirc.csv, cycle.csv and replay.csv as the checks wrote them. It judges nothing.
+# step.csv, remcirc.csv, cycle.csv, replay.csv, energy.csv and power.csv as the checks wrote them. It judges nothing.
 import argparse
 import csv
 import os
@@ -29,7 +29,8 @@ def read_rows(path, columns):
 
 def main():
     parser = argparse.ArgumentParser(description="Summarise the paths, mapping, margins, levels, chain, "
-                                                 "capacitance, models, step, remcirc, cycle and replay checks of one run.")
+                                                 "capacitance, models, step, remcirc, cycle, replay, energy and "
+                                                 "power checks of one run.")
     parser.add_argument("run", help="the run's name, such as sample")
     arguments = parser.parse_args()
     folder = f"build/{arguments.run}/checks"
@@ -198,6 +199,40 @@ def main():
         print(f"| {row['library']} | {row['replayed_samples']} of {row['looped_samples']} | {row['verdicts']} | "
               f"{row['differing']} | {row['phases']} | {1e3 * float(row['worst_margin_difference_v']):.4f} | "
               f"{row['misses']} | {row['verdict']} |")
+
+    # Energy
+    rows = read_rows(f"{folder}/energy.csv", ["library", "corner", "cell", "pin", "related_pin", "edge", "slew_s",
+                                               "load_f", "liberty_j", "direct_j", "error_j", "error_pct", "bound_j",
+                                               "verdict"])
+    print("\nThe energy check compared the written internal power, interpolated, with direct runs at points off the")
+    print("written grid. The worst point of each library and corner is given in the following table, as the")
+    print("largest error against its bound, the larger of 3% and 0.02 fJ.\n")
+    print("| Library | Corner | Points | Worst point | Liberty (fJ) | Direct (fJ) | Error (fJ) | Share of bound |")
+    print("|---|---|---|---|---|---|---|---|")
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["library"], row["corner"]), []).append(row)
+    for (library, corner), members in groups.items():
+        worst = max(members, key=lambda row: abs(float(row["error_j"])) / float(row["bound_j"]))
+        where = (f"{worst['cell'].split('__')[-1]} {worst['pin']}"
+                 f"{' from ' + worst['related_pin'] if worst['related_pin'] else ''} {worst['edge']}")
+        print(f"| {library} | {corner} | {len(members)} | {where} | {1e15 * float(worst['liberty_j']):.4f} | "
+              f"{1e15 * float(worst['direct_j']):.4f} | {1e15 * float(worst['error_j']):+.4f} | "
+              f"{100 * abs(float(worst['error_j'])) / float(worst['bound_j']):.0f}% |")
+    missed = sum(1 for row in rows if row["verdict"] != "pass")
+    print(f"\n{missed} of {len(rows)} points missed.")
+
+    # Power
+    rows = read_rows(f"{folder}/power.csv", ["part", "library", "corner", "item", "unit", "value", "second_value",
+                                              "error_pct", "lower_bound_pct", "upper_bound_pct", "verdict"])
+    print("\nThe power check's three second calculations are given in the following table. The error is")
+    print("value / second value - 1.\n")
+    print("| Part | Library | Corner | Item | Value | Second value | Error | Bounds | Verdict |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['part']} | {row['library']} | {row['corner']} | {row['item']} | {float(row['value']):.4e} "
+              f"{row['unit']} | {float(row['second_value']):.4e} {row['unit']} | {float(row['error_pct']):+.2f}% | "
+              f"{float(row['lower_bound_pct']):+g}% to {float(row['upper_bound_pct']):+g}% | {row['verdict']} |")
 
 
 if __name__ == "__main__":
