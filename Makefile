@@ -69,18 +69,11 @@ signoff: $(SAMPLE)
 	done; exit $$status
 
 # Every step runs even when an earlier one fails, and any failure fails the whole. The sample is
-# characterised once, so its report is that of the run that simulated. The unit tests run beside the sample
-# run, each filling the cores that the other leaves idle, and their log is printed when both have ended.
+# characterised once, so its report is that of the run that simulated.
 test:
 	@status=0; \
-	$(MAKE) --no-print-directory build extracted || status=1; \
-	rm -f build/unit.log build/unit.status; \
-	( ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS) > build/unit.log 2>&1; \
-	  echo $$? > build/unit.status ) & \
-	$(BUILD)/tavlo run $(RUN) || status=1; \
-	wait; \
-	echo "== unit tests"; cat build/unit.log; \
-	[ "$$(cat build/unit.status 2>/dev/null)" = 0 ] || status=1; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory sample || status=1; \
 	$(MAKE) --no-print-directory checks SAMPLE= || status=1; \
 	$(MAKE) --no-print-directory signoff SAMPLE= || status=1; \
 	exit $$status

@@ -788,38 +788,38 @@ tables/energy_*.csv, and ``make checks`` draws it for the sample into build/samp
 ==============================
 
 Internal power. Every NLDM point (section 4) also echoes the integral of the current of vvpwr over its whole window,
-the current before the input edge starts, the current at the window's end, the integral over the window's last
-tenth, and the input's 50% crossing. The internal energy of a point is the supply's energy over the window, less the
-leakage over it (the start current until the input's 50% crossing and the end current after it, each times the
-supply), less C VDD squared on a rising output, C being the point's load capacitor (R17). The window must end with
-the supply current static again: the energy over its last tenth, less the end current's leakage over that tenth, must
-lie below the larger of 0.1% of the internal energy and 1e-19 J. A point that misses this takes the retry of
-section 4 with a window four times longer, and is a failed point after that.
+the current before the input edge starts, the current at the window's end, the integral over the window's last tenth,
+and the input's 50% crossing. The internal energy of a point is the supply's energy over the window, less the leakage
+over it (the start current until the input's 50% crossing and the end current after it, each times the supply), less
+C VDD squared on a rising output, C being the point's load capacitor (R17). The window must end with the supply
+current static again: the energy over its last tenth, less the end current's leakage over that tenth, must lie below
+the larger of 0.1% of the internal energy and 1e-19 J. A point that misses this takes the retry of section 4 with a
+window four times longer, and is a failed point after that. Each arc's rise_power and fall_power are tables on its
+final delay grid, each entry the mean over the arc's sensitising side states, while the timing tables keep the
+slowest state (section 6). The largest and least state energies go to the report per cell, arc and corner.
 
 Tail runs. In nand2_1 the node between the two nfets charges through an nfet in subthreshold once the output has
 switched, and the supply current then falls as 1/t for ten thousand windows and more: at 1.80 V, A rising with B low
 and 0.5 fF on the output, the charge that the supply took back over 20 ns, 2 us, 200 us and 2 ms, less the leakage
-read at 2 ms, was 1.752, 1.705, 1.661 and 1.666 fC (probe decks on the sample's model library and netlist). Such a current passes the static test above, since its last tenth draws only 0.5% more
-than the end current, but it adds V k of energy per e-fold of window length, k being the current times the time.
-Each point therefore also reads the current at three quarters of its window, and k = (late - end current) /
-(1 / late - 1 / end time). Where V k exceeds the larger of 0.5% of the internal energy and 2e-19 J, the point's
-timing stands, and its energy takes tail runs: the same point over 16, 256 and up to 16^6 times the window, each in
-1000 steps, whose charge from the first window's end onwards is added to the first window's, with the leakage after
-the input's 50% point taken at the tail run's end. The first window's fine step has resolved the edge, and a tail
-run adds only the slow rest. A point still falling after six tail runs leaves its arc without power, and the run
-reports it. The energy check's direct runs follow a falling current the same way from their own longer windows.
+read at 2 ms, was 1.752, 1.705, 1.661 and 1.666 fC (probe decks on the sample's model library and netlist). Such a
+current passes the static test above, since its last tenth draws only 0.5% more than the end current, but it adds V k
+of energy per e-fold of window length, k being the current times the time. Each point therefore also reads the
+current at three quarters of its window, and k = (late - end current) / (1 / late - 1 / end time). Where V k exceeds
+the larger of 0.5% of the internal energy and 2e-19 J, the point's timing stands, and its energy takes tail runs: the
+same point over 16, 256 and up to 16^6 times the window, each in 1000 steps, whose charge from the first window's end
+onwards is added to the first window's, with the leakage after the input's 50% point taken at the tail run's end. The
+first window's fine step has resolved the edge, and a tail run adds only the slow rest. A point still falling after
+six tail runs leaves its arc without power, and the run reports it. The energy check's direct runs follow a falling
+current the same way from their own longer windows.
 
 Own judgement. The timing grid of section 5 simulates the centre of every cell of every table, and each centre's
 energy is compared with the bilinear interpolation of the power tables there, and each slew interval's centre of an
 input pin's table likewise. Where one misses by more than half the energy check's bound (1.5% or 0.01 fJ, whichever
 is larger), the internal_power group of that related pin or input pin is left out of the written library, the run
 reports it with the centre that missed in tables/power_left_out_LIBRARY.csv, which the energy check reads, and
-signoff/pending lists it by name. The grid itself is refined for timing
-only: refining it for energy as well, with at most six points added per axis, left most of these groups short of the
-bound at about twice the simulation time in a probe run of the sample. Each arc's rise_power and fall_power
-are tables on its final delay grid, each entry the mean over the arc's sensitising side states, while the timing
-tables keep the slowest state (section 6). The largest and least state energies go to the report per cell, arc and
-corner.
+signoff/pending lists it by name. The grid itself is refined for timing only: in a probe run of the sample that
+refined it for energy as well, with at most six points added per axis, 10 groups were still left out against 12
+without it, and the NLDM stage took 340 s against 111 s on six workers, both runs starting from the same cache.
 
 Input pins. For an input pin that has a state of the other inputs in which toggling it leaves the output unchanged,
 the run measures rise_power and fall_power over the corner's starting slew axis of its arc: the energy from vvpwr

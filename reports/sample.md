@@ -1,13 +1,14 @@
 # Tavlo run sample
 
-Copied from build/sample/report.md of the CI run of commit f1e57fd on a clean clone, with an empty HOME and TERM
+Copied from build/sample/report.md of the CI run of commit f759b1a on a clean clone, with an empty HOME and TERM
 unset, under taskset -c 0,1.
+
 
 Written by tavlo at the end of `tavlo run runs/sample.toml`. Every figure below comes from this run's ngspice decks; `.spiceinit` sets num_threads=1, ngbehavior=hsa and ng_nomodcheck, the last of which hides model-check warnings.
 
 ## 1. sky130_fd_sc_hd
 
-The run used 19 decks (0 from the cache) in 6 rounds, with 7054 transients. 0 points were retried with a window four times longer, and 0 failed after that.
+The run used 326 decks (0 from the cache) in 6 rounds, with 7589 transients. 355 points were retried with a window four times longer, 355 of these runs because the supply current was not yet static over the window's last tenth, and 0 points failed after that. 188 of the transients toggled an input with the output held, for input-pin internal power. Leakage took 9 decks, one per cell and corner.
 
 The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
 
@@ -39,6 +40,70 @@ The grids of each arc are given in the following table. The worst centre is the 
 | sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v40 | 12 x 12 | 2 | 5 | 0.87 | cell_fall at slew 6.207e-05 s, load 9.083e-16 F | met |
 | sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v40 | 11 x 12 | 1 | 5 | 0.98 | fall_transition at slew 2.039e-05 s, load 4.882e-15 F | met |
 | sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v40 | 10 x 8 | 0 | 1 | 0.99 | fall_transition at slew 0.000189 s, load 1.422e-14 F | met |
+
+Each arc's rise_power and fall_power hold the internal energy, which is the energy from the supply less the leakage over the window and less C VDD^2 of the load capacitor on a rising output, taken as the mean over the arc's sensitising side states. The following table gives how far the states differ, as the largest ratio of the largest to the smallest state at one point and edge and as the largest difference.
+
+| Cell | Arc | Corner | States | Largest ratio | Largest difference | Where |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_0v60 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v60 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v60 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v60 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_0v40 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_0v40 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_0v40 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_0v40 | 1 | one state | 0 fJ | none |
+
+Each cell centre of a power table, and each slew interval's centre of an input pin's, is simulated and compared with the table's interpolation there. Where one misses by more than 1.5% or 0.01 fJ, whichever is larger, half the energy check's bound, that internal_power group is left out of the written library. The groups left out are given below with the centre that missed.
+
+- sky130_fd_sc_hd__inv_1 Y from A at tt_025C_1v80: fall_power at slew 1.28768575e-09 s, load 7.087925000000001e-16 F: table -1.331591277994891e-16 J, simulated -1.444338785280636e-16 J
+- sky130_fd_sc_hd__nand2_1 A input pin at tt_025C_1v80: held-input energy from the operating point, not written
+- sky130_fd_sc_hd__nand2_1 B input pin at tt_025C_1v80: held-input energy from the operating point, not written
+- sky130_fd_sc_hd__nand2_1 Y from A at tt_025C_1v80: fall_power at slew 3.809175e-11 s, load 7.041375e-16 F: table -1.449044675285283e-15 J, simulated -1.477768575857273e-15 J
+- sky130_fd_sc_hd__nand2_1 Y from B at tt_025C_1v80: fall_power at slew 3.809175e-11 s, load 7.041375e-16 F: table -1.3129691870158554e-15 J, simulated -1.3369546247765744e-15 J
+- sky130_fd_sc_hd__nand2_1 A input pin at tt_025C_0v60: held-input energy from the operating point, not written
+- sky130_fd_sc_hd__nand2_1 B input pin at tt_025C_0v60: fall_power at slew 8.826154651153315e-07 s: table 2.2913911512975724e-16 J, simulated 2.4070287878095024e-16 J
+- sky130_fd_sc_hd__nand2_1 Y from B at tt_025C_0v60: rise_power at slew 2.5091409497010575e-08 s, load 1.471785625e-14 F: table 5.560090783857519e-16 J, simulated 5.452341237917124e-16 J
+- sky130_fd_sc_hd__buf_1 X from A at tt_025C_0v60: rise_power at slew 2.034479283394684e-06 s, load 9.073864999999999e-14 F: table 2.4062825481145874e-16 J, simulated 2.1671754785628365e-16 J
+- sky130_fd_sc_hd__nand2_1 A input pin at tt_025C_0v40: held-input energy from the operating point, not written
+- sky130_fd_sc_hd__nand2_1 B input pin at tt_025C_0v40: held-input energy from the operating point, not written
+- sky130_fd_sc_hd__nand2_1 Y from B at tt_025C_0v40: rise_power at slew 2.1987622760392396e-06 s, load 1.2854527499999999e-14 F: table 2.1929230004327793e-16 J, simulated 2.623056514210206e-16 J
+- sky130_fd_sc_hd__buf_1 X from A at tt_025C_0v40: rise_power at slew 0.00010831627118904783 s, load 9.073864999999999e-14 F: table 9.572731186546057e-17 J, simulated 1.1002563164279251e-16 J
+
+An input pin has internal_power of its own when some state of the other inputs holds the output while the pin toggles. Its tables hold the energy from the supply less leakage, with no load term, as the mean over those states, over the corner's slew axis. The pins are given in the following table.
+
+| Cell | Pin | Corner | Held states | Input-pin group |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A | tt_025C_1v80 | 0 | none, no state holds the output |
+| sky130_fd_sc_hd__nand2_1 | A | tt_025C_1v80 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hd__nand2_1 | B | tt_025C_1v80 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hd__buf_1 | A | tt_025C_1v80 | 0 | none, no state holds the output |
+| sky130_fd_sc_hd__inv_1 | A | tt_025C_0v60 | 0 | none, no state holds the output |
+| sky130_fd_sc_hd__nand2_1 | A | tt_025C_0v60 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hd__nand2_1 | B | tt_025C_0v60 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hd__buf_1 | A | tt_025C_0v60 | 0 | none, no state holds the output |
+| sky130_fd_sc_hd__inv_1 | A | tt_025C_0v40 | 0 | none, no state holds the output |
+| sky130_fd_sc_hd__nand2_1 | A | tt_025C_0v40 | 1 | rise_power and fall_power over 10 slews |
+| sky130_fd_sc_hd__nand2_1 | B | tt_025C_0v40 | 1 | rise_power and fall_power over 10 slews |
+| sky130_fd_sc_hd__buf_1 | A | tt_025C_0v40 | 0 | none, no state holds the output |
+
+Leakage is the static current of the supply in an operating point per input vector, times the supply. cell_leakage_power is the mean over the vectors. The values are given in the following table.
+
+| Cell | Corner | Per input vector | Mean |
+|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | !A 0.225 pW, A 2.728 pW | 1.476 pW |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | !A&!B 0.06209 pW, !A&B 0.225 pW, A&!B 0.2169 pW, A&B 5.456 pW | 1.49 pW |
+| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | !A 2.791 pW, A 2.791 pW | 2.791 pW |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v60 | !A 0.02364 pW, A 0.007146 pW | 0.01539 pW |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_0v60 | !A&!B 0.01457 pW, !A&B 0.02364 pW, A&!B 0.03223 pW, A&B 0.01429 pW | 0.02118 pW |
+| sky130_fd_sc_hd__buf_1 | tt_025C_0v60 | !A 0.0235 pW, A 0.0235 pW | 0.0235 pW |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | !A 0.01232 pW, A 0.004554 pW | 0.008435 pW |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_0v40 | !A&!B 0.008691 pW, !A&B 0.01232 pW, A&!B 0.01877 pW, A&B 0.009109 pW | 0.01222 pW |
+| sky130_fd_sc_hd__buf_1 | tt_025C_0v40 | !A 0.01343 pW, A 0.01343 pW | 0.01343 pW |
 
 At the corners that the kit does not ship, every input edge of the NLDM and capacitance decks is the library's FO4 driver shape, measured in 4 driver decks. The shapes are given in the following table as the time at which the edge reaches each share of its swing, counted from its 50% point in units of its own 20% to 80% time, with that time.
 
@@ -76,7 +141,7 @@ The written files are listed in the following table.
 
 ## 2. sky130_fd_sc_hdll
 
-The run used 18 decks (0 from the cache) in 5 rounds, with 3816 transients. 0 points were retried with a window four times longer, and 0 failed after that.
+The run used 184 decks (0 from the cache) in 5 rounds, with 4037 transients. 41 points were retried with a window four times longer, 41 of these runs because the supply current was not yet static over the window's last tenth, and 0 points failed after that. 180 of the transients toggled an input with the output held, for input-pin internal power. Leakage took 9 decks, one per cell and corner.
 
 The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
 
@@ -108,6 +173,67 @@ The grids of each arc are given in the following table. The worst centre is the 
 | sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v40 | 10 x 7 | 0 | 0 | 0.91 | rise_transition at slew 1.415e-05 s, load 1.315e-14 F | met |
 | sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v40 | 10 x 7 | 0 | 0 | 0.91 | rise_transition at slew 1.415e-05 s, load 1.315e-14 F | met |
 | sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v40 | 10 x 7 | 0 | 0 | 0.65 | rise_transition at slew 7.518e-05 s, load 4.732e-15 F | met |
+
+Each arc's rise_power and fall_power hold the internal energy, which is the energy from the supply less the leakage over the window and less C VDD^2 of the load capacitor on a rising output, taken as the mean over the arc's sensitising side states. The following table gives how far the states differ, as the largest ratio of the largest to the smallest state at one point and edge and as the largest difference.
+
+| Cell | Arc | Corner | States | Largest ratio | Largest difference | Where |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_0v60 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v60 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v60 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v60 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__inv_1 | A to Y | tt_025C_0v40 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__nand2_1 | A to Y | tt_025C_0v40 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__nand2_1 | B to Y | tt_025C_0v40 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hdll__buf_1 | A to X | tt_025C_0v40 | 1 | one state | 0 fJ | none |
+
+Each cell centre of a power table, and each slew interval's centre of an input pin's, is simulated and compared with the table's interpolation there. Where one misses by more than 1.5% or 0.01 fJ, whichever is larger, half the energy check's bound, that internal_power group is left out of the written library. The groups left out are given below with the centre that missed.
+
+- sky130_fd_sc_hdll__nand2_1 A input pin at tt_025C_1v80: held-input energy from the operating point, not written
+- sky130_fd_sc_hdll__nand2_1 B input pin at tt_025C_1v80: held-input energy from the operating point, not written
+- sky130_fd_sc_hdll__nand2_1 Y from B at tt_025C_1v80: fall_power at slew 2.4235175e-10 s, load 8.0516e-14 F: table -1.222997981993267e-15 J, simulated -1.1971293416619912e-15 J
+- sky130_fd_sc_hdll__nand2_1 A input pin at tt_025C_0v60: held-input energy from the operating point, not written
+- sky130_fd_sc_hdll__nand2_1 B input pin at tt_025C_0v60: held-input energy from the operating point, not written
+- sky130_fd_sc_hdll__nand2_1 Y from B at tt_025C_0v60: rise_power at slew 1.3885265577760396e-08 s, load 1.315355e-14 F: table 6.408562942608479e-16 J, simulated 6.628709008788836e-16 J
+- sky130_fd_sc_hdll__nand2_1 A input pin at tt_025C_0v40: held-input energy from the operating point, not written
+- sky130_fd_sc_hdll__nand2_1 B input pin at tt_025C_0v40: held-input energy from the operating point, not written
+- sky130_fd_sc_hdll__nand2_1 Y from B at tt_025C_0v40: rise_power at slew 4.647091765128108e-06 s, load 3.25434e-14 F: table 2.7718527397924923e-16 J, simulated 2.9287263793328134e-16 J
+- sky130_fd_sc_hdll__buf_1 X from A at tt_025C_0v40: rise_power at slew 8.109034836511537e-06 s, load 6.29835e-14 F: table 1.0816058775508671e-16 J, simulated 9.641582081982454e-17 J
+
+An input pin has internal_power of its own when some state of the other inputs holds the output while the pin toggles. Its tables hold the energy from the supply less leakage, with no load term, as the mean over those states, over the corner's slew axis. The pins are given in the following table.
+
+| Cell | Pin | Corner | Held states | Input-pin group |
+|---|---|---|---|---|
+| sky130_fd_sc_hdll__inv_1 | A | tt_025C_1v80 | 0 | none, no state holds the output |
+| sky130_fd_sc_hdll__nand2_1 | A | tt_025C_1v80 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hdll__nand2_1 | B | tt_025C_1v80 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hdll__buf_1 | A | tt_025C_1v80 | 0 | none, no state holds the output |
+| sky130_fd_sc_hdll__inv_1 | A | tt_025C_0v60 | 0 | none, no state holds the output |
+| sky130_fd_sc_hdll__nand2_1 | A | tt_025C_0v60 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hdll__nand2_1 | B | tt_025C_0v60 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hdll__buf_1 | A | tt_025C_0v60 | 0 | none, no state holds the output |
+| sky130_fd_sc_hdll__inv_1 | A | tt_025C_0v40 | 0 | none, no state holds the output |
+| sky130_fd_sc_hdll__nand2_1 | A | tt_025C_0v40 | 1 | rise_power and fall_power over 10 slews |
+| sky130_fd_sc_hdll__nand2_1 | B | tt_025C_0v40 | 1 | rise_power and fall_power over 10 slews |
+| sky130_fd_sc_hdll__buf_1 | A | tt_025C_0v40 | 0 | none, no state holds the output |
+
+Leakage is the static current of the supply in an operating point per input vector, times the supply. cell_leakage_power is the mean over the vectors. The values are given in the following table.
+
+| Cell | Corner | Per input vector | Mean |
+|---|---|---|---|
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | !A 0.1008 pW, A 0.6324 pW | 0.3666 pW |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | !A&!B 0.04783 pW, !A&B 0.1009 pW, A&!B 0.1218 pW, A&B 1.265 pW | 0.3838 pW |
+| sky130_fd_sc_hdll__buf_1 | tt_025C_1v80 | !A 1.599 pW, A 1.599 pW | 1.599 pW |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_0v60 | !A 0.01292 pW, A 0.00947 pW | 0.0112 pW |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_0v60 | !A&!B 0.01062 pW, !A&B 0.01292 pW, A&!B 0.02376 pW, A&B 0.01895 pW | 0.01656 pW |
+| sky130_fd_sc_hdll__buf_1 | tt_025C_0v60 | !A 0.01911 pW, A 0.01911 pW | 0.01911 pW |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_0v40 | !A 0.007246 pW, A 0.005891 pW | 0.006568 pW |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_0v40 | !A&!B 0.006381 pW, !A&B 0.007245 pW, A&!B 0.01468 pW, A&B 0.01179 pW | 0.01002 pW |
+| sky130_fd_sc_hdll__buf_1 | tt_025C_0v40 | !A 0.01154 pW, A 0.01154 pW | 0.01154 pW |
 
 At the corners that the kit does not ship, every input edge of the NLDM and capacitance decks is the library's FO4 driver shape, measured in 4 driver decks. The shapes are given in the following table as the time at which the edge reaches each share of its swing, counted from its 50% point in units of its own 20% to 80% time, with that time.
 
@@ -145,7 +271,7 @@ The written files are listed in the following table.
 
 ## 3. sky130_fd_sc_hd_extracted
 
-The run used 18 decks (0 from the cache) in 6 rounds, with 2130 transients. 0 points were retried with a window four times longer, and 0 failed after that.
+The run used 139 decks (0 from the cache) in 6 rounds, with 2415 transients. 233 points were retried with a window four times longer, 233 of these runs because the supply current was not yet static over the window's last tenth, and 0 points failed after that. 52 of the transients toggled an input with the output held, for input-pin internal power. Leakage took 3 decks, one per cell and corner.
 
 The slew pilot ran inv_1 into four copies of itself. Its output slews and the resulting slew-axis scales are given in the following table.
 
@@ -165,6 +291,40 @@ The grids of each arc are given in the following table. The worst centre is the 
 | sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_1v80 | 12 x 13 | 5 | 6 | 0.81 | rise_transition at slew 3.809e-11 s, load 7.041e-16 F | met |
 | sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_1v80 | 12 x 11 | 5 | 4 | 0.82 | cell_fall at slew 1.288e-09 s, load 9.083e-16 F | met |
 | sky130_fd_sc_hd__buf_1 | A to X | tt_025C_1v80 | 9 x 7 | 2 | 0 | 0.75 | cell_rise at slew 2.024e-10 s, load 8.816e-16 F | met |
+
+Each arc's rise_power and fall_power hold the internal energy, which is the energy from the supply less the leakage over the window and less C VDD^2 of the load capacitor on a rising output, taken as the mean over the arc's sensitising side states. The following table gives how far the states differ, as the largest ratio of the largest to the smallest state at one point and edge and as the largest difference.
+
+| Cell | Arc | Corner | States | Largest ratio | Largest difference | Where |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__nand2_1 | A to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__nand2_1 | B to Y | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+| sky130_fd_sc_hd__buf_1 | A to X | tt_025C_1v80 | 1 | one state | 0 fJ | none |
+
+Each cell centre of a power table, and each slew interval's centre of an input pin's, is simulated and compared with the table's interpolation there. Where one misses by more than 1.5% or 0.01 fJ, whichever is larger, half the energy check's bound, that internal_power group is left out of the written library. The groups left out are given below with the centre that missed.
+
+- sky130_fd_sc_hd__inv_1 Y from A at tt_025C_1v80: fall_power at slew 3.809175e-11 s, load 9.17585e-16 F: table -8.680045049872618e-16 J, simulated -8.904586039016462e-16 J
+- sky130_fd_sc_hd__nand2_1 A input pin at tt_025C_1v80: held-input energy from the operating point, not written
+- sky130_fd_sc_hd__nand2_1 B input pin at tt_025C_1v80: held-input energy from the operating point, not written
+- sky130_fd_sc_hd__nand2_1 Y from A at tt_025C_1v80: fall_power at slew 1.65253e-11 s, load 7.041375e-16 F: table -2.312849321538022e-17 J, simulated -3.4214481245313334e-17 J
+- sky130_fd_sc_hd__nand2_1 Y from B at tt_025C_1v80: fall_power at slew 3.809175e-11 s, load 9.08275e-16 F: table -1.2277388229814545e-16 J, simulated -1.3883966413954473e-16 J
+
+An input pin has internal_power of its own when some state of the other inputs holds the output while the pin toggles. Its tables hold the energy from the supply less leakage, with no load term, as the mean over those states, over the corner's slew axis. The pins are given in the following table.
+
+| Cell | Pin | Corner | Held states | Input-pin group |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A | tt_025C_1v80 | 0 | none, no state holds the output |
+| sky130_fd_sc_hd__nand2_1 | A | tt_025C_1v80 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hd__nand2_1 | B | tt_025C_1v80 | 1 | rise_power and fall_power over 7 slews |
+| sky130_fd_sc_hd__buf_1 | A | tt_025C_1v80 | 0 | none, no state holds the output |
+
+Leakage is the static current of the supply in an operating point per input vector, times the supply. cell_leakage_power is the mean over the vectors. The values are given in the following table.
+
+| Cell | Corner | Per input vector | Mean |
+|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | !A 0.2082 pW, A 2.711 pW | 1.46 pW |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | !A&!B 0.02112 pW, !A&B 0.2082 pW, A&!B 0.1657 pW, A&B 5.42 pW | 1.454 pW |
+| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | !A 2.757 pW, A 2.757 pW | 2.757 pW |
 
 Input pin capacitance was measured with the pin driven by the library's inv_1, whose own input is the corner's driver waveform at the corner's FO4 slew, in 4 decks with 8 transients (0 retried). Half swing is the charge until the pin crosses 50% over half the swing, written at the corners with the FO4 driver shape. Full swing is the whole charge over the swing, written at the corners with the kit's ramp and used for switching energy everywhere. The values are given in the following table.
 
@@ -219,7 +379,7 @@ The cycle time per library and supply is given below.
 | sky130_fd_sc_hd | tt_025C_0v40 | 820.4 | 50 | 932 | 51.89 | 0.0557 | 1088 | 0 |
 | sky130_fd_sc_hdll | tt_025C_0v40 | 443.7 | 50 | 619.4 | 74.69 | 0.1206 | 843.5 | 1 |
 
-The pass used 4 chain decks of at most 25 samples, 0 of them from the cache. Retry decks, one per sample whose points missed a crossing, with windows four times longer: 1. The simulated decks took 13.2 s of wall time per sample over all its supplies, and the largest resident memory of one chain deck was 89 MiB.
+The pass used 4 chain decks of at most 25 samples, 0 of them from the cache. Retry decks, one per sample whose points missed a crossing, with windows four times longer: 1. The simulated decks took 20.1 s of wall time per sample over all its supplies, and the largest resident memory of one chain deck was 89 MiB.
 
 The on-current |ID| at |VGS| = |VDS| = 0.400 V of single devices, over 20 samples with seeds from 20261, is given below per variation (tables/device_spread.csv). None is the run's tt section. A device receives a variation when its current differs between samples. Twin apart is the largest |I(twin) - I| / I over the samples, the twin an identical device at the same bias placed after every device: a draw shared by the whole sample would leave it at zero.
 
@@ -240,7 +400,7 @@ The on-current |ID| at |VGS| = |VDS| = 0.400 V of single devices, over 20 sample
 
 ## 6. Failure rates under variation
 
-The failure pass ran every failure bench of each library on samples 0 to 49 (seeds 20261 to 20310, those of the chain pass) with mismatch and global variation, each phase lasting the cycle time of its library and supply. A sample fails a check when any phase of it fails. A rate of N samples resolves 1/N, so no failure is printed as a bound, < 1/N. The pass used 4 decks, 0 of them from the cache, and the simulated decks took 3.11 s of wall time per sample over every bench and supply.
+The failure pass ran every failure bench of each library on samples 0 to 49 (seeds 20261 to 20310, those of the chain pass) with mismatch and global variation, each phase lasting the cycle time of its library and supply. A sample fails a check when any phase of it fails. A rate of N samples resolves 1/N, so no failure is printed as a bound, < 1/N. The pass used 4 decks, 0 of them from the cache, and the simulated decks took 4.05 s of wall time per sample over every bench and supply.
 
 The rates of sky130_fd_sc_hd are given below, with the cycle time of each supply. A rate marked with a drop to zero is zero at the next higher supply.
 
@@ -271,6 +431,34 @@ The rates of sky130_fd_sc_hdll are given below, with the cycle time of each supp
 | dlxtn_1 | hold high | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
 | dlxtn_1 | write low | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
 | dlxtn_1 | hold low | tt_025C_0v40 | 843.5 | 0 of 50 | < 1/50 | 0.02 |  |
+
+The energy per operation is the charge that each cell's own supply source delivers over its energy phases, times the supply, over the number of operations. A combinational cell's operation is one output rise and fall driven by its first input over two phases, and a latch's four scored phases are four operations. The leakage part is the supply current at each energy phase's end times the supply and the phase time, and the dynamic part is the rest. Each value is a mean over the samples, the energy with its standard error.
+
+The energy per operation of sky130_fd_sc_hd is given below.
+
+| Cell | Corner | Energy (fJ) | Standard error (fJ) | Dynamic (fJ) | Leakage (fJ) | Samples |
+|---|---|---|---|---|---|---|
+| inv_1 | tt_025C_0v40 | 1.037 | 0.0015 | 1.009 | 0.02816 | 50 |
+| nand2_1 | tt_025C_0v40 | 1.097 | 0.0038 | 1.058 | 0.03808 | 50 |
+| dlxtp_1 | tt_025C_0v40 | 0.8209 | 0.0024 | 0.7478 | 0.07316 | 50 |
+| dlxtn_1 | tt_025C_0v40 | 0.8256 | 0.0035 | 0.7523 | 0.07335 | 50 |
+
+The energy per operation of sky130_fd_sc_hdll is given below.
+
+| Cell | Corner | Energy (fJ) | Standard error (fJ) | Dynamic (fJ) | Leakage (fJ) | Samples |
+|---|---|---|---|---|---|---|
+| inv_1 | tt_025C_0v40 | 1.084 | 0.001 | 1.07 | 0.01469 | 50 |
+| nand2_1 | tt_025C_0v40 | 1.142 | 0.0017 | 1.119 | 0.02234 | 50 |
+| dlxtn_1 | tt_025C_0v40 | 0.8384 | 0.00098 | 0.7918 | 0.04656 | 50 |
+
+The minimum-energy supply of each cell is the grid supply of least mean energy, refined by the vertex of the parabola through it and its two neighbours. A least energy at the lowest or highest supply only bounds the minimum. The supplies are given below with the least mean energy on the grid. A dash marks a cell that the library does not run.
+
+| Cell | sky130_fd_sc_hd | sky130_fd_sc_hdll |
+|---|---|---|
+| inv_1 | one supply only, 1.037 fJ at 0.400 V | one supply only, 1.084 fJ at 0.400 V |
+| nand2_1 | one supply only, 1.097 fJ at 0.400 V | one supply only, 1.142 fJ at 0.400 V |
+| dlxtp_1 | one supply only, 0.8209 fJ at 0.400 V | - |
+| dlxtn_1 | one supply only, 0.8256 fJ at 0.400 V | one supply only, 0.8384 fJ at 0.400 V |
 
 The probe device (an nfet_01v8 of W 0.65 um and L 0.15 um with gate and drain at the supply, the last instance of both the chain and the failure decks) gives the on-current of one device of sample k in both passes. Equal currents would mean that sample k drew the same values for that device in both passes. The comparison is given below.
 
