@@ -14,6 +14,7 @@
 #include "common/CheckCsv.h"
 #include "common/Error.h"
 #include "common/TextFile.h"
+#include "flow/KitArcTables.h"
 #include "flow/RunModelLibrary.h"
 #include "kit/KitCell.h"
 #include "kit/KitLocation.h"
@@ -36,50 +37,7 @@ namespace {
 
 constexpr int kMostAddedPerAxis = 6;
 
-const char* kDelayVariable = "input_net_transition";
 const char* kLoadVariable = "total_output_net_capacitance";
-
-// One kit table as a model with slew on axis 1 and load on axis 2
-measure::TableModel kitModel(const kit::KitTable& table, const std::string& cell) {
-  if (table.variables.size() != 2 || table.index2.empty())
-    throw Error(cell + ": kit table " + table.kind + " is not a two-axis table");
-  bool slewFirst = table.variables[0] == kDelayVariable && table.variables[1] == kLoadVariable;
-  bool loadFirst = table.variables[0] == kLoadVariable && table.variables[1] == kDelayVariable;
-  if (!slewFirst && !loadFirst)
-    throw Error(cell + ": kit table " + table.kind + " has variables " + table.variables[0] + ", " + table.variables[1]);
-  if (slewFirst)
-    return {measure::TableAxis(kDelayVariable, table.index1), measure::TableAxis(kLoadVariable, table.index2),
-            table.values};
-  std::vector<double> turned;
-  for (size_t slew = 0; slew < table.index2.size(); ++slew)
-    for (size_t load = 0; load < table.index1.size(); ++load)
-      turned.push_back(table.values[load * table.index2.size() + slew]);
-  return {measure::TableAxis(kDelayVariable, table.index2), measure::TableAxis(kLoadVariable, table.index1), turned};
-}
-
-// The kit's timing group of an arc: its related pin, and its sense where the pin has both
-measure::KitArc kitArc(const kit::KitPin& output, const measure::ArcSpec& arc, const std::string& cell) {
-  const kit::KitTiming* chosen = nullptr;
-  for (const auto& timing : output.timings) {
-    if (timing.relatedPin != arc.relatedPin || timing.timingType != "combinational")
-      continue;
-    if (!chosen || (timing.timingSense == arc.timingSense && chosen->timingSense != arc.timingSense))
-      chosen = &timing;
-  }
-  if (!chosen)
-    throw Error(cell + ": the kit has no timing group from " + arc.relatedPin + " to " + output.name);
-
-  static const std::array<const char*, measure::kTableCount> kinds = {"cell_rise", "cell_fall", "rise_transition",
-                                                                     "fall_transition"};
-  std::vector<measure::TableModel> models;
-  for (const char* kind : kinds) {
-    const kit::KitTable* table = chosen->findTable(kind);
-    if (!table)
-      throw Error(cell + ": the kit's " + arc.relatedPin + " to " + output.name + " group has no " + kind);
-    models.push_back(kitModel(*table, cell));
-  }
-  return {models[0].axis1().values(), models[0].axis2().values(), {models[0], models[1], models[2], models[3]}};
-}
 
 // 0.172 gives 17.2%
 std::string formatPercent(double fraction) {
@@ -176,7 +134,7 @@ LibraryOutcome LibraryRun::execute() {
     setup.function = outputs[0]->function;
     setup.arcs = measure::findArcs(measure::LogicFunction(setup.function), setup.inputs, setup.output);
     for (const auto& arc : setup.arcs)
-      setup.kitArcs.push_back(kitArc(*outputs[0], arc, name));
+      setup.kitArcs.push_back(readKitArc(*outputs[0], arc, name));
     setups.push_back(std::move(setup));
   }
 
@@ -195,7 +153,7 @@ LibraryOutcome LibraryRun::execute() {
   std::string inverter = location.cellName("inv_1");
   auto [inverterPorts, inverterNetlist] = cellNetlist(inverter);
   auto inverterCell = kit::KitCell::readCell(*kitLibrary, inverter, header);
-  std::vector<double> inverterSlews = kitArc(inverterCell.requirePin("Y"),
+  std::vector<double> inverterSlews = readKitArc(inverterCell.requirePin("Y"),
                                              measure::findArcs(measure::LogicFunction(inverterCell.requirePin("Y").function),
                                                                {"A"}, "Y").at(0),
                                              inverter).slews;
