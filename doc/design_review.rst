@@ -10,7 +10,8 @@ the plan against the specification added three cases (R15 to R17), which short p
 show them, and a reading of the work items of build order steps 3 to 6 added five more (R18 to R22). R23 came from
 the first run of the mapping check, R24 and R25 from the first runs of the margins and failure stages, and R26 to
 R28 from the first runs of the Monte Carlo chain pass and its checks. A third review read the changed plan for the
-driver waveform, receiver capacitance and the run's model library, and ran short ngspice checks (R29 to R33). Each
+driver waveform, receiver capacitance and the run's model library, and ran short ngspice checks (R29 to R33). R34
+came from a reading of the documents against the method's section on variation. Each
 finding is listed in the following table with its failing case, severity,
 fix and the test or run that covers it. A row whose part is not built yet names the build step of the statement of work that builds it,
 and stands on signoff/pending until then.
@@ -286,3 +287,9 @@ and stands on signoff/pending until then.
        the section tt_scan, whose devices_scan.spice keeps every bin of pfet_01v8_hvt.
      - The margins stage on the run's model library in every CI run, and RunModelsTest (a template device with a
        parameter width is scanned and keeps every bin).
+   * - R34
+     - The README and the run report said the cycle times and failure rates ran with global variation, but no
+       sample holds one process shift.
+     - medium
+     - The sentences say mismatch, with global parameters drawn per device.
+     - The pending row variation/global.

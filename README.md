@@ -22,8 +22,10 @@ until the failure pass of build order step 3 runs at the Monte Carlo cycle time.
 against a closed-form subthreshold inverter, and the levels check of the benches' input levels.
 
 Build order step 3 has begun with the Monte Carlo chain pass. It writes its own model sections with the kit's
-mismatch and global variation both on, runs the 50-stage fanout-of-four chain of each library on every sample with
-fixed seeds, and writes the cycle time, the mean plus three sigma of the chain delay, per supply. CI runs 50 samples
+mismatch and global switches both on. ngspice draws the global parameters afresh for each device, so no sample holds
+one process shift, and the cycle times and failure rates do not yet cover global process variation (variation/global
+in signoff/pending). The pass runs the 50-stage fanout-of-four chain of each library on every sample with fixed seeds,
+and writes the cycle time, the mean plus three sigma of the chain delay, per supply. CI runs 50 samples
 per library at 0.40 V, and runs/montecarlo.toml runs 200 at every supply of the grid. Three checks of its own stand
 behind it: the cycle time recomputed from the samples, the integration step and remcirc. The failure pass then runs
 every failure bench on every sample at the cycle time, with failure rates printed with their resolution, a
