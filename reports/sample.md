@@ -1,6 +1,6 @@
 # Tavlo run sample
 
-Copied from build/sample/report.md of the CI run of commit f759b1a on a clean clone, with an empty HOME and TERM
+Copied from build/sample/report.md of the CI run of commit 431da26 on a clean clone, with an empty HOME and TERM
 unset, under taskset -c 0,1.
 
 
@@ -370,7 +370,7 @@ The ideal inverter (nfet_01v8 W 0.65 um L 0.15 um, pfet_01v8_hvt L 0.15 um) was 
 
 ## 5. Cycle time under variation
 
-The chain pass ran 50 Monte Carlo samples per library, seeds 20261 to 20310, with mismatch and global variation (build/sample/models/models.lib, section tt_mc). Each sample's chain is 50 stages of the library's inv_1, each driving three more inv_1, with the input at the ideal inverter's VOL and VOH. The chain delay is the larger of the rise and fall delays, and the cycle time is the mean plus three sample standard deviations.
+The chain pass ran 50 Monte Carlo samples per library, seeds 20261 to 20310, on build/sample/models/models.lib, section tt_mc, with mismatch, and with the kit's global parameters drawn afresh for each device rather than once per sample (variation/global, not met), so no sample holds one process shift. Each sample's chain is 50 stages of the library's inv_1, each driving three more inv_1, with the input at the ideal inverter's VOL and VOH. The chain delay is the larger of the rise and fall delays, and the cycle time is the mean plus three sample standard deviations.
 
 The cycle time per library and supply is given below.
 
@@ -379,7 +379,7 @@ The cycle time per library and supply is given below.
 | sky130_fd_sc_hd | tt_025C_0v40 | 820.4 | 50 | 932 | 51.89 | 0.0557 | 1088 | 0 |
 | sky130_fd_sc_hdll | tt_025C_0v40 | 443.7 | 50 | 619.4 | 74.69 | 0.1206 | 843.5 | 1 |
 
-The pass used 4 chain decks of at most 25 samples, 0 of them from the cache. Retry decks, one per sample whose points missed a crossing, with windows four times longer: 1. The simulated decks took 20.1 s of wall time per sample over all its supplies, and the largest resident memory of one chain deck was 89 MiB.
+The pass used 4 chain decks of at most 25 samples, 0 of them from the cache. Retry decks, one per sample whose points missed a crossing, with windows four times longer: 1. The simulated decks took 15.9 s of wall time per sample over all its supplies, and the largest resident memory of one chain deck was 89 MiB.
 
 The on-current |ID| at |VGS| = |VDS| = 0.400 V of single devices, over 20 samples with seeds from 20261, is given below per variation (tables/device_spread.csv). None is the run's tt section. A device receives a variation when its current differs between samples. Twin apart is the largest |I(twin) - I| / I over the samples, the twin an identical device at the same bias placed after every device: a draw shared by the whole sample would leave it at zero.
 
@@ -400,7 +400,7 @@ The on-current |ID| at |VGS| = |VDS| = 0.400 V of single devices, over 20 sample
 
 ## 6. Failure rates under variation
 
-The failure pass ran every failure bench of each library on samples 0 to 49 (seeds 20261 to 20310, those of the chain pass) with mismatch and global variation, each phase lasting the cycle time of its library and supply. A sample fails a check when any phase of it fails. A rate of N samples resolves 1/N, so no failure is printed as a bound, < 1/N. The pass used 4 decks, 0 of them from the cache, and the simulated decks took 4.05 s of wall time per sample over every bench and supply.
+The failure pass ran every failure bench of each library on samples 0 to 49 (seeds 20261 to 20310, those of the chain pass) with mismatch, and with the kit's global parameters drawn afresh for each device rather than once per sample (variation/global, not met), so no sample holds one process shift. Each phase lasts the cycle time of its library and supply. A sample fails a check when any phase of it fails. A rate of N samples resolves 1/N, so no failure is printed as a bound, < 1/N. The pass used 4 decks, 0 of them from the cache, and the simulated decks took 3.94 s of wall time per sample over every bench and supply.
 
 The rates of sky130_fd_sc_hd are given below, with the cycle time of each supply. A rate marked with a drop to zero is zero at the next higher supply.
 
