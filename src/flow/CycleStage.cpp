@@ -290,10 +290,8 @@ std::string cycleReportSection(const CycleOutcome& outcome, const RunConfig& con
   std::string text = "\n## " + std::to_string(number) + ". Cycle time under variation\n\n";
   text += "The chain pass ran " + std::to_string(request.samples) + " Monte Carlo samples per library, seeds " +
           std::to_string(request.seed) + " to " + std::to_string(request.seed + request.samples - 1) +
-          ", on build/" + config.name + "/models/models.lib, section tt_mc, with mismatch, and with the kit's global "
-          "parameters drawn afresh for each device rather than once per sample (variation/global, not met), so no "
-          "sample holds one process shift. Each "
-          "sample's chain is 50 stages of the library's inv_1, each driving three more inv_1, with the input at "
+          ", on build/" + config.name + "/models/models.lib, section tt_mc, " + variation::kSampleVariationText +
+          ". Each sample's chain is 50 stages of the library's inv_1, each driving three more inv_1, with the input at "
           "the ideal inverter's VOL and VOH. The chain delay is the larger of the rise and fall delays, and the "
           "cycle time is the mean plus three sample standard deviations.\n\n";
   text += "The cycle time per library and supply is given below.\n\n";

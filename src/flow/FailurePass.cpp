@@ -442,10 +442,10 @@ std::string failurePassReportSection(const FailurePassOutcome& outcome, int numb
   std::string text = "\n## " + std::to_string(number) + ". Failure rates under variation\n\n";
   text += "The failure pass ran every failure bench of each library on samples 0 to " +
           std::to_string(outcome.samples - 1) + " (seeds " + std::to_string(outcome.seed) + " to " +
-          std::to_string(outcome.seed + outcome.samples - 1) + ", those of the chain pass) with mismatch, and with the kit's "
-          "global parameters drawn afresh for each device rather than once per sample (variation/global, not met), "
-          "so no sample holds one process shift. Each phase lasts the cycle time of its library and supply. A sample fails a check when any "
-          "phase of it fails. A rate of N samples resolves 1/N, so no failure is printed as a bound, < 1/N. The "
+          std::to_string(outcome.seed + outcome.samples - 1) + ", those of the chain pass) " +
+          variation::kSampleVariationText +
+          ". Each phase lasts the cycle time of its library and supply. A sample fails a check when any phase of it "
+          "fails. A rate of N samples resolves 1/N, so no failure is printed as a bound, < 1/N. The "
           "pass used " + std::to_string(outcome.decks) + " decks, " + std::to_string(outcome.cachedDecks) +
           " of them from the cache";
   if (outcome.simulatedSamples > 0)

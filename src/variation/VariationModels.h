@@ -14,6 +14,11 @@ namespace tavlo::variation {
 // Which of the kit's two random switches a section sets
 enum class Variation { Both, Global, Mismatch };
 
+// How a sample of section Both varies, for the run's report
+inline constexpr const char* kSampleVariationText =
+    "with mismatch, and with the kit's global parameters drawn afresh for each device rather than once per sample "
+    "(variation/global, not met), so no sample holds one process shift";
+
 // The combined library's tt_mm section sets MC_MM_SWITCH and its mc section MC_PR_SWITCH, never both.
 // Tavlo's own sections take the parameters and every include of the mc section, the tt_mm includes that mc
 // shares, and from tt_mm's legacy corner file only the files of the legacy devices named here. The rest of

@@ -373,4 +373,7 @@ TEST(FailurePass, ReportSetsTheTwinsSideBySide) {
             std::string::npos)
       << text;
   EXPECT_NE(text.find("| dlxtp_1 | one supply only, 3 fJ at 0.400 V | - |"), std::string::npos) << text;
+  EXPECT_NE(text.find("(variation/global, not met), so no sample holds one process shift. Each phase"),
+            std::string::npos)
+      << text;
 }
